@@ -1,0 +1,251 @@
+# Magic generator of the amplifier layout: magic -dnull -noconsole -rcfile RC layout/invamp.tcl KIT OUTPUT.gds
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require nantic
+source [file join $root layout paint.tcl]
+if {[info commands ::invamp_layout::decoder] eq ""} {
+    source [file join $root layout decoder.tcl]
+}
+
+namespace eval ::invamp_layout {
+    # contacted diffusion, gap between the series gates, middle region, track pitch
+    variable contact_width 0.40
+    variable series_gap 0.25
+    variable middle 1.0
+    variable track_pitch 0.5
+}
+
+# Contact column with li, an mcon strip and its metal1 stub
+proc ::invamp_layout::stub {type x y1 y2} {
+    paint::dcontact $type $x [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]
+    paint::rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+    paint::rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
+# Tap strip under a metal1 rail
+proc ::invamp_layout::tap {diffusion contact x1 x2 y} {
+    paint::rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    paint::rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    paint::rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    paint::rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
+
+# Gate poly with its contact at ypc, vertical pad
+proc ::invamp_layout::enable_gate {x length y1 y2 ypc} {
+    paint::rect poly [expr {$x - $length / 2.0}] [expr {min($y1, $ypc)}] \
+        [expr {$x + $length / 2.0}] [expr {max($y2, $ypc)}]
+    paint::crect poly $x $ypc 0.27 0.33
+    paint::crect pc $x $ypc 0.17 0.17
+    paint::crect li $x $ypc 0.17 0.33
+}
+
+proc ::invamp_layout::draw {kit} {
+    variable contact_width
+    variable series_gap
+    variable middle
+    variable track_pitch
+
+    set drawn [::nantic::emit::drawn $kit]
+    set devices [dict get $drawn devices]
+    set order [dict get $drawn order]
+    set fingers [llength $order]
+    set wn [dict get $devices n w]
+    set wp [dict get $devices p w]
+    set wbn [dict get $devices bn w]
+    set wbp [dict get $devices bp w]
+    set lin [dict get $devices p l]
+    set lin_n [dict get $devices n l]
+    set ldeg [dict get $devices bp l]
+    set ldeg_n [dict get $devices bn l]
+    set pitch [expr {$contact_width + $ldeg + $series_gap + $lin}]
+
+    # rows
+    set n_strip [expr {max($wn, $wbn)}]
+    set p_strip [expr {max($wp, $wbp)}]
+    set yn0 0.0
+    set yn1 $n_strip
+    set ym [expr {$yn1 + $middle / 2.0}]
+    set yp0 [expr {$yn1 + $middle}]
+    set yp1 [expr {$yp0 + $p_strip}]
+    set y_enb_pc [expr {$yp1 + 0.45}]
+    set y_en_pc [expr {$yn0 - 0.45}]
+    set tracks 8
+    for {set k 0} {$k < $tracks} {incr k} {
+        lappend y_enb [expr {$yp1 + 0.9 + $k * $track_pitch}]
+        lappend y_en [expr {$yn0 - 0.9 - $k * $track_pitch}]
+    }
+    set y_vdd [expr {[lindex $y_enb end] + 0.75}]
+    set y_vss [expr {[lindex $y_en end] - 0.75}]
+
+    set x_last [expr {$fingers * $pitch}]
+    set x_right [expr {$x_last + 1.2}]
+    set x_right2 [expr {$x_right + 0.8}]
+
+    # decoder at the left, between the track bundles
+    set decoder [::invamp_layout::decoder 0 0]
+    magic::select top cell
+    magic::delete
+    set decoder_x [expr {-1.5 - [dict get $decoder width]}]
+    set decoder_y [expr {$yn0 - 0.5}]
+    set decoder [::invamp_layout::decoder $decoder_x $decoder_y]
+    set x_left [expr {$decoder_x - 0.5}]
+
+    # diffusion strips, each device at its own width
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set xc [expr {$finger * $pitch}]
+        set mirrored [expr {$finger % 2}]
+        set direction [expr {$mirrored ? -1 : 1}]
+        set supply_x [expr {$mirrored ? $xc + $pitch : $xc}]
+        set out_x [expr {$mirrored ? $xc : $xc + $pitch}]
+        set xg_deg [expr {$supply_x + $direction * ($contact_width / 2.0 + $ldeg / 2.0)}]
+        set xg_in [expr {$supply_x + $direction * ($contact_width / 2.0 + $ldeg + $series_gap + $lin / 2.0)}]
+        set x_mid [expr {$supply_x + $direction * ($contact_width / 2.0 + $ldeg + $series_gap / 2.0)}]
+
+        # degeneration side and input side of each strip
+        paint::rect pdiff [expr {$supply_x - $direction * $contact_width / 2.0}] $yp0 $x_mid [expr {$yp0 + $wbp}]
+        paint::rect pdiff $x_mid $yp0 [expr {$out_x + $direction * $contact_width / 2.0}] [expr {$yp0 + $wp}]
+        paint::rect ndiff [expr {$supply_x - $direction * $contact_width / 2.0}] [expr {$yn1 - $wbn}] $x_mid $yn1
+        paint::rect ndiff $x_mid [expr {$yn1 - $wn}] [expr {$out_x + $direction * $contact_width / 2.0}] $yn1
+
+        # gates
+        set slice [lindex $order $finger]
+        dict set gate_x $finger [list $xg_deg $slice]
+        enable_gate $xg_deg $ldeg [expr {$yp0 - 0.13}] [expr {$yp0 + $wbp + 0.13}] $y_enb_pc
+        enable_gate $xg_deg $ldeg_n [expr {$yn1 - $wbn - 0.13}] [expr {$yn1 + 0.13}] $y_en_pc
+        paint::rect poly [expr {$xg_in - $lin / 2.0}] [expr {$yn1 - $wn - 0.13}] \
+            [expr {$xg_in + $lin / 2.0}] [expr {$yp0 + $wp + 0.13}]
+        lappend in_gates $xg_in
+    }
+
+    # contact columns: even ones are supply, odd ones are OUT
+    set out_bus_y [expr {$yp0 + 1.0}]
+    set vdd_bus_y [expr {$yp1 - 1.0}]
+    set vss_bus_y [expr {$yn0 + 0.5}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set x [expr {$column * $pitch}]
+        if {$column % 2 == 0} {
+            stub pdc $x $yp0 [expr {$yp0 + $wbp}]
+            stub ndc $x [expr {$yn1 - $wbn}] $yn1
+            paint::via1 $x $vdd_bus_y
+            paint::via1 $x $vss_bus_y
+            # supply straps to the rails
+            paint::rect m2 [expr {$x - 0.1}] $vdd_bus_y [expr {$x + 0.1}] $y_vdd
+            paint::via1 $x $y_vdd
+            paint::rect m2 [expr {$x - 0.1}] $y_vss [expr {$x + 0.1}] $vss_bus_y
+            paint::via1 $x $y_vss
+            # input contacts on the poly bus
+            if {$column > 0 && $column < $fingers} {
+                paint::crect pc $x $ym 0.17 0.17
+                paint::crect li $x $ym 0.33 0.17
+                paint::mcon $x $ym
+                paint::via1 $x $ym
+            }
+        } else {
+            stub pdc $x $yp0 [expr {$yp0 + $wp}]
+            stub ndc $x [expr {$yn1 - $wn}] $yn1
+            paint::rect m1 [expr {$x - 0.145}] [expr {$yn1 - $wn}] [expr {$x + 0.145}] [expr {$yp0 + $wp}]
+            paint::via1 $x $out_bus_y
+        }
+    }
+
+    # input poly bus and m2 buses
+    set x_in0 [expr {[lindex $in_gates 0] - $lin / 2.0}]
+    set x_in1 [expr {[lindex $in_gates end] + $lin / 2.0}]
+    paint::rect poly $x_in0 [expr {$ym - 0.135}] $x_in1 [expr {$ym + 0.135}]
+    paint::rect m2 -0.2 [expr {$ym - 0.2}] [expr {$x_last + 0.2}] [expr {$ym + 0.2}]
+    paint::rect m2 -0.2 [expr {$out_bus_y - 0.25}] [expr {$x_last + 0.2}] [expr {$out_bus_y + 0.25}]
+    paint::rect m2 -1.0 [expr {$vdd_bus_y - 0.25}] [expr {$x_last + 0.2}] [expr {$vdd_bus_y + 0.25}]
+    paint::rect m2 -1.0 [expr {$vss_bus_y - 0.2}] [expr {$x_last + 0.2}] [expr {$vss_bus_y + 0.2}]
+
+    # enable tracks, track 0 is the base slice (VSS on ENB, VDD on EN)
+    for {set k 0} {$k < $tracks} {incr k} {
+        set x_end [expr {$k == 0 ? $x_right2 + 0.3 : $x_last + 0.3}]
+        set x_start [expr {$k == 0 ? -0.6 : $x_left}]
+        paint::rect m1 $x_start [expr {[lindex $y_enb $k] - 0.145}] $x_end [expr {[lindex $y_enb $k] + 0.145}]
+        paint::rect m1 $x_start [expr {[lindex $y_en $k] - 0.145}] $x_end [expr {[lindex $y_en $k] + 0.145}]
+    }
+    dict for {finger entry} $gate_x {
+        lassign $entry x slice
+        set ytop [lindex $y_enb $slice]
+        set ybottom [lindex $y_en $slice]
+        paint::rect li [expr {$x - 0.085}] $y_enb_pc [expr {$x + 0.085}] $ytop
+        paint::mcon $x $ytop 0
+        paint::rect li [expr {$x - 0.085}] $ybottom [expr {$x + 0.085}] $y_en_pc
+        paint::mcon $x $ybottom 0
+    }
+
+    # base slice ties at the right end, on metal3
+    paint::via1 $x_right [lindex $y_enb 0]
+    paint::via2 $x_right [lindex $y_enb 0]
+    paint::rect m3 [expr {$x_right - 0.15}] $y_vss [expr {$x_right + 0.15}] [lindex $y_enb 0]
+    paint::via2 $x_right $y_vss
+    paint::via1 $x_right $y_vss
+    paint::via1 $x_right2 [lindex $y_en 0]
+    paint::via2 $x_right2 [lindex $y_en 0]
+    paint::rect m3 [expr {$x_right2 - 0.15}] [lindex $y_en 0] [expr {$x_right2 + 0.15}] $y_vdd
+    paint::via2 $x_right2 $y_vdd
+    paint::via1 $x_right2 $y_vdd
+
+    # decoder outputs to their tracks
+    dict for {k x} [dict get $decoder enb] {
+        set y0 [expr {$decoder_y + [dict get $decoder height]}]
+        paint::rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [lindex $y_enb $k]
+        paint::via1 $x [lindex $y_enb $k] 0
+    }
+    dict for {k x} [dict get $decoder en] {
+        paint::rect m2 [expr {$x - 0.1}] [lindex $y_en $k] [expr {$x + 0.1}] $decoder_y
+        paint::via1 $x [lindex $y_en $k] 0
+    }
+
+    # decoder supplies to the buses
+    lassign [dict get $decoder vdd] rail0 rail1
+    set x_jog -1.0
+    paint::rect m1 [expr {$decoder_x + [dict get $decoder width] - 0.1}] $rail0 [expr {$x_jog + 0.145}] $rail1
+    paint::rect m1 [expr {$x_jog - 0.145}] $rail0 [expr {$x_jog + 0.145}] $vdd_bus_y
+    paint::via1 $x_jog $vdd_bus_y 0
+    lassign [dict get $decoder vss] rail0 rail1
+    paint::rect m1 [expr {$decoder_x + [dict get $decoder width] - 0.1}] $rail0 [expr {$x_jog + 0.145}] $rail1
+    paint::rect m1 [expr {$x_jog - 0.145}] $vss_bus_y [expr {$x_jog + 0.145}] $rail1
+    paint::via1 $x_jog $vss_bus_y 0
+
+    # wells, taps and rails
+    set x_tap0 [expr {-0.6}]
+    set x_tap1 [expr {$x_last + 0.6}]
+    paint::rect nwell -0.8 [expr {$yp0 - 0.18}] [expr {$x_last + 0.8}] [expr {$y_vdd + 0.45}]
+    tap nsubdiff nsc $x_tap0 $x_tap1 $y_vdd
+    tap psubdiff psc $x_tap0 $x_tap1 $y_vss
+
+    # ports
+    paint::port VDD m1 $x_left [expr {$y_vdd - 0.25}] [expr {$x_right2 + 0.4}] [expr {$y_vdd + 0.25}] 6 power
+    paint::port VSS m1 $x_left [expr {$y_vss - 0.25}] [expr {$x_right2 + 0.4}] [expr {$y_vss + 0.25}] 7 ground
+    paint::port IN m2 -0.2 [expr {$ym - 0.2}] 0.4 [expr {$ym + 0.2}] 1 signal input
+    paint::port OUT m2 -0.2 [expr {$out_bus_y - 0.25}] 0.4 [expr {$out_bus_y + 0.25}] 2 signal output
+    set width [dict get $decoder track_width]
+    foreach name {TRIM0 TRIM1 TRIM2} y [dict get $decoder trim] index {3 4 5} {
+        paint::port $name m3 $decoder_x [expr {$y - $width / 2.0}] [expr {$decoder_x + 0.5}] \
+            [expr {$y + $width / 2.0}] $index signal input
+    }
+}
+
+proc ::invamp_layout::main {kit output} {
+    magic::drc off
+    magic::cellname rename (UNNAMED) invamp
+    draw $kit
+    magic::select top cell
+    magic::save [file rootname $output].mag
+    magic::gds write $output
+    magic::drc on
+    magic::drc style drc(full)
+    lassign [paint::drc_report] count lines
+    puts "DRC errors: $count"
+    foreach line $lines { puts "  $line" }
+}
+
+if {[info exists argv] && [llength $argv] >= 2} {
+    if {[catch {::invamp_layout::main [lindex $argv end-1] [lindex $argv end]} message]} {
+        puts stderr "layout failed: $message\n$::errorInfo"
+        exit 1
+    }
+    quit -noprompt
+}
