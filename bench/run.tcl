@@ -10,7 +10,8 @@ proc setting {name} {
     return [string trim $::env($name)]
 }
 
-proc ac {} {
+# Eight-code sweep, choice and the chosen code again in a fresh deck
+proc trimmed {} {
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
     set folder [setting SIGNOFF_DIR]
@@ -18,7 +19,6 @@ proc ac {} {
     puts "corner [setting SIGNOFF_CORNER]"
     set includes [list $header $netlist]
 
-    # Trim sweep
     set results {}
     foreach result [nantic::bench::sweep $folder sweep $includes $vdd {0 1 2 3 4 5 6 7}] {
         # The sweep measures no unity-gain frequency only where the loop gain stays
@@ -39,20 +39,57 @@ proc ac {} {
     } else {
         puts "no code meets the trim targets, code $code comes closest"
     }
+    return [list $code [nantic::bench::loopgain $folder chosen $includes $vdd $code]]
+}
 
-    # Chosen code in a fresh deck
-    set figures [nantic::bench::loopgain $folder chosen $includes $vdd $code]
+proc ac {} {
+    lassign [trimmed] code figures
     foreach name {gain_db ugf_mhz pm_deg idd_ua} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
     puts "trim_code = $code"
 }
 
-if {$argv ne "ac"} {
-    puts stderr "usage: tclsh bench/run.tcl ac"
-    exit 2
+# A mismatch sample counts only if its chosen code meets every ac row, so a
+# sample whose best code is over the current limit prints no unity-gain frequency.
+proc mc {limits} {
+    lassign [trimmed] code figures
+    set rows [nantic::spec::limits $limits]
+    set values [dict create]
+    foreach name {gain_db ugf_mhz pm_deg idd_ua} {
+        dict set values ac.$name [dict get $figures $name]
+    }
+    set missed [nantic::spec::misses $rows {dc_gain phase_margin supply_current} $values]
+    set ugf [dict get $figures ugf_mhz]
+    if {[llength $missed] > 0} {
+        puts "code $code misses [join $missed {, }], so this sample has no usable code"
+        set ugf 0
+    }
+    puts "ugf_mhz = [format %.6g $ugf]"
+    puts "trim_code = $code"
+    foreach name {gain_db pm_deg idd_ua} {
+        puts "$name = [format %.6g [dict get $figures $name]]"
+    }
 }
-if {[catch {ac} message]} {
-    puts stderr "bench ac failed: $message"
+
+set usage "usage: tclsh bench/run.tcl ac | mc LIMITS"
+switch -exact -- [lindex $argv 0] {
+    ac {
+        set command ac
+    }
+    mc {
+        if {[llength $argv] != 2} {
+            puts stderr $usage
+            exit 2
+        }
+        set command [list mc [lindex $argv 1]]
+    }
+    default {
+        puts stderr $usage
+        exit 2
+    }
+}
+if {[catch $command message]} {
+    puts stderr "bench [lindex $argv 0] failed: $message"
     exit 1
 }

@@ -15,8 +15,8 @@ namespace eval ::design::invamp {
 dict set ::design::invamp::kits sky130 {
     input       {l 0.5 wn 1.7 wp 5.1}
     degeneration {l 0.15}
-    slices      {3 1 1 1 1 2 2 3}
-    order       {5 0 6 7 0 1 2 3 4 7 7 6 0 5}
+    slices      {3 1 1 1 1 2 2 4}
+    order       {5 7 0 6 7 1 2 0 3 4 7 6 0 7 5}
     logic       {l 0.15 wn 0.42 wp 0.84}
     load_pf     3.0
 }

@@ -23,14 +23,6 @@ proc ::invamp_layout::stub {type x y1 y2} {
     paint::rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
 }
 
-# Tap strip under a metal1 rail
-proc ::invamp_layout::tap {diffusion contact x1 x2 y} {
-    paint::rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    paint::rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    paint::rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    paint::rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-}
-
 # Gate poly with its contact at ypc, vertical pad
 proc ::invamp_layout::enable_gate {x length y1 y2 ypc} {
     paint::rect poly [expr {$x - $length / 2.0}] [expr {min($y1, $ypc)}] \
@@ -83,10 +75,11 @@ proc ::invamp_layout::draw {kit} {
     set x_right2 [expr {$x_right + 0.8}]
 
     # decoder at the left, between the track bundles
+    # drawn once to learn its width, then erased
     set decoder [::invamp_layout::decoder 0 0]
-    magic::select top cell
-    magic::delete
-    set decoder_x [expr {-1.5 - [dict get $decoder width]}]
+    paint::area -1000 -1000 1000 1000
+    magic::erase
+    set decoder_x [expr {-2.3 - [dict get $decoder width]}]
     set decoder_y [expr {$yn0 - 0.5}]
     set decoder [::invamp_layout::decoder $decoder_x $decoder_y]
     set x_left [expr {$decoder_x - 0.5}]
@@ -213,8 +206,8 @@ proc ::invamp_layout::draw {kit} {
     set x_tap0 [expr {-0.6}]
     set x_tap1 [expr {$x_last + 0.6}]
     paint::rect nwell -0.8 [expr {$yp0 - 0.18}] [expr {$x_last + 0.8}] [expr {$y_vdd + 0.45}]
-    tap nsubdiff nsc $x_tap0 $x_tap1 $y_vdd
-    tap psubdiff psc $x_tap0 $x_tap1 $y_vss
+    tap nsubdiff nsc $x_tap0 $x_tap1 $y_vdd $y_vdd
+    tap psubdiff psc $x_tap0 $x_tap1 $y_vss $y_vss
 
     # ports
     paint::port VDD m1 $x_left [expr {$y_vdd - 0.25}] [expr {$x_right2 + 0.4}] [expr {$y_vdd + 0.25}] 6 power

@@ -1,0 +1,89 @@
+Design review
+=============
+
+This is our table of the design review of the plan, with each failing case, what we changed and the test or run that shows it. A second table holds four more cases that we found on a second reading of the architecture.
+
+.. list-table:: Design review of the plan
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The ac bench closes the loop through the output, so OUT carries the gate capacitance of every slice, which the sizer and the feasibility sweep left out. At SG13G2 ff_125 this shrinks the current window to about 1 uA or closes it.
+     - high
+     - The sizer takes C_node as the 3 pF load plus gate and drain capacitance of all slices and the wiring, and searches L, pMOS ratio and degeneration together at SG13G2 ff_125 before layout. In this step the ac bench already counts C_node, because the loop-gain probe sees the whole node, enabled and disabled slices and the extracted wiring included.
+     - tests/loopgain.test (single-pole model with a known load and input capacitance) and the extracted SKY130 sign-off run at nine corners. The sizer's C_node and its 25 % prediction check come in step 4 (Sizer), and the ff_125 search in the later SG13G2 amplifier step.
+   * - 2
+     - A binary ladder has its largest relative step at code 0. Once the node is a little above 3 pF, no base on SKY130 gives both the span and the small step that tt_125 needs.
+     - high
+     - Three trim bits drive a thermometer decoder for seven trim slices beside a base slice, and the slice sizes are free. We draw a base of 3 fingers and slices of 1, 1, 1, 1, 2, 2 and 3 fingers, so the codes enable 3, 4, 5, 6, 7, 9, 11 and 14 fingers.
+     - Extracted sign-off run at all nine corners. The sizer that places the widths from the windows comes in step 4 (Sizer).
+   * - 3
+     - DC gain and phase margin hardly move with the code, so a score on the smallest margin ties on gain. The tie then falls to the lowest current, a code just above 25.6 MHz that fails after extraction.
+     - high
+     - Only ugf and current take part, as log margins, and codes are ranked by their sorted margin lists. Gain and phase margin are judged pass or fail at the chosen code.
+     - tests/trim.test (worst corner in both orders, centred code of two inside the window, cases just past 25.6 MHz and 60 uA, full tie to the lower current, missing and garbled results) and the gain and phase margin rows of the sign-off run.
+   * - 4
+     - A code picked from table predictions inherits the interpolation error, up to about 12 % in weak inversion, which is wider than a window of a few percent.
+     - medium
+     - Each bench simulates all eight codes at its corner on the netlist it is given, picks with the trim procedure and simulates the chosen code again. The predicted code and GBW error are printed beside the result.
+     - ``tclsh bench/run.tcl ac`` in the sign-off run makes the simulated pick now. trim_code_pred and gbw_pred_err_pct come in step 4 (Sizer), and the check of the interpolation against a second simulation in step 3 (Characteriser).
+   * - 5
+     - At the cold corners the degeneration devices drop only 5 to 40 mV, below the first VDS point of 50 mV, so the reader refuses the lookup and the SKY130 sizing cannot finish.
+     - medium
+     - The tables start with VDS points of 0, 5, 10, 20, 35, 50 and 75 mV, and inverse lookups skip VDS = 0.
+     - Reader test with a cold-corner drop under 50 mV in step 3 (Characteriser). Not built yet.
+   * - 6
+     - A SKY130 table on the planned grid comes to about 350 kB, which is over the 250 kB cap.
+     - low
+     - Numbers keep five significant digits, and the caps are 400 kB per table and 12 MB for all tables.
+     - Reader test with a table just over the cap, which must be refused, in step 3 (Characteriser). Not built yet.
+   * - 7
+     - The quarter-width input nMOS planted in the design source is sized away by the sizer or makes it stop, and a crash does not count as a catch.
+     - high
+     - We plant the fault in nantic/emit.tcl after the sizes are read, in the dict of drawn sizes that both the netlist and the layout are written from. The fault is caught on the schematic, where spec:ugf fails at ss_n40 with 12.9 MHz at code 7 against 25.6 MHz.
+     - The sign-off fault run of input_nmos_quarter_width, which must fail spec:ugf. The sizer that writes its best design on negative margins comes in step 4 (Sizer).
+   * - 8
+     - Binary starving devices give equal steps in hertz, so a 2 % step limits the span to 1.62 while the ring spreads about 2 over the corners. Successive approximation also truncates, and the swapped-sense FSM can stop a ring that has no base device, which voids the run.
+     - medium
+     - The oscillator trim is sized for span from the nine-corner spread plus 10 %, with an always-on base starving device and one rounding window at the end of the search. A stopped ring prints freq_err_pct = -100.
+     - cal bench at nine corners, the stand-alone FSM test and the swapped-sense fault failing spec:cal_freq, all in the later clock generator step. Not built yet.
+   * - 9
+     - The calibration transient of about 2,000 oscillator periods through d_cosim dominates the CI time, and its 27 to 36 runs had no budget.
+     - low
+     - One run is timed on the schematic before all corners are enabled, and a run must stay under 3 minutes.
+     - .ci/run prints the CI time now. The recorded timing belongs to the later clock generator step.
+
+.. list-table:: Second reading of the plan
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The ladder is fitted at nine corners, so a die between two of them can see a step W(c+1)/W(c) wider than its window. No code then meets both 25.6 MHz and 60 uA.
+     - medium
+     - Partly handled. The steps stay below the narrowest hot window (about 1.7 to 1.9 in width at 125 C in the schematic sweep, against steps of at most 1.34), and sign-off adds rows at 0 C and 75 C. Process points between tt, ss and ff are not simulated, because the kit has only those three.
+     - Extracted sign-off run at nine corners together with the ugf and current rows at 0 C and 75 C.
+   * - 11
+     - phi12 and phi34 can overlap, or fail to cover their phases, while gap_min_ns over phi1 to phi4 still passes.
+     - high
+     - The phases bench takes the phi12 and phi34 gaps into gap_min_ns and prints a negative gap_min_ns when cover_ok is false.
+     - phases bench in the later clock generator step, whose description carries this rule. Not built yet, and the row stands in signoff/pending.
+   * - 12
+     - The trim picks the best code even when no code meets both limits, and the mc bench prints only ugf, so Monte Carlo passes samples that draw more than 60 uA.
+     - high
+     - The mc bench also measures current, gain and phase margin at the chosen code and prints ugf_mhz = 0 for a sample that misses any of them.
+     - mc bench in a later step. Not built yet, and the row stands in signoff/pending.
+   * - 13
+     - The phase lengths follow the duty cycle of the ring, which nothing sets or measures, so one phase can come out shorter than the one used to judge settling.
+     - medium
+     - The ring starves pull-up and pull-down equally, and the phases bench measures all four phase lengths at the calibrated code and prints a failing gap_min_ns if any is shorter than the settling phase.
+     - phases bench in the later clock generator step. Not built yet, and the row stands in signoff/pending.

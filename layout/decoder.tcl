@@ -1,0 +1,257 @@
+# Thermometer decoder of the amplifier, drawn flat at transistor level
+
+namespace eval ::invamp_layout {
+    variable height_limit 7.5
+}
+
+proc ::invamp_layout::snap {value} {
+    return [expr {double(round($value * 1000.0)) / 1000.0}]
+}
+
+proc ::invamp_layout::snap_up {value} {
+    return [expr {ceil($value / 0.01 - 1e-9) * 0.01}]
+}
+
+# Magic draws a via with its enclosure included, so the via1 cut of 0.15 um
+# is painted 0.26 um wide and the via2 cut of 0.2 um is painted 0.28 um wide.
+proc ::invamp_layout::via1 {x y} {
+    ::paint::crect via1 $x $y 0.26 0.26
+    ::paint::crect m1 $x $y 0.32 0.32
+    ::paint::crect m2 $x $y 0.26 0.32
+}
+
+proc ::invamp_layout::via2 {x y} {
+    ::paint::crect via2 $x $y 0.28 0.28
+    ::paint::crect m2 $x $y 0.28 0.37
+    ::paint::crect m3 $x $y 0.33 0.33
+}
+
+# Poly contact with its pads long along y, so that it fits beside the output
+# li column of a gate
+proc ::invamp_layout::pcontact {x y} {
+    ::paint::crect poly $x $y 0.27 0.33
+    ::paint::crect pc $x $y 0.17 0.17
+    ::paint::crect li $x $y 0.17 0.34
+}
+
+# Input poly from li up to a metal3 track
+proc ::invamp_layout::stack {x y} {
+    pcontact $x $y
+    ::paint::crect mcon $x $y 0.17 0.17
+    via1 $x $y
+    via2 $x $y
+}
+
+# Tap strip and its rail. The tap stays 0.18 um inside the ends so that its
+# implant and well stay inside the block.
+proc ::invamp_layout::tap {diffusion contact x1 x2 rail centre} {
+    ::paint::rect $diffusion [expr {$x1 + 0.18}] [expr {$centre - 0.165}] \
+        [expr {$x2 - 0.18}] [expr {$centre + 0.165}]
+    foreach layer [list $contact mcon] {
+        ::paint::rect $layer [expr {$x1 + 0.38}] [expr {$centre - 0.085}] \
+            [expr {$x2 - 0.38}] [expr {$centre + 0.085}]
+    }
+    ::paint::rect li [expr {$x1 + 0.28}] [expr {$centre - 0.125}] \
+        [expr {$x2 - 0.28}] [expr {$centre + 0.125}]
+    ::paint::rect m1 $x1 [expr {$rail - 0.24}] $x2 [expr {$rail + 0.24}]
+}
+
+proc ::invamp_layout::decoder {X0 Y0} {
+    variable height_limit
+    set drawn [::nantic::emit::drawn sky130]
+    set logic [dict get $drawn logic]
+    set gates [dict get $drawn gates]
+    set wn [dict get $logic wn]
+    set wp [dict get $logic wp]
+    set length [dict get $logic l]
+
+    # Horizontal plan
+    set pitch [snap_up [expr {max(0.70, $length + 0.28)}]]
+    set overhang 0.145
+    set island_space 0.27
+    set margin 0.18
+
+    # Vertical plan, relative to Y0
+    set vss_centre 0.24
+    set vss_tap 0.29
+    set yn0 0.73
+    set yn1 [expr {$yn0 + $wn}]
+    set strap_n [expr {$yn1 + 0.295}]
+    set local [expr {$strap_n + 0.425}]
+    set tracks {}
+    set track [expr {$local + 0.51}]
+    foreach bit {0 1 2} {
+        lappend tracks $track
+        set track [expr {$track + 0.65}]
+    }
+    set strap_p [expr {[lindex $tracks end] + 0.425}]
+    set yp0 [expr {$strap_p + 0.295}]
+    set yp1 [expr {$yp0 + $wp}]
+    set vdd_tap [expr {$yp1 + 0.27 + 0.165}]
+    set height [snap [expr {$vdd_tap + 0.29}]]
+    set vdd_centre [expr {$height - 0.24}]
+    if {$height > $height_limit} {
+        error "decoder height $height um exceeds $height_limit um"
+    }
+    set yn_contact [expr {($yn0 + $yn1) / 2.0}]
+    set yp_contact [expr {($yp0 + $yp1) / 2.0}]
+
+    # Gate placement and net checks
+    set outputs {}
+    foreach gate $gates {
+        lappend outputs [lindex $gate 1]
+    }
+    set placed {}
+    set x [expr {$margin + $overhang}]
+    set index 0
+    foreach gate $gates {
+        lassign $gate type output inputs
+        set topology [::nantic::emit::gate_nets $type $index]
+        set count [dict get $topology inputs]
+        if {[llength $inputs] != $count} {
+            error "gate $index ($type) has [llength $inputs] inputs, $count expected"
+        }
+        set contacts {}
+        for {set contact 0} {$contact <= $count} {incr contact} {
+            lappend contacts [expr {$x + $contact * $pitch}]
+        }
+        set local_inputs 0
+        foreach input $inputs {
+            if {![regexp {^trim[0-2]$} $input]} {
+                if {[lsearch -exact $outputs $input] != $index - 1} {
+                    error "gate $index ($type): input $input must come from the gate just left of it"
+                }
+                incr local_inputs
+            }
+        }
+        if {$local_inputs > 1} {
+            error "gate $index ($type) has $local_inputs inputs from other gates, at most 1 can be routed"
+        }
+        if {![regexp {^enb?[1-7]$} $output]} {
+            set next [lindex $gates [expr {$index + 1}]]
+            if {$output ni [lindex $next 2]} {
+                error "gate $index ($type): inner net $output must feed the gate just right of it"
+            }
+        }
+        lappend placed [dict create type $type output $output inputs $inputs \
+            topology $topology contacts $contacts]
+        set x [expr {[lindex $contacts end] + 2 * $overhang + $island_space}]
+        incr index
+    }
+    set width [snap [expr {$x - $island_space - $overhang + $margin}]]
+
+    # Rails and taps
+    set x1 $X0
+    set x2 [expr {$X0 + $width}]
+    tap psd psc $x1 $x2 [expr {$Y0 + $vss_centre}] [expr {$Y0 + $vss_tap}]
+    tap nsd nsc $x1 $x2 [expr {$Y0 + $vdd_centre}] [expr {$Y0 + $vdd_tap}]
+    ::paint::rect nwell $x1 [expr {$Y0 + $yp0 - 0.18}] \
+        $x2 [expr {$Y0 + $vdd_tap + 0.165 + 0.18}]
+
+    # Input tracks
+    set trim {}
+    foreach track $tracks {
+        ::paint::rect m3 $x1 [expr {$Y0 + $track - 0.165}] $x2 [expr {$Y0 + $track + 0.165}]
+        lappend trim [snap [expr {$Y0 + $track}]]
+    }
+
+    # Gates
+    set enb {}
+    set en {}
+    set previous_output {}
+    foreach gate $placed {
+        set contacts [lmap contact [dict get $gate contacts] {expr {$X0 + $contact}}]
+        set rows [dict get $gate topology rows]
+        set output_x [lindex $contacts end]
+        set left [expr {[lindex $contacts 0] - $overhang}]
+        set right [expr {$output_x + $overhang}]
+
+        # Diffusion and contacts
+        foreach row {n p} diffusion {ndiff pdiff} contact_type {ndc pdc} \
+                bottom [list $yn0 $yp0] top [list $yn1 $yp1] {
+            set y0 [expr {$Y0 + $bottom}]
+            set y1 [expr {$Y0 + $top}]
+            ::paint::rect $diffusion $left $y0 $right $y1
+            set nets [dict get $rows $row]
+            set shared {}
+            set last [expr {[llength $nets] - 1}]
+            for {set position 0} {$position <= $last} {incr position} {
+                set net [lindex $nets $position]
+                set contact_x [lindex $contacts $position]
+                ::paint::dcontact $contact_type $contact_x [expr {$y0 + 0.04}] [expr {$y1 - 0.04}]
+                switch -exact -- $net {
+                    VSS {
+                        ::paint::rect li [expr {$contact_x - 0.085}] [expr {$Y0 + $vss_tap}] \
+                            [expr {$contact_x + 0.085}] [expr {$y0 + 0.04}]
+                    }
+                    VDD {
+                        ::paint::rect li [expr {$contact_x - 0.085}] [expr {$y1 - 0.04}] \
+                            [expr {$contact_x + 0.085}] [expr {$Y0 + $vdd_tap}]
+                    }
+                    Y {
+                        if {$position != $last} {
+                            lappend shared $contact_x
+                        }
+                    }
+                }
+            }
+
+            # Parallel outputs strapped in the gap
+            if {[llength $shared]} {
+                set strap [expr {$Y0 + ($row eq "n" ? $strap_n : $strap_p)}]
+                set edge [expr {$row eq "n" ? $y1 - 0.04 : $y0 + 0.04}]
+                foreach contact_x $shared {
+                    ::paint::rect li [expr {$contact_x - 0.085}] $edge \
+                        [expr {$contact_x + 0.085}] $strap
+                }
+                ::paint::rect li [expr {[lindex $shared 0] - 0.085}] [expr {$strap - 0.085}] \
+                    [expr {$output_x + 0.085}] [expr {$strap + 0.085}]
+            }
+        }
+
+        # Output column
+        ::paint::rect li [expr {$output_x - 0.085}] [expr {$Y0 + $yn1 - 0.04}] \
+            [expr {$output_x + 0.085}] [expr {$Y0 + $yp0 + 0.04}]
+
+        # Input polys
+        set column 1
+        foreach input [dict get $gate inputs] {
+            set poly_x [expr {[lindex $contacts $column] - $pitch / 2.0}]
+            ::paint::rect poly [expr {$poly_x - $length / 2.0}] [expr {$Y0 + $yn0 - 0.13}] \
+                [expr {$poly_x + $length / 2.0}] [expr {$Y0 + $yp1 + 0.13}]
+            if {[regexp {^trim([0-2])$} $input -> bit]} {
+                stack $poly_x [expr {$Y0 + [lindex $tracks $bit]}]
+            } else {
+                set y [expr {$Y0 + $local}]
+                pcontact $poly_x $y
+                ::paint::rect li [expr {$previous_output - 0.085}] [expr {$y - 0.085}] \
+                    [expr {$poly_x + 0.085}] [expr {$y + 0.085}]
+            }
+            incr column
+        }
+
+        # Outputs on metal2
+        set output [dict get $gate output]
+        if {[regexp {^enb([1-7])$} $output -> slice]} {
+            set y [expr {$Y0 + $yp_contact}]
+            ::paint::crect mcon $output_x $y 0.17 0.17
+            via1 $output_x $y
+            ::paint::rect m2 [expr {$output_x - 0.13}] [expr {$y - 0.16}] \
+                [expr {$output_x + 0.13}] [expr {$Y0 + $height}]
+            lappend enb $slice [snap $output_x]
+        } elseif {[regexp {^en([1-7])$} $output -> slice]} {
+            set y [expr {$Y0 + $yn_contact}]
+            ::paint::crect mcon $output_x $y 0.17 0.17
+            via1 $output_x $y
+            ::paint::rect m2 [expr {$output_x - 0.13}] $Y0 \
+                [expr {$output_x + 0.13}] [expr {$y + 0.16}]
+            lappend en $slice [snap $output_x]
+        }
+        set previous_output $output_x
+    }
+
+    return [dict create width $width height $height trim $trim track_width 0.33 \
+        enb [lsort -stride 2 -integer $enb] en [lsort -stride 2 -integer $en] \
+        vdd [list [snap [expr {$Y0 + $height - 0.48}]] [snap [expr {$Y0 + $height}]]] \
+        vss [list [snap $Y0] [snap [expr {$Y0 + 0.48}]]]]
+}

@@ -1,0 +1,3 @@
+[[spec]]
+figure = "ac.gain_db"
+min = 30
