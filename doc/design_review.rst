@@ -20,7 +20,7 @@ This is our table of the design review of the plan, with each failing case, what
    * - 2
      - A binary ladder has its largest relative step at code 0. Once the node is a little above 3 pF, no base on SKY130 gives both the span and the small step that tt_125 needs.
      - high
-     - Three trim bits drive a thermometer decoder for seven trim slices beside a base slice, and the slice sizes are free. We draw a base of 3 fingers and slices of 1, 1, 1, 1, 2, 2 and 3 fingers, so the codes enable 3, 4, 5, 6, 7, 9, 11 and 14 fingers.
+     - Three trim bits drive a thermometer decoder for seven trim slices beside a base slice, and the slice sizes are free. We draw a base of 3 fingers and slices of 1, 1, 1, 1, 2, 2 and 4 fingers, so the codes enable 3, 4, 5, 6, 7, 9, 11 and 15 fingers.
      - Extracted sign-off run at all nine corners. The sizer that places the widths from the windows comes in step 4 (Sizer).
    * - 3
      - DC gain and phase margin hardly move with the code, so a score on the smallest margin ties on gain. The tie then falls to the lowest current, a code just above 25.6 MHz that fails after extraction.
@@ -45,7 +45,7 @@ This is our table of the design review of the plan, with each failing case, what
    * - 7
      - The quarter-width input nMOS planted in the design source is sized away by the sizer or makes it stop, and a crash does not count as a catch.
      - high
-     - We plant the fault in nantic/emit.tcl after the sizes are read, in the dict of drawn sizes that both the netlist and the layout are written from. The fault is caught on the schematic, where spec:ugf fails at ss_n40 with 12.9 MHz at code 7 against 25.6 MHz.
+     - We plant the fault in nantic/emit.tcl after the sizes are read, in the dict of drawn sizes that both the netlist and the layout are written from. In the sign-off fault run on the extracted layout, spec:ugf fails at ss_n40 with 13.6 MHz at code 7 against 25.6 MHz.
      - The sign-off fault run of input_nmos_quarter_width, which must fail spec:ugf. The sizer that writes its best design on negative margins comes in step 4 (Sizer).
    * - 8
      - Binary starving devices give equal steps in hertz, so a 2 % step limits the span to 1.62 while the ring spreads about 2 over the corners. Successive approximation also truncates, and the swapped-sense FSM can stop a ring that has no base device, which voids the run.
@@ -76,14 +76,14 @@ This is our table of the design review of the plan, with each failing case, what
      - phi12 and phi34 can overlap, or fail to cover their phases, while gap_min_ns over phi1 to phi4 still passes.
      - high
      - The phases bench takes the phi12 and phi34 gaps into gap_min_ns and prints a negative gap_min_ns when cover_ok is false.
-     - phases bench in the later clock generator step, whose description carries this rule. Not built yet, and the row stands in signoff/pending.
+     - phases bench in the later clock generator step, whose description carries this rule. Not built yet, and the rule stands in the clock generator rows of signoff/pending.
    * - 12
      - The trim picks the best code even when no code meets both limits, and the mc bench prints only ugf, so Monte Carlo passes samples that draw more than 60 uA.
      - high
-     - The mc bench also measures current, gain and phase margin at the chosen code and prints ugf_mhz = 0 for a sample that misses any of them.
-     - mc bench in a later step. Not built yet, and the row stands in signoff/pending.
+     - Fixed. The mc bench also measures current, gain and phase margin at the chosen code, judges them against the rows of the limits file and prints ugf_mhz = 0 for a sample that misses any of them.
+     - tests/bench.test (current just inside and just past 60 uA, gain under 30 dB, on a single-pole model) and the mc_ugf row of the sign-off run, 40 mismatch samples at tt_27.
    * - 13
      - The phase lengths follow the duty cycle of the ring, which nothing sets or measures, so one phase can come out shorter than the one used to judge settling.
      - medium
      - The ring starves pull-up and pull-down equally, and the phases bench measures all four phase lengths at the calibrated code and prints a failing gap_min_ns if any is shorter than the settling phase.
-     - phases bench in the later clock generator step. Not built yet, and the row stands in signoff/pending.
+     - phases bench in the later clock generator step. Not built yet, and the rule stands in the clock generator rows of signoff/pending.

@@ -142,4 +142,13 @@ test trim-parse-extra {a line with too many fields is refused} -body {
     nantic::trim::parse "3 25.6 40 tt spare"
 } -returnCodes error -match glob -result {trim: line 1 *'3 25.6 40 tt spare'}
 
+test trim-integers {whole-number results and limits give real margins} -body {
+    set results {}
+    foreach code {0 1 2 3 4 5 6 7} ugf {20 24 27 30 33 36 39 42} idd {40 45 50 55 58 62 66 70} {
+        lappend results [dict create code $code ugf_mhz $ugf idd_ua $idd]
+    }
+    set choice [nantic::trim::pick $results -ugf_min 25 -idd_max 60]
+    list [dict get $choice code] [format %.4f [dict get $choice margins 3 current]]
+} -result {3 0.0870}
+
 cleanupTests

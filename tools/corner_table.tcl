@@ -1,7 +1,8 @@
-# Corner table of a sign-off run: tclsh tools/corner_table.tcl RUN_FOLDER LIMITS
+# Corner table of a sign-off run: tclsh tools/corner_table.tcl ?-where GLOB? RUN_FOLDER LIMITS ?ROW ...?
 #
 # Reads spec/values.csv and the ac logs of a signoff run folder and prints a
-# Markdown table of every ac row at every corner with its margin to the limit.
+# Markdown table of the rows (by default the four ac rows) at every corner with
+# the chosen trim code and the margin to each limit.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require nantic
@@ -45,12 +46,12 @@ proc trim_code {folder where} {
 # Margin to the limit in percent, positive where the row is met
 proc margin {row value} {
     if {[dict exists $row min]} {
-        return [expr {100.0 * ($value / [dict get $row min] - 1)}]
+        return [expr {100.0 * (double($value) / [dict get $row min] - 1)}]
     }
-    return [expr {100.0 * (1 - $value / [dict get $row max])}]
+    return [expr {100.0 * (1 - double($value) / [dict get $row max])}]
 }
 
-proc corner_table {folder limits rows} {
+proc corner_table {folder limits rows {where_glob *}} {
     set values [read_values [file join $folder spec values.csv]]
     set spec [nantic::spec::limits $limits]
     set header "| corner | code |"
@@ -62,6 +63,9 @@ proc corner_table {folder limits rows} {
     }
     set lines [list $header $rule]
     foreach where [dict keys [dict get $values [lindex $rows 0]]] {
+        if {![string match $where_glob $where]} {
+            continue
+        }
         set line "| $where | [trim_code $folder $where] |"
         foreach name $rows {
             if {![dict exists $values $name $where]} {
@@ -76,10 +80,21 @@ proc corner_table {folder limits rows} {
 }
 
 if {[info script] eq $argv0} {
-    lassign $argv folder limits
+    set where_glob *
+    if {[lindex $argv 0] eq "-where"} {
+        set where_glob [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    set rows [lassign $argv folder limits]
     if {$folder eq "" || $limits eq ""} {
-        puts stderr "usage: tclsh tools/corner_table.tcl RUN_FOLDER LIMITS"
+        puts stderr "usage: tclsh tools/corner_table.tcl ?-where GLOB? RUN_FOLDER LIMITS ?ROW ...?"
         exit 2
     }
-    puts [corner_table $folder $limits {dc_gain ugf phase_margin supply_current}]
+    if {[llength $rows] == 0} {
+        set rows {dc_gain ugf phase_margin supply_current}
+    }
+    if {[catch {puts [corner_table $folder $limits $rows $where_glob]} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
