@@ -12,34 +12,12 @@ proc ::invamp_layout::snap_up {value} {
     return [expr {ceil($value / 0.01 - 1e-9) * 0.01}]
 }
 
-# Magic draws a via with its enclosure included, so the via1 cut of 0.15 um
-# is painted 0.26 um wide and the via2 cut of 0.2 um is painted 0.28 um wide.
-proc ::invamp_layout::via1 {x y} {
-    ::paint::crect via1 $x $y 0.26 0.26
-    ::paint::crect m1 $x $y 0.32 0.32
-    ::paint::crect m2 $x $y 0.26 0.32
-}
-
-proc ::invamp_layout::via2 {x y} {
-    ::paint::crect via2 $x $y 0.28 0.28
-    ::paint::crect m2 $x $y 0.28 0.37
-    ::paint::crect m3 $x $y 0.33 0.33
-}
-
-# Poly contact with its pads long along y, so that it fits beside the output
-# li column of a gate
-proc ::invamp_layout::pcontact {x y} {
-    ::paint::crect poly $x $y 0.27 0.33
-    ::paint::crect pc $x $y 0.17 0.17
-    ::paint::crect li $x $y 0.17 0.34
-}
-
 # Input poly from li up to a metal3 track
 proc ::invamp_layout::stack {x y} {
-    pcontact $x $y
+    ::paint::pcontact $x $y
     ::paint::crect mcon $x $y 0.17 0.17
-    via1 $x $y
-    via2 $x $y
+    ::paint::via1 $x $y 0
+    ::paint::via2 $x $y 0
 }
 
 # Tap strip and its rail. The tap stays 0.18 um inside the ends so that its
@@ -223,7 +201,7 @@ proc ::invamp_layout::decoder {X0 Y0} {
                 stack $poly_x [expr {$Y0 + [lindex $tracks $bit]}]
             } else {
                 set y [expr {$Y0 + $local}]
-                pcontact $poly_x $y
+                ::paint::pcontact $poly_x $y
                 ::paint::rect li [expr {$previous_output - 0.085}] [expr {$y - 0.085}] \
                     [expr {$poly_x + 0.085}] [expr {$y + 0.085}]
             }
@@ -235,14 +213,14 @@ proc ::invamp_layout::decoder {X0 Y0} {
         if {[regexp {^enb([1-7])$} $output -> slice]} {
             set y [expr {$Y0 + $yp_contact}]
             ::paint::crect mcon $output_x $y 0.17 0.17
-            via1 $output_x $y
+            ::paint::via1 $output_x $y 0
             ::paint::rect m2 [expr {$output_x - 0.13}] [expr {$y - 0.16}] \
                 [expr {$output_x + 0.13}] [expr {$Y0 + $height}]
             lappend enb $slice [snap $output_x]
         } elseif {[regexp {^en([1-7])$} $output -> slice]} {
             set y [expr {$Y0 + $yn_contact}]
             ::paint::crect mcon $output_x $y 0.17 0.17
-            via1 $output_x $y
+            ::paint::via1 $output_x $y 0
             ::paint::rect m2 [expr {$output_x - 0.13}] $Y0 \
                 [expr {$output_x + 0.13}] [expr {$y + 0.16}]
             lappend en $slice [snap $output_x]

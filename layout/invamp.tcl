@@ -27,9 +27,7 @@ proc ::invamp_layout::stub {type x y1 y2} {
 proc ::invamp_layout::enable_gate {x length y1 y2 ypc} {
     paint::rect poly [expr {$x - $length / 2.0}] [expr {min($y1, $ypc)}] \
         [expr {$x + $length / 2.0}] [expr {max($y2, $ypc)}]
-    paint::crect poly $x $ypc 0.27 0.33
-    paint::crect pc $x $ypc 0.17 0.17
-    paint::crect li $x $ypc 0.17 0.33
+    paint::pcontact $x $ypc
 }
 
 proc ::invamp_layout::draw {kit} {

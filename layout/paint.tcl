@@ -32,11 +32,12 @@ proc ::paint::dcontact {type x y1 y2} {
     rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
 }
 
-# Poly contact with its poly and li pads, long side along x
+# Poly contact with its poly and li pads, long side along y so that it fits
+# between the contact columns of a gate
 proc ::paint::pcontact {x y} {
-    crect poly $x $y 0.33 0.27
+    crect poly $x $y 0.27 0.33
     crect pc $x $y 0.17 0.17
-    crect li $x $y 0.33 0.17
+    crect li $x $y 0.17 0.34
 }
 
 # li to metal1
