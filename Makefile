@@ -10,6 +10,8 @@ SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
 all: netlist layout
 
+include char.mk
+
 netlist: build/sky130/invamp.spice
 
 layout: build/sky130/invamp.gds
@@ -29,7 +31,7 @@ unit:
 signoff: all
 	signoff run signoff/invamp_sky130.toml
 
-test: unit signoff
+test: unit char-check signoff
 
 clean:
 	rm -rf build

@@ -164,9 +164,8 @@ proc ::nantic::char::circuit {kit device process temperature length} {
 # The capacitances are op values, summed to the total seen at the terminal. BSIM4
 # reports cgg and cdd of the intrinsic charge only, so the gate adds the overlaps
 # cgso, cgdo and cgbo and the drain adds cgdo and the junction capbd. PSP keeps
-# the overlaps in cgsol and cgdol and the drain junction in cjd. Against an AC
-# measurement at 1 MHz the sums agree within 1 %, except the SG13G2 nMOS drain,
-# which the AC run puts up to 6 % higher at L = 0.13 um in strong inversion.
+# the overlaps in cgsol and cgdol and the drain junction in cjd. How far the sums
+# lie from an AC measurement at 1 MHz is in doc/characteriser.md (tools/char_agreement.tcl).
 proc ::nantic::char::op_lines {device} {
     return [list \
         "let cgg_sum = [sum $device gate]" \
@@ -329,8 +328,10 @@ proc ::nantic::char::rows {kit name data} {
                     if {abs($sign * $gate - $vgs) > 1e-6} {
                         error "char: line $index of $data is at VGS = $gate, not [expr {$sign * $vgs}]"
                     }
+                    # The drain current at VDS = 0 is zero by symmetry, and what
+                    # ngspice prints there is solver noise near 1e-24 A.
                     lappend rows [list $length $vgs $vds $vsb \
-                        [expr {$id / $width_m}] \
+                        [expr {$vds <= 0 ? 0 : $id / $width_m}] \
                         [ratio $vds $gm $id] \
                         [ratio $vds $gm $gds] \
                         [expr {$cgg / $width_m}] [expr {$cdd / $width_m}]]
@@ -358,7 +359,8 @@ proc ::nantic::char::all_numbers {fields} {
     return 1
 }
 
-# Five significant digits, exponent without padding
+# Five significant digits, written short: no leading zero and no exponent padding,
+# which keeps a SKY130 table under 400 kB
 proc ::nantic::char::number {value} {
     if {$value eq "nan"} {
         return nan
@@ -366,6 +368,7 @@ proc ::nantic::char::number {value} {
     set text [format %.5g $value]
     regsub {e([-+])0*(\d)} $text {e\1\2} text
     regsub {e\+} $text e text
+    regsub {^(-?)0\.} $text {\1.} text
     return $text
 }
 

@@ -1,0 +1,46 @@
+# gm/ID tables, included by the Makefile
+
+CHAR_DEVICES_sky130 := nfet_01v8 pfet_01v8
+CHAR_DEVICES_sg13g2 := sg13_lv_nmos sg13_lv_pmos
+CHAR_KIT_sky130 := sky130
+CHAR_KIT_sg13g2 := ihp-sg13g2
+CHAR_CORNERS := tt_n40 tt_27 tt_125 ss_n40 ss_27 ss_125 ff_n40 ff_27 ff_125
+CHAR_TABLE_DIR := tests/cases/char
+CHAR_CHECK_DIR := build/char-check
+CHAR_CHECK_TABLES := sky130/nfet_01v8_tt_27 sg13g2/sg13_lv_nmos_tt_27
+
+CHAR_TABLES := $(foreach build,sky130 sg13g2,$(foreach device,$(CHAR_DEVICES_$(build)),\
+	$(foreach corner,$(CHAR_CORNERS),$(CHAR_TABLE_DIR)/$(build)/$(device)_$(corner).tsv)))
+
+# Included ahead of the first rule of the Makefile, so keep its default goal
+CHAR_SAVED_GOAL := $(.DEFAULT_GOAL)
+
+# One rule a table: build folder, device, corner
+define CHAR_RULE
+$(CHAR_TABLE_DIR)/$(1)/$(2)_$(3).tsv:
+	tclsh tools/char.tcl $(CHAR_KIT_$(1)) $(2) $(3) $$@ build/char/$(1)/$(2)_$(3)
+
+$(CHAR_CHECK_DIR)/$(1)/$(2)_$(3).tsv:
+	tclsh tools/char.tcl $(CHAR_KIT_$(1)) $(2) $(3) $$@ $(CHAR_CHECK_DIR)/$(1)/$(2)_$(3)
+
+char-check-$(1)-$(2)_$(3): $(CHAR_CHECK_DIR)/$(1)/$(2)_$(3).tsv
+	tclsh tools/char_compare.tcl $(CHAR_TABLE_DIR)/$(1)/$(2)_$(3).tsv $$<
+endef
+
+$(foreach build,sky130 sg13g2,$(foreach device,$(CHAR_DEVICES_$(build)),\
+	$(foreach corner,$(CHAR_CORNERS),$(eval $(call CHAR_RULE,$(build),$(device),$(corner))))))
+
+CHAR_CHECKS := $(foreach table,$(CHAR_CHECK_TABLES),char-check-$(subst /,-,$(table)))
+
+# Tables are remade on every call: their inputs are the kits under PDK_ROOT and ngspice
+.PHONY: char char-check char-plots $(CHAR_TABLES) $(CHAR_CHECK_TABLES:%=$(CHAR_CHECK_DIR)/%.tsv) $(CHAR_CHECKS)
+
+char: $(CHAR_TABLES)
+
+char-check: $(CHAR_CHECKS)
+
+# Designer plots of the committed tables
+char-plots:
+	tclsh tools/char_plots.tcl $(CHAR_TABLE_DIR) build/char-plots doc/char
+
+.DEFAULT_GOAL := $(CHAR_SAVED_GOAL)
