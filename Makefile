@@ -6,20 +6,37 @@ export PDK_ROOT
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all netlist layout test unit signoff clean
+.PHONY: all size netlist layout prediction test unit signoff clean
 
-all: netlist layout
+all: size netlist layout
+
+size: build/sky130/invamp_sizes.dict build/sg13g2/invamp_sizes.dict
 
 include char.mk
 
-netlist: build/sky130/invamp.spice
+netlist: build/sky130/invamp.spice build/sg13g2/invamp.spice
 
 layout: build/sky130/invamp.gds
 
-build/sky130/invamp.spice: $(SOURCES)
+TABLES := $(wildcard tests/cases/char/*/*.tsv)
+
+build/sky130/invamp_sizes.dict: $(SOURCES) tools/size.tcl $(TABLES)
+	mkdir -p build/sky130
+	tclsh tools/size.tcl sky130 build/sky130 > build/sky130/size.log 2>&1 || { cat build/sky130/size.log; exit 1; }
+	tail -12 build/sky130/size.log
+
+build/sg13g2/invamp_sizes.dict: $(SOURCES) tools/size.tcl $(TABLES)
+	mkdir -p build/sg13g2
+	tclsh tools/size.tcl ihp-sg13g2 build/sg13g2 > build/sg13g2/size.log 2>&1 || { cat build/sg13g2/size.log; exit 1; }
+	tail -12 build/sg13g2/size.log
+
+build/sky130/invamp.spice: $(SOURCES) build/sky130/invamp_sizes.dict
 	tclsh tools/emit.tcl sky130 build/sky130
 
-build/sky130/invamp.gds: $(SOURCES) layout/invamp.tcl layout/decoder.tcl layout/paint.tcl
+build/sg13g2/invamp.spice: $(SOURCES) build/sg13g2/invamp_sizes.dict
+	tclsh tools/emit.tcl ihp-sg13g2 build/sg13g2
+
+build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict layout/invamp.tcl layout/decoder.tcl layout/paint.tcl
 	mkdir -p build/sky130
 	cd build/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/invamp.tcl sky130 invamp.gds > layout.log 2>&1 \
 		|| { tail -20 layout.log; exit 1; }
@@ -28,10 +45,14 @@ build/sky130/invamp.gds: $(SOURCES) layout/invamp.tcl layout/decoder.tcl layout/
 unit:
 	tclsh tests/all.tcl
 
+prediction: netlist
+	tclsh tools/prediction.tcl sky130
+	tclsh tools/prediction.tcl ihp-sg13g2
+
 signoff: all
 	signoff run signoff/invamp_sky130.toml
 
-test: unit char-check signoff
+test: unit char-check prediction signoff
 
 clean:
 	rm -rf build

@@ -32,10 +32,13 @@ $(foreach build,sky130 sg13g2,$(foreach device,$(CHAR_DEVICES_$(build)),\
 
 CHAR_CHECKS := $(foreach table,$(CHAR_CHECK_TABLES),char-check-$(subst /,-,$(table)))
 
-# Tables are remade on every call: their inputs are the kits under PDK_ROOT and ngspice
-.PHONY: char char-check char-plots $(CHAR_TABLES) $(CHAR_CHECK_TABLES:%=$(CHAR_CHECK_DIR)/%.tsv) $(CHAR_CHECKS)
+# The tables are remade on every call of char, because their inputs are the
+# kits under PDK_ROOT and ngspice. They are not phony, so that the sizer can
+# depend on them without remaking them.
+.PHONY: char char-check char-plots $(CHAR_CHECK_TABLES:%=$(CHAR_CHECK_DIR)/%.tsv) $(CHAR_CHECKS)
 
-char: $(CHAR_TABLES)
+char:
+	$(MAKE) --always-make $(CHAR_TABLES)
 
 char-check: $(CHAR_CHECKS)
 

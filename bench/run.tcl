@@ -42,12 +42,32 @@ proc trimmed {} {
     return [list $code [nantic::bench::loopgain $folder chosen $includes $vdd $code]]
 }
 
-proc ac {} {
+proc ac {{predictions ""}} {
     lassign [trimmed] code figures
     foreach name {gain_db ugf_mhz pm_deg idd_ua} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
     puts "trim_code = $code"
+    if {$predictions ne ""} {
+        predicted $predictions $code [dict get $figures ugf_mhz]
+    }
+}
+
+# The sizer's code for this corner, and the error of its GBW at the code that
+# the simulation chose. The tables hold three temperatures only, so a run at
+# another temperature has no prediction.
+proc predicted {path code ugf_mhz} {
+    set corner [setting SIGNOFF_CORNER]
+    lassign [nantic::char::parse_corner $corner] process temperature
+    set temp [setting SIGNOFF_TEMP]
+    if {abs($temp - $temperature) > 1e-6} {
+        puts "no prediction at $temp C"
+        return
+    }
+    set table [nantic::prediction::read $path]
+    puts "trim_code_pred = [nantic::prediction::picked $table $corner]"
+    set predicted [dict get $table $corner $code ugf_mhz]
+    puts "gbw_pred_err_pct = [format %.4g [expr {100.0 * abs($predicted - $ugf_mhz) / $ugf_mhz}]]"
 }
 
 # A mismatch sample counts only if its chosen code meets every ac row, so a
@@ -72,10 +92,14 @@ proc mc {limits} {
     }
 }
 
-set usage "usage: tclsh bench/run.tcl ac | mc LIMITS"
+set usage "usage: tclsh bench/run.tcl ac ?PREDICTIONS? | mc LIMITS"
 switch -exact -- [lindex $argv 0] {
     ac {
-        set command ac
+        if {[llength $argv] > 2} {
+            puts stderr $usage
+            exit 2
+        }
+        set command [list ac {*}[lrange $argv 1 end]]
     }
     mc {
         if {[llength $argv] != 2} {

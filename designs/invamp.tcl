@@ -1,24 +1,34 @@
-# Sliced tri-state inverter amplifier, sizes for every kit
+# Sliced tri-state inverter amplifier, one design source for every kit
 #
 # Each slice is a set of fingers. A finger is one complete tri-state inverter
 # (Mbp, Mp, Mn, Mbn) with its own floating source nodes. Slice 0 is the base and
 # is always on, slices 1 to 7 are enabled by the thermometer decode of TRIM2..0.
-# The sizes were found by the schematic sweep in designs/sweep_invamp.tcl (see
-# doc/invamp.md).
+# tools/size.tcl searches the choices below with the gm/ID tables and writes the
+# sized design into build/KIT/invamp_sizes.dict, which sizes reads.
 
 namespace eval ::design::invamp {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kits [dict create]
 }
 
-# Widths and lengths in um. The input nMOS finger is 1.7 um wide so that the
-# quarter-width fault of the emitter still lands on a model bin (0.42 um).
+# Input nMOS finger width: a quarter of it must still be a legal device width
+# (0.42 um for nfet_01v8, 0.15 um for sg13_lv_nmos), so that the quarter-width
+# fault simulates. Lengths in um, the load in pF and the wiring allowance in fF.
 dict set ::design::invamp::kits sky130 {
-    input       {l 0.5 wn 1.7 wp 5.1}
-    degeneration {l 0.15}
-    slices      {3 1 1 1 1 2 2 4}
-    order       {5 7 0 6 7 1 2 0 3 4 7 6 0 7 5}
+    finger      {wn 1.7}
+    search      {l {0.5} ratio {2.5 3 3.5} degeneration {0.15 0.5}
+                 bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.15 wn 0.42 wp 0.84}
     load_pf     3.0
+    wiring_ff   60
+}
+dict set ::design::invamp::kits ihp-sg13g2 {
+    finger      {wn 1.0}
+    search      {l {0.5 1 2} ratio {2 3 4} degeneration {0.13 0.5}
+                 bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
+    logic       {l 0.13 wn 0.3 wp 0.6}
+    load_pf     3.0
+    wiring_ff   60
 }
 
 # Decoder: ENB_k is low when code >= k, EN_k is its inverse.
@@ -44,10 +54,32 @@ set ::design::invamp::decoder {
     {inv   en7  {enb7}}
 }
 
-proc ::design::invamp::sizes {kit} {
+proc ::design::invamp::choices {kit} {
     variable kits
     if {![dict exists $kits $kit]} {
-        error "invamp has no sizes for kit '$kit'"
+        error "invamp has no design for kit '$kit'"
     }
     return [dict get $kits $kit]
+}
+
+# Sized design: the sizer's result with the fixed choices
+proc ::design::invamp::sizes {kit} {
+    variable root
+    set choices [choices $kit]
+    set build [dict get [nantic::kit::get $kit] build]
+    set path [file join $root build $build invamp_sizes.dict]
+    if {![file isfile $path]} {
+        error "invamp on $kit is not sized yet: $path is missing (make size)"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set sized [regsub -all -line {^#.*$} $text ""]
+    foreach key {input degeneration slices order ladder} {
+        if {![dict exists $sized $key]} {
+            error "invamp on $kit: $path has no $key"
+        }
+    }
+    return [dict merge $sized [dict create logic [dict get $choices logic] \
+        load_pf [dict get $choices load_pf]]]
 }

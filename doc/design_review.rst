@@ -16,12 +16,12 @@ This is our table of the design review of the plan, with each failing case, what
      - The ac bench closes the loop through the output, so OUT carries the gate capacitance of every slice, which the sizer and the feasibility sweep left out. At SG13G2 ff_125 this shrinks the current window to about 1 uA or closes it.
      - high
      - The sizer takes C_node as the 3 pF load plus gate and drain capacitance of all slices and the wiring, and searches L, pMOS ratio and degeneration together at SG13G2 ff_125 before layout. In this step the ac bench already counts C_node, because the loop-gain probe sees the whole node, enabled and disabled slices and the extracted wiring included.
-     - tests/loopgain.test (single-pole model with a known load and input capacitance) and the extracted SKY130 sign-off run at nine corners. The sizer's C_node and its 25 % prediction check come in step 4 (Sizer), and the ff_125 search in the later SG13G2 amplifier step.
+     - tests/loopgain.test (single-pole model with a known load and input capacitance) and the extracted SKY130 sign-off run at nine corners. The sizer counts C_node in its GBW, and tools/prediction.tcl (``make prediction``) holds its gm, current and C_node within 25 % of the ngspice operating point at every corner of both kits (tests/prediction.test for the comparison). The joint search at SG13G2 ff_125 was run and found no point that meets all rows there (doc/sizer.md), so those rows stand in signoff/pending.
    * - 2
      - A binary ladder has its largest relative step at code 0. Once the node is a little above 3 pF, no base on SKY130 gives both the span and the small step that tt_125 needs.
      - high
      - Three trim bits drive a thermometer decoder for seven trim slices beside a base slice, and the slice sizes are free. We draw a base of 3 fingers and slices of 1, 1, 1, 1, 2, 2 and 4 fingers, so the codes enable 3, 4, 5, 6, 7, 9, 11 and 15 fingers.
-     - Extracted sign-off run at all nine corners. The sizer that places the widths from the windows comes in step 4 (Sizer).
+     - Extracted sign-off run at all nine corners, and the sizer, which places the ladder by the trim procedure on its predictions (tests/sizer.test).
    * - 3
      - DC gain and phase margin hardly move with the code, so a score on the smallest margin ties on gain. The tie then falls to the lowest current, a code just above 25.6 MHz that fails after extraction.
      - high
@@ -31,22 +31,22 @@ This is our table of the design review of the plan, with each failing case, what
      - A code picked from table predictions inherits the interpolation error, up to about 12 % in weak inversion, which is wider than a window of a few percent.
      - medium
      - Each bench simulates all eight codes at its corner on the netlist it is given, picks with the trim procedure and simulates the chosen code again. The predicted code and GBW error are printed beside the result.
-     - ``tclsh bench/run.tcl ac`` in the sign-off run makes the simulated pick now. trim_code_pred and gbw_pred_err_pct come in step 4 (Sizer), and the check of the interpolation against a second simulation in step 3 (Characteriser).
+     - ``tclsh bench/run.tcl ac`` in the sign-off run makes the simulated pick and prints trim_code_pred and gbw_pred_err_pct beside it, which the stretch row gbw_prediction judges. tests/char.test checks the interpolation against a second simulation off the grid.
    * - 5
      - At the cold corners the degeneration devices drop only 5 to 40 mV, below the first VDS point of 50 mV, so the reader refuses the lookup and the SKY130 sizing cannot finish.
      - medium
      - The tables start with VDS points of 0, 5, 10, 20, 35, 50 and 75 mV, and inverse lookups skip VDS = 0.
-     - Reader test with a cold-corner drop under 50 mV in step 3 (Characteriser). Not built yet.
+     - tests/char.test, a lookup at VDS = 30 mV at ss_n40.
    * - 6
      - A SKY130 table on the planned grid comes to about 350 kB, which is over the 250 kB cap.
      - low
      - Numbers keep five significant digits, and the caps are 400 kB per table and 12 MB for all tables.
-     - Reader test with a table just over the cap, which must be refused, in step 3 (Characteriser). Not built yet.
+     - tests/char.test, a table one byte over 400 kB is refused and one at the limit reads. The largest committed table has 390,588 bytes.
    * - 7
      - The quarter-width input nMOS planted in the design source is sized away by the sizer or makes it stop, and a crash does not count as a catch.
      - high
-     - We plant the fault in nantic/emit.tcl after the sizes are read, in the dict of drawn sizes that both the netlist and the layout are written from. In the sign-off fault run on the extracted layout, spec:ugf fails at ss_n40 with 13.6 MHz at code 7 against 25.6 MHz.
-     - The sign-off fault run of input_nmos_quarter_width, which must fail spec:ugf. The sizer that writes its best design on negative margins comes in step 4 (Sizer).
+     - We plant the fault in nantic/emit.tcl after the sizes are read, in the dict of drawn sizes that both the netlist and the layout are written from. In the sign-off fault run on the extracted layout, spec:ugf fails at ss_n40 with 13.0 MHz at code 7 against 25.6 MHz.
+     - The sign-off fault run of input_nmos_quarter_width, which must fail spec:ugf, and tests/sizer.test, where an impossible specification still gives a design with a negative margin.
    * - 8
      - Binary starving devices give equal steps in hertz, so a 2 % step limits the span to 1.62 while the ring spreads about 2 over the corners. Successive approximation also truncates, and the swapped-sense FSM can stop a ring that has no base device, which voids the run.
      - medium

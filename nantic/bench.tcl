@@ -152,7 +152,7 @@ proc ::nantic::bench::errors {text} {
     return $found
 }
 
-proc ::nantic::bench::run {folder name text} {
+proc ::nantic::bench::run {folder name text {environment {}}} {
     set folder [file normalize $folder]
     file mkdir $folder
     set deck [file join $folder $name.sp]
@@ -162,7 +162,11 @@ proc ::nantic::bench::run {folder name text} {
     close $channel
 
     # stdbuf keeps a message on stderr from landing inside a printed number
-    set command [list env OMP_NUM_THREADS=1 ngspice -b $deck]
+    set command [list env OMP_NUM_THREADS=1]
+    dict for {key value} $environment {
+        lappend command $key=$value
+    }
+    lappend command ngspice -b $deck
     if {[auto_execok stdbuf] ne ""} {
         set command [list stdbuf -oL {*}$command]
     }

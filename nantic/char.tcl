@@ -230,48 +230,12 @@ proc ::nantic::char::deck {kit name corner data} {
         {*}$lines .control {*}$control .endc .end] \n]\n
 }
 
-# Run
+# Run, with the kit's start file and environment
 proc ::nantic::char::simulate {kit folder name text} {
     set folder [file normalize $folder]
     file mkdir $folder
     nantic::kit::prepare_run $kit $folder
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set command [list env OMP_NUM_THREADS=1]
-    dict for {key value} [dict get [nantic::kit::get $kit] env] {
-        lappend command $key=$value
-    }
-    lappend command ngspice -b $deck
-    if {[auto_execok stdbuf] ne ""} {
-        set command [list stdbuf -oL {*}$command]
-    }
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec {*}$command >& $log} message options]
-    cd $here
-
-    set output ""
-    if {[file isfile $log]} {
-        set channel [open $log]
-        set output [read $channel]
-        close $channel
-    }
-    set problems [lrange [nantic::bench::errors $output] 0 1]
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "char: ngspice exited with status [lindex $code 2] on $deck: [join $problems {; }] (see $log)"
-        }
-        error "char: ngspice could not run on $deck: $message"
-    }
-    if {[llength $problems]} {
-        error "char: ngspice reported '[join $problems {', '}]' on $deck (see $log)"
-    }
-    return $output
+    return [nantic::bench::run $folder $name $text [dict get [nantic::kit::get $kit] env]]
 }
 
 proc ::nantic::char::default_folder {kit name corner} {

@@ -507,6 +507,18 @@ foreach kit {sky130 ihp-sg13g2} {
     } -result {0 0}
 }
 
+# Between the tabulated lengths the pfet current bends more than linear
+# interpolation in L follows, which the sizer avoids by sizing on the grid.
+test char-second-simulation-pfet-between-lengths {sky130 pfet_01v8 at L = 0.7 um agrees with ngspice within 3 %} -body {
+    set folder [file join [tcltest::temporaryDirectory] point_pfet]
+    set simulation [nantic::char::point sky130 pfet_01v8 tt_27 0.7 0.8 0.9 0 $folder]
+    set table [table sky130 pfet_01v8 tt_27]
+    set error [expr {[look $table id_w 0.7 0.8 0.9 0] / [dict get $simulation id_w] - 1}]
+    puts "second simulation sky130 pfet_01v8 tt_27 0.7 0.8 0.9 0: id_w [format %+.1f [expr {100 * $error}]] %"
+    file delete -force $folder
+    expr {abs($error) <= 0.03}
+} -result 1
+
 foreach kit [dict keys $points] {
     file delete -force [file join [tcltest::temporaryDirectory] point_$kit]
 }

@@ -6,11 +6,11 @@ The first block is the sliced tri-state inverter amplifier on SKY130. doc/invamp
 
 ## Setting up
 
-    make          # netlists and layouts in build/
-    make test     # the tcltest suite, the table check, then the sign-off of every block
+    make          # sizes, netlists and layouts in build/
+    make test     # the tcltest suite, the table and prediction checks, then the sign-off of every block
     make -j8 char # rebuild the 36 gm/ID tables in tests/cases/char
 
-`make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
+`make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
 ## Tools
 
@@ -20,7 +20,7 @@ The project needs these tools on PATH: tclsh 8.6 with tcllib, ngspice, Magic, Ne
 
 | folder | contents |
 |---|---|
-| nantic/ | the Tcl package: kits, characteriser and table reader, trim choice, netlist emitter, bench measurements |
+| nantic/ | the Tcl package: kits, characteriser and table reader, sizer, trim choice, netlist emitter, bench measurements |
 | designs/ | the design source of each block, and the first-cut sizing sweep |
 | bench/ | the command benches, run as `tclsh bench/run.tcl NAME` |
 | layout/ | Magic Tcl layout generators |

@@ -1,0 +1,121 @@
+# Sizer
+
+The sizer turns the gm/ID tables and the specification into the sizes and the trim ladder of the amplifier. It encodes the degenerated-inverter gain of *The Fully Differential Sigma Delta Modulator for Biomedical Audio Front-End Circuit*, equations 4.5 to 4.9, the unity-gain bandwidth of equation 4.10 with the node capacitance as the load, and the output swing of equation 4.14. Every small-signal value in those equations comes from the tables at the solved operating point, never from square-law formulas. The code is in nantic/sizer.tcl, and `make size` runs it as `tclsh tools/size.tcl KIT build/KIT` for both kits.
+
+## Operating point
+
+A finger is solved as the auto-zeroed inverter sees it: IN equals OUT, the nMOS and pMOS branch currents are equal, and each input device carries its degeneration drop at its source, with the body effect. For a trial trip voltage the nMOS drop is found by bisection on the current balance of Mn (VGS = VDS = trip voltage minus drop, VSB = drop) against Mbn (VGS = VDD, VDS = drop), and the pMOS drop likewise from VDD. An outer bisection on the trip voltage then balances the two branch currents. All lookups are in the tables of the corner, interpolated in VGS on ln(id_w).
+
+The degeneration devices sit in deep triode with drops of 0.4 to 11 mV, mostly below the 5 mV row where gm_id and gm_ro are undefined, so their resistance is taken from the slope of id_w in VDS over 1 mV on either side. A disabled finger carries only the leakage of its closed degeneration device, so its input device sits in weak inversion with its source floating close to the node. The sizer solves that floating source the same way and takes the finger's gate and drain capacitance there. The tables stop at VSB = 0.2 V, so the body bias of that device is held at 0.2 V.
+
+## Equations
+
+With gm, ro and Rs of each branch from the tables, the branch output resistances are RON = ron + Rsn (1 + gmn ron) and ROP = rop + Rsp (1 + gmp rop). The gain is the sum of equations 4.7 and 4.8 (equation 4.9), the output resistance is RON and ROP in parallel, and the effective transconductance is Gm = |Av| / Rout. The node carries the 3 pF load, a wiring allowance of 60 fF, cgg + cdd of the input devices of every enabled finger at its operating point and the same of every disabled finger at its floating point. GBW = N Gm / (2 pi C_node) for N enabled fingers. The swing is 2 (VDD/2 - max(drop)).
+
+### A point worked by hand
+
+SKY130 at tt_27, one finger with input L = 0.5 um, Wn = 1.7 um, Wp = 4.25 um and degeneration L = 0.15 um. The sizer finds the trip point at 0.71682 V with 5.1969 uA in each branch, an nMOS drop of 2.33 mV and a pMOS drop of 4.06 mV. The tables give at that point:
+
+| branch | gm (uS) | ro (MOhm) | Rs (Ohm) |
+|---|---|---|---|
+| n | 76.838 | 1.4756 | 447.54 |
+| p | 64.025 | 2.064 | 780.9 |
+
+By hand, gmn ron = 113.38 and gmp rop = 132.15, so
+
+    RON = 1.4756 M + 447.54 (1 + 113.38)  = 1.52679 MOhm
+    ROP = 2.064 M  + 780.9  (1 + 132.15)  = 2.16798 MOhm
+    Avn = -113.38 x 2.16798 M / (51.19 k + 1.4756 M + 2.16798 M) = -66.53
+    Avp = -132.15 x 1.52679 M / (103.98 k + 2.064 M + 1.52679 M) = -54.61
+    Av  = -121.14 (41.67 dB),  Rout = 1.52679 M || 2.16798 M = 895.88 kOhm
+    Gm  = 121.14 / 895.88 k = 135.22 uS
+
+With four fingers enabled of fifteen, the node holds 3 pF + 60 fF + 4 x 17.866 fF + 11 x 8.217 fF = 3.2219 pF, so GBW = 4 x 135.22 uS / (2 pi x 3.2219 pF) = 26.72 MHz. The swing is 2 (0.9 - 0.0041) = 1.792 V. tests/sizer.test holds the tool to every one of these numbers within 0.2 %.
+
+## Trim ladder
+
+For every candidate the sizer predicts all eight codes at all nine corners and scores a ladder by the trim procedure of the ac bench on the predicted results. At each corner it takes the best code's smallest margin, and the ladder's score is the least of these over the corners. A die between two corners is covered by a second term: the narrowest window seen at any corner must hold a code around every step, which leaves a margin of ln(window / step) / 2, and the score is the smaller of the two. Ladders run from a base of 2 to 5 fingers to a top of 12 to 22, with the steps following t^bend between the ends so that a bend above 1 makes them finer at the bottom, where the hot corners have their narrow windows. Input length, pMOS ratio and degeneration length are searched jointly, only at tabulated lengths, because the tables are too coarse in L between them. A candidate whose predicted gain misses 30 dB only wins when no candidate meets it. When no ladder reaches a positive margin, the sizer still writes its best design, prints the negative margins with their corners and exits normally, so that the weak design fails in sign-off in plain view.
+
+## Sized designs
+
+`make size` on the committed tables chose, for SKY130, input L = 0.5 um, Wn = 1.7 um and Wp = 4.25 um per finger (a pMOS ratio of 2.5), degeneration L = 0.15 um and the ladder 3, 4, 5, 6, 8, 9, 12, 15 fingers (slices of 3, 1, 1, 1, 2, 1, 3 and 3 fingers). Its least predicted gain is 38.5 dB, the smallest predicted margin at a corner is 0.151 (tt_125, ugf) and the margin for a die between corners is 0.095, set by the narrowest window of 1.61 against the step of 12 to 9 fingers. The input nMOS finger stays at 1.7 um so that a quarter of it is still a legal width for the planted fault.
+
+On SG13G2 no candidate meets the gain, unity-gain frequency and current rows at ff_125 together. The sizer still wrote its best design (input L = 2 um, Wn = 1 um, Wp = 2 um, degeneration L = 0.13 um, ladder 5 to 12 fingers), with negative margins at tt_125, ff_125 and ss_125 and a narrowest window of 0.88.
+
+### SG13G2 at ff_125
+
+This is the first recorded attempt at the SG13G2 ff_125 row. `tclsh tools/window_study.tcl ihp-sg13g2 ff_125` printed the table below for every candidate of the joint search, with 15 fingers in the array. The window is the ratio of the largest to the smallest enabled width that meets both 25.6 MHz and 60 uA, so a window under 1 holds no code at all.
+
+| input L (um) | pMOS ratio | degeneration L (um) | least gain (dB) | Gm/I at ff_125 (S/A) | C_node (pF) | window at ff_125 |
+|---|---|---|---|---|---|---|
+| 0.5 | 2 | 0.13 | 27.7 | 9.10 | 3.315 | 1.02 |
+| 0.5 | 2 | 0.5 | 27.6 | 8.46 | 3.311 | 0.95 |
+| 0.5 | 3 | 0.13 | 28.3 | 9.02 | 3.399 | 0.99 |
+| 0.5 | 3 | 0.5 | 28.2 | 8.29 | 3.394 | 0.91 |
+| 0.5 | 4 | 0.13 | 28.8 | 9.07 | 3.481 | 0.97 |
+| 0.5 | 4 | 0.5 | 28.7 | 8.31 | 3.477 | 0.89 |
+| 1 | 2 | 0.13 | 29.5 | 8.89 | 3.512 | 0.94 |
+| 1 | 2 | 0.5 | 29.5 | 8.51 | 3.507 | 0.91 |
+| 1 | 3 | 0.13 | 30.3 | 8.80 | 3.662 | 0.90 |
+| 1 | 3 | 0.5 | 30.1 | 8.38 | 3.656 | 0.85 |
+| 1 | 4 | 0.13 | 31.0 | 8.85 | 3.808 | 0.87 |
+| 1 | 4 | 0.5 | 30.8 | 8.40 | 3.802 | 0.82 |
+| 2 | 2 | 0.13 | 31.2 | 8.79 | 3.905 | 0.84 |
+| 2 | 2 | 0.5 | 31.2 | 8.58 | 3.899 | 0.82 |
+| 2 | 3 | 0.13 | 32.2 | 8.70 | 4.187 | 0.77 |
+| 2 | 3 | 0.5 | 32.0 | 8.46 | 4.181 | 0.75 |
+| 2 | 4 | 0.13 | 33.0 | 8.74 | 4.461 | 0.73 |
+| 2 | 4 | 0.5 | 32.9 | 8.49 | 4.456 | 0.71 |
+
+A window needs Gm/I of at least 2 pi x 25.6 MHz x C_node / 60 uA, which is 8.9 S/A at 3.3 pF and 12 S/A at 4.5 pF. At ff_125 the degenerated inverter reaches only 8.3 to 9.1 S/A on SG13G2, so only the shortest input (L = 0.5 um) with the least node capacitance opens a window, of at most 1.02, and that input has at most 28.8 dB of gain against the 30 dB row. Lengthening the input raises the gain above 30 dB from L = 1 um but adds gate capacitance faster than it adds Gm/I, and a stronger degeneration (0.5 um) lowers Gm/I further. The SG13G2 amplifier is not built into sign-off yet (its rows stand under invamp_sg13g2 in signoff/pending), and the next two attempts belong to that step. They are a search at lengths between 0.5 and 1 um once the tables hold them, and at pMOS ratios below 2, which this search did not try.
+
+## Prediction check
+
+`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the node capacitance with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The planted fault id_w_inverted_units reads id_w a million times too large, and the check fails on it. The run on the committed design printed:
+
+| kit | corner | code | gm pred / sim (uS) | idd pred / sim (uA) | C_node pred / sim (pF) |
+|---|---|---|---|---|---|
+| sky130 | tt_n40 | 7 | 905.6 / 848.8 (+6.7 %) | 21.53 / 20.06 (+7.3 %) | 3.318 / 3.318 (-0.0 %) |
+| sky130 | tt_27 | 3 | 845.2 / 804.1 (+5.1 %) | 31.18 / 29.42 (+6.0 %) | 3.241 / 3.235 (+0.2 %) |
+| sky130 | tt_125 | 0 | 648.8 / 631.1 (+2.8 %) | 39.49 / 38.08 (+3.7 %) | 3.228 / 3.221 (+0.2 %) |
+| sky130 | ff_n40 | 7 | 1217 / 1176 (+3.4 %) | 30.45 / 29.36 (+3.7 %) | 3.323 / 3.324 (-0.0 %) |
+| sky130 | ff_27 | 2 | 833.4 / 810.2 (+2.9 %) | 32.71 / 31.68 (+3.3 %) | 3.234 / 3.228 (+0.2 %) |
+| sky130 | ff_125 | 0 | 714.6 / 714.8 (-0.0 %) | 45.67 / 46.17 (-1.1 %) | 3.237 / 3.231 (+0.2 %) |
+| sky130 | ss_n40 | 7 | 657.8 / 594.4 (+10.7 %) | 14.98 / 13.44 (+11.5 %) | 3.312 / 3.311 (+0.0 %) |
+| sky130 | ss_27 | 4 | 939 / 870.8 (+7.8 %) | 32.64 / 29.91 (+9.1 %) | 3.258 / 3.252 (+0.2 %) |
+| sky130 | ss_125 | 1 | 777.5 / 740.5 (+5.0 %) | 44.88 / 42.13 (+6.5 %) | 3.231 / 3.223 (+0.3 %) |
+| ihp-sg13g2 | tt_n40 | 3 | 702.9 / 685.7 (+2.5 %) | 47.9 / 45.97 (+4.2 %) | 3.564 / 3.559 (+0.1 %) |
+| ihp-sg13g2 | tt_27 | 4 | 640.3 / 632.9 (+1.2 %) | 50.83 / 49.42 (+2.9 %) | 3.595 / 3.591 (+0.1 %) |
+| ihp-sg13g2 | tt_125 | 6 | 608.9 / 611.4 (-0.4 %) | 60.99 / 60.16 (+1.4 %) | 3.67 / 3.664 (+0.2 %) |
+| ihp-sg13g2 | ff_n40 | 1 | 621.1 / 616.5 (+0.7 %) | 48.22 / 47.72 (+1.0 %) | 3.5 / 3.494 (+0.2 %) |
+| ihp-sg13g2 | ff_27 | 3 | 662.2 / 664.6 (-0.4 %) | 59.1 / 58.97 (+0.2 %) | 3.576 / 3.571 (+0.1 %) |
+| ihp-sg13g2 | ff_125 | 4 | 566.7 / 579.1 (-2.1 %) | 62.81 / 63.37 (-0.9 %) | 3.627 / 3.616 (+0.3 %) |
+| ihp-sg13g2 | ss_n40 | 6 | 801.8 / 764.5 (+4.9 %) | 47.23 / 43.67 (+8.1 %) | 3.655 / 3.652 (+0.1 %) |
+| ihp-sg13g2 | ss_27 | 7 | 719.9 / 698.2 (+3.1 %) | 50.33 / 47.44 (+6.1 %) | 3.682 / 3.68 (+0.1 %) |
+| ihp-sg13g2 | ss_125 | 7 | 575 / 568 (+1.2 %) | 51.8 / 49.89 (+3.8 %) | 3.678 / 3.675 (+0.1 %) |
+
+The node capacitance agrees so closely because the prediction and the operating point add up the same device capacitances. The wiring allowance and the Miller effect of the gate-drain capacitance are judged only through the GBW error of the ac bench below, which compares the predicted unity-gain frequency with the simulated one on the extracted netlist at the code that the simulation chose.
+
+| corner | code chosen | code predicted | GBW error |
+|---|---|---|---|
+| tt_n40 | 7 | 7 | 6.677 % |
+| tt_27 | 4 | 3 | 6.023 % |
+| tt_125 | 1 | 0 | 4.657 % |
+| ss_n40 | 7 | 7 | 9.574 % |
+| ss_27 | 5 | 4 | 8.249 % |
+| ss_125 | 1 | 1 | 6.664 % |
+| ff_n40 | 7 | 7 | 4.33 % |
+| ff_27 | 3 | 2 | 4.292 % |
+| ff_125 | 0 | 0 | 1.014 % |
+
+The prediction is high at every corner, by up to 9.6 % at ss_n40, and it picks one code lower than the simulation at four corners (tt_27, tt_125, ss_27, ff_27), where the simulated figures sit near the middle of a window between two codes. The prediction sizes the ladder, and the simulation picks the code.
+
+## One code per die
+
+`tclsh tools/one_code_study.tcl build/signoff/invamp_sky130` takes the eight-code sweeps of the sign-off run and picks one code for all three temperatures of each process corner, as if the die were trimmed once. It fails on SKY130 at every process, as expected, because at a fixed width the current rises 7.9- to 11.5-fold from -40 C to 125 C (the sizing sweep in doc/invamp.md).
+
+| process | code | ugf margin | current margin | worst temperature |
+|---|---|---|---|---|
+| tt | 3 | -0.437 | -0.221 | tt_n40 |
+| ss | 5 | -0.385 | -0.444 | ss_125 |
+| ff | 2 | -0.300 | -0.224 | ff_n40 |
