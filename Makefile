@@ -42,7 +42,7 @@ build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict layout/invamp
 		|| { tail -20 layout.log; exit 1; }
 	grep "DRC errors" build/sky130/layout.log
 
-unit:
+unit: netlist
 	tclsh tests/all.tcl
 
 prediction: netlist

@@ -70,6 +70,17 @@ proc predicted {path code ugf_mhz} {
     puts "gbw_pred_err_pct = [format %.4g [expr {100.0 * abs($predicted - $ugf_mhz) / $ugf_mhz}]]"
 }
 
+# Supply rejection at 1 kHz at the chosen code
+proc psrr {} {
+    lassign [trimmed] code figures
+    set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
+    set rejection [nantic::psrr::bench [setting SIGNOFF_DIR] $includes [setting SIGNOFF_VDD] $code]
+    foreach name {psrr_1k_db psrr_selfbias_db input_db vdd_db vss_db selfbias_vdd_db selfbias_vss_db} {
+        puts "$name = [format %.6g [dict get $rejection $name]]"
+    }
+    puts "trim_code = $code"
+}
+
 # A mismatch sample counts only if its chosen code meets every ac row, so a
 # sample whose best code is over the current limit prints no unity-gain frequency.
 proc mc {limits} {
@@ -92,7 +103,7 @@ proc mc {limits} {
     }
 }
 
-set usage "usage: tclsh bench/run.tcl ac ?PREDICTIONS? | mc LIMITS"
+set usage "usage: tclsh bench/run.tcl ac ?PREDICTIONS? | mc LIMITS | psrr"
 switch -exact -- [lindex $argv 0] {
     ac {
         if {[llength $argv] > 2} {
@@ -100,6 +111,13 @@ switch -exact -- [lindex $argv 0] {
             exit 2
         }
         set command [list ac {*}[lrange $argv 1 end]]
+    }
+    psrr {
+        if {[llength $argv] != 1} {
+            puts stderr $usage
+            exit 2
+        }
+        set command psrr
     }
     mc {
         if {[llength $argv] != 2} {
