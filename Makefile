@@ -6,9 +6,9 @@ export PDK_ROOT
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all size netlist layout prediction test unit signoff clean
+.PHONY: all size netlist layout views prediction test unit signoff clean
 
-all: size netlist layout
+all: size netlist layout views
 
 size: build/sky130/invamp_sizes.dict build/sg13g2/invamp_sizes.dict
 
@@ -41,6 +41,11 @@ build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict layout/invamp
 	cd build/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/invamp.tcl sky130 invamp.gds > layout.log 2>&1 \
 		|| { tail -20 layout.log; exit 1; }
 	grep "DRC errors" build/sky130/layout.log
+
+views: build/sky130/invamp.sym
+
+build/sky130/invamp.sym: build/sky130/invamp.spice tools/symbol.tcl
+	tclsh tools/symbol.tcl build/sky130/invamp.spice $@
 
 unit: netlist
 	tclsh tests/all.tcl

@@ -226,6 +226,15 @@ proc ::invamp_layout::main {kit output} {
     magic::select top cell
     magic::save [file rootname $output].mag
     magic::gds write $output
+    # hand-over abstract: pins, and everything else as obstruction
+    set lef [file rootname $output].lef
+    magic::lef write $lef -hide
+    set handle [open $lef]
+    set text [read $handle]
+    close $handle
+    set handle [open $lef w]
+    puts -nonewline $handle "# invamp abstract, written by layout/invamp.tcl with Magic's lef write -hide\n$text"
+    close $handle
     magic::drc on
     magic::drc style drc(full)
     lassign [paint::drc_report] count lines

@@ -80,10 +80,10 @@ proc ::nantic::settle::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# The final value is the value at END. The band is a fraction of the step from
-# the value at START to the final value, and the settling time runs from EDGE to
-# the last exit from that band. A waveform still moving at END is never inside
-# a band around a value it has not reached, so its last exit comes close to END.
+# The final value is the value at END, and the band is a fraction of the step
+# from the value at START to it. The settling time runs from EDGE to the last
+# exit from the band. A waveform still moving at END leaves the band around its
+# END value shortly before END, so it gets nearly the whole window and fails.
 proc ::nantic::settle::measure {times values edge end start sense {fraction ""}} {
     variable band
     if {$fraction eq ""} {
@@ -111,8 +111,7 @@ proc ::nantic::settle::measure {times values edge end start sense {fraction ""}}
     set initial [value_at $times $values $start]
     set size [expr {$final - $initial}]
     if {$size * $sign <= 0} {
-        set found [expr {$size > 0 ? "rises" : ($size < 0 ? "falls" : "stays")}]
-        error "settle: the waveform [format %.6g $initial] to [format %.6g $final] $found by [format %.6g $size] between $start and $end, but a $sense step was expected"
+        error "settle: the waveform goes from [format %.6g $initial] at $start to [format %.6g $final] at $end, a change of [format %.6g $size], but a $sense step was expected"
     }
     set width [expr {$fraction * abs($size)}]
 
@@ -196,7 +195,8 @@ proc ::nantic::settle::read_waveform {path names} {
 # either side. phi12 and phi34 are fully high 1 ns before their first phase
 # rises and start to fall 1 ns after their second phase is low. At the
 # operating point every phase is high, which shorts both feedback capacitors,
-# so the integrator starts empty. All phases then fall before the first frame.
+# so the integrator starts empty. The inputs sit at REF then, so the sampling
+# and reference switches agree. All phases fall before the first frame.
 proc ::nantic::settle::schedule {} {
     variable quarter_ns
     variable gap_ns
@@ -207,6 +207,7 @@ proc ::nantic::settle::schedule {} {
     variable hold_ns
     set frame [expr {4 * $quarter_ns}]
 
+    # An empty rise means high from the start
     set pulses [dict create]
     foreach name {phi1 phi2 phi3 phi4 phi12 phi34} {
         dict set pulses $name [list [list "" $edge_ns]]
@@ -250,6 +251,10 @@ proc ::nantic::settle::schedule {} {
         edge_start $edge_start edge $edge end $end]
 }
 
+proc ::nantic::settle::nanoseconds {time} {
+    return [format %.9gn $time]
+}
+
 proc ::nantic::settle::pwl {pulses low high} {
     variable edge_ns
     set points [list 0 $low]
@@ -258,9 +263,9 @@ proc ::nantic::settle::pwl {pulses low high} {
         if {$rise eq ""} {
             set points [list 0 $high]
         } else {
-            lappend points ${rise}n $low [expr {$rise + $edge_ns}]n $high
+            lappend points [nanoseconds $rise] $low [nanoseconds [expr {$rise + $edge_ns}]] $high
         }
-        lappend points ${fall}n $high [expr {$fall + $edge_ns}]n $low
+        lappend points [nanoseconds $fall] $high [nanoseconds [expr {$fall + $edge_ns}]] $low
     }
     return "pwl([join $points])"
 }
@@ -269,7 +274,7 @@ proc ::nantic::settle::step_pwl {times levels} {
     variable edge_ns
     set points [list 0 [lindex $levels 0]]
     foreach time $times before [lrange $levels 0 end-1] after [lrange $levels 1 end] {
-        lappend points ${time}n $before [expr {$time + $edge_ns}]n $after
+        lappend points [nanoseconds $time] $before [nanoseconds [expr {$time + $edge_ns}]] $after
     }
     return "pwl([join $points])"
 }
@@ -292,11 +297,17 @@ proc ::nantic::settle::tgate {kit role name a b on} {
     return $lines
 }
 
-# One single-ended half of the integrator
+# One half of the fully differential integrator of The Fully Differential Sigma
+# Delta Modulator for Biomedical Audio Front-End Circuit, section 4.2, as drawn
+# from its equations 4.1 and 4.2. In the reset phase (phi1 or phi3) a switch
+# shorts IN to OUT, Cs samples VI against that auto-zero level, and Cf holds its
+# charge with its OUT plate open. In the integrating phase (phi2 or phi4) Cs
+# moves to REF and Cf closes the loop from OUT to IN. The half is joined to the
+# shared input through phi12 for the positive half and phi34 for the negative.
 #
-# Reset: Cs samples VI against the auto-zeroed input, and Cf floats at OUT with
-# its charge. Integration: Cs moves to REF and Cf closes the loop from OUT to
-# IN. The half reaches the shared amplifier only in its own half frame.
+# The output switch is four times wider than the others because it passes the
+# output swing, and near 1 V at ss, -40 C neither device of a 1.8 V gate
+# conducts well. Narrower output switches make the integrator ring there.
 proc ::nantic::settle::half {kit suffix input reset integrate serve} {
     variable sampling_pf
     variable feedback_pf
@@ -332,9 +343,9 @@ proc ::nantic::settle::circuit {kit includes vdd code schedule} {
     lappend lines \
         "vdd VDD 0 dc $vdd" \
         "vss VSS 0 dc 0" \
-        "vref REF 0 dc [expr {$vdd / 2.0}]"
+        "vref REF 0 dc [format %.6g [expr {$vdd / 2.0}]]"
     foreach index {0 1 2} {
-        lappend lines "vtrim$index TRIM$index 0 dc [expr {(($code >> $index) & 1) * $vdd}]"
+        lappend lines "vtrim$index TRIM$index 0 dc [expr {(($code >> $index) & 1) ? $vdd : 0}]"
     }
     lappend lines \
         "xdut IN OUT TRIM0 TRIM1 TRIM2 VDD VSS invamp" \
@@ -354,29 +365,46 @@ proc ::nantic::settle::circuit {kit includes vdd code schedule} {
     set positive {}
     set negative {}
     foreach level [list 0 $charge $step] {
-        lappend positive [expr {$vdd * (0.5 + $level)}]
-        lappend negative [expr {$vdd * (0.5 - $level)}]
+        lappend positive [format %.6g [expr {$vdd * (0.5 + $level)}]]
+        lappend negative [format %.6g [expr {$vdd * (0.5 - $level)}]]
     }
     lappend lines \
         "vinp VIP 0 [step_pwl $times $positive]" \
         "vinn VIN 0 [step_pwl $times $negative]"
 
+    # Both halves are drawn. The step frame ends in the held phi2 of the positive
+    # half, so the negative half is idle there and loads IN and OUT with its open
+    # switches, as in operation.
     lappend lines {*}[half $kit p VIP phi1 phi2 phi12]
     lappend lines {*}[half $kit n VIN phi3 phi4 phi34]
     return $lines
 }
 
-proc ::nantic::settle::deck {kit includes vdd code schedule} {
+# Transient with the tolerances of the bench, and OUT written to the run folder
+proc ::nantic::settle::control {stop_ns} {
     variable data
-    set stop [dict get $schedule end]
-    set control [list \
+    return [list \
         "option reltol=1e-5 vntol=1e-6" \
         "set wr_vecnames" \
         "set wr_singlescale" \
-        "tran 0.1n ${stop}n 0 0.1n" \
+        "tran 0.1n [nanoseconds $stop_ns] 0 0.1n" \
         "wrdata $data v(out)"]
+}
+
+proc ::nantic::settle::deck {kit includes vdd code schedule} {
     return [nantic::bench::deck "invamp integrator settling, trim code $code" \
-        [circuit $kit $includes $vdd $code $schedule] $control]
+        [circuit $kit $includes $vdd $code $schedule] [control [dict get $schedule end]]]
+}
+
+# Waveform of a run folder, times in ns
+proc ::nantic::settle::waveform {folder} {
+    variable data
+    set columns [read_waveform [file join $folder $data] {time v(out)}]
+    set times {}
+    foreach time [dict get $columns time] {
+        lappend times [expr {$time * 1e9}]
+    }
+    return [list $times [dict get $columns v(out)]]
 }
 
 proc ::nantic::settle::bench {folder includes vdd code {kit sky130}} {
@@ -399,12 +427,7 @@ proc ::nantic::settle::bench {folder includes vdd code {kit sky130}} {
     nantic::kit::prepare_run $kit $folder
     nantic::bench::run $folder settle $text [dict get [nantic::kit::get $kit] env]
 
-    set waveform [read_waveform [file join $folder $data] {time v(out)}]
-    set times {}
-    foreach time [dict get $waveform time] {
-        lappend times [expr {$time * 1e9}]
-    }
-    set values [dict get $waveform v(out)]
+    lassign [waveform $folder] times values
     set edge [dict get $schedule edge]
     set result [measure $times $values $edge [dict get $schedule end] \
         [dict get $schedule edge_start] rising]

@@ -1,0 +1,3 @@
+* RC network of the settling check
+r1 in out {resistance}
+c1 out 0 {capacitance}
