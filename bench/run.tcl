@@ -70,6 +70,17 @@ proc predicted {path code ugf_mhz} {
     puts "gbw_pred_err_pct = [format %.4g [expr {100.0 * abs($predicted - $ugf_mhz) / $ugf_mhz}]]"
 }
 
+# Step response of the SC integrator at the chosen code
+proc settle {} {
+    lassign [trimmed] code figures
+    set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
+    set result [nantic::settle::bench [setting SIGNOFF_DIR] $includes [setting SIGNOFF_VDD] $code]
+    foreach name {t_settle_ns err_nominal_ppm step_v reset_v final_v} {
+        puts "$name = [format %.6g [dict get $result $name]]"
+    }
+    puts "trim_code = $code"
+}
+
 # Supply rejection at 1 kHz at the chosen code
 proc psrr {} {
     lassign [trimmed] code figures
@@ -103,7 +114,7 @@ proc mc {limits} {
     }
 }
 
-set usage "usage: tclsh bench/run.tcl ac ?PREDICTIONS? | mc LIMITS | psrr"
+set usage "usage: tclsh bench/run.tcl ac ?PREDICTIONS? | mc LIMITS | psrr | settle"
 switch -exact -- [lindex $argv 0] {
     ac {
         if {[llength $argv] > 2} {
@@ -112,12 +123,12 @@ switch -exact -- [lindex $argv 0] {
         }
         set command [list ac {*}[lrange $argv 1 end]]
     }
-    psrr {
+    psrr - settle {
         if {[llength $argv] != 1} {
             puts stderr $usage
             exit 2
         }
-        set command psrr
+        set command [lindex $argv 0]
     }
     mc {
         if {[llength $argv] != 2} {

@@ -2,26 +2,35 @@
 
 namespace eval ::nantic::settle {
     namespace export bench measure read_waveform value_at
+
+    # Capacitors
     variable sampling_pf 0.6
     variable feedback_pf 3
     variable load_pf 3
+
+    # Frame of 2.56 MHz
     variable quarter_ns [expr {1e3 / 2.56 / 4}]
     variable gap_ns 5
     variable edge_ns 1
     variable margin_ns 1
     variable start_ns 10
     variable charging_frames 2
-    variable state 0.1
-    variable step 0.5
     variable hold_ns 400
     variable nominal_ns 88
+
+    # Integrator state and input step, in fractions of VDD
+    variable state 0.1
+    variable step 0.5
+
+    # Measure
     variable band 1e-3
     variable step_tolerance 0.1
+    variable data settle.data
+
     # Switch geometry in um, nMOS and pMOS widths by role
     variable switches {
         sky130 {length 0.15 diffusion 0.4 plain {8 16} output {32 64}}
     }
-    variable data settle.data
 }
 
 proc ::nantic::settle::finite {value} {
@@ -84,19 +93,13 @@ proc ::nantic::settle::value_at {times values time} {
 # from the value at START to it. The settling time runs from EDGE to the last
 # exit from the band. A waveform still moving at END leaves the band around its
 # END value shortly before END, so it gets nearly the whole window and fails.
-proc ::nantic::settle::measure {times values edge end start sense {fraction ""}} {
+proc ::nantic::settle::measure {times values edge end start sense} {
     variable band
-    if {$fraction eq ""} {
-        set fraction $band
-    }
     check_waveform $times $values
     foreach {name value} [list edge $edge end $end start $start] {
         if {![finite $value]} {
             error "settle: $name time '$value' is not a finite number"
         }
-    }
-    if {![finite $fraction] || $fraction <= 0 || $fraction >= 1} {
-        error "settle: the band must be a fraction between 0 and 1, got '$fraction'"
     }
     if {!($start <= $edge && $edge < $end)} {
         error "settle: the times must run start <= edge < end, got start $start, edge $edge, end $end"
@@ -113,7 +116,7 @@ proc ::nantic::settle::measure {times values edge end start sense {fraction ""}}
     if {$size * $sign <= 0} {
         error "settle: the waveform goes from [format %.6g $initial] at $start to [format %.6g $final] at $end, a change of [format %.6g $size], but a $sense step was expected"
     }
-    set width [expr {$fraction * abs($size)}]
+    set width [expr {$band * abs($size)}]
 
     # Points of the window, with its ends interpolated
     set window [list [list $edge [value_at $times $values $edge]]]
@@ -162,29 +165,30 @@ proc ::nantic::settle::read_waveform {path names} {
         error "settle: the waveform file $path has the columns '$header', not '$names'"
     }
 
-    set columns [lrepeat [llength $names] {}]
+    set count [llength $names]
+    foreach name $names {
+        set columns($name) {}
+    }
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "settle: line $number of $path has [llength $fields] fields, not [llength $names]: '$line'"
+        if {[llength $fields] != $count} {
+            error "settle: line $number of $path has [llength $fields] fields, not $count: '$line'"
         }
-        set index 0
-        foreach field $fields {
+        foreach name $names field $fields {
             if {![finite $field]} {
                 error "settle: line $number of $path holds '$field', not a finite number"
             }
-            lset columns $index [list {*}[lindex $columns $index] $field]
-            incr index
+            lappend columns($name) $field
         }
     }
     if {$number < 3} {
         error "settle: the waveform file $path has [expr {$number - 1}] points, at least 2 are needed"
     }
     set result [dict create]
-    foreach name $names column $columns {
-        dict set result $name $column
+    foreach name $names {
+        dict set result $name $columns($name)
     }
     return $result
 }
@@ -237,9 +241,10 @@ proc ::nantic::settle::schedule {} {
         set edge_start [lindex $phases 1 0]
         set edge [expr {$edge_start + $edge_ns / 2.0}]
         set end [expr {$edge + $hold_ns}]
+        set held [expr {$end + $edge_ns}]
         dict lappend pulses phi1 [lindex $phases 0]
-        dict lappend pulses phi2 [list $edge_start [expr {$end + $edge_ns}]]
-        dict lappend pulses phi12 [list [lindex $covers 0 0] [expr {$end + $edge_ns}]]
+        dict lappend pulses phi2 [list $edge_start $held]
+        dict lappend pulses phi12 [list [lindex $covers 0 0] [expr {$held + $edge_ns + $margin_ns}]]
     }
 
     # Input edges centred in the gap before phi1
