@@ -42,10 +42,13 @@ build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict layout/invamp
 		|| { tail -20 layout.log; exit 1; }
 	grep "DRC errors" build/sky130/layout.log
 
-views: build/sky130/invamp.sym
+views: build/sky130/invamp.sym build/sky130/invamp.va
 
 build/sky130/invamp.sym: build/sky130/invamp.spice tools/symbol.tcl
 	tclsh tools/symbol.tcl build/sky130/invamp.spice $@
+
+build/sky130/invamp.va: build/sky130/invamp.spice tools/veriloga.tcl
+	tclsh tools/veriloga.tcl build/sky130/invamp.spice $@
 
 unit: netlist
 	tclsh tests/all.tcl

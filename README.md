@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier on SKY130. doc/invamp.md describes it with its sign-off figures, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier on SKY130, signed off with SIGNOFF PASS. doc/invamp.md describes it, doc/datasheet_sky130.md gives its figures at every corner, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
@@ -27,4 +27,5 @@ The project needs these tools on PATH: tclsh 8.6 with tcllib, ngspice, Magic, Ne
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest files, tests/cases (own inputs and the gm/ID tables), tests/faults (planted faults) |
 | tools/ | command-line drivers: emitter, characteriser, table comparison, plots, reports |
-| doc/ | design notes and the design review table |
+| views/KIT/ | hand-over views: LEF, xschem symbol, Verilog-A model |
+| doc/ | design notes, datasheets and the design review table |

@@ -63,7 +63,7 @@ OUT is a metal2 bus fed by a metal1 strap down every output contact column, IN i
 
 ## Sign-off
 
-The figures below come from `signoff run signoff/invamp_sky130.toml` on the sized design, the run that the closing commit of the sizer step records, which ended in SIGNOFF OPEN with the settle bench as its only open item. DRC (Magic's full rules and the kit's KLayout deck), LVS (116 devices and 7 ports) and extraction with wire resistance (215 fF and 2,642 resistors of wiring) passed, and the planted faults were caught. Every row is judged on the extracted netlist. The tables were printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` on that run's folder, and the code is the one that the ac bench chose by simulating all eight codes at the corner. A margin is the distance to the limit as a share of the limit.
+The figures below come from `signoff run signoff/invamp_sky130.toml` at commit 2828232, which ended in SIGNOFF PASS. DRC (Magic's full rules and the kit's KLayout deck), LVS (116 devices and 7 ports), extraction with wire resistance (215 fF and 2,642 resistors of wiring), the LEF abstract and the rebuilt views passed, and the three planted faults were caught. Every row is judged on the extracted netlist. The tables were printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` on that run's folder, and the code is the one that the ac bench chose by simulating all eight codes at the corner. A margin is the distance to the limit as a share of the limit.
 
 | corner | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -98,6 +98,46 @@ The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its
 | OUT shorted to IN by a metal2 strap | layout/invamp.tcl | lvs, the ports IN and OUT are shorted |
 | id_w read a million times too large | nantic/table.tcl | the sizer's prediction check (`make prediction`) |
 
+## Benches
+
+Every bench is a command bench of signoff, `tclsh bench/run.tcl NAME`, and starts with the same eight-code sweep at its corner or mismatch sample on the netlist that signoff hands it, picks the code with the trim procedure (nantic/trim.tcl) and simulates that code again.
+
+| bench | what it does | figures |
+|---|---|---|
+| ac | loop gain in unity feedback at the trip point, broken by a double-injection probe, 3 pF at OUT | gain_db, ugf_mhz, pm_deg, idd_ua, trim_code, trim_code_pred, gbw_pred_err_pct |
+| mc | ac at one mismatch sample; ugf_mhz is printed as 0 when the chosen code misses the gain, phase margin or current row | ugf_mhz, trim_code, gain_db, pm_deg, idd_ua |
+| psrr | open-loop gain from VDD and from VSS to OUT against the open-loop input gain at 1 kHz, the worse of the two, and the same input gain against the supply gain of the self-biased amplifier | psrr_1k_db, psrr_selfbias_db |
+| settle | the integrator of the thesis, section 4.2, around the amplifier, driven by four ideal non-overlapping phases | t_settle_ns, err_nominal_ppm |
+
+The settle bench draws both halves of the integrator with the shared amplifier (Cs = 0.6 pF, Cf = 3 pF, 3 pF at OUT), with kit transmission gates as switches. In the reset phase a switch ties IN to OUT, so the amplifier is auto-zeroed while Cs samples the input and Cf holds its charge, and in the integrating phase Cs moves to VDD/2 and Cf closes the loop. Two frames charge Cf, then a step of 0.5 VDD is applied and the integrating phase is held for 400 ns. The settling time runs from the 50 % point of the integrating edge to the last exit from a band of 0.1 % of the output step, taken from the reset level to the value at the end of the held phase. The measure was checked on an RC network, where it gave 69.08 ns against tau ln 1000 = 69.08 ns for tau = 10 ns and twice that for a doubled tau (tests/settle.test).
+
+In the same run as the tables above:
+
+| corner | code | t_settle_ns | err_nominal_ppm | psrr_1k_db | psrr_selfbias_db |
+|---|---|---|---|---|---|
+| tt_n40 | 7 | 37.9 | 0.493 | 5.44 | 48.6 |
+| tt_27 | 4 | 35.9 | 0.0647 | 5.20 | 47.1 |
+| tt_125 | 1 | 45.8 | 94.7 | 5.26 | 44.6 |
+| ss_n40 | 7 | 44.9 | 0.927 | 5.45 | 49.0 |
+| ss_27 | 5 | 38.9 | 0.277 | 5.23 | 47.7 |
+| ss_125 | 1 | 52.0 | 271 | 5.28 | 45.2 |
+| ff_n40 | 7 | 29.6 | 0.564 | 5.41 | 48.2 |
+| ff_27 | 3 | 39.8 | 19 | 5.17 | 46.5 |
+| ff_125 | 0 | 55.7 | 58.2 | 5.23 | 44.0 |
+
+Settling takes 30 to 56 ns against the 150 ns row, faster than the 72 ns of the plan's estimate, because the trimmed amplifier has more than the least transconductance at most corners. At the hot corners with the lowest codes the output still creeps by 60 to 270 ppm during the held phase, which sets err_nominal_ppm there because that figure is taken against the value at the end of the held phase. We have not found the cause of that creep yet. The supply rejection of the plain inverter is 5.2 to 5.4 dB, far from the 40 dB stretch row, as the plan expected, and against the self-biased supply gain it is 44 to 49 dB. In the modulator the supply rejection comes from auto-zeroing, which a later integrator study measures.
+
+## Hand-over views
+
+| view | file | made by | checked by |
+|---|---|---|---|
+| LEF abstract | views/sky130/invamp.lef | layout/invamp.tcl (Magic `lef write -hide`) | signoff lef and rebuilt |
+| xschem symbol | views/sky130/invamp.sym | tools/symbol.tcl | tests/symbol.test (xschem writes the pins in the subcircuit's order), signoff rebuilt |
+| Verilog-A model | views/sky130/invamp.va | tools/veriloga.tcl, from the netlist at tt_27 | tests/veriloga.test (OpenVAF compiles it; at code 4 its loop gain matches the netlist within 0.01 % in ugf), signoff rebuilt |
+| datasheet | doc/datasheet_sky130.md | tools/datasheet.tcl, from the sign-off run | |
+
+The Verilog-A model is small-signal only. It holds gm, output resistance, input, output and feedthrough capacitance, trip voltage and supply current for each code at tt_27, and it has no clipping and no supply rejection.
+
 ## Open items
 
-The settling row has no settle bench yet and stands in signoff/pending. The psrr row is a stretch row and is printed as not measured, because the psrr bench comes in a later step. No LEF, symbol, Verilog-A model or datasheet is handed over yet.
+The psrr row is a stretch row and stays unmet, because a plain inverter rejects its supply by only about 5 dB. The SG13G2 amplifier is not in sign-off yet, so it has no views or datasheet.
