@@ -20,7 +20,7 @@ This is our table of the design review of the plan, with each failing case, what
    * - 2
      - A binary ladder has its largest relative step at code 0. Once the node is a little above 3 pF, no base on SKY130 gives both the span and the small step that tt_125 needs.
      - high
-     - Three trim bits drive a thermometer decoder for seven trim slices beside a base slice, and the slice sizes are free. We draw a base of 3 fingers and slices of 1, 1, 1, 1, 2, 2 and 4 fingers, so the codes enable 3, 4, 5, 6, 7, 9, 11 and 15 fingers.
+     - Three trim bits drive a thermometer decoder for seven trim slices beside a base slice, and the slice sizes are free. The sizer places them: on SKY130 a base of 3 fingers and slices of 1, 1, 1, 2, 1, 3 and 3 fingers, so the codes enable 3, 4, 5, 6, 8, 9, 12 and 15 fingers.
      - Extracted sign-off run at all nine corners, and the sizer, which places the ladder by the trim procedure on its predictions (tests/sizer.test).
    * - 3
      - DC gain and phase margin hardly move with the code, so a score on the smallest margin ties on gain. The tie then falls to the lowest current, a code just above 25.6 MHz that fails after extraction.
@@ -70,7 +70,7 @@ This is our table of the design review of the plan, with each failing case, what
    * - 10
      - The ladder is fitted at nine corners, so a die between two of them can see a step W(c+1)/W(c) wider than its window. No code then meets both 25.6 MHz and 60 uA.
      - medium
-     - Partly handled. The steps stay below the narrowest hot window (about 1.7 to 1.9 in width at 125 C in the schematic sweep, against steps of at most 1.34), and sign-off adds rows at 0 C and 75 C. Process points between tt, ss and ff are not simulated, because the kit has only those three.
+     - Partly handled. The sizer scores every ladder also by the margin that a die between corners keeps, ln(narrowest window / step) / 2, so the steps stay below the narrowest window (the SKY130 ladder keeps 0.095 against a predicted window of 1.61, with steps of at most 1.33), and sign-off adds rows at 0 C and 75 C. Process points between tt, ss and ff are not simulated, because the kit has only those three.
      - Extracted sign-off run at nine corners together with the ugf and current rows at 0 C and 75 C.
    * - 11
      - phi12 and phi34 can overlap, or fail to cover their phases, while gap_min_ns over phi1 to phi4 still passes.
