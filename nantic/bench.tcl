@@ -266,16 +266,14 @@ proc ::nantic::bench::loopgain {folder name includes vdd code} {
     return $result
 }
 
-proc ::nantic::bench::sweep {folder name includes vdd codes} {
-    set output [run $folder $name [sweep_deck $includes $vdd $codes]]
-
-    # Output split by code
+# Output of a code loop split at its "code = N" lines: code -> text
+proc ::nantic::bench::code_segments {text who source} {
     set segments [dict create]
     set code ""
-    foreach line [split $output \n] {
+    foreach line [split $text \n] {
         if {[regexp {^\s*code = (\d+)\s*$} $line -> found]} {
             if {[dict exists $segments $found]} {
-                error "bench: code $found appears twice in the sweep output"
+                error "$who: code $found appears twice in the $source"
             }
             set code $found
             dict set segments $code ""
@@ -283,6 +281,13 @@ proc ::nantic::bench::sweep {folder name includes vdd codes} {
             dict append segments $code $line\n
         }
     }
+    return $segments
+}
+
+proc ::nantic::bench::sweep {folder name includes vdd codes} {
+    set output [run $folder $name [sweep_deck $includes $vdd $codes]]
+
+    set segments [code_segments $output bench "sweep output"]
 
     set results {}
     foreach code $codes {

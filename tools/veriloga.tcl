@@ -115,19 +115,7 @@ proc ::veriloga::figures {text} {
     variable kit
     set vdd [dict get [nantic::kit::get $kit] vdd]
 
-    set segments [dict create]
-    set code ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*code = (\d+)\s*$} $line -> found]} {
-            if {[dict exists $segments $found]} {
-                error "veriloga: code $found appears twice in the ngspice output"
-            }
-            set code $found
-            dict set segments $code ""
-        } elseif {$code ne ""} {
-            dict append segments $code $line\n
-        }
-    }
+    set segments [nantic::bench::code_segments $text veriloga "ngspice output"]
 
     set result [dict create]
     foreach code $codes {
