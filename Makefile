@@ -1,8 +1,8 @@
 # Nantic: size, build and sign off the amplifier
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
@@ -23,12 +23,12 @@ TABLES := $(wildcard tests/cases/char/*/*.tsv)
 build/sky130/invamp_sizes.dict: $(SOURCES) tools/size.tcl $(TABLES)
 	mkdir -p build/sky130
 	tclsh tools/size.tcl sky130 build/sky130 > build/sky130/size.log 2>&1 || { cat build/sky130/size.log; exit 1; }
-	tail -12 build/sky130/size.log
+	cat build/sky130/size.log
 
 build/sg13g2/invamp_sizes.dict: $(SOURCES) tools/size.tcl $(TABLES)
 	mkdir -p build/sg13g2
 	tclsh tools/size.tcl ihp-sg13g2 build/sg13g2 > build/sg13g2/size.log 2>&1 || { cat build/sg13g2/size.log; exit 1; }
-	tail -12 build/sg13g2/size.log
+	cat build/sg13g2/size.log
 
 build/sky130/invamp.spice: $(SOURCES) build/sky130/invamp_sizes.dict
 	tclsh tools/emit.tcl sky130 build/sky130
@@ -36,11 +36,12 @@ build/sky130/invamp.spice: $(SOURCES) build/sky130/invamp_sizes.dict
 build/sg13g2/invamp.spice: $(SOURCES) build/sg13g2/invamp_sizes.dict
 	tclsh tools/emit.tcl ihp-sg13g2 build/sg13g2
 
-build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict layout/invamp.tcl layout/decoder.tcl layout/paint.tcl
+# The GDS is removed again when the layout has DRC errors, so that the next make runs it again
+build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/drc_count.tcl
 	mkdir -p build/sky130
 	cd build/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/invamp.tcl sky130 invamp.gds > layout.log 2>&1 \
 		|| { tail -20 layout.log; exit 1; }
-	grep "DRC errors" build/sky130/layout.log
+	tclsh tools/drc_count.tcl build/sky130/layout.log || { grep -A20 "DRC errors" build/sky130/layout.log; rm -f $@; exit 1; }
 
 views: build/sky130/invamp.sym build/sky130/invamp.va
 

@@ -1,7 +1,9 @@
 # Command benches of the amplifier
 
-lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
 package require nantic
+source [file join $root designs invamp.tcl]
 
 proc setting {name} {
     if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
@@ -10,40 +12,49 @@ proc setting {name} {
     return [string trim $::env($name)]
 }
 
+# Specification rows and design choices of the limits file's kit
+proc design {limits} {
+    set rows [nantic::spec::limits $limits]
+    set kit [nantic::spec::kit $limits]
+    return [dict create rows $rows kit $kit choices [::design::invamp::choices $kit]]
+}
+
+# Line of the eight-code sweep, which the datasheet and the one-code study read
+proc sweep_line {result} {
+    if {![dict get $result crosses]} {
+        return [format "code %d: no crossing, idd %.4g uA" [dict get $result code] [dict get $result idd_ua]]
+    }
+    return [format "code %d: ugf %.4g MHz, idd %.4g uA" \
+        [dict get $result code] [dict get $result ugf_mhz] [dict get $result idd_ua]]
+}
+
 # Eight-code sweep, choice and the chosen code again in a fresh deck
-proc trimmed {} {
+proc trimmed {design} {
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
     set folder [setting SIGNOFF_DIR]
     set vdd [setting SIGNOFF_VDD]
+    set load [dict get $design choices load_pf]
     puts "corner [setting SIGNOFF_CORNER]"
     set includes [list $header $netlist]
 
-    set results {}
-    foreach result [nantic::bench::sweep $folder sweep $includes $vdd {0 1 2 3 4 5 6 7}] {
-        # The sweep measures no unity-gain frequency only where the loop gain stays
-        # below 1 at every frequency. Such a code gets a tiny one so that the choice
-        # still ranks the other codes.
-        if {![dict get $result crosses]} {
-            dict set result ugf_mhz 1e-6
-        }
-        puts [format "code %d: ugf %.4g MHz, idd %.4g uA" \
-            [dict get $result code] [dict get $result ugf_mhz] [dict get $result idd_ua]]
-        lappend results $result
+    set results [nantic::bench::sweep $folder sweep $includes $vdd {0 1 2 3 4 5 6 7} $load]
+    foreach result $results {
+        puts [sweep_line $result]
     }
 
-    set choice [nantic::trim::pick $results]
+    set choice [nantic::trim::pick $results {*}[nantic::trim::targets [dict get $design rows]]]
     set code [dict get $choice code]
     if {[dict get $choice meets]} {
         puts "code $code meets the trim targets"
     } else {
         puts "no code meets the trim targets, code $code comes closest"
     }
-    return [list $code [nantic::bench::loopgain $folder chosen $includes $vdd $code]]
+    return [list $code [nantic::bench::loopgain $folder chosen $includes $vdd $code $load]]
 }
 
-proc ac {{predictions ""}} {
-    lassign [trimmed] code figures
+proc ac {limits {predictions ""}} {
+    lassign [trimmed [design $limits]] code figures
     foreach name {gain_db ugf_mhz pm_deg idd_ua} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
@@ -71,10 +82,12 @@ proc predicted {path code ugf_mhz} {
 }
 
 # Step response of the SC integrator at the chosen code
-proc settle {} {
-    lassign [trimmed] code figures
+proc settle {limits} {
+    set design [design $limits]
+    lassign [trimmed $design] code figures
     set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
-    set result [nantic::settle::bench [setting SIGNOFF_DIR] $includes [setting SIGNOFF_VDD] $code]
+    set result [nantic::settle::bench [setting SIGNOFF_DIR] $includes [setting SIGNOFF_VDD] $code \
+        [dict get $design kit] [dict filter [dict get $design choices] key load_pf sampling_pf feedback_pf]]
     foreach name {t_settle_ns err_nominal_ppm step_v reset_v final_v} {
         puts "$name = [format %.6g [dict get $result $name]]"
     }
@@ -82,10 +95,12 @@ proc settle {} {
 }
 
 # Supply rejection at 1 kHz at the chosen code
-proc psrr {} {
-    lassign [trimmed] code figures
+proc psrr {limits} {
+    set design [design $limits]
+    lassign [trimmed $design] code figures
     set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
-    set rejection [nantic::psrr::bench [setting SIGNOFF_DIR] $includes [setting SIGNOFF_VDD] $code]
+    set rejection [nantic::psrr::bench [setting SIGNOFF_DIR] $includes [setting SIGNOFF_VDD] $code \
+        [dict get $design choices load_pf]]
     foreach name {psrr_1k_db psrr_selfbias_db input_db vdd_db vss_db selfbias_vdd_db selfbias_vss_db} {
         puts "$name = [format %.6g [dict get $rejection $name]]"
     }
@@ -95,8 +110,9 @@ proc psrr {} {
 # A mismatch sample counts only if its chosen code meets every ac row, so a
 # sample whose best code is over the current limit prints no unity-gain frequency.
 proc mc {limits} {
-    lassign [trimmed] code figures
-    set rows [nantic::spec::limits $limits]
+    set design [design $limits]
+    lassign [trimmed $design] code figures
+    set rows [dict get $design rows]
     set values [dict create]
     foreach name {gain_db ugf_mhz pm_deg idd_ua} {
         dict set values ac.$name [dict get $figures $name]
@@ -114,35 +130,27 @@ proc mc {limits} {
     }
 }
 
-set usage "usage: tclsh bench/run.tcl ac ?PREDICTIONS? | mc LIMITS | psrr | settle"
+set usage "usage: tclsh bench/run.tcl ac LIMITS ?PREDICTIONS? | mc LIMITS | psrr LIMITS | settle LIMITS"
+set arguments [lrange $argv 1 end]
 switch -exact -- [lindex $argv 0] {
     ac {
-        if {[llength $argv] > 2} {
+        if {[llength $arguments] ni {1 2}} {
             puts stderr $usage
             exit 2
         }
-        set command [list ac {*}[lrange $argv 1 end]]
     }
-    psrr - settle {
-        if {[llength $argv] != 1} {
+    mc - psrr - settle {
+        if {[llength $arguments] != 1} {
             puts stderr $usage
             exit 2
         }
-        set command [lindex $argv 0]
-    }
-    mc {
-        if {[llength $argv] != 2} {
-            puts stderr $usage
-            exit 2
-        }
-        set command [list mc [lindex $argv 1]]
     }
     default {
         puts stderr $usage
         exit 2
     }
 }
-if {[catch $command message]} {
+if {[catch {[lindex $argv 0] {*}$arguments} message]} {
     puts stderr "bench [lindex $argv 0] failed: $message"
     exit 1
 }

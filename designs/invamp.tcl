@@ -4,22 +4,30 @@
 # (Mbp, Mp, Mn, Mbn) with its own floating source nodes. Slice 0 is the base and
 # is always on, slices 1 to 7 are enabled by the thermometer decode of TRIM2..0.
 # tools/size.tcl searches the choices below with the gm/ID tables and writes the
-# sized design into build/KIT/invamp_sizes.dict, which sizes reads.
+# sized design into FOLDER/invamp_sizes.dict, which sizes reads.
 
 namespace eval ::design::invamp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kits [dict create]
 }
 
+# Integrator around the amplifier, the same on every kit: the load at OUT and
+# the sampling and feedback capacitors, in pF. Cs/Cf is the first loop
+# coefficient 0.2 of the modulator.
+set ::design::invamp::integrator {
+    load_pf     3.0
+    sampling_pf 0.6
+    feedback_pf 3.0
+}
+
 # Input nMOS finger width: a quarter of it must still be a legal device width
 # (0.42 um for nfet_01v8, 0.15 um for sg13_lv_nmos), so that the quarter-width
-# fault simulates. Lengths in um, the load in pF and the wiring allowance in fF.
+# fault simulates. Lengths in um and the wiring allowance in fF.
 dict set ::design::invamp::kits sky130 {
     finger      {wn 1.7}
     search      {l {0.5} ratio {2.5 3 3.5} degeneration {0.15 0.5}
                  bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.15 wn 0.42 wp 0.84}
-    load_pf     3.0
     wiring_ff   60
 }
 dict set ::design::invamp::kits ihp-sg13g2 {
@@ -27,7 +35,6 @@ dict set ::design::invamp::kits ihp-sg13g2 {
     search      {l {0.5 1 2} ratio {2 3 4} degeneration {0.13 0.5}
                  bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.13 wn 0.3 wp 0.6}
-    load_pf     3.0
     wiring_ff   60
 }
 
@@ -56,30 +63,34 @@ set ::design::invamp::decoder {
 
 proc ::design::invamp::choices {kit} {
     variable kits
+    variable integrator
     if {![dict exists $kits $kit]} {
         error "invamp has no design for kit '$kit'"
     }
-    return [dict get $kits $kit]
+    return [dict merge $integrator [dict get $kits $kit]]
 }
 
-# Sized design: the sizer's result with the fixed choices
-proc ::design::invamp::sizes {kit} {
-    variable root
+# Sized design in FOLDER: the sizer's result with the fixed choices
+proc ::design::invamp::sizes {kit folder} {
     set choices [choices $kit]
-    set build [dict get [nantic::kit::get $kit] build]
-    set path [file join $root build $build invamp_sizes.dict]
+    set path [file join $folder invamp_sizes.dict]
     if {![file isfile $path]} {
-        error "invamp on $kit is not sized yet: $path is missing (make size)"
+        error "invamp on $kit is not sized in $folder: $path is missing (make size)"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
     set sized [regsub -all -line {^#.*$} $text ""]
-    foreach key {input degeneration slices order ladder} {
+    if {[catch {dict size $sized}]} {
+        error "invamp on $kit: $path is not a dict of sizes"
+    }
+    foreach key {kit input degeneration slices order ladder} {
         if {![dict exists $sized $key]} {
             error "invamp on $kit: $path has no $key"
         }
     }
-    return [dict merge $sized [dict create logic [dict get $choices logic] \
-        load_pf [dict get $choices load_pf]]]
+    if {[dict get $sized kit] ne $kit} {
+        error "invamp on $kit: $path holds sizes for [dict get $sized kit]"
+    }
+    return [dict merge $sized [dict filter $choices key logic load_pf wiring_ff]]
 }

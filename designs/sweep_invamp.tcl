@@ -3,17 +3,25 @@
 # One finger family (input L 0.5 um, pMOS three times the nMOS) is scaled in
 # width, with the rest of the full array present but disabled, and the loop gain
 # is measured at every corner. Because both figures scale with the enabled width,
-# each corner's window (the widths that meet 25.6 MHz and 60 uA) follows from
-# two widths. doc/invamp.md gives the table this printed.
+# each corner's window (the widths that meet the ugf and current rows of the
+# kit's limits file) follows from two widths. doc/invamp.md gives the table this
+# printed.
 
-lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
 package require nantic
+source [file join $root designs invamp.tcl]
 
 lassign $argv kit folder
 if {$kit eq "" || $folder eq ""} {
     puts stderr "usage: tclsh designs/sweep_invamp.tcl KIT FOLDER"
     exit 2
 }
+set build [dict get [nantic::kit::get $kit] build]
+set rows [nantic::spec::limits [file join $root signoff invamp_$build.limits.toml]]
+set ugf_min [dict get $rows ugf min]
+set idd_max [dict get $rows supply_current max]
+set load_pf [dict get [::design::invamp::choices $kit] load_pf]
 set full 25.5
 set widths {5.0 20.0}
 set corners {tt 27 tt -40 tt 125 ss -40 ss 27 ss 125 ff -40 ff 27 ff 125}
@@ -53,14 +61,14 @@ foreach {process temp} $corners {
         set amplifier [write_file [file join $folder $corner.$width.spice] \
             [stand_in $kit $width [expr {$full - $width}]]]
         set result [nantic::bench::loopgain $folder $corner.$width \
-            [list $header $amplifier] $vdd 0]
+            [list $header $amplifier] $vdd 0 $load_pf]
         lappend per_width [list $width [dict get $result ugf_mhz] [dict get $result idd_ua]]
     }
 
     # Windows from the two widths: ugf and idd taken as linear in W
     lassign [lindex $per_width 0] w0 ugf0 idd0
     lassign [lindex $per_width 1] w1 ugf1 idd1
-    set w_ugf [expr {$w0 + (25.6 - $ugf0) * ($w1 - $w0) / ($ugf1 - $ugf0)}]
-    set w_idd [expr {$w0 + (60.0 - $idd0) * ($w1 - $w0) / ($idd1 - $idd0)}]
+    set w_ugf [expr {$w0 + ($ugf_min - $ugf0) * ($w1 - $w0) / ($ugf1 - $ugf0)}]
+    set w_idd [expr {$w0 + ($idd_max - $idd0) * ($w1 - $w0) / ($idd1 - $idd0)}]
     puts [format "%-8s %10.2f %10.2f %8.2f" $corner $w_ugf $w_idd [expr {$w_idd / $w_ugf}]]
 }

@@ -34,9 +34,8 @@ proc ::invamp_layout::tap {diffusion contact x1 x2 rail centre} {
     ::paint::rect m1 $x1 [expr {$rail - 0.24}] $x2 [expr {$rail + 0.24}]
 }
 
-proc ::invamp_layout::decoder {X0 Y0} {
+proc ::invamp_layout::decoder {drawn X0 Y0} {
     variable height_limit
-    set drawn [::nantic::emit::drawn sky130]
     set logic [dict get $drawn logic]
     set gates [dict get $drawn gates]
     set wn [dict get $logic wn]

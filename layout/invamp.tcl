@@ -30,13 +30,13 @@ proc ::invamp_layout::enable_gate {x length y1 y2 ypc} {
     paint::pcontact $x $ypc
 }
 
-proc ::invamp_layout::draw {kit} {
+proc ::invamp_layout::draw {kit folder} {
     variable contact_width
     variable series_gap
     variable middle
     variable track_pitch
 
-    set drawn [::nantic::emit::drawn $kit]
+    set drawn [::nantic::emit::drawn $kit $folder]
     set devices [dict get $drawn devices]
     set order [dict get $drawn order]
     set fingers [llength $order]
@@ -74,12 +74,12 @@ proc ::invamp_layout::draw {kit} {
 
     # decoder at the left, between the track bundles
     # drawn once to learn its width, then erased
-    set decoder [::invamp_layout::decoder 0 0]
+    set decoder [::invamp_layout::decoder $drawn 0 0]
     paint::area -1000 -1000 1000 1000
     magic::erase
     set decoder_x [expr {-2.3 - [dict get $decoder width]}]
     set decoder_y [expr {$yn0 - 0.5}]
-    set decoder [::invamp_layout::decoder $decoder_x $decoder_y]
+    set decoder [::invamp_layout::decoder $drawn $decoder_x $decoder_y]
     set x_left [expr {$decoder_x - 0.5}]
 
     # diffusion strips, each device at its own width
@@ -222,7 +222,7 @@ proc ::invamp_layout::draw {kit} {
 proc ::invamp_layout::main {kit output} {
     magic::drc off
     magic::cellname rename (UNNAMED) invamp
-    draw $kit
+    draw $kit [file dirname [file normalize $output]]
     magic::select top cell
     magic::save [file rootname $output].mag
     magic::gds write $output

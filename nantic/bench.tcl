@@ -3,7 +3,6 @@
 namespace eval ::nantic::bench {
     namespace export loopgain sweep parse errors
     variable frequencies "dec 40 1 1g"
-    variable load 3p
     variable bits {trim0 trim1 trim2}
     variable flat_db 0.1
     variable real_deg 5
@@ -26,12 +25,14 @@ proc ::nantic::bench::check_code {code} {
     }
 }
 
-# Supply, trim bits, amplifier and probe
-proc ::nantic::bench::circuit {includes vdd code} {
+# Supply, trim bits, amplifier, probe and the load at OUT in pF
+proc ::nantic::bench::circuit {includes vdd code load_pf} {
     variable bits
-    variable load
     if {![number $vdd] || $vdd <= 0} {
         error "bench: supply must be a positive number of volts, got '$vdd'"
+    }
+    if {![number $load_pf] || $load_pf <= 0} {
+        error "bench: the load must be a positive number of pF, got '$load_pf'"
     }
     check_code $code
 
@@ -63,7 +64,7 @@ proc ::nantic::bench::circuit {includes vdd code} {
     lappend lines \
         "vz IN OUT dc 0 ac 0" \
         "iz 0 OUT dc 0 ac 0" \
-        "cl OUT 0 $load"
+        "cl OUT 0 [format %.6g $load_pf]p"
     return $lines
 }
 
@@ -106,13 +107,13 @@ proc ::nantic::bench::deck {title lines control} {
         .control "set num_threads=1" {*}$control .endc .end] \n]\n
 }
 
-proc ::nantic::bench::single_deck {includes vdd code} {
+proc ::nantic::bench::single_deck {includes vdd code load_pf} {
     return [deck "invamp loop gain, trim code $code" \
-        [circuit $includes $vdd $code] [measure_lines]]
+        [circuit $includes $vdd $code $load_pf] [measure_lines]]
 }
 
 # Codes walked with alterparam and reset in one run
-proc ::nantic::bench::sweep_deck {includes vdd codes} {
+proc ::nantic::bench::sweep_deck {includes vdd codes load_pf} {
     variable bits
     if {[llength $codes] == 0} {
         error "bench: no trim codes to sweep"
@@ -137,7 +138,7 @@ proc ::nantic::bench::sweep_deck {includes vdd codes} {
     }
     lappend control reset "echo code = \$code" {*}[measure_lines] end
     return [deck "invamp loop gain, trim codes [join $codes]" \
-        [circuit $includes $vdd [lindex $codes 0]] $control]
+        [circuit $includes $vdd [lindex $codes 0] $load_pf] $control]
 }
 
 # Lines that void a run
@@ -257,8 +258,8 @@ proc ::nantic::bench::figures {text} {
     return [dict merge $result [dict create crosses 1 ugf_mhz $ugf_mhz pm_deg $pm_deg]]
 }
 
-proc ::nantic::bench::loopgain {folder name includes vdd code} {
-    set output [run $folder $name [single_deck $includes $vdd $code]]
+proc ::nantic::bench::loopgain {folder name includes vdd code load_pf} {
+    set output [run $folder $name [single_deck $includes $vdd $code $load_pf]]
     set result [figures $output]
     if {![dict get $result crosses]} {
         error "bench: the loop gain peaks at [dict get $result peak_db] dB and never reaches 1, so it has no unity-gain frequency"
@@ -284,8 +285,8 @@ proc ::nantic::bench::code_segments {text who source} {
     return $segments
 }
 
-proc ::nantic::bench::sweep {folder name includes vdd codes} {
-    set output [run $folder $name [sweep_deck $includes $vdd $codes]]
+proc ::nantic::bench::sweep {folder name includes vdd codes load_pf} {
+    set output [run $folder $name [sweep_deck $includes $vdd $codes $load_pf]]
 
     set segments [code_segments $output bench "sweep output"]
 

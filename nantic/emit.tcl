@@ -1,4 +1,4 @@
-# Netlist emitter of the amplifier
+# Netlist emitter of the amplifier, from the sizes in a build folder
 
 namespace eval ::nantic::emit {}
 
@@ -18,9 +18,9 @@ proc ::nantic::emit::design {} {
 #
 # Both the netlist and the layout are written from this dict, so a change made
 # here after sizing reaches both views.
-proc ::nantic::emit::drawn {kit} {
+proc ::nantic::emit::drawn {kit folder} {
     design
-    set sizes [::design::invamp::sizes $kit]
+    set sizes [::design::invamp::sizes $kit $folder]
     set input [dict get $sizes input]
     set degeneration [dict get $sizes degeneration]
 
@@ -88,8 +88,8 @@ proc ::nantic::emit::enables {slice} {
     return [list enb$slice en$slice]
 }
 
-proc ::nantic::emit::invamp_spice {kit} {
-    set drawn [drawn $kit]
+proc ::nantic::emit::invamp_spice {kit folder} {
+    set drawn [drawn $kit $folder]
     set devices [dict get $drawn devices]
     set lines {}
     lappend lines "* invamp for $kit, written by nantic/emit.tcl from designs/invamp.tcl"
@@ -138,10 +138,10 @@ proc ::nantic::emit::invamp_spice {kit} {
 }
 
 proc ::nantic::emit::write {kit folder} {
-    file mkdir $folder
+    set text [invamp_spice $kit $folder]
     set path [file join $folder invamp.spice]
     set handle [open $path w]
-    puts -nonewline $handle [invamp_spice $kit]
+    puts -nonewline $handle $text
     close $handle
     return $path
 }

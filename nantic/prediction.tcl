@@ -1,8 +1,11 @@
 # The sizer's predictions against the ngspice operating point of the netlist
 
+# The load and the wiring allowance are the same number on both sides of the
+# node capacitance, so only the device capacitance is compared.
 namespace eval ::nantic::prediction {
     variable tolerance 0.25
-    variable quantities {gm_input_us idd_ua c_node_pf}
+    variable quantities {gm_input_us idd_ua c_device_pf}
+    variable columns {corner code picked ugf_mhz idd_ua gain_db c_node_pf c_device_pf gm_us gm_input_us}
 }
 
 # Predicted figures of every code at every corner: corner -> code -> dict
@@ -15,7 +18,7 @@ proc ::nantic::prediction::read {path} {
     close $handle
     set lines [lsearch -all -inline -not -glob $lines #*]
     set columns [split [lindex $lines 0] \t]
-    set expected {corner code picked ugf_mhz idd_ua gain_db c_node_pf gm_us gm_input_us}
+    set expected $::nantic::prediction::columns
     if {$columns ne $expected} {
         error "prediction: $path has the columns '$columns', not '$expected'"
     }
@@ -79,8 +82,8 @@ proc ::nantic::prediction::compare {predicted simulated {tolerance ""}} {
 }
 
 # ngspice deck of the emitted netlist at its trip point, printing the supply
-# current and the sums of gm and node capacitance over the input devices
-proc ::nantic::prediction::deck {kit corner netlist code load_pf wiring_ff} {
+# current and the sums of gm and capacitance over the input devices
+proc ::nantic::prediction::deck {kit corner netlist code} {
     lassign [nantic::char::parse_corner $corner] process temperature
     set record [nantic::kit::get $kit]
     set vdd [dict get $record vdd]
@@ -116,13 +119,13 @@ proc ::nantic::prediction::deck {kit corner netlist code load_pf wiring_ff} {
     lappend lines .control "set num_threads=1" op \
         "let idd_ua = -i(vdd)*1e6" \
         "let gm_input_us = ([join $gm +])*1e6" \
-        "let c_node_pf = [expr {$load_pf + $wiring_ff / 1000.0}] + ([join $capacitance +])*1e12" \
-        "print idd_ua gm_input_us c_node_pf" .endc .end
+        "let c_device_pf = ([join $capacitance +])*1e12" \
+        "print idd_ua gm_input_us c_device_pf" .endc .end
     return [join $lines \n]\n
 }
 
 # Simulated figures at the picked code of one corner
-proc ::nantic::prediction::simulate {kit corner netlist code load_pf wiring_ff folder} {
-    set output [nantic::char::simulate $kit $folder op_$corner [deck $kit $corner $netlist $code $load_pf $wiring_ff]]
-    return [nantic::bench::parse $output {idd_ua gm_input_us c_node_pf}]
+proc ::nantic::prediction::simulate {kit corner netlist code folder} {
+    set output [nantic::char::simulate $kit $folder op_$corner [deck $kit $corner $netlist $code]]
+    return [nantic::bench::parse $output {idd_ua gm_input_us c_device_pf}]
 }

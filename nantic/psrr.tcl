@@ -7,10 +7,10 @@ namespace eval ::nantic::psrr {
 }
 
 # Self-biased amplifier of the loop gain bench and an open-loop copy
-proc ::nantic::psrr::circuit {includes vdd code} {
+proc ::nantic::psrr::circuit {includes vdd code load_pf} {
     variable inductance
     variable capacitance
-    set lines [::nantic::bench::circuit $includes $vdd $code]
+    set lines [::nantic::bench::circuit $includes $vdd $code $load_pf]
 
     # The inductor closes the copy's loop at DC only, so both copies sit at the
     # same trip point. At 1 kHz it is 6 TOhm while the capacitor holds INO to
@@ -21,7 +21,7 @@ proc ::nantic::psrr::circuit {includes vdd code} {
         "lfeedback OUTO INO $inductance" \
         "chold INO INS $capacitance" \
         "vin INS 0 dc 0 ac 0" \
-        "clopen OUTO 0 $::nantic::bench::load"
+        "clopen OUTO 0 [format %.6g $load_pf]p"
     return $lines
 }
 
@@ -52,9 +52,9 @@ proc ::nantic::psrr::measure_lines {} {
         "print input_real input_db vdd_db vss_db selfbias_vdd_db selfbias_vss_db"]
 }
 
-proc ::nantic::psrr::deck {includes vdd code} {
+proc ::nantic::psrr::deck {includes vdd code load_pf} {
     return [::nantic::bench::deck "invamp supply rejection, trim code $code" \
-        [circuit $includes $vdd $code] [measure_lines]]
+        [circuit $includes $vdd $code $load_pf] [measure_lines]]
 }
 
 # Worse of VDD and VSS for each figure
@@ -73,8 +73,8 @@ proc ::nantic::psrr::figures {text} {
         selfbias_vdd_db $selfbias_vdd_db selfbias_vss_db $selfbias_vss_db bias_v $bias_v]
 }
 
-proc ::nantic::psrr::bench {folder includes vdd code} {
-    set output [::nantic::bench::run $folder psrr [deck $includes $vdd $code]]
+proc ::nantic::psrr::bench {folder includes vdd code load_pf} {
+    set output [::nantic::bench::run $folder psrr [deck $includes $vdd $code $load_pf]]
     set result [figures $output]
     puts [format "psrr gains at 1 kHz: input %.4g dB, vdd %.4g dB, vss %.4g dB, self-biased vdd %.4g dB, vss %.4g dB, bias %.4g V" \
         {*}[lmap name {input_db vdd_db vss_db selfbias_vdd_db selfbias_vss_db bias_v} {

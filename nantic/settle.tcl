@@ -3,11 +3,6 @@
 namespace eval ::nantic::settle {
     namespace export bench measure read_waveform value_at
 
-    # Capacitors
-    variable sampling_pf 0.6
-    variable feedback_pf 3
-    variable load_pf 3
-
     # Frame of 2.56 MHz
     variable quarter_ns [expr {1e3 / 2.56 / 4}]
     variable gap_ns 5
@@ -313,15 +308,15 @@ proc ::nantic::settle::tgate {kit role name a b on} {
 # The output switch is four times wider than the others because it passes the
 # output swing, and near 1 V at ss, -40 C neither device of a 1.8 V gate
 # conducts well. Narrower output switches make the integrator ring there.
-proc ::nantic::settle::half {kit suffix input reset integrate serve} {
-    variable sampling_pf
-    variable feedback_pf
+proc ::nantic::settle::half {kit integrator suffix input reset integrate serve} {
+    set sampling_pf [dict get $integrator sampling_pf]
+    set feedback_pf [dict get $integrator feedback_pf]
     set bottom a$suffix
     set top x$suffix
     set plate y$suffix
     set lines [list \
-        "cs$suffix $bottom $top ${sampling_pf}p" \
-        "cf$suffix $top $plate ${feedback_pf}p"]
+        "cs$suffix $bottom $top [format %.6g $sampling_pf]p" \
+        "cf$suffix $top $plate [format %.6g $feedback_pf]p"]
     lappend lines {*}[tgate $kit plain sample$suffix $input $bottom $reset]
     lappend lines {*}[tgate $kit plain reference$suffix REF $bottom $integrate]
     lappend lines {*}[tgate $kit plain serve$suffix $top IN $serve]
@@ -330,14 +325,14 @@ proc ::nantic::settle::half {kit suffix input reset integrate serve} {
     return $lines
 }
 
-proc ::nantic::settle::circuit {kit includes vdd code schedule} {
-    variable load_pf
+proc ::nantic::settle::circuit {kit integrator includes vdd code schedule} {
     variable charging_frames
     variable state
     variable step
-    variable sampling_pf
-    variable feedback_pf
     nantic::bench::check_code $code
+    set load_pf [dict get $integrator load_pf]
+    set sampling_pf [dict get $integrator sampling_pf]
+    set feedback_pf [dict get $integrator feedback_pf]
     set lines {}
     foreach path $includes {
         if {![file isfile $path]} {
@@ -354,7 +349,7 @@ proc ::nantic::settle::circuit {kit includes vdd code schedule} {
     }
     lappend lines \
         "xdut IN OUT TRIM0 TRIM1 TRIM2 VDD VSS invamp" \
-        "cl OUT 0 ${load_pf}p"
+        "cl OUT 0 [format %.6g $load_pf]p"
 
     # Ideal phases and their inverses
     dict for {name pulses} [dict get $schedule pulses] {
@@ -380,8 +375,8 @@ proc ::nantic::settle::circuit {kit includes vdd code schedule} {
     # Both halves are drawn. The step frame ends in the held phi2 of the positive
     # half, so the negative half is idle there and loads IN and OUT with its open
     # switches, as in operation.
-    lappend lines {*}[half $kit p VIP phi1 phi2 phi12]
-    lappend lines {*}[half $kit n VIN phi3 phi4 phi34]
+    lappend lines {*}[half $kit $integrator p VIP phi1 phi2 phi12]
+    lappend lines {*}[half $kit $integrator n VIN phi3 phi4 phi34]
     return $lines
 }
 
@@ -396,9 +391,9 @@ proc ::nantic::settle::control {stop_ns} {
         "wrdata $data v(out)"]
 }
 
-proc ::nantic::settle::deck {kit includes vdd code schedule} {
+proc ::nantic::settle::deck {kit integrator includes vdd code schedule} {
     return [nantic::bench::deck "invamp integrator settling, trim code $code" \
-        [circuit $kit $includes $vdd $code $schedule] [control [dict get $schedule end]]]
+        [circuit $kit $integrator $includes $vdd $code $schedule] [control [dict get $schedule end]]]
 }
 
 # Waveform of a run folder, times in ns
@@ -412,19 +407,44 @@ proc ::nantic::settle::waveform {folder} {
     return [list $times [dict get $columns v(out)]]
 }
 
-proc ::nantic::settle::bench {folder includes vdd code {kit sky130}} {
+# Charge balance: the output step must lie within step_tolerance of EXPECTED
+proc ::nantic::settle::balance {found expected} {
+    variable step_tolerance
+    if {![finite $found] || ![finite $expected] || $expected <= 0} {
+        error "settle: charge balance needs finite steps and a positive expected step, got '$found' and '$expected'"
+    }
+    if {abs($found - $expected) > $step_tolerance * $expected} {
+        error "settle: the output steps by [format %.4g $found] V where charge balance gives [format %.4g $expected] V, so the integrator does not integrate"
+    }
+}
+
+# Error at TIME against FINAL, in ppm of STEP
+proc ::nantic::settle::nominal_error {times values time final step} {
+    if {![finite $final] || ![finite $step] || $step == 0} {
+        error "settle: the nominal error needs a finite final value and a step other than 0, got '$final' and '$step'"
+    }
+    set value [value_at $times $values $time]
+    return [expr {1e6 * abs($value - $final) / abs($step)}]
+}
+
+# INTEGRATOR holds load_pf, sampling_pf and feedback_pf, from the design source
+proc ::nantic::settle::bench {folder includes vdd code kit integrator} {
     variable data
     variable nominal_ns
     variable state
     variable step
-    variable step_tolerance
-    variable sampling_pf
-    variable feedback_pf
     if {![nantic::bench::number $vdd] || $vdd <= 0} {
         error "settle: supply must be a positive number of volts, got '$vdd'"
     }
+    foreach key {load_pf sampling_pf feedback_pf} {
+        if {[catch {dict get $integrator $key} value] || ![nantic::bench::number $value] || $value <= 0} {
+            error "settle: the integrator needs a positive $key in pF, got '$integrator'"
+        }
+    }
+    set sampling_pf [dict get $integrator sampling_pf]
+    set feedback_pf [dict get $integrator feedback_pf]
     set schedule [schedule]
-    set text [deck $kit $includes $vdd $code $schedule]
+    set text [deck $kit $integrator $includes $vdd $code $schedule]
 
     set folder [file normalize $folder]
     file mkdir $folder
@@ -439,14 +459,10 @@ proc ::nantic::settle::bench {folder includes vdd code {kit sky130}} {
 
     # The output leaves the reset level for the integrator's new state, which
     # charge balance puts at the charging state plus the step times Cs/Cf.
-    set expected [expr {$vdd * ($state + $step * $sampling_pf / $feedback_pf)}]
     set found [dict get $result step]
-    if {abs($found - $expected) > $step_tolerance * $expected} {
-        error "settle: the output steps by [format %.4g $found] V where charge balance gives [format %.4g $expected] V, so the integrator does not integrate"
-    }
+    balance $found [expr {$vdd * ($state + $step * $sampling_pf / $feedback_pf)}]
 
-    set nominal [value_at $times $values [expr {$edge + $nominal_ns}]]
-    set error [expr {1e6 * abs($nominal - [dict get $result final]) / abs($found)}]
+    set error [nominal_error $times $values [expr {$edge + $nominal_ns}] [dict get $result final] $found]
     return [dict create \
         t_settle_ns [dict get $result settle] \
         err_nominal_ppm $error \

@@ -2,9 +2,10 @@
 #
 # One finger is solved at its auto-zeroed trip point (IN = OUT, equal branch
 # currents, degeneration drops at the sources with body effect) by nested
-# bisection on table lookups. Its small-signal values give the gain of the
-# thesis's equation 4.9 and the effective transconductance Gm = |Av| / Rout;
-# the node capacitance counts every finger, enabled or not.
+# bisection on table lookups. Its small-signal values give the gain of
+# equation 4.9 of The Fully Differential Sigma Delta Modulator for Biomedical
+# Audio Front-End Circuit (section 4.3) and the effective transconductance
+# Gm = |Av| / Rout; the node capacitance counts every finger, enabled or not.
 
 namespace eval ::nantic::sizer {
     variable iterations 32
@@ -162,7 +163,8 @@ proc ::nantic::sizer::triode_resistance {table length vgs vds width} {
     return [expr {1.0 / ($slope * $width * 1e-6)}]
 }
 
-# Equations 4.7 to 4.9 of the thesis, with Rout the two branch output
+# Equations 4.7 to 4.9 of The Fully Differential Sigma Delta Modulator for
+# Biomedical Audio Front-End Circuit, with Rout the two branch output
 # resistances in parallel
 proc ::nantic::sizer::gain {n p} {
     foreach side {n p} {
@@ -192,9 +194,10 @@ proc ::nantic::sizer::swing {finger vdd} {
 # Figures of one code: enabled fingers and all fingers of the array
 proc ::nantic::sizer::code_figures {finger sizes enabled total} {
     set load [expr {[dict get $sizes load_pf] * 1e-12 + [dict get $sizes wiring_ff] * 1e-15}]
-    set c_node [expr {$load + $enabled * [dict get $finger c_on] + ($total - $enabled) * [dict get $finger c_off]}]
+    set c_device [expr {$enabled * [dict get $finger c_on] + ($total - $enabled) * [dict get $finger c_off]}]
+    set c_node [expr {$load + $c_device}]
     set gm [expr {$enabled * [dict get $finger gm_effective]}]
-    return [dict create c_node $c_node gm $gm \
+    return [dict create c_node $c_node c_device $c_device gm $gm \
         gm_input [expr {$enabled * ([dict get $finger n gm] + [dict get $finger p gm])}] \
         idd_ua [expr {$enabled * [dict get $finger current] * 1e6}] \
         ugf_mhz [expr {$gm / (2 * acos(-1) * $c_node) / 1e6}] \
@@ -240,11 +243,13 @@ proc ::nantic::sizer::score {fingers sizes ladder limits} {
     set worst Inf
     set corners [dict create]
     set narrowest Inf
+    set met 0
     dict for {corner finger} $fingers {
         set choice [nantic::trim::pick [code_results $finger $sizes $ladder] \
             -ugf_min [dict get $limits ugf_min] -idd_max [dict get $limits idd_max]]
         dict set corners $corner $choice
         set worst [expr {min($worst, [dict get $choice smallest])}]
+        incr met [dict get $choice meets]
 
         # window in fingers, from the figures of the whole array enabled
         set all [code_figures $finger $sizes [lindex $ladder end] [lindex $ladder end]]
@@ -259,7 +264,14 @@ proc ::nantic::sizer::score {fingers sizes ladder limits} {
         set between [expr {min($between, log($narrowest / (double($upper) / $lower)) / 2)}]
     }
     return [dict create smallest [expr {min($worst, $between)}] corners_smallest $worst \
-        between $between narrowest $narrowest corners $corners]
+        between $between narrowest $narrowest met $met corners $corners]
+}
+
+# Ranking key of a candidate: the gain row first, then the number of corners
+# met, and only then the smallest margin, so that a corner out of reach does
+# not pull the others down with it. A smaller array wins a full tie.
+proc ::nantic::sizer::rank {gain_ok score top} {
+    return [list $gain_ok [dict get $score met] [dict get $score smallest] [expr {-$top}]]
 }
 
 # Finger order along the row: pairs of a slice stand mirrored about the centre,
@@ -321,8 +333,9 @@ proc ::nantic::sizer::candidate {kit design length ratio degeneration} {
 
 # Joint search of input length, pMOS ratio, degeneration length and ladder.
 # A candidate whose predicted gain misses the gain row anywhere only wins when
-# no candidate meets it. The best design is returned even when its margins are
-# negative, so that a weak design reaches sign-off and fails there in plain view.
+# no candidate meets it, and then the most corners met wins (rank). The best
+# design is returned even when its margins are negative, so that a weak design
+# reaches sign-off and fails there in plain view.
 proc ::nantic::sizer::size {kit design limits {report stdout}} {
     set corners [nantic::char::corners]
     set search [dict get $design search]
@@ -360,10 +373,12 @@ proc ::nantic::sizer::size {kit design limits {report stdout}} {
                                 continue
                             }
                             set score [score $fingers $sizes $ladder $limits]
-                            set key [list $gain_ok [dict get $score smallest] [expr {-$top}]]
+                            set key [rank $gain_ok $score $top]
                             if {$best eq "" || [better $key [dict get $best key]]} {
                                 set best [dict create key $key sizes $sizes ladder $ladder \
-                                    score $score fingers $fingers gain_db $gain]
+                                    score $score fingers $fingers gain_db $gain \
+                                    chosen [dict create l $length ratio $ratio degeneration $degeneration \
+                                        bottom $bottom top $top bend $bend]]
                             }
                         }
                     }
@@ -374,6 +389,23 @@ proc ::nantic::sizer::size {kit design limits {report stdout}} {
         }
     }
     return $best
+}
+
+# Edges of the search that the best design sits on: a list of
+# {axis value range} for every axis of more than one value whose chosen value
+# is its least or greatest
+proc ::nantic::sizer::edges {search chosen} {
+    set found {}
+    dict for {axis value} $chosen {
+        set range [lsort -real -unique [dict get $search $axis]]
+        if {[llength $range] < 2} {
+            continue
+        }
+        if {$value == [lindex $range 0] || $value == [lindex $range end]} {
+            lappend found [list $axis $value $range]
+        }
+    }
+    return $found
 }
 
 proc ::nantic::sizer::better {key other} {

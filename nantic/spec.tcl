@@ -90,3 +90,23 @@ proc ::nantic::spec::misses {rows names figures} {
     }
     return $missed
 }
+
+# Kit named at the top of a limits file (kit = "NAME")
+proc ::nantic::spec::kit {path} {
+    if {![file isfile $path]} {
+        error "spec: limits file $path does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[string match {\[*} $line]} {
+            break
+        }
+        if {[regexp {^kit\s*=\s*"([^"]+)"$} $line -> kit]} {
+            return $kit
+        }
+    }
+    error "spec: $path names no kit before its first table"
+}

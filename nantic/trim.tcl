@@ -15,18 +15,24 @@ proc ::nantic::trim::number {what value} {
 }
 
 proc ::nantic::trim::options {arguments} {
-    set options [dict create -ugf_min 25.6 -idd_max 60 -codes {0 1 2 3 4 5 6 7}]
+    set options [dict create -codes {0 1 2 3 4 5 6 7}]
     if {[llength $arguments] % 2} {
         error "trim: options come in pairs, got '$arguments'"
     }
     foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
+        if {$key ni {-ugf_min -idd_max -codes}} {
             error "trim: unknown option '$key': use -ugf_min, -idd_max or -codes"
         }
         dict set options $key $value
     }
-    number "-ugf_min" [dict get $options -ugf_min]
-    number "-idd_max" [dict get $options -idd_max]
+
+    # The targets are rows of the specification, so they have no default here
+    foreach key {-ugf_min -idd_max} {
+        if {![dict exists $options $key]} {
+            error "trim: $key is missing: the targets come from the limits file"
+        }
+        number $key [dict get $options $key]
+    }
 
     set codes [dict get $options -codes]
     if {[llength $codes] == 0} {
@@ -43,6 +49,16 @@ proc ::nantic::trim::options {arguments} {
     return $options
 }
 
+# Options of pick from the rows of a limits file (nantic::spec::limits)
+proc ::nantic::trim::targets {rows} {
+    foreach name {ugf supply_current} key {min max} {
+        if {![dict exists $rows $name $key]} {
+            error "trim: the limits have no $key of the row $name"
+        }
+    }
+    return [list -ugf_min [dict get $rows ugf min] -idd_max [dict get $rows supply_current max]]
+}
+
 # Results by code and condition
 proc ::nantic::trim::group {results codes} {
     if {[llength $results] == 0} {
@@ -55,7 +71,14 @@ proc ::nantic::trim::group {results codes} {
         if {[catch {dict size $result}]} {
             error "trim: result $index is not a dict: '$result'"
         }
-        foreach key {code ugf_mhz idd_ua} {
+        set crosses 1
+        if {[dict exists $result crosses]} {
+            set crosses [dict get $result crosses]
+            if {$crosses ni {0 1}} {
+                error "trim: result $index has crosses '$crosses', not 0 or 1"
+            }
+        }
+        foreach key [expr {$crosses ? {code ugf_mhz idd_ua} : {code idd_ua}}] {
             if {![dict exists $result $key]} {
                 error "trim: result $index has no key $key: '$result'"
             }
@@ -68,7 +91,10 @@ proc ::nantic::trim::group {results codes} {
         if {[dict exists $result condition]} {
             set condition [dict get $result condition]
         }
-        set ugf [number "ugf_mhz of result $index (code $code, $condition)" [dict get $result ugf_mhz]]
+        set ugf none
+        if {$crosses} {
+            set ugf [number "ugf_mhz of result $index (code $code, $condition)" [dict get $result ugf_mhz]]
+        }
         set idd [number "idd_ua of result $index (code $code, $condition)" [dict get $result idd_ua]]
         set pairs {}
         if {[dict exists $table $code $condition]} {
@@ -103,6 +129,9 @@ proc ::nantic::trim::compare {a b} {
     return 0
 }
 
+# A code whose loop gain never crosses 0 dB under some condition has no ugf
+# margin there. It ranks below every code that crosses everywhere, and among
+# such codes only the current margin counts.
 proc ::nantic::trim::pick {results args} {
     set options [options $args]
     set ugf_min [dict get $options -ugf_min]
@@ -112,46 +141,62 @@ proc ::nantic::trim::pick {results args} {
 
     # Worst condition per code
     set margins [dict create]
+    set crossing [dict create]
     set worst_idd [dict create]
     foreach code $codes {
         set ugf_values {}
         set idd_values {}
+        set crosses 1
         dict for {condition pairs} [dict get $table $code] {
             foreach pair $pairs {
                 lassign $pair ugf idd
-                lappend ugf_values $ugf
+                if {$ugf eq "none"} {
+                    set crosses 0
+                } else {
+                    lappend ugf_values $ugf
+                }
                 lappend idd_values $idd
             }
         }
-        set ugf_margin [expr {log([tcl::mathfunc::min {*}$ugf_values] / $ugf_min)}]
+        set ugf_margin none
+        if {$crosses} {
+            set ugf_margin [expr {log([tcl::mathfunc::min {*}$ugf_values] / $ugf_min)}]
+        }
         set current_margin [expr {log($idd_max / [tcl::mathfunc::max {*}$idd_values])}]
         dict set margins $code [list ugf $ugf_margin current $current_margin]
+        dict set crossing $code $crosses
         dict set worst_idd $code [tcl::mathfunc::max {*}$idd_values]
     }
 
-    # Sorted margins, then current, then code
+    # Crossing first, then sorted margins, then current, then code
     set best ""
     foreach code $codes {
-        set sorted [lsort -real [dict values [dict get $margins $code]]]
+        set sorted [lsort -real [lsearch -all -inline -not -exact [dict values [dict get $margins $code]] none]]
+        set key [list [dict get $crossing $code] {*}$sorted]
         if {$best eq ""} {
             set best $code
-            set best_sorted $sorted
+            set best_key $key
             continue
         }
-        set order [compare $sorted $best_sorted]
+        set order [compare $key $best_key]
         if {$order == 0 && [dict get $worst_idd $code] < [dict get $worst_idd $best]} {
             set order 1
         }
         if {$order > 0} {
             set best $code
-            set best_sorted $sorted
+            set best_key $key
         }
     }
 
     set chosen [dict get $margins $best]
-    set smallest [lindex $best_sorted 0]
-    set meets [expr {[dict get $chosen ugf] >= 0 && [dict get $chosen current] >= 0}]
-    return [dict create code $best margins $margins smallest $smallest meets $meets]
+    if {[dict get $crossing $best]} {
+        set smallest [lindex $best_key 1]
+        set meets [expr {[dict get $chosen ugf] >= 0 && [dict get $chosen current] >= 0}]
+    } else {
+        set smallest -Inf
+        set meets 0
+    }
+    return [dict create code $best margins $margins crosses $crossing smallest $smallest meets $meets]
 }
 
 proc ::nantic::trim::parse {text} {
@@ -166,12 +211,16 @@ proc ::nantic::trim::parse {text} {
         set fields [regexp -all -inline {\S+} $content]
         if {[llength $fields] ni {3 4}
                 || ![string is integer -strict [lindex $fields 0]]
-                || ![string is double -strict [lindex $fields 1]]
+                || !([string is double -strict [lindex $fields 1]] || [lindex $fields 1] eq "none")
                 || ![string is double -strict [lindex $fields 2]]} {
-            error "trim: line $number is not 'code ugf_mhz idd_ua ?condition?': '$line'"
+            error "trim: line $number is not 'code ugf_mhz|none idd_ua ?condition?': '$line'"
         }
         lassign $fields code ugf idd condition
-        set result [dict create code $code ugf_mhz $ugf idd_ua $idd]
+        if {$ugf eq "none"} {
+            set result [dict create code $code crosses 0 idd_ua $idd]
+        } else {
+            set result [dict create code $code ugf_mhz $ugf idd_ua $idd]
+        }
         if {[llength $fields] == 4} {
             dict set result condition $condition
         }

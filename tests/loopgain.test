@@ -26,13 +26,16 @@ proc transconductor {name gm} {
     return [list [file join $::cases vccs.spice] $path]
 }
 
+# The bench's load and the model's 0.5 pF at IN share the node
+set load_pf 3.0
+set rout 200e3
+set capacitance [expr {($load_pf + 0.5) * 1e-12}]
+
 proc measure {name gm} {
-    return [nantic::bench::loopgain $::work $name [transconductor $name $gm] 1.8 0]
+    return [nantic::bench::loopgain $::work $name [transconductor $name $gm] 1.8 0 $::load_pf]
 }
 
 # Exact |T| = 1 crossing of gm Rout / (1 + s Rout C)
-set rout 200e3
-set capacitance 3.5e-12
 proc exact_ugf_mhz {gm} {
     set gain [expr {$gm * $::rout}]
     return [expr {sqrt($gain ** 2 - 1) / (2 * acos(-1) * $::rout * $::capacitance) / 1e6}]
@@ -84,7 +87,7 @@ test loopgain-1.6 {non-inverting model is regenerative} -body {
 } -returnCodes error -match glob -result {*not positive real, so the loop is regenerative}
 
 test loopgain-1.7 {deck that fails in ngspice} -body {
-    nantic::bench::loopgain $work broken [list [file join $cases broken.spice]] 1.8 0
+    nantic::bench::loopgain $work broken [list [file join $cases broken.spice]] 1.8 0 $load_pf
 } -returnCodes error -match glob -result {bench: ngspice exited with status 1 after 'could not find a valid modelname'*}
 
 test loopgain-1.8 {ugf above the sweep fails the measure} -body {
@@ -98,7 +101,7 @@ test loopgain-1.9 {loop gain below 1 has no ugf} -body {
 test loopgain-1.10 {sweep decodes the trim bits} {
     set includes [transconductor sweep {{4u + 100u*(trim0 + 2*trim1 + 4*trim2)}}]
     set found {}
-    foreach result [nantic::bench::sweep $work sweep $includes 1.8 {0 1 2 3 4 5 6 7}] {
+    foreach result [nantic::bench::sweep $work sweep $includes 1.8 {0 1 2 3 4 5 6 7} $load_pf] {
         set code [dict get $result code]
         if {![dict get $result crosses]} {
             lappend found $code none

@@ -5,7 +5,7 @@ lappend auto_path [file dirname $here]
 package require nantic
 
 set cases [file join $here cases prediction]
-set simulated {gm_input_us 1000 idd_ua 50 c_node_pf 3.0}
+set simulated {gm_input_us 1000 idd_ua 50 c_device_pf 0.25}
 
 proc scaled {quantity factor} {
     global simulated
@@ -24,8 +24,8 @@ test prediction-2 {just past 25 % above fails} -body {
 } -result gm_input_us
 
 test prediction-3 {just past 25 % below fails} -body {
-    lindex [nantic::prediction::compare [scaled c_node_pf 0.749] $simulated] 0 0
-} -result c_node_pf
+    lindex [nantic::prediction::compare [scaled c_device_pf 0.749] $simulated] 0 0
+} -result c_device_pf
 
 test prediction-4 {a factor of 2 either way fails} -body {
     list [llength [nantic::prediction::compare [scaled idd_ua 2] $simulated]] \
@@ -34,13 +34,27 @@ test prediction-4 {a factor of 2 either way fails} -body {
 
 test prediction-5 {a missing operating-point figure fails} -body {
     nantic::prediction::compare $simulated {gm_input_us 1000 idd_ua 50}
-} -returnCodes error -match glob -result {*simulated figures have no c_node_pf}
+} -returnCodes error -match glob -result {*simulated figures have no c_device_pf}
 
 test prediction-6 {a garbled operating-point figure fails} -body {
-    list [catch {nantic::prediction::compare $simulated {gm_input_us 1000 idd_ua nan c_node_pf 3}} one] \
-        [catch {nantic::prediction::compare $simulated {gm_input_us 1000 idd_ua abc c_node_pf 3}} two] \
-        [catch {nantic::prediction::compare $simulated {gm_input_us 1000 idd_ua -5 c_node_pf 3}} three] $one
+    list [catch {nantic::prediction::compare $simulated {gm_input_us 1000 idd_ua nan c_device_pf 0.25}} one] \
+        [catch {nantic::prediction::compare $simulated {gm_input_us 1000 idd_ua abc c_device_pf 0.25}} two] \
+        [catch {nantic::prediction::compare $simulated {gm_input_us 1000 idd_ua -5 c_device_pf 0.25}} three] $one
 } -match glob -result {1 1 1 *not a positive number*}
+
+# With 3.06 pF of load and wiring beside 0.25 pF of devices, a device
+# capacitance at half or twice its value moves the node by under 8 %, which a
+# comparison of the whole node would pass.
+test prediction-device-1 {device capacitance at half and at twice its value fails} -body {
+    set node [expr {3.06 + 0.25}]
+    list [expr {abs((3.06 + 0.125) / $node - 1) < 0.25}] [expr {abs((3.06 + 0.5) / $node - 1) < 0.25}] \
+        [lindex [nantic::prediction::compare [scaled c_device_pf 0.5] $simulated] 0 0] \
+        [lindex [nantic::prediction::compare [scaled c_device_pf 2] $simulated] 0 0]
+} -result {1 1 c_device_pf c_device_pf}
+
+test prediction-device-2 {the compared quantities hold no node capacitance} -body {
+    list [expr {"c_node_pf" in $::nantic::prediction::quantities}] [expr {"c_device_pf" in $::nantic::prediction::quantities}]
+} -result {0 1}
 
 test prediction-read-1 {predictions and the picked code per corner} -body {
     set table [nantic::prediction::read [file join $cases good.tsv]]

@@ -10,6 +10,8 @@ lappend auto_path $root
 package require nantic
 
 set cases [file join $here cases psrr]
+source [file join $root designs invamp.tcl]
+set load_pf [dict get [::design::invamp::choices sky130] load_pf]
 set temporary /tmp
 if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
     set temporary $::env(TMPDIR)
@@ -24,7 +26,7 @@ proc linear {name gm gvdd gvss} {
     set channel [open $path w]
     puts $channel ".param gm=$gm rout=200k gvdd=$gvdd gvss=$gvss"
     close $channel
-    return [nantic::psrr::bench $::work/$name [list $path [file join $::cases linear.spice]] 1.8 0]
+    return [nantic::psrr::bench $::work/$name [list $path [file join $::cases linear.spice]] 1.8 0 $::load_pf]
 }
 
 proc within {value expected tolerance} {
@@ -90,11 +92,11 @@ test psrr-1.7 {non-inverting model is refused} -body {
 } -returnCodes error -result {psrr: the open-loop input gain at 1 kHz has a real part of 25, so the amplifier does not invert there}
 
 test psrr-1.8 {deck that fails in ngspice} -body {
-    nantic::psrr::bench $work/broken [list [file join $cases broken.spice]] 1.8 0
+    nantic::psrr::bench $work/broken [list [file join $cases broken.spice]] 1.8 0 $load_pf
 } -returnCodes error -match glob -result {bench: ngspice exited with status 1 after 'could not find a valid modelname'*}
 
 test psrr-1.9 {trim code outside the ladder} -body {
-    nantic::psrr::bench $work/code [list [file join $cases linear.spice]] 1.8 8
+    nantic::psrr::bench $work/code [list [file join $cases linear.spice]] 1.8 8 $load_pf
 } -returnCodes error -result {bench: trim code '8' is not a whole number from 0 to 7}
 
 test psrr-2.1 {VDD worse at 1 kHz, VSS worse self-biased} {
@@ -140,7 +142,7 @@ test psrr-3.1 {schematic at tt_27, code 4} -body {
     puts $channel ".temp 27"
     close $channel
     set netlist [file join $root build sky130 invamp.spice]
-    set result [nantic::psrr::bench $work/tt_27 [list $header $netlist] 1.8 4]
+    set result [nantic::psrr::bench $work/tt_27 [list $header $netlist] 1.8 4 $load_pf]
     foreach name [list psrr_1k_db psrr_selfbias_db {*}$gains bias_v] {
         puts "tt_27 code 4: $name = [format %.4g [dict get $result $name]]"
     }

@@ -10,6 +10,8 @@ lappend auto_path $root
 package require nantic
 
 set cases [file join $here cases settle]
+source [file join $root designs invamp.tcl]
+set integrator [dict filter [::design::invamp::choices sky130] key load_pf sampling_pf feedback_pf]
 set temporary /tmp
 if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
     set temporary $::env(TMPDIR)
@@ -265,18 +267,58 @@ test settle-phases-1 {phases keep 5 ns gaps and the covers hold their phases} -b
         [format %.6g [expr {[dict get $schedule end] - [dict get $schedule edge]}]]
 } -result {5 10 1 1 400}
 
+# Charge balance: the step may differ from the expected one by 10 %
+test settle-balance-1 {a step 9.9 % off either way passes, 10.1 % off fails} -body {
+    set results {}
+    foreach factor {1.099 0.901 1.101 0.899} {
+        lappend results [catch {nantic::settle::balance [expr {0.36 * $factor}] 0.36}]
+    }
+    set results
+} -result {0 0 1 1}
+
+test settle-balance-2 {a garbled step fails} -body {
+    nantic::settle::balance abc 0.36
+} -returnCodes error -match glob -result {settle: charge balance needs finite steps*}
+
+# Nominal error: a step of 1 whose value at 88 ns sits 999 or 1001 ppm off the final value
+proc nominal {offset} {
+    set times {0 10 88 200}
+    set values [list 0 0.5 [expr {1 + $offset}] 1.0]
+    nantic::settle::nominal_error $times $values 88 1.0 1.0
+}
+
+test settle-nominal-1 {999 ppm and 1001 ppm either side of the final value} -body {
+    lmap offset {999e-6 1001e-6 -999e-6 -1001e-6} {
+        set ppm [nominal $offset]
+        list [format %.0f $ppm] [expr {$ppm > 1e6 * $::nantic::settle::band}]
+    }
+} -result {{999 0} {1001 1} {999 0} {1001 1}}
+
+test settle-nominal-2 {a step of 0 and a time past the waveform fail} -body {
+    list [catch {nantic::settle::nominal_error {0 1} {0 1} 1 1 0} one] $one \
+        [catch {nantic::settle::nominal_error {0 1} {0 1} 2 1 1} two] $two
+} -match glob -result {1 {*a step other than 0*} 1 {*time 2 lies outside the waveform*}}
+
 # Bench refusals before any simulation
 test settle-bench-1 {a kit without switch sizes is refused} -body {
-    nantic::settle::bench [file join $work nokit] {} 1.8 4 nokit
+    nantic::settle::bench [file join $work nokit] {} 1.8 4 nokit $integrator
 } -returnCodes error -result {settle: no switch sizes for kit 'nokit': known kits are sky130}
 
 test settle-bench-2 {a missing netlist is refused} -body {
-    nantic::settle::bench [file join $work missing] [list [file join $work no_such.spice]] 1.8 4
+    nantic::settle::bench [file join $work missing] [list [file join $work no_such.spice]] 1.8 4 sky130 $integrator
 } -returnCodes error -match glob -result {settle: the file *no_such.spice to include does not exist}
 
 test settle-bench-3 {a trim code past 7 is refused} -body {
-    nantic::settle::bench [file join $work code] {} 1.8 8
+    nantic::settle::bench [file join $work code] {} 1.8 8 sky130 $integrator
 } -returnCodes error -match glob -result {*trim code '8' is not a whole number from 0 to 7}
+
+test settle-bench-kit {the kit is a required argument} -body {
+    nantic::settle::bench [file join $work kit] {} 1.8 4
+} -returnCodes error -match glob -result {wrong # args*}
+
+test settle-bench-integrator {an integrator without its feedback capacitor is refused} -body {
+    nantic::settle::bench [file join $work integrator] {} 1.8 4 sky130 {load_pf 3.0 sampling_pf 0.6}
+} -returnCodes error -match glob -result {settle: the integrator needs a positive feedback_pf*}
 
 # Schematic netlist at tt, 27 C
 set netlist [file join $root build sky130 invamp.spice]
@@ -291,14 +333,24 @@ test settle-bench-4 {the integrator settles within 150 ns at tt, 27 C, code 4} -
     close $channel
 
     set started [clock milliseconds]
-    set figures [nantic::settle::bench [file join $work tt_27] [list $header $netlist] 1.8 4]
+    set figures [nantic::settle::bench [file join $work tt_27] [list $header $netlist] 1.8 4 sky130 $integrator]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "tt_27 code 4: t_settle_ns = %.4g, err_nominal_ppm = %.4g, step %.4g V from %.4g V, %.1f s" \
         [dict get $figures t_settle_ns] [dict get $figures err_nominal_ppm] \
         [dict get $figures step_v] [dict get $figures reset_v] $seconds]
     set settle [dict get $figures t_settle_ns]
-    list [expr {$settle > 0 && $settle <= 150}] [expr {[dict get $figures err_nominal_ppm] >= 0}]
-} -result {1 1}
+
+    # The error at the nominal phase end, recomputed from the bench's waveform,
+    # and inside the band, since the step has settled before that time
+    lassign [nantic::settle::waveform [file join $work tt_27]] times values
+    set schedule [nantic::settle::schedule]
+    set at [expr {[dict get $schedule edge] + $::nantic::settle::nominal_ns}]
+    set again [expr {1e6 * abs([nantic::settle::value_at $times $values $at] - [dict get $figures final_v]) \
+        / [dict get $figures step_v]}]
+    set error [dict get $figures err_nominal_ppm]
+    list [expr {$settle > 0 && $settle <= 150}] [expr {$settle < $::nantic::settle::nominal_ns}] \
+        [expr {abs($error - $again) <= 1e-6 * $again + 1e-9}] [expr {$error < 1e6 * $::nantic::settle::band}]
+} -result {1 1 1 1}
 
 file delete -force $work
 cleanupTests

@@ -5,6 +5,15 @@ set root [file dirname $here]
 set tool [file join $root tools symbol.tcl]
 set netlist [file join $root build sky130 invamp.spice]
 
+set temporary /tmp
+if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+    set temporary $::env(TMPDIR)
+}
+set work [file join $temporary symbol-test-[pid]]
+file delete -force $work
+file mkdir $work
+configure {*}$argv -tmpdir $work
+
 # xschem netlists a schematic with one invamp whose pins carry labels in the
 # order of the subcircuit, so its instance line shows the symbol's pin order.
 test symbol-1 {xschem writes the pins in the order of the subcircuit} -body {
@@ -53,4 +62,5 @@ test symbol-4 {a port the tool cannot place is refused} -body {
     exec tclsh $tool $file [file join [temporaryDirectory] extra.sym]
 } -returnCodes error -match glob -result {*no place for port TRIM3*}
 
+file delete -force $work
 cleanupTests

@@ -15,6 +15,8 @@ set netlist [file join $root build sky130 invamp.spice]
 set view [file join $root views sky130 invamp.va]
 set wrapper [file join $here cases veriloga invamp.spice]
 set vdd [dict get [nantic::kit::get sky130] vdd]
+source [file join $root designs invamp.tcl]
+set load_pf [dict get [::design::invamp::choices sky130] load_pf]
 
 set temporary /tmp
 if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
@@ -91,13 +93,13 @@ proc reference {} {
         set header [write_text [file join $::work tt_27.spice] \
             "[nantic::kit::lib_line sky130 tt]\n.temp 27\n"]
         set ::reference [by_code [nantic::bench::sweep [file join $::work netlist] sweep \
-            [list $header $::netlist] $::vdd {0 4 7}]]
+            [list $header $::netlist] $::vdd {0 4 7} $::load_pf]]
     }
     return $::reference
 }
 
 proc model {name va codes} {
-    return [by_code [nantic::bench::sweep [compile $name $va] sweep [list $::wrapper] $::vdd $codes]]
+    return [by_code [nantic::bench::sweep [compile $name $va] sweep [list $::wrapper] $::vdd $codes $::load_pf]]
 }
 
 # Committed model at the same codes, simulated once
@@ -254,7 +256,7 @@ test veriloga-4.2 {a run whose model did not load fails} -body {
     set folder [file join $work unloaded]
     file mkdir $folder
     write_text [file join $folder .spiceinit] "osdi [file join $folder none.osdi]\n"
-    nantic::bench::loopgain $folder unloaded [list $wrapper] $vdd 4
+    nantic::bench::loopgain $folder unloaded [list $wrapper] $vdd 4 $load_pf
 } -returnCodes error -match glob -result {bench: ngspice exited with status 1*}
 
 test veriloga-4.3 {the model agrees with the netlist at code 4} -body {

@@ -2,20 +2,14 @@
 # tclsh tools/datasheet.tcl KIT RUN_FOLDER RUN_NAME OUTPUT.md
 #
 # Writes the datasheet with every row at every corner and its margin, the open
-# items of signoff/pending, and plots (made with gnuplot into the datasheet's
-# folder) of the unity-gain frequency and the current against corner and code,
-# and of the Monte Carlo histogram.
+# items of signoff/pending and the missed stretch rows, and plots (made with
+# gnuplot into the datasheet's folder) of the unity-gain frequency and the
+# current against corner and code, and of the Monte Carlo histogram.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require nantic
 source [file join $root tools corner_table.tcl]
-
-lassign $argv kit folder run output
-if {[llength $argv] != 4} {
-    puts stderr "usage: tclsh tools/datasheet.tcl KIT RUN_FOLDER RUN_NAME OUTPUT.md"
-    exit 2
-}
 
 proc read_text {path} {
     if {![file isfile $path]} {
@@ -33,17 +27,84 @@ proc write_text {path text} {
     close $handle
 }
 
-# Eight-code sweep of the ac bench at one corner: code -> {ugf idd}
+# Eight-code sweep of the ac bench at one corner: code -> {ugf idd}, with ugf
+# "none" for a code whose loop gain never crosses 0 dB
 proc sweep {folder corner} {
-    set text [read_text [file join $folder spec ac $corner command.log]]
+    set log [file join $folder spec ac $corner command.log]
+    set text [read_text $log]
     set codes [dict create]
-    foreach {line code ugf idd} [regexp -all -inline -line {^code (\d+): ugf (\S+) MHz, idd (\S+) uA$} $text] {
-        dict set codes $code [list $ugf $idd]
+    foreach line [regexp -all -inline -line {^code \d+: .*$} $text] {
+        if {[regexp {^code (\d+): ugf (\S+) MHz, idd (\S+) uA$} $line -> code ugf idd]} {
+            dict set codes $code [list $ugf $idd]
+        } elseif {[regexp {^code (\d+): no crossing, idd (\S+) uA$} $line -> code idd]} {
+            dict set codes $code [list none $idd]
+        } else {
+            error "datasheet: garbled sweep line in $log: '$line'"
+        }
     }
     if {[dict size $codes] != 8} {
         error "datasheet: the ac log of $corner holds [dict size $codes] codes, not 8"
     }
     return $codes
+}
+
+# Values of one row in values.csv, in the order of the file
+proc row_values {folder name} {
+    set lines [split [string trim [read_text [file join $folder spec values.csv]]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "datasheet: [file join $folder spec values.csv] does not start with its header"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] row where value
+        if {$row ne $name} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "datasheet: garbled value of $name at $where: '$line'"
+        }
+        lappend values [list $where $value]
+    }
+    return $values
+}
+
+# Least and greatest of the Monte Carlo samples
+proc mc_range {values} {
+    if {[llength $values] == 0} {
+        error "datasheet: the run has no mc_ugf samples"
+    }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# Stretch rows that miss at some corner, each with its worst value
+proc stretch_misses {folder limits} {
+    set rows [nantic::spec::limits $limits]
+    set lines {}
+    dict for {name row} $rows {
+        if {![dict exists $row stretch] || [dict get $row stretch] ne "true"} {
+            continue
+        }
+        set values [row_values $folder $name]
+        if {[llength $values] == 0} {
+            error "datasheet: the run has no values of the stretch row $name"
+        }
+        set worst ""
+        foreach pair $values {
+            lassign $pair where value
+            set margin [margin $row $value]
+            if {$worst eq "" || $margin < [lindex $worst 2]} {
+                set worst [list $where $value $margin]
+            }
+        }
+        lassign $worst where value margin
+        if {$margin < 0} {
+            set bound [expr {[dict exists $row min] ? "at least [dict get $row min]" : "at most [dict get $row max]"}]
+            lappend lines [format "stretch row %s, missed: %.4g %s against %s at %s, the worst of %d corners" \
+                $name $value [dict get $row unit] $bound $where [llength $values]]
+        }
+    }
+    return $lines
 }
 
 proc gnuplot {script} {
@@ -53,29 +114,34 @@ proc gnuplot {script} {
     exec gnuplot << $script
 }
 
-if {[catch {
+proc datasheet {kit folder run output} {
+    global root
     set build [dict get [nantic::kit::get $kit] build]
     set limits [file join $root signoff invamp_$build.limits.toml]
+    set rows [nantic::spec::limits $limits]
     set plots [file dirname [file normalize $output]]
     set data [file join $root build datasheet $build]
     file mkdir $data $plots
     set corners [nantic::char::corners]
 
-    # sweeps against code, one curve a corner
+    # sweeps against code, one curve a corner; '?' marks a code without a crossing
     foreach corner $corners {
         set lines {}
         dict for {code pair} [sweep $folder $corner] {
-            lappend lines "$code [join $pair]"
+            lassign $pair ugf idd
+            lappend lines "$code [expr {$ugf eq "none" ? "?" : $ugf}] $idd"
         }
         write_text [file join $data sweep_$corner.dat] [join $lines \n]\n
     }
-    foreach {figure column unit limit name} {ugf 2 MHz 25.6 ugf_code current 3 uA 60 idd_code} {
+    foreach {figure column unit row key name} {ugf 2 MHz ugf min ugf_code current 3 uA supply_current max idd_code} {
+        set limit [dict get $rows $row $key]
         set curves [lmap corner $corners {
             format {"%s" using 1:%d with linespoints title "%s"} \
                 [file join $data sweep_$corner.dat] $column [string map {_ " "} $corner]
         }]
         gnuplot "set terminal pngcairo size 640,400 font ',9'
 set output '[file join $plots ${build}_$name.png]'
+set datafile missing '?'
 set xlabel 'trim code'
 set ylabel '$figure ($unit)'
 set key outside right
@@ -85,16 +151,8 @@ plot [join $curves {, }], $limit with lines dashtype 2 lc rgb 'black' title 'lim
     }
 
     # Monte Carlo histogram
-    set values {}
-    foreach line [lrange [split [string trim [read_text [file join $folder spec values.csv]]] \n] 1 end] {
-        lassign [split $line ,] row where value
-        if {$row eq "mc_ugf"} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] == 0} {
-        error "datasheet: the run has no mc_ugf samples"
-    }
+    set values [lmap pair [row_values $folder mc_ugf] {lindex $pair 1}]
+    lassign [mc_range $values] least greatest
     write_text [file join $data mc.dat] [join $values \n]\n
     gnuplot "set terminal pngcairo size 640,400 font ',9'
 set output '[file join $plots ${build}_mc.png]'
@@ -112,11 +170,12 @@ plot '[file join $data mc.dat]' using (bin(\$1)):(1.0) smooth frequency with box
     set others [corner_table $folder $limits {settling psrr gbw_prediction}]
     set own [file join $root signoff invamp_$build.toml]
     set middle [corner_table $folder $own {ugf_mid_temperature supply_current_mid_temperature} "*_27 temp=*"]
-    set values [lsort -real $values]
     set pending [lsearch -all -inline -glob [split [read_text [file join $root signoff pending]] \n] invamp_$build:*]
+    set open [concat [lmap row $pending {format "- %s" $row}] \
+        [lmap line [stretch_misses $folder $limits] {format "- %s" $line}]]
     set text "# invamp on $kit: datasheet
 
-Written by tools/datasheet.tcl from $run. Every figure is simulated on the extracted netlist. The code is the trim code that the ac bench chose at the corner by simulating all eight, and a margin is the distance to the limit as a share of the limit.
+Generated by tools/datasheet.tcl from $run. Every figure is simulated on the extracted netlist. The code is the trim code that the ac bench chose at the corner by simulating all eight, and a margin is the distance to the limit as a share of the limit.
 
 ## Rows at every corner
 
@@ -132,7 +191,7 @@ $middle
 
 ## Mismatch
 
-[llength $values] mismatch samples at tt_27, each trimmed by its own eight-code search: the unity-gain frequency ranges from [lindex $values 0] to [lindex $values end] MHz.
+[llength $values] mismatch samples at tt_27, each trimmed by its own eight-code search: the unity-gain frequency ranges from $least to $greatest MHz.
 
 !\[Monte Carlo histogram\](${build}_mc.png)
 
@@ -144,11 +203,19 @@ $middle
 
 ## Open items
 
-[expr {[llength $pending] ? [join [lmap row $pending {format "- %s" $row}] \n] : "None."}]
+[expr {[llength $open] ? [join $open \n] : "None."}]
 "
     write_text $output $text
-} message]} {
-    puts stderr $message
-    exit 1
+    return $output
 }
-puts $output
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh tools/datasheet.tcl KIT RUN_FOLDER RUN_NAME OUTPUT.md"
+        exit 2
+    }
+    if {[catch {puts [datasheet {*}$argv]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,33 +1,34 @@
-# Prediction check of the sizer: tclsh tools/prediction.tcl KIT
+# Prediction check of the sizer: tclsh tools/prediction.tcl KIT ?FOLDER?
 #
 # At every corner, the code the sizer picked is simulated at its trip point on
-# the emitted netlist, and the predicted gm of the input devices, supply current
-# and node capacitance must lie within 25 % of the operating point.
+# the netlist emitted into FOLDER (build/KIT by default), and the predicted gm of
+# the input devices, supply current and device capacitance on the node must lie
+# within 25 % of the operating point.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require nantic
-source [file join $root designs invamp.tcl]
 
-set kit [lindex $argv 0]
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh tools/prediction.tcl KIT"
+if {[llength $argv] ni {1 2}} {
+    puts stderr "usage: tclsh tools/prediction.tcl KIT ?FOLDER?"
     exit 2
 }
+lassign $argv kit folder
 
 if {[catch {
     set build [dict get [nantic::kit::get $kit] build]
-    set folder [file join $root build $build]
+    if {$folder eq ""} {
+        set folder [file join $root build $build]
+    }
     set table [nantic::prediction::read [file join $folder invamp_pred.tsv]]
-    set sizes [::design::invamp::sizes $kit]
     set netlist [file join $folder invamp.spice]
     set misses 0
-    puts [format "%-7s %4s  %24s  %24s  %24s" corner code "gm_input_us pred/sim" "idd_ua pred/sim" "c_node_pf pred/sim"]
+    puts [format "%-7s %4s  %24s  %24s  %24s" corner code "gm_input_us pred/sim" "idd_ua pred/sim" "c_device_pf pred/sim"]
     foreach corner [nantic::char::corners] {
         set code [nantic::prediction::picked $table $corner]
         set predicted [dict get $table $corner $code]
         set simulated [nantic::prediction::simulate $kit $corner $netlist $code \
-            [dict get $sizes load_pf] [dict get $sizes wiring_ff] [file join $root build prediction $build]]
+            [file join $folder prediction]]
         set line [format "%-7s %4d" $corner $code]
         foreach quantity $::nantic::prediction::quantities {
             set p [dict get $predicted $quantity]

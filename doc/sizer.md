@@ -71,7 +71,7 @@ A window needs Gm/I of at least 2 pi x 25.6 MHz x C_node / 60 uA, which is 8.9 S
 
 ## Prediction check
 
-`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the node capacitance with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The planted fault id_w_inverted_units reads id_w a million times too large, and the check fails on it. The run on the committed design printed:
+`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the node capacitance with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The planted fault id_w_times_million reads id_w a million times too large, and the check fails on it. The run on the committed design printed:
 
 | kit | corner | code | gm pred / sim (uS) | idd pred / sim (uA) | C_node pred / sim (pF) |
 |---|---|---|---|---|---|
