@@ -14,6 +14,39 @@ namespace eval ::invamp_layout {
     variable series_gap 0.25
     variable middle 1.0
     variable track_pitch 0.5
+
+    # Where the two devices of a strip differ in width, the wider one keeps its
+    # full width for the diffusion extension past its gate (poly.7), and the
+    # step keeps the poly spacing from the narrower gate (poly.4), so the gap
+    # between the series gates grows.
+    variable diffusion_extension 0.25
+    variable poly_diffusion_space 0.075
+}
+
+# Gap between the series gates of a strip
+proc ::invamp_layout::gap {widths} {
+    variable series_gap
+    variable diffusion_extension
+    variable poly_diffusion_space
+    foreach {degeneration input} $widths {
+        if {abs($degeneration - $input) > 1e-9} {
+            return [expr {max($series_gap, $diffusion_extension + $poly_diffusion_space + 0.005)}]
+        }
+    }
+    return $series_gap
+}
+
+# Position of the width step between the two gates, for gates whose facing
+# edges are at x_degeneration and x_input
+proc ::invamp_layout::step {x_degeneration x_input direction w_degeneration w_input} {
+    variable diffusion_extension
+    if {$w_degeneration > $w_input + 1e-9} {
+        return [expr {$x_degeneration + $direction * $diffusion_extension}]
+    }
+    if {$w_input > $w_degeneration + 1e-9} {
+        return [expr {$x_input - $direction * $diffusion_extension}]
+    }
+    return [expr {($x_degeneration + $x_input) / 2.0}]
 }
 
 # Contact column with li, an mcon strip and its metal1 stub
@@ -32,7 +65,6 @@ proc ::invamp_layout::enable_gate {x length y1 y2 ypc} {
 
 proc ::invamp_layout::draw {kit folder} {
     variable contact_width
-    variable series_gap
     variable middle
     variable track_pitch
 
@@ -48,6 +80,7 @@ proc ::invamp_layout::draw {kit folder} {
     set lin_n [dict get $devices n l]
     set ldeg [dict get $devices bp l]
     set ldeg_n [dict get $devices bn l]
+    set series_gap [gap [list $wbn $wn $wbp $wp]]
     set pitch [expr {$contact_width + $ldeg + $series_gap + $lin}]
 
     # rows
@@ -91,13 +124,16 @@ proc ::invamp_layout::draw {kit folder} {
         set out_x [expr {$mirrored ? $xc : $xc + $pitch}]
         set xg_deg [expr {$supply_x + $direction * ($contact_width / 2.0 + $ldeg / 2.0)}]
         set xg_in [expr {$supply_x + $direction * ($contact_width / 2.0 + $ldeg + $series_gap + $lin / 2.0)}]
-        set x_mid [expr {$supply_x + $direction * ($contact_width / 2.0 + $ldeg + $series_gap / 2.0)}]
+        set x_deg_edge [expr {$supply_x + $direction * ($contact_width / 2.0 + $ldeg)}]
+        set x_in_edge [expr {$x_deg_edge + $direction * $series_gap}]
+        set x_step_p [step $x_deg_edge $x_in_edge $direction $wbp $wp]
+        set x_step_n [step $x_deg_edge $x_in_edge $direction $wbn $wn]
 
         # degeneration side and input side of each strip
-        paint::rect pdiff [expr {$supply_x - $direction * $contact_width / 2.0}] $yp0 $x_mid [expr {$yp0 + $wbp}]
-        paint::rect pdiff $x_mid $yp0 [expr {$out_x + $direction * $contact_width / 2.0}] [expr {$yp0 + $wp}]
-        paint::rect ndiff [expr {$supply_x - $direction * $contact_width / 2.0}] [expr {$yn1 - $wbn}] $x_mid $yn1
-        paint::rect ndiff $x_mid [expr {$yn1 - $wn}] [expr {$out_x + $direction * $contact_width / 2.0}] $yn1
+        paint::rect pdiff [expr {$supply_x - $direction * $contact_width / 2.0}] $yp0 $x_step_p [expr {$yp0 + $wbp}]
+        paint::rect pdiff $x_step_p $yp0 [expr {$out_x + $direction * $contact_width / 2.0}] [expr {$yp0 + $wp}]
+        paint::rect ndiff [expr {$supply_x - $direction * $contact_width / 2.0}] [expr {$yn1 - $wbn}] $x_step_n $yn1
+        paint::rect ndiff $x_step_n [expr {$yn1 - $wn}] [expr {$out_x + $direction * $contact_width / 2.0}] $yn1
 
         # gates
         set slice [lindex $order $finger]
