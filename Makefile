@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all size netlist layout views prediction test unit signoff clean
+.PHONY: all size netlist layout views prediction test unit signoff datasheet clean
 
 all: size netlist layout views
 
@@ -62,6 +62,11 @@ signoff: all
 	signoff run signoff/invamp_sky130.toml
 
 test: unit char-check prediction signoff
+
+# Needs gnuplot and a finished sign-off run in build/signoff/invamp_sky130
+datasheet:
+	tclsh tools/datasheet.tcl sky130 build/signoff/invamp_sky130 \
+		"signoff run signoff/invamp_sky130.toml at commit $$(git rev-parse --short HEAD)" doc/datasheet_sky130.md
 
 clean:
 	rm -rf build

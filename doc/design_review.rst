@@ -1,9 +1,9 @@
 Design review
 =============
 
-This is our table of the design review of the plan, with each failing case, what we changed and the test or run that shows it. A second table holds four more cases that we found on a second reading of the architecture.
+This is our table of the design review of the amplifier and clock design, with each failing case, what we changed and the test or run that shows it. A second table holds four more cases that we found on a second reading of the design, and a third the cases of the review of the next steps, after the SKY130 amplifier was signed off.
 
-.. list-table:: Design review of the plan
+.. list-table:: Design review
    :header-rows: 1
    :widths: 4 30 8 32 26
 
@@ -58,7 +58,7 @@ This is our table of the design review of the plan, with each failing case, what
      - One run is timed on the schematic before all corners are enabled, and a run must stay under 3 minutes.
      - .ci/run prints the CI time now. The recorded timing belongs to the later clock generator step.
 
-.. list-table:: Second reading of the plan
+.. list-table:: Second reading of the design
    :header-rows: 1
    :widths: 4 30 8 32 26
 
@@ -70,7 +70,7 @@ This is our table of the design review of the plan, with each failing case, what
    * - 10
      - The ladder is fitted at nine corners, so a die between two of them can see a step W(c+1)/W(c) wider than its window. No code then meets both 25.6 MHz and 60 uA.
      - medium
-     - Partly handled. The sizer scores every ladder also by the margin that a die between corners keeps, ln(narrowest window / step) / 2, so the steps stay below the narrowest window (the SKY130 ladder keeps 0.095 against a predicted window of 1.61, with steps of at most 1.33), and sign-off adds rows at 0 C and 75 C. Process points between tt, ss and ff are not simulated, because the kit has only those three.
+     - Partly handled. The sizer scores every ladder also by the margin that a die between corners keeps, ln(narrowest window / step) / 2, so the steps stay below the narrowest window (the SKY130 ladder keeps 0.095 against a predicted window of 1.61, with steps of at most 1.33), and sign-off adds rows at 0 C and 75 C. Process points between tt, ss and ff are not simulated yet. Both kits also ship the skewed corners sf and fs, which our configuration does not run yet; they are the next step of the amplifier's corners.
      - Extracted sign-off run at nine corners together with the ugf and current rows at 0 C and 75 C.
    * - 11
      - phi12 and phi34 can overlap, or fail to cover their phases, while gap_min_ns over phi1 to phi4 still passes.
@@ -87,3 +87,18 @@ This is our table of the design review of the plan, with each failing case, what
      - medium
      - The ring starves pull-up and pull-down equally, and the phases bench measures all four phase lengths at the calibrated code and prints a failing gap_min_ns if any is shorter than the settling phase.
      - phases bench in the later clock generator step. Not built yet, and the rule stands in the clock generator rows of signoff/pending.
+
+.. list-table:: Review of the next steps
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - A row that stays unmet cannot carry a fault, out_of_reach sits on a locked row that the project cannot edit, and a stretch miss can stand neither in signoff/pending (a row on no locked key fails the lock check) nor anywhere else that CI prints.
+     - high
+     - Stretch misses are printed by the sign-off as notes, and .ci/run prints those notes after signoff/pending. The datasheet lists every missed stretch row in its open items with its worst figure and corner (tools/datasheet.tcl). The SG13G2 width fault on an own ugf row and the three recorded attempts for out_of_reach belong to the SG13G2 sign-off and are not built yet; those rows stand under invamp_sg13g2 in signoff/pending.
+     - tests/reports.test (a missed stretch row listed with its worst corner, in both orders; a met row and one 0.01 past its limit; missing and garbled values); the psrr line in doc/datasheet_sky130.md and in the output of .ci/run.

@@ -149,5 +149,18 @@ test loopgain-3.4 {low end phase just past 5 degrees} -body {
     nantic::bench::figures [printout lf_imag -8.8]
 } -returnCodes error -match glob -result {*has a phase of -5.03 degrees, not near 0}
 
+# The load comes from the caller, which takes it from the design source
+test loopgain-4.1 {the load at OUT is the one given, and there is no default} -body {
+    set lines [nantic::bench::circuit {} 1.8 0 2.5]
+    list [lsearch -inline -glob $lines "cl OUT 0 *"] \
+        [catch {nantic::bench::circuit {} 1.8 0} message] [string match "wrong # args*" $message] \
+        [catch {nantic::bench::circuit {} 1.8 0 abc}]
+} -result {{cl OUT 0 2.5p} 1 1 1}
+
+test loopgain-4.2 {the design source holds the load of every kit} -body {
+    source [file join [file dirname $here] designs invamp.tcl]
+    lmap kit [nantic::kit::names] {dict exists [::design::invamp::choices $kit] load_pf}
+} -result {1 1}
+
 file delete -force $work
 cleanupTests

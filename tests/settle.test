@@ -299,6 +299,11 @@ test settle-nominal-2 {a step of 0 and a time past the waveform fail} -body {
         [catch {nantic::settle::nominal_error {0 1} {0 1} 2 1 1} two] $two
 } -match glob -result {1 {*a step other than 0*} 1 {*time 2 lies outside the waveform*}}
 
+test settle-integrator-1 {the capacitors of the deck are the ones given} -body {
+    set lines [nantic::settle::circuit sky130 {load_pf 2.5 sampling_pf 0.7 feedback_pf 3.5} {} 1.8 4 [nantic::settle::schedule]]
+    list [lsearch -inline -glob $lines "cl OUT 0 *"] [lsearch -inline -glob $lines "csp *"] [lsearch -inline -glob $lines "cfp *"]
+} -result {{cl OUT 0 2.5p} {csp ap xp 0.7p} {cfp xp yp 3.5p}}
+
 # Bench refusals before any simulation
 test settle-bench-1 {a kit without switch sizes is refused} -body {
     nantic::settle::bench [file join $work nokit] {} 1.8 4 nokit $integrator

@@ -185,6 +185,8 @@ The settling, supply rejection and GBW prediction rows (psrr and gbw_prediction 
 
 $others
 
+The settling time runs from the 50 % point of the integrating edge to the last exit from a band of 0.1 % of the output step, and that step is taken from the reset level (the trip point) to the value at the end of a held integrating phase of $::nantic::settle::hold_ns ns. It is about twice the state increment of the frame, because in reset OUT sits at the trip point. doc/invamp.md gives a hand calculation at ss_n40.
+
 At 0 C and 75 C (the other corners of a process give the same figures):
 
 $middle

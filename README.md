@@ -2,30 +2,46 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier on SKY130, signed off with SIGNOFF PASS. doc/invamp.md describes it, doc/datasheet_sky130.md gives its figures at every corner, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier on SKY130. `signoff run signoff/invamp_sky130.toml` ended in SIGNOFF PASS at commit 2828232 and again, on a clean clone in CI, at commit d7b6616. doc/invamp.md describes the amplifier, doc/datasheet_sky130.md gives its figures at every corner, doc/thesis.md compares it with the amplifier of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
-    make          # sizes, netlists and layouts in build/
+    make          # sizes, netlists, layout and views in build/
     make test     # the tcltest suite, the table and prediction checks, then the sign-off of every block
     make -j8 char # rebuild the 36 gm/ID tables in tests/cases/char
 
-`make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
+`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about 25 s from a clean tree (most of it sizing both kits), and `make test` about 17 minutes, most of it the sign-off. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
+
+To size for another specification, give the sizer a limits file and a folder of its own, and emit from the same folder:
+
+    tclsh tools/size.tcl sky130 build/mine my.limits.toml
+    tclsh tools/emit.tcl sky130 build/mine
+
+## Results
+
+`signoff run` writes into build/signoff/NAME/: report.json holds the verdict, the figures and every check with its items, and spec/table.md and spec/values.csv hold every row at every corner. Each bench run keeps its deck and log in spec/BENCH/CORNER/. `tclsh tools/corner_table.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` prints the rows with their trim codes and margins.
+
+One bench at one corner runs without the rest of the sign-off, on the extracted netlist or on the schematic:
+
+    signoff sim signoff/invamp_sky130.toml settle --corner ss_125
+    signoff sim signoff/invamp_sky130.toml ac --corner tt_27 --schematic
+
+The plots are PNG files beside the documents: doc/char/ for the gm/ID tables (`make char-plots`) and doc/sky130_*.png for the datasheet (`make datasheet`, after a sign-off run). Both targets need gnuplot (`apt-get install gnuplot-nox`); nothing in `make test` uses it.
 
 ## Tools
 
-The project needs these tools on PATH: tclsh 8.6 with tcllib, ngspice, Magic, Netgen, KLayout and `signoff`, with the process kits under PDK_ROOT (default /opt/pdk). `signoff` is the project's sign-off. It builds nothing and judges what the project built, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which holds every figure not met yet and every part not built yet, each with its reason.
+The project needs these tools on PATH: tclsh 8.6 (tcltest comes with it), GNU make and patch, ngspice, Magic, Netgen, KLayout, xschem (tests/symbol.test netlists the symbol), OpenVAF (tests/veriloga.test compiles the Verilog-A view) and `signoff`, with the process kits under PDK_ROOT (default /opt/pdk). gnuplot is needed only for the plots. `signoff` is the project's sign-off. It builds nothing and judges what the project built, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which holds every figure not met yet and every part not built yet, each with its reason.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | nantic/ | the Tcl package: kits, characteriser and table reader, sizer, trim choice, netlist emitter, bench measurements |
-| designs/ | the design source of each block, and the first-cut sizing sweep |
-| bench/ | the command benches, run as `tclsh bench/run.tcl NAME` |
+| designs/ | the design source of each block (design choices, the integrator's capacitors and the load), and the first-cut sizing sweep |
+| bench/ | the command benches, run as `tclsh bench/run.tcl NAME LIMITS` |
 | layout/ | Magic Tcl layout generators |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest files, tests/cases (own inputs and the gm/ID tables), tests/faults (planted faults) |
-| tools/ | command-line drivers: emitter, characteriser, table comparison, plots, reports |
+| tools/ | command-line drivers: sizer, emitter, characteriser, table comparison, plots, reports |
 | views/KIT/ | hand-over views: LEF, xschem symbol, Verilog-A model |
 | doc/ | design notes, datasheets and the design review table |

@@ -27,7 +27,7 @@ Numbers have five significant digits and are written without a leading zero (.15
 
 The largest table is sky130 pfet_01v8 ss_27 at 390,588 bytes, and the 36 tables take 11,571,342 bytes together, against a limit of 12,000,000.
 
-At the lowest currents the drain current settles on the drain junction current of the model, about 10 fA for the 5 µm device or 2e-9 A/m. At sky130 pfet_01v8 tt_27, L = 0.5 µm, VGS = 0, VDS = 0.9 V the operating point shows 1.0e-14 A in the drain junction and 1.1e-17 A in the channel. Below about 1e-8 A/m gm/ID therefore falls back towards zero, and gm_id and gm_ro there are small, negative or nan. This is worst in the sky130 pfet tables at -40 °C, where 15 to 17 % of the rows with VDS above 0 have a gm_ro that is nan or not positive. Size from the region above that floor.
+At the lowest currents the drain current settles on the drain junction current of the model, about 10 fA for the 5 µm device or 2e-9 A/m. The committed table sky130/pfet_01v8_tt_27.tsv (commit 37477ca) shows it at L = 0.5 µm and VDS = 0.9 V: id_w is 2.0033e-9 A/m at VGS = 0, 2.0074e-9 at 50 mV and 2.0373e-9 at 100 mV, and only leaves the floor above 150 mV. Below about 1e-8 A/m gm/ID therefore falls back towards zero, and gm_id and gm_ro there are small, negative or nan. This is worst in the sky130 pfet tables at -40 °C, where 15 to 17 % of the rows with VDS above 0 have a gm_ro that is nan or not positive. Size from the region above that floor.
 
 ## How they are made
 
@@ -39,7 +39,7 @@ The capacitances are operating-point values summed to what the terminal sees. On
 
 ### Agreement with an AC measurement
 
-We compared the tt_27 tables with `nantic::char::point`, which runs an operating point and an AC analysis at 1 MHz at one bias. The comparison took 24 points per device, every length at VGS = VDD/2 and VDD and VDS = 50 mV, VDD/2 and VDD, all at VSB = 0. The table below gives, for each column, the largest difference of the table from the AC value.
+We compared the tt_27 tables with `nantic::char::point`, which runs an operating point and an AC analysis at 1 MHz at one bias. The comparison took 24 points per device, every length at VGS = VDD/2 and VDD and VDS = 50 mV, VDD/2 and VDD, all at VSB = 0. The table below gives, for each column, the largest difference of the table from the AC value, as `tclsh tools/char_agreement.tcl tt_27 FOLDER` printed it on the committed tables at commit 37477ca; a run at commit c4836bb printed the same figures.
 
 | device | id_w | gm_id | gm_ro | cgg_w | cdd_w |
 |---|---|---|---|---|---|
@@ -58,14 +58,14 @@ cdd_w is the least accurate column. On sky130 it reads high in triode, and the e
 
 nantic/table.tcl reads a table and refuses a missing, empty, garbled or oversized file, a wrong header or unit and an incomplete grid, and it refuses any point outside the grid. Between grid points it interpolates multilinearly in L, VDS and VSB. Along VGS it interpolates id_w linearly in ln(id_w), which is exact for the exponential weak-inversion current, and the other columns linearly. The inverse lookups (the VGS for a given gm/ID or ID/W) bisect from the gm/ID peak upwards, because below the peak the junction floor makes both columns non-monotonic, and they skip the VDS = 0 row.
 
-tests/char.test compares one off-grid point per kit with a direct operating point of the device (`nantic::char::point`), and fails above 3 %. In the run that accepted the tables the errors were:
+tests/char.test compares one off-grid point per kit with a direct operating point of the device (`nantic::char::point`), and fails above 3 %. The tables were accepted at commit 37477ca, and `tclsh tests/char.test -verbose bpe` printed these errors there and again at commit c4836bb:
 
 | point, tt_27, VSB = 0 | id_w | gm_id | cgg_w |
 |---|---|---|---|
 | sky130 nfet_01v8, L = 0.7 um, VGS = 0.6125 V, VDS = 0.7 V | -1.66 % | +0.05 % | -0.03 % |
 | sg13_lv_nmos, L = 0.7 um, VGS = 0.5125 V, VDS = 0.5 V | +2.55 % | +1.78 % | +0.27 % |
 
-Most of the SG13G2 error comes from the linear step in L between 0.5 and 1 um, since the same point at L = 0.5 um is off by only 0.5 %. The L grid is too coarse for the sky130 pfet: at tt_27, L = 0.7 um and VGS near 0.8 V the interpolated id_w was 48 % above ngspice (22 % with logarithmic interpolation along L), while on the grid at L = 0.5 um it was within 0.2 %. Until the grid has more lengths, size at the tabulated lengths, as the sizer does.
+Most of the SG13G2 error comes from the linear step in L between 0.5 and 1 um, since the same point at L = 0.5 um is off by only 0.5 %. The L grid is too coarse for the sky130 pfet: at tt_27, L = 0.7 um, VGS = 0.8 V and VDS = 0.9 V the interpolated id_w is 51 % above ngspice (case char-second-simulation-pfet-between-lengths of tests/char.test at commit c4836bb, a listed miss), while on the grid at L = 0.5 um it was within 0.2 %. Until the grid has more lengths, size at the tabulated lengths, as the sizer does.
 
 ## What CI checks
 

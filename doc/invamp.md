@@ -55,6 +55,8 @@ The hot corners bind. Their windows are 1.7 to 1.9 wide and sit between 3.7 and 
 
 The layout is 54.5 um by 18.0 um. The fingers stand in one row, with the pMOS strip above the nMOS strip and the input gate poly running through both, and neighbouring fingers are mirrored so that they share their supply and output contacts. The sizer orders the fingers along the row: the pairs of every slice stand mirrored about the centre, and the one odd finger of each odd slice sits in the middle block, the largest slices nearest the centre. The base slice is then exactly on the centre of the row, slices 6 and 7 within a third of a finger pitch, slice 4 exactly, and the single-finger slices 1, 2, 3 and 5 two or three finger pitches (2.6 to 3.9 um) away from it.
 
+Where the two devices of a strip differ in width, the wider one keeps its full width for 0.25 um past its gate (poly.7), and the gap between the series gates grows from 0.25 to 0.33 um so that the step also keeps its distance from the narrower gate. The signed-off design has equal widths in each strip, so only the quarter-width fault draws such a step.
+
 | position | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | slice | 4 | 7 | 6 | 0 | 3 | 1 | 6 | 0 | 7 | 2 | 5 | 0 | 6 | 7 | 4 |
@@ -96,15 +98,15 @@ The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its
 |---|---|---|
 | input nMOS at a quarter of its width | nantic/emit.tcl, after the sizes are read, so netlist and layout both get it | spec:ugf, 13.0 MHz at ss_n40 at code 7 |
 | OUT shorted to IN by a metal2 strap | layout/invamp.tcl | lvs, the ports IN and OUT are shorted |
-| id_w read a million times too large | nantic/table.tcl | the sizer's prediction check (`make prediction`) |
+| every id_w value multiplied by 1e6 on reading | nantic/table.tcl | the sizer's prediction check (`make prediction`) |
 
 ## Benches
 
-Every bench is a command bench of signoff, `tclsh bench/run.tcl NAME`, and starts with the same eight-code sweep at its corner or mismatch sample on the netlist that signoff hands it, picks the code with the trim procedure (nantic/trim.tcl) and simulates that code again.
+Every bench is a command bench of signoff, `tclsh bench/run.tcl NAME LIMITS`, and starts with the same eight-code sweep at its corner or mismatch sample on the netlist that signoff hands it, picks the code with the trim procedure (nantic/trim.tcl) against the ugf and current rows of LIMITS and simulates that code again. The kit comes from LIMITS too, and the load, Cs and Cf from designs/invamp.tcl. A code whose loop gain never reaches 0 dB is printed as `no crossing` in the sweep and ranks below every code that crosses.
 
 | bench | what it does | figures |
 |---|---|---|
-| ac | loop gain in unity feedback at the trip point, broken by a double-injection probe, 3 pF at OUT | gain_db, ugf_mhz, pm_deg, idd_ua, trim_code, trim_code_pred, gbw_pred_err_pct |
+| ac | loop gain in unity feedback at the trip point, broken by a double-injection probe, the load at OUT | gain_db, ugf_mhz, pm_deg, idd_ua, trim_code, trim_code_pred, gbw_pred_err_pct |
 | mc | ac at one mismatch sample; ugf_mhz is printed as 0 when the chosen code misses the gain, phase margin or current row | ugf_mhz, trim_code, gain_db, pm_deg, idd_ua |
 | psrr | open-loop gain from VDD and from VSS to OUT against the open-loop input gain at 1 kHz, the worse of the two, and the same input gain against the supply gain of the self-biased amplifier | psrr_1k_db, psrr_selfbias_db |
 | settle | the integrator of the thesis, section 4.2, around the amplifier, driven by four ideal non-overlapping phases | t_settle_ns, err_nominal_ppm |
@@ -125,7 +127,45 @@ In the same run as the tables above:
 | ff_27 | 3 | 39.8 | 19 | 5.17 | 46.5 |
 | ff_125 | 0 | 55.7 | 58.2 | 5.23 | 44.0 |
 
-Settling takes 30 to 56 ns against the 150 ns row, faster than the 72 ns of the plan's estimate, because the trimmed amplifier has more than the least transconductance at most corners. At the hot corners with the lowest codes the output still creeps by 60 to 270 ppm during the held phase, which sets err_nominal_ppm there because that figure is taken against the value at the end of the held phase. We have not found the cause of that creep yet. The supply rejection of the plain inverter is 5.2 to 5.4 dB, far from the 40 dB stretch row, as the plan expected, and against the self-biased supply gain it is 44 to 49 dB. In the modulator the supply rejection comes from auto-zeroing, which a later integrator study measures.
+Settling takes 30 to 56 ns against the 150 ns row. A first estimate with the transconductance that puts 25.6 MHz on a bare 3 pF node (483 uS), beta = 0.75 and 3.75 pF gives 72 ns, and the trimmed amplifier has more than that at most corners. The supply rejection of the plain inverter is 5.2 to 5.4 dB, far from the 40 dB stretch row, as expected when the supply drives the pMOS source directly, and against the self-biased supply gain it is 44 to 49 dB. In the modulator the supply rejection comes from auto-zeroing, which a later integrator study measures.
+
+### The settling band
+
+The band is 0.1 % of the output step from the reset level to the value at the end of the held phase, 0.351 V at ss_n40. In reset OUT sits at the trip point, so at the integrating edge it must carry the stored state as well, and the state increment of a frame (0.5 VDD x Cs/Cf = 0.18 V) is only about half of that step. A band of 0.1 % of the increment would take ln 1950 = 7.6 time constants instead of 6.9, about 4 ns more at ss_n40.
+
+### Hand calculation at ss_n40
+
+We compared the bench at ss_n40, code 7, with a single-pole estimate of the same integrator. The amplifier figures come from ngspice operating-point and ac runs of the extracted netlist of the sign-off run at commit d7b6616, at the trip point of that corner and code.
+
+| quantity | value |
+|---|---|
+| Cin (gate capacitance at IN) | 239 fF |
+| Cout (drain capacitance at OUT) | 57 fF |
+| node capacitance of the ac bench | 3.193 pF |
+| Gm = 2 pi x 28.48 MHz x 3.193 pF | 571 uS |
+| beta = Cf / (Cf + Cs + Cin) | 0.782 |
+| CL + Cf (Cs + Cin) / (Cf + Cs + Cin) | 3.71 pF |
+| tau | 8.3 ns |
+| 6.91 tau | 57 ns |
+
+The bench gives 44.9 ns, 28 % less, and the tail of its waveform has a time constant of 6.6 ns (6.91 tau = 45.6 ns). The difference is the feedback switch. At ss_n40 it has 2.7 kOhm at the final output level of 1.044 V, which partly separates Cf from OUT and makes the loop second order, with its slow pole near 6.7 ns. A small step on the frozen integrating phase gives a time constant of 6.5 ns with the kit switches and 7.9 ns with 1 Ohm switches, within 5 % of the 8.3 ns of the estimate.
+
+### Creep at the hot corners
+
+At the hot corners with the lowest codes the output still moves by 60 to 270 ppm of the step between 88 ns after the edge and the end of the held phase, which sets err_nominal_ppm there. The cause is the disabled fingers of the amplifier. The source node of the input pMOS of a disabled finger floats between the input device and its off degeneration device. At the integrating edge IN drops by about 0.3 V, and at 125 C the disabled input pMOS conducts enough to pull that node down by about 0.1 V into OUT. The node then recharges from VDD with a time constant of about 130 ns, and as it rises it returns charge to IN through the gate capacitance of the input device, which the loop moves onto Cf.
+
+We found this by running the settle decks of the sign-off run at commit d7b6616 in ngspice with a 0 V source in series with the gate of every input finger and with every switch terminal on IN, and by integrating those currents from 88 ns after the edge to the end of the held phase. The charge from the disabled fingers, divided by Cf, accounts for the creep:
+
+| corner | code | creep of OUT (uV) | charge from disabled fingers / Cf (uV) | charge through open switches on IN / Cf (uV) |
+|---|---|---|---|---|
+| ss_125 | 1 | 96.4 | 97.9 | 5.2 |
+| tt_125 | 1 | 33.9 | 29.3 | 5.4 |
+| ff_125 | 0 | 20.8 | 18.5 | 5.4 |
+| ff_27 | 3 | 6.9 | 6.9 | 0.0 |
+
+At ss_125 the disabled fingers deliver 0.294 fC, 0.94 nA on average. Variants of the same deck agree. With every switch replaced by an ideal one the creep is 96.8 uV, with the 11 disabled fingers removed from the netlist it is 3.2 uV, with reltol = 1e-6 and a 0.05 ns step it is 96.4 uV, and at 27 C OUT moves less than 1 uV after 160 ns. So the creep is the circuit, not the bench.
+
+In the modulator the integrating phase ends about 90 ns after its edge, and the rest of that charge arrives in the reset phase, where the auto-zero loop absorbs it. The state is left about 96 uV off at ss_125 for a 0.5 VDD input step, which is 270 ppm of the output step, 0.27 of the 0.1 % band and 0.48 mV referred to the input. That is 7 times smaller than the finite-gain leak (Cs/Cf)/A of 0.2 % at that corner and code. The error does not scale with the step (47 uV for a 0.25 VDD step, where a linear error would give 72 uV), so it acts as distortion rather than as a gain error, and it belongs in the distortion budget of the modulator study. Switch leakage costs the idle half's Cf about 5 uV per frame.
 
 ## Hand-over views
 

@@ -1,6 +1,6 @@
 # Sizer
 
-The sizer turns the gm/ID tables and the specification into the sizes and the trim ladder of the amplifier. It encodes the degenerated-inverter gain of *The Fully Differential Sigma Delta Modulator for Biomedical Audio Front-End Circuit*, equations 4.5 to 4.9, the unity-gain bandwidth of equation 4.10 with the node capacitance as the load, and the output swing of equation 4.14. Every small-signal value in those equations comes from the tables at the solved operating point, never from square-law formulas. The code is in nantic/sizer.tcl, and `make size` runs it as `tclsh tools/size.tcl KIT build/KIT` for both kits.
+The sizer turns the gm/ID tables and the specification into the sizes and the trim ladder of the amplifier. It encodes the degenerated-inverter gain of *The Fully Differential Sigma Delta Modulator for Biomedical Audio Front-End Circuit*, equations 4.5 to 4.9, the unity-gain bandwidth of equation 4.10 with the node capacitance as the load, and the output swing of equation 4.14. Every small-signal value in those equations comes from the tables at the solved operating point, never from square-law formulas. The code is in nantic/sizer.tcl. `tclsh tools/size.tcl KIT FOLDER ?LIMITS?` sizes for the ugf, current and gain rows of LIMITS, by default the kit's limits file in signoff/, and writes the sizes and the predictions into FOLDER, from which `tclsh tools/emit.tcl KIT FOLDER` writes the netlist. `make size` runs it into build/KIT for both kits.
 
 ## Operating point
 
@@ -12,7 +12,7 @@ The degeneration devices sit in deep triode with drops of 0.4 to 11 mV, mostly b
 
 With gm, ro and Rs of each branch from the tables, the branch output resistances are RON = ron + Rsn (1 + gmn ron) and ROP = rop + Rsp (1 + gmp rop). The gain is the sum of equations 4.7 and 4.8 (equation 4.9), the output resistance is RON and ROP in parallel, and the effective transconductance is Gm = |Av| / Rout. The node carries the 3 pF load, a wiring allowance of 60 fF, cgg + cdd of the input devices of every enabled finger at its operating point and the same of every disabled finger at its floating point. GBW = N Gm / (2 pi C_node) for N enabled fingers. The swing is 2 (VDD/2 - max(drop)).
 
-### A point worked by hand
+### A reference point
 
 SKY130 at tt_27, one finger with input L = 0.5 um, Wn = 1.7 um, Wp = 4.25 um and degeneration L = 0.15 um. The sizer finds the trip point at 0.71682 V with 5.1969 uA in each branch, an nMOS drop of 2.33 mV and a pMOS drop of 4.06 mV. The tables give at that point:
 
@@ -21,7 +21,7 @@ SKY130 at tt_27, one finger with input L = 0.5 um, Wn = 1.7 um, Wp = 4.25 um and
 | n | 76.838 | 1.4756 | 447.54 |
 | p | 64.025 | 2.064 | 780.9 |
 
-By hand, gmn ron = 113.38 and gmp rop = 132.15, so
+From these values, gmn ron = 113.38 and gmp rop = 132.15, so
 
     RON = 1.4756 M + 447.54 (1 + 113.38)  = 1.52679 MOhm
     ROP = 2.064 M  + 780.9  (1 + 132.15)  = 2.16798 MOhm
@@ -34,17 +34,19 @@ With four fingers enabled of fifteen, the node holds 3 pF + 60 fF + 4 x 17.866 f
 
 ## Trim ladder
 
-For every candidate the sizer predicts all eight codes at all nine corners and scores a ladder by the trim procedure of the ac bench on the predicted results. At each corner it takes the best code's smallest margin, and the ladder's score is the least of these over the corners. A die between two corners is covered by a second term: the narrowest window seen at any corner must hold a code around every step, which leaves a margin of ln(window / step) / 2, and the score is the smaller of the two. Ladders run from a base of 2 to 5 fingers to a top of 12 to 22, with the steps following t^bend between the ends so that a bend above 1 makes them finer at the bottom, where the hot corners have their narrow windows. Input length, pMOS ratio and degeneration length are searched jointly, only at tabulated lengths, because the tables are too coarse in L between them. A candidate whose predicted gain misses 30 dB only wins when no candidate meets it. When no ladder reaches a positive margin, the sizer still writes its best design, prints the negative margins with their corners and exits normally, so that the weak design fails in sign-off in plain view.
+For every candidate the sizer predicts all eight codes at all nine corners and scores a ladder by the trim procedure of the ac bench on the predicted results. At each corner it takes the best code's smallest margin, and the ladder's score is the least of these over the corners. Candidates are ranked first by the gain row, then by the number of corners whose best code meets both the ugf and the current row, and only then by the score, so that a corner out of reach does not pull the others down with it. A die between two corners is covered by a second term: the narrowest window seen at any corner must hold a code around every step, which leaves a margin of ln(window / step) / 2, and the score is the smaller of the two. Ladders run from a base of 2 to 5 fingers to a top of 12 to 22, with the steps following t^bend between the ends so that a bend above 1 makes them finer at the bottom, where the hot corners have their narrow windows. Input length, pMOS ratio and degeneration length are searched jointly, only at tabulated lengths, because the tables are too coarse in L between them. A candidate whose predicted gain misses the gain row only wins when no candidate meets it. When no ladder reaches a positive margin, the sizer still writes its best design, prints the negative margins with their corners (and a negative margin between corners) as NEGATIVE MARGIN and exits normally, so that the weak design fails in sign-off in plain view. The report also warns when a chosen value sits on the least or greatest value of its search range in designs/invamp.tcl, where a wider range might do better, and it says that the phase margin is not predicted; only the ac bench measures it.
+
+tests/sizer.test sizes SKY130 for a specification of its own (tests/cases/sizer/low_power.limits.toml, 18 MHz and 40 uA) into one folder and for the design's specification into another. The two ladders differ (3 to 12 fingers against 3 to 15), every code the sizer picks for the low-power specification meets it, and each emitted netlist holds as many fingers as its own ladder.
 
 ## Sized designs
 
-`make size` on the committed tables chose, for SKY130, input L = 0.5 um, Wn = 1.7 um and Wp = 4.25 um per finger (a pMOS ratio of 2.5), degeneration L = 0.15 um and the ladder 3, 4, 5, 6, 8, 9, 12, 15 fingers (slices of 3, 1, 1, 1, 2, 1, 3 and 3 fingers). Its least predicted gain is 38.5 dB, the smallest predicted margin at a corner is 0.151 (tt_125, ugf) and the margin for a die between corners is 0.095, set by the narrowest window of 1.61 against the step of 12 to 9 fingers. The input nMOS finger stays at 1.7 um so that a quarter of it is still a legal width for the planted fault.
+`make size` at commit c4836bb chose, for SKY130, input L = 0.5 um, Wn = 1.7 um and Wp = 4.25 um per finger (a pMOS ratio of 2.5), degeneration L = 0.15 um and the ladder 3, 4, 5, 6, 8, 9, 12, 15 fingers (slices of 3, 1, 1, 1, 2, 1, 3 and 3 fingers). Its least predicted gain is 38.5 dB, the smallest predicted margin at a corner is 0.151 (tt_125, ugf) and the margin for a die between corners is 0.095, set by the narrowest window of 1.61 against the step of 12 to 9 fingers. The input nMOS finger stays at 1.7 um so that a quarter of it is still a legal width for the planted fault.
 
-On SG13G2 no candidate meets the gain, unity-gain frequency and current rows at ff_125 together. The sizer still wrote its best design (input L = 2 um, Wn = 1 um, Wp = 2 um, degeneration L = 0.13 um, ladder 5 to 12 fingers), with negative margins at tt_125, ff_125 and ss_125 and a narrowest window of 0.88.
+On SG13G2 no candidate meets the gain, unity-gain frequency and current rows at ff_125 together. The sizer still writes its best design. Before the sizer counted the corners met (commit d7b6616), that was input L = 2 um, Wn = 1 um, Wp = 2 um, degeneration L = 0.13 um and the ladder 5 to 12 fingers, with negative margins at tt_125, ff_125 and ss_125 and a narrowest window of 0.88. At commit c4836bb it is input L = 1 um, Wn = 1 um, Wp = 3 um, degeneration L = 0.13 um and the ladder 3, 4, 5, 6, 7, 8, 10, 12, which meets seven corners. It misses the current row at tt_125 (margin -0.048) and ff_125 (-0.070), and the margin between corners is -0.182, with a narrowest window of 0.93.
 
 ### SG13G2 at ff_125
 
-This is the first recorded attempt at the SG13G2 ff_125 row. `tclsh tools/window_study.tcl ihp-sg13g2 ff_125` printed the table below for every candidate of the joint search, with 15 fingers in the array. The window is the ratio of the largest to the smallest enabled width that meets both 25.6 MHz and 60 uA, so a window under 1 holds no code at all.
+This is the first recorded attempt at the SG13G2 ff_125 row. `tclsh tools/window_study.tcl ihp-sg13g2 ff_125` printed the table below at commit 44aa016, and the same table at commit c4836bb, for every candidate of the joint search, with 15 fingers in the array. The window is the ratio of the largest to the smallest enabled width that meets both 25.6 MHz and 60 uA, so a window under 1 holds no code at all.
 
 | input L (um) | pMOS ratio | degeneration L (um) | least gain (dB) | Gm/I at ff_125 (S/A) | C_node (pF) | window at ff_125 |
 |---|---|---|---|---|---|---|
@@ -71,30 +73,30 @@ A window needs Gm/I of at least 2 pi x 25.6 MHz x C_node / 60 uA, which is 8.9 S
 
 ## Prediction check
 
-`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the node capacitance with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The planted fault id_w_times_million reads id_w a million times too large, and the check fails on it. The run on the committed design printed:
+`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the device capacitance on the node with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The load and the wiring allowance are left out on both sides, because they are the same number there: with 3.06 pF of them beside 0.17 to 0.31 pF of devices, a device capacitance at half or twice its value would move the whole node by less than 10 % and pass. The planted fault id_w_times_million multiplies every id_w value by 1e6 on reading, and the check fails on it. `make prediction` at commit c4836bb printed:
 
-| kit | corner | code | gm pred / sim (uS) | idd pred / sim (uA) | C_node pred / sim (pF) |
+| kit | corner | code | gm pred / sim (uS) | idd pred / sim (uA) | C_device pred / sim (pF) |
 |---|---|---|---|---|---|
-| sky130 | tt_n40 | 7 | 905.6 / 848.8 (+6.7 %) | 21.53 / 20.06 (+7.3 %) | 3.318 / 3.318 (-0.0 %) |
-| sky130 | tt_27 | 3 | 845.2 / 804.1 (+5.1 %) | 31.18 / 29.42 (+6.0 %) | 3.241 / 3.235 (+0.2 %) |
-| sky130 | tt_125 | 0 | 648.8 / 631.1 (+2.8 %) | 39.49 / 38.08 (+3.7 %) | 3.228 / 3.221 (+0.2 %) |
-| sky130 | ff_n40 | 7 | 1217 / 1176 (+3.4 %) | 30.45 / 29.36 (+3.7 %) | 3.323 / 3.324 (-0.0 %) |
-| sky130 | ff_27 | 2 | 833.4 / 810.2 (+2.9 %) | 32.71 / 31.68 (+3.3 %) | 3.234 / 3.228 (+0.2 %) |
-| sky130 | ff_125 | 0 | 714.6 / 714.8 (-0.0 %) | 45.67 / 46.17 (-1.1 %) | 3.237 / 3.231 (+0.2 %) |
-| sky130 | ss_n40 | 7 | 657.8 / 594.4 (+10.7 %) | 14.98 / 13.44 (+11.5 %) | 3.312 / 3.311 (+0.0 %) |
-| sky130 | ss_27 | 4 | 939 / 870.8 (+7.8 %) | 32.64 / 29.91 (+9.1 %) | 3.258 / 3.252 (+0.2 %) |
-| sky130 | ss_125 | 1 | 777.5 / 740.5 (+5.0 %) | 44.88 / 42.13 (+6.5 %) | 3.231 / 3.223 (+0.3 %) |
-| ihp-sg13g2 | tt_n40 | 3 | 702.9 / 685.7 (+2.5 %) | 47.9 / 45.97 (+4.2 %) | 3.564 / 3.559 (+0.1 %) |
-| ihp-sg13g2 | tt_27 | 4 | 640.3 / 632.9 (+1.2 %) | 50.83 / 49.42 (+2.9 %) | 3.595 / 3.591 (+0.1 %) |
-| ihp-sg13g2 | tt_125 | 6 | 608.9 / 611.4 (-0.4 %) | 60.99 / 60.16 (+1.4 %) | 3.67 / 3.664 (+0.2 %) |
-| ihp-sg13g2 | ff_n40 | 1 | 621.1 / 616.5 (+0.7 %) | 48.22 / 47.72 (+1.0 %) | 3.5 / 3.494 (+0.2 %) |
-| ihp-sg13g2 | ff_27 | 3 | 662.2 / 664.6 (-0.4 %) | 59.1 / 58.97 (+0.2 %) | 3.576 / 3.571 (+0.1 %) |
-| ihp-sg13g2 | ff_125 | 4 | 566.7 / 579.1 (-2.1 %) | 62.81 / 63.37 (-0.9 %) | 3.627 / 3.616 (+0.3 %) |
-| ihp-sg13g2 | ss_n40 | 6 | 801.8 / 764.5 (+4.9 %) | 47.23 / 43.67 (+8.1 %) | 3.655 / 3.652 (+0.1 %) |
-| ihp-sg13g2 | ss_27 | 7 | 719.9 / 698.2 (+3.1 %) | 50.33 / 47.44 (+6.1 %) | 3.682 / 3.68 (+0.1 %) |
-| ihp-sg13g2 | ss_125 | 7 | 575 / 568 (+1.2 %) | 51.8 / 49.89 (+3.8 %) | 3.678 / 3.675 (+0.1 %) |
+| sky130 | tt_n40 | 7 | 905.6 / 848.8 (+6.7 %) | 21.53 / 20.06 (+7.3 %) | 0.2577 / 0.2581 (-0.1 %) |
+| sky130 | tt_27 | 3 | 845.2 / 804.1 (+5.1 %) | 31.18 / 29.42 (+6.0 %) | 0.1812 / 0.175 (+3.5 %) |
+| sky130 | tt_125 | 0 | 648.8 / 631.1 (+2.8 %) | 39.49 / 38.08 (+3.7 %) | 0.1685 / 0.1609 (+4.7 %) |
+| sky130 | ff_n40 | 7 | 1217 / 1176 (+3.4 %) | 30.45 / 29.36 (+3.7 %) | 0.2633 / 0.2642 (-0.3 %) |
+| sky130 | ff_27 | 2 | 833.4 / 810.2 (+2.9 %) | 32.71 / 31.68 (+3.3 %) | 0.174 / 0.1684 (+3.3 %) |
+| sky130 | ff_125 | 0 | 714.6 / 714.8 (-0.0 %) | 45.67 / 46.17 (-1.1 %) | 0.1767 / 0.1706 (+3.6 %) |
+| sky130 | ss_n40 | 7 | 657.8 / 594.4 (+10.7 %) | 14.98 / 13.44 (+11.5 %) | 0.2516 / 0.2513 (+0.1 %) |
+| sky130 | ss_27 | 4 | 939 / 870.8 (+7.8 %) | 32.64 / 29.91 (+9.1 %) | 0.1983 / 0.1925 (+3.0 %) |
+| sky130 | ss_125 | 1 | 777.5 / 740.5 (+5.0 %) | 44.88 / 42.13 (+6.5 %) | 0.1714 / 0.163 (+5.1 %) |
+| ihp-sg13g2 | tt_n40 | 1 | 789.4 / 753.2 (+4.8 %) | 52.51 / 48.92 (+7.3 %) | 0.2731 / 0.2676 (+2.1 %) |
+| ihp-sg13g2 | tt_27 | 1 | 652.4 / 631.9 (+3.2 %) | 50.46 / 47.79 (+5.6 %) | 0.2718 / 0.2656 (+2.4 %) |
+| ihp-sg13g2 | tt_125 | 2 | 648.4 / 639.5 (+1.4 %) | 62.95 / 60.69 (+3.7 %) | 0.2986 / 0.291 (+2.6 %) |
+| ihp-sg13g2 | ff_n40 | 0 | 707.8 / 687.2 (+3.0 %) | 54.22 / 52 (+4.3 %) | 0.254 / 0.2482 (+2.3 %) |
+| ihp-sg13g2 | ff_27 | 0 | 575.9 / 566.5 (+1.7 %) | 50.49 / 49.02 (+3.0 %) | 0.2535 / 0.2469 (+2.7 %) |
+| ihp-sg13g2 | ff_125 | 1 | 596 / 600.2 (-0.7 %) | 64.34 / 63.42 (+1.5 %) | 0.2902 / 0.2805 (+3.5 %) |
+| ihp-sg13g2 | ss_n40 | 2 | 804.2 / 749.6 (+7.3 %) | 45.72 / 41.01 (+11.5 %) | 0.2893 / 0.2839 (+1.9 %) |
+| ihp-sg13g2 | ss_27 | 2 | 678 / 644 (+5.3 %) | 45.73 / 41.99 (+8.9 %) | 0.2879 / 0.2815 (+2.3 %) |
+| ihp-sg13g2 | ss_125 | 3 | 666 / 645.8 (+3.1 %) | 57.8 / 54.41 (+6.2 %) | 0.3109 / 0.3042 (+2.2 %) |
 
-The node capacitance agrees so closely because the prediction and the operating point add up the same device capacitances. The wiring allowance and the Miller effect of the gate-drain capacitance are judged only through the GBW error of the ac bench below, which compares the predicted unity-gain frequency with the simulated one on the extracted netlist at the code that the simulation chose.
+The device capacitance agrees within 5.1 % because the prediction and the operating point add up the same device capacitances, the prediction at the operating point that the tables give. The wiring allowance and the Miller effect of the gate-drain capacitance are judged only through the GBW error of the ac bench below, which compares the predicted unity-gain frequency with the simulated one on the extracted netlist at the code that the simulation chose. The ac bench printed these figures in `signoff run signoff/invamp_sky130.toml` at commit 2828232, and again at commits d7b6616 and c4836bb.
 
 | corner | code chosen | code predicted | GBW error |
 |---|---|---|---|
@@ -112,7 +114,7 @@ The prediction is high at every corner, by up to 9.6 % at ss_n40, and it picks o
 
 ## One code per die
 
-`tclsh tools/one_code_study.tcl build/signoff/invamp_sky130` takes the eight-code sweeps of the sign-off run and picks one code for all three temperatures of each process corner, as if the die were trimmed once. It fails on SKY130 at every process, as expected, because at a fixed width the current rises 7.9- to 11.5-fold from -40 C to 125 C (the sizing sweep in doc/invamp.md).
+`tclsh tools/one_code_study.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` takes the eight-code sweeps of a sign-off run (the table below is from the run at commit d7b6616) and picks one code for all three temperatures of each process corner, as if the die were trimmed once. It fails on SKY130 at every process, as expected, because at a fixed width the current rises 7.9- to 11.5-fold from -40 C to 125 C (the sizing sweep in doc/invamp.md).
 
 | process | code | ugf margin | current margin | worst temperature |
 |---|---|---|---|---|
