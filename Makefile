@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all size netlist layout views prediction test unit signoff datasheet clean
+.PHONY: all size netlist layout views prediction test unit signoff datasheet crossings mc clean
 
 all: size netlist layout views
 
@@ -67,6 +67,27 @@ test: unit char-check prediction signoff
 datasheet:
 	tclsh tools/datasheet.tcl sky130 build/signoff/invamp_sky130 \
 		"signoff run signoff/invamp_sky130.toml at commit $$(git rev-parse --short HEAD)" doc/datasheet_sky130.md
+
+# 500 mismatch samples at each of the tightest corners on the extracted
+# netlist, ten fixed seeds of 50; gates nothing, needs gnuplot
+MC_CORNERS := tt_27 ss_n40 tt_125
+MC_DIR := build/mc/sky130
+CORES := $(shell nproc)
+
+mc: all
+	tclsh tools/mc.tcl run signoff/invamp_sky130.toml signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" 10 50 $(CORES)
+	tclsh tools/mc.tcl report signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" doc
+
+# Crossings study on the extracted netlist of a finished sign-off run; gates nothing
+CROSSINGS_RUN ?= build/signoff/invamp_sky130
+CROSSINGS_DIR := build/crossings/sky130
+CROSSINGS := $(shell tclsh tools/crossings.tcl list sky130)
+
+crossings: $(CROSSINGS:%=$(CROSSINGS_DIR)/%/figures.txt)
+	tclsh tools/crossings.tcl report $(CROSSINGS_RUN) signoff/invamp_sky130.limits.toml $(CROSSINGS_DIR)
+
+$(CROSSINGS_DIR)/%/figures.txt: tools/crossings.tcl designs/invamp.tcl
+	tclsh tools/crossings.tcl run $(CROSSINGS_RUN) signoff/invamp_sky130.limits.toml $* $(CROSSINGS_DIR)/$* > /dev/null
 
 clean:
 	rm -rf build

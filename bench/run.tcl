@@ -24,8 +24,9 @@ proc sweep_line {result} {
     if {![dict get $result crosses]} {
         return [format "code %d: no crossing, idd %.4g uA" [dict get $result code] [dict get $result idd_ua]]
     }
-    return [format "code %d: ugf %.4g MHz, idd %.4g uA" \
-        [dict get $result code] [dict get $result ugf_mhz] [dict get $result idd_ua]]
+    set bound [dict get $result ugf_bound]
+    return [format "code %d: ugf %s%.4g MHz, idd %.4g uA" [dict get $result code] \
+        [expr {$bound eq "" ? "" : "$bound "}] [dict get $result ugf_mhz] [dict get $result idd_ua]]
 }
 
 # Eight-code sweep, choice and the chosen code again in a fresh deck
@@ -65,10 +66,15 @@ proc ac {limits {predictions ""}} {
 }
 
 # The sizer's code for this corner, and the error of its GBW at the code that
-# the simulation chose. The tables hold three temperatures only, so a run at
-# another temperature has no prediction.
+# the simulation chose. The tables hold three processes at three temperatures
+# only, so a run at a skewed process (sf, fs) or at another temperature has no
+# prediction.
 proc predicted {path code ugf_mhz} {
     set corner [setting SIGNOFF_CORNER]
+    if {$corner ni [nantic::char::corners]} {
+        puts "no prediction at $corner: the gm/ID tables hold no such corner"
+        return
+    }
     lassign [nantic::char::parse_corner $corner] process temperature
     set temp [setting SIGNOFF_TEMP]
     if {abs($temp - $temperature) > 1e-6} {
@@ -124,6 +130,7 @@ proc mc {limits} {
         set ugf 0
     }
     puts "ugf_mhz = [format %.6g $ugf]"
+    puts "ugf_chosen_mhz = [format %.6g [dict get $figures ugf_mhz]]"
     puts "trim_code = $code"
     foreach name {gain_db pm_deg idd_ua} {
         puts "$name = [format %.6g [dict get $figures $name]]"

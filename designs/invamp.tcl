@@ -22,13 +22,16 @@ set ::design::invamp::integrator {
 
 # Input nMOS finger width: a quarter of it must still be a legal device width
 # (0.42 um for nfet_01v8, 0.15 um for sg13_lv_nmos), so that the quarter-width
-# fault simulates. Lengths in um and the wiring allowance in fF.
+# fault simulates. Lengths in um and the wiring allowance in fF. The capacitor
+# corner is the factor on the MIM capacitors at the kit's low and high cap
+# corners (sky130: 2 fF/um2 -0.22 and +0.23 fF/um2; SG13G2: 0.9 and 1.1).
 dict set ::design::invamp::kits sky130 {
     finger      {wn 1.7}
     search      {l {0.5} ratio {2.5 3 3.5} degeneration {0.15 0.5}
                  bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.15 wn 0.42 wp 0.84}
     wiring_ff   60
+    capacitor_corner {low 0.89 high 1.115}
 }
 dict set ::design::invamp::kits ihp-sg13g2 {
     finger      {wn 1.0}
@@ -36,6 +39,17 @@ dict set ::design::invamp::kits ihp-sg13g2 {
                  bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.13 wn 0.3 wp 0.6}
     wiring_ff   60
+    capacitor_corner {low 0.9 high 1.1}
+}
+
+# Crossings study: the transistors at one corner against the capacitors of the
+# integrator at the opposite corner of the kit's MIM spread (capacitor_corner,
+# from the area capacitance of the kit's corner files), and the supply moved at
+# the cold and hot corners with the code chosen at nominal supply held.
+set ::design::invamp::crossings {
+    capacitors {ss_n40 low ss_27 low ss_125 low ff_n40 high ff_27 high ff_125 high}
+    supply_corners {ss_n40 tt_n40 ff_n40 ss_125 tt_125 ff_125}
+    supply_factors {0.9 1.1}
 }
 
 # Decoder: ENB_k is low when code >= k, EN_k is its inverse.

@@ -3,6 +3,10 @@
 namespace eval ::nantic::bench {
     namespace export loopgain sweep parse errors
     variable frequencies "dec 40 1 1g"
+    variable low_frequencies "dec 1 1 10"
+    variable band_frequencies "dec 40 1meg 1g"
+    variable band_low_hz 1e6
+    variable band_high_hz 1e9
     variable bits {trim0 trim1 trim2}
     variable flat_db 0.1
     variable real_deg 5
@@ -68,13 +72,10 @@ proc ::nantic::bench::circuit {includes vdd code load_pf} {
     return $lines
 }
 
-# One loop gain measurement in the control block
-proc ::nantic::bench::measure_lines {} {
-    variable frequencies
+# Both injections of the probe over FREQUENCIES, leaving the loop gain in
+# the vector loop of the current plot
+proc ::nantic::bench::probe_lines {frequencies} {
     return [list \
-        "op" \
-        "let idd_ua = -i(vdd)*1e6" \
-        "print idd_ua" \
         "alter vz acmag=1" \
         "alter iz acmag=0" \
         "ac $frequencies" \
@@ -84,7 +85,17 @@ proc ::nantic::bench::measure_lines {} {
         "ac $frequencies" \
         "let tv = -{\$voltage_run}.v(out)/{\$voltage_run}.v(in)" \
         "let ti = 1/(-i(vz)) - 1" \
-        "let loop = (tv*ti - 1)/(tv + ti + 2)" \
+        "let loop = (tv*ti - 1)/(tv + ti + 2)"]
+}
+
+# One loop gain measurement in the control block
+proc ::nantic::bench::measure_lines {} {
+    variable frequencies
+    return [list \
+        "op" \
+        "let idd_ua = -i(vdd)*1e6" \
+        "print idd_ua" \
+        {*}[probe_lines $frequencies] \
         "let loop_db = db(loop)" \
         "let loop_deg = cph(loop)*180/pi" \
         "let lf_real = real(loop\[0\])" \
@@ -102,8 +113,54 @@ proc ::nantic::bench::measure_lines {} {
         "end"]
 }
 
+# Sweep measurement of one code: the low end for the checks of the loop, and
+# the crossing in a band of the same frequency points as the full measurement.
+# At 10 Hz and below the gate of IN is an open circuit, so the voltage
+# injection alone gives the loop gain there, and each ac analysis saved is an
+# operating point saved.
+# The run prints where the band starts and ends, so that a crossing outside it
+# is told apart from a loop gain that never reaches 0 dB.
+proc ::nantic::bench::band_lines {} {
+    variable low_frequencies
+    variable band_frequencies
+    variable band_low_hz
+    variable band_high_hz
+    return [list \
+        "op" \
+        "let idd_ua = -i(vdd)*1e6" \
+        "print idd_ua" \
+        "alter vz acmag=1" \
+        "alter iz acmag=0" \
+        "ac $low_frequencies" \
+        "let low = -v(out)/v(in)" \
+        "let low_db = db(low)" \
+        "let lf_real = real(low\[0\])" \
+        "let lf_imag = imag(low\[0\])" \
+        "let gain_db = low_db\[0\]" \
+        "let gain_10hz_db = low_db\[1\]" \
+        "print lf_real lf_imag gain_db gain_10hz_db" \
+        {*}[probe_lines $band_frequencies] \
+        "let loop_db = db(loop)" \
+        "let loop_deg = cph(loop)*180/pi" \
+        "let peak_db = vecmax(loop_db)" \
+        "meas ac band_low_db find loop_db at=$band_low_hz" \
+        "meas ac band_high_db find loop_db at=$band_high_hz" \
+        "print peak_db" \
+        "if peak_db > 0" \
+        "if band_high_db < 0" \
+        "meas ac ugf when loop_db=0 fall=1" \
+        "meas ac phase_deg find loop_deg at=ugf" \
+        "let ugf_mhz = ugf/1e6" \
+        "let pm_deg = 180 + phase_deg" \
+        "print ugf_mhz pm_deg" \
+        "end" \
+        "end"]
+}
+
+# KLU solves the extracted RC netlists several times faster than the default
+# solver, with the same figures.
 proc ::nantic::bench::deck {title lines control} {
-    return [join [list "* $title" {*}$lines \
+    return [join [list "* $title" {*}$lines .options\ klu \
         .control "set num_threads=1" {*}$control .endc .end] \n]\n
 }
 
@@ -112,7 +169,8 @@ proc ::nantic::bench::single_deck {includes vdd code load_pf} {
         [circuit $includes $vdd $code $load_pf] [measure_lines]]
 }
 
-# Codes walked with alterparam and reset in one run
+# Codes walked in one run by setting the trim sources, which keeps the parsed
+# circuit (alterparam would need a reset, which parses the netlist again)
 proc ::nantic::bench::sweep_deck {includes vdd codes load_pf} {
     variable bits
     if {[llength $codes] == 0} {
@@ -125,18 +183,15 @@ proc ::nantic::bench::sweep_deck {includes vdd codes load_pf} {
         error "bench: trim codes repeat: $codes"
     }
 
-    set control [list "foreach code [join $codes]"]
-    set index 0
-    foreach bit $bits {
-        lappend control "let bit$index = floor(\$code / [expr {1 << $index}]) % 2"
-        incr index
+    set control {}
+    foreach code $codes {
+        set index 0
+        foreach bit $bits {
+            lappend control "alter vtrim$index dc = [expr {(($code >> $index) & 1) ? $vdd : 0}]"
+            incr index
+        }
+        lappend control "echo code = $code" {*}[band_lines]
     }
-    set index 0
-    foreach bit $bits {
-        lappend control "alterparam $bit = \$&bit$index"
-        incr index
-    }
-    lappend control reset "echo code = \$code" {*}[measure_lines] end
     return [deck "invamp loop gain, trim codes [join $codes]" \
         [circuit $includes $vdd [lindex $codes 0] $load_pf] $control]
 }
@@ -228,7 +283,7 @@ proc ::nantic::bench::parse {text names {optional {}}} {
 proc ::nantic::bench::figures {text} {
     variable flat_db
     variable real_deg
-    set values [parse $text {idd_ua lf_real lf_imag gain_db gain_10hz_db peak_db} {ugf_mhz pm_deg}]
+    set values [parse $text {idd_ua lf_real lf_imag gain_db gain_10hz_db peak_db} {ugf_mhz pm_deg band_low_db band_high_db}]
     dict with values {}
 
     if {$lf_real <= 0} {
@@ -246,6 +301,19 @@ proc ::nantic::bench::figures {text} {
     }
 
     set result [dict create gain_db $gain_db idd_ua $idd_ua peak_db $peak_db]
+
+    # A sweep in a band prints the loop gain at its ends. A loop gain still
+    # above 0 dB at the top crosses above the band, and one above 0 dB at the
+    # low end but below it at the start of the band crosses below the band;
+    # either is a crossing, given as the bound with ugf_bound.
+    if {[info exists band_high_db] && $band_high_db > 0} {
+        variable band_high_hz
+        return [dict merge $result [dict create crosses 1 ugf_mhz [expr {$band_high_hz / 1e6}] ugf_bound above]]
+    }
+    if {[info exists band_low_db] && $peak_db <= 0 && $gain_db > 0} {
+        variable band_low_hz
+        return [dict merge $result [dict create crosses 1 ugf_mhz [expr {$band_low_hz / 1e6}] ugf_bound below]]
+    }
     if {$peak_db <= 0} {
         dict set result crosses 0
         return $result
@@ -255,7 +323,7 @@ proc ::nantic::bench::figures {text} {
             error "bench: the loop gain reaches $peak_db dB, but no line '$name = number' was printed"
         }
     }
-    return [dict merge $result [dict create crosses 1 ugf_mhz $ugf_mhz pm_deg $pm_deg]]
+    return [dict merge $result [dict create crosses 1 ugf_mhz $ugf_mhz pm_deg $pm_deg ugf_bound ""]]
 }
 
 proc ::nantic::bench::loopgain {folder name includes vdd code load_pf} {

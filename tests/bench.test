@@ -101,6 +101,14 @@ test bench-pred-3 {at a temperature the tables do not hold, no prediction is pri
         [dict exists $figures trim_code_pred] [dict exists $figures ugf_mhz]
 } -result {1 0 0 1}
 
+test bench-pred-7 {at a skewed corner, which the tables do not hold, no prediction is printed} -body {
+    set path [predictions skewed $simulated]
+    lassign [run_bench skewed [list ac $limits $path] "gm=1m rout=200k rsupply=180k" "" \
+        {SIGNOFF_CORNER sf_27}] figures output
+    list [string match "*no prediction at sf_27*" $output] [dict exists $figures gbw_pred_err_pct] \
+        [dict exists $figures ugf_mhz]
+} -result {1 0 1}
+
 test bench-pred-4 {a missing prediction table fails the run} -body {
     bench missing_pred [list ac $limits [file join $work no_such.tsv]] 1m 200k 180k
 } -returnCodes error -match glob -result {*no_such.tsv does not exist*}
@@ -130,8 +138,9 @@ test bench-mc-3 {current just past the limit gives no ugf} -body {
 
 test bench-mc-4 {gain under 30 dB gives no ugf} -body {
     set figures [bench mc4 [list mc $limits] 1m 30k 180k]
-    list [expr {[dict get $figures gain_db] < [dict get $rows dc_gain min]}] [dict get $figures ugf_mhz]
-} -result {1 0}
+    list [expr {[dict get $figures gain_db] < [dict get $rows dc_gain min]}] [dict get $figures ugf_mhz] \
+        [expr {[dict get $figures ugf_chosen_mhz] > 0}]
+} -result {1 0 1}
 
 test bench-mc-5 {a missing limits file fails the run} -body {
     bench mc5 [list mc [file join $here no_such.toml]] 1m 200k 180k
@@ -160,8 +169,8 @@ test bench-usage {mc without its limits file is refused} -body {
 
 # Code 0 has a loop gain of -1.9 dB at its peak, so it never crosses 0 dB
 test bench-no-crossing {a code without a crossing prints as no crossing and is not chosen} -body {
-    lassign [run_bench no_crossing [list ac $limits] \
-        "gm={4u + 100u*(trim0 + 2*trim1 + 4*trim2)} rout=200k rsupply=180k"] figures output
+    lassign [run_bench no_crossing [list ac $limits] "rout=200k rsupply=180k" \
+        [file join $cases trim_transconductor.spice]] figures output
     list [regexp -line {^code 0: no crossing, idd 10 uA$} $output] [regexp -line {^code 1: ugf \S+ MHz} $output] \
         [expr {[dict get $figures trim_code] != 0}]
 } -result {1 1 1}

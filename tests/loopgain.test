@@ -99,7 +99,7 @@ test loopgain-1.9 {loop gain below 1 has no ugf} -body {
 } -returnCodes error -match glob -result {*peaks at -1.9* dB and never reaches 1*}
 
 test loopgain-1.10 {sweep decodes the trim bits} {
-    set includes [transconductor sweep {{4u + 100u*(trim0 + 2*trim1 + 4*trim2)}}]
+    set includes [list [file join $cases vccs_trim.spice]]
     set found {}
     foreach result [nantic::bench::sweep $work sweep $includes 1.8 {0 1 2 3 4 5 6 7} $load_pf] {
         set code [dict get $result code]
@@ -148,6 +148,45 @@ test loopgain-3.3 {low end phase just inside 5 degrees} {
 test loopgain-3.4 {low end phase just past 5 degrees} -body {
     nantic::bench::figures [printout lf_imag -8.8]
 } -returnCodes error -match glob -result {*has a phase of -5.03 degrees, not near 0}
+
+# The sweep measures the crossing in a band that starts at 1 MHz and ends at
+# 1 GHz: a crossing above or below it is given as the bound, never as none
+proc band_sweep {name gm rout} {
+    set path [file join $::work $name.spice]
+    set channel [open $path w]
+    puts $channel ".param gm=$gm rout=$rout rsupply=180k"
+    close $channel
+    set model [file join [file dirname $::cases] bench transconductor.spice]
+    lindex [nantic::bench::sweep $::work $name [list $path $model] 1.8 {0} $::load_pf] 0
+}
+
+test loopgain-5.1 {a crossing above the band is a crossing at its top} -body {
+    set result [band_sweep above 0.5 200k]
+    list [dict get $result crosses] [dict get $result ugf_mhz] [dict get $result ugf_bound]
+} -result {1 1000.0 above}
+
+# gm rout of 200 or more, crossings at gm / (2 pi 3.5 pF)
+test loopgain-5.2 {a crossing at 0.9 MHz is a crossing at the start of the band, one at 1.1 MHz is measured} -body {
+    set gm_below [expr {2 * acos(-1) * 0.9e6 * $capacitance}]
+    set gm_inside [expr {2 * acos(-1) * 1.1e6 * $capacitance}]
+    set below [band_sweep below $gm_below 10meg]
+    set inside [band_sweep just_inside $gm_inside 10meg]
+    list [dict get $below crosses] [dict get $below ugf_mhz] [dict get $below ugf_bound] \
+        [dict get $inside ugf_bound] [within [dict get $inside ugf_mhz] 1.1 0.01]
+} -result {1 1.0 below {} 1}
+
+test loopgain-5.3 {a crossing inside the band is measured there as in the full sweep} -body {
+    set result [band_sweep inside 500u 200k]
+    list [dict get $result ugf_bound] [within [dict get $result ugf_mhz] [dict get $single ugf_mhz] 1e-6]
+} -result {{} 1}
+
+test loopgain-5.4 {a loop gain under 1 everywhere has no crossing} -body {
+    dict get [band_sweep none 4u 200k] crosses
+} -result 0
+
+test loopgain-5.5 {a garbled band end fails} -body {
+    nantic::bench::figures "[printout]band_high_db = high\n"
+} -returnCodes error -match glob -result {*band_high_db is not a finite number*}
 
 # The load comes from the caller, which takes it from the design source
 test loopgain-4.1 {the load at OUT is the one given, and there is no default} -body {

@@ -304,6 +304,42 @@ test settle-integrator-1 {the capacitors of the deck are the ones given} -body {
     list [lsearch -inline -glob $lines "cl OUT 0 *"] [lsearch -inline -glob $lines "csp *"] [lsearch -inline -glob $lines "cfp *"]
 } -result {{cl OUT 0 2.5p} {csp ap xp 0.7p} {cfp xp yp 3.5p}}
 
+# A single pole that enters the band 155 ns after the edge, on the bench's own
+# schedule and measure, must fail the settling row. The hold stays at least
+# 300 ns, since the final value is read at its end.
+set rows [nantic::spec::limits [file join $root signoff invamp_sky130.limits.toml]]
+proc single_pole {settle_ns} {
+    set schedule [nantic::settle::schedule]
+    set edge [dict get $schedule edge]
+    set end [dict get $schedule end]
+    set tau [expr {$settle_ns / log(1000)}]
+    set times {}
+    set values {}
+    set count [expr {int(ceil($end / 0.1))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * 0.1}]
+        lappend times $time
+        if {$time <= $edge} {
+            lappend values 0.7
+        } else {
+            lappend values [expr {0.7 + 0.36 * (1 - exp(-($time - $edge) / $tau))}]
+        }
+    }
+    nantic::settle::measure $times $values $edge $end [dict get $schedule edge_start] rising
+}
+
+test settle-hold-1 {the held phase lasts at least 300 ns} -body {
+    set schedule [nantic::settle::schedule]
+    expr {[dict get $schedule end] - [dict get $schedule edge] >= 300}
+} -result 1
+
+test settle-hold-2 {a single pole settling in 155 ns fails the row, one in 145 ns meets it} -body {
+    set slow [dict get [single_pole 155] settle]
+    set fast [dict get [single_pole 145] settle]
+    list [format %.0f $slow] [nantic::spec::misses $rows settling [list settle.t_settle_ns $slow]] \
+        [format %.0f $fast] [nantic::spec::misses $rows settling [list settle.t_settle_ns $fast]]
+} -result {155 settling 145 {}}
+
 # Bench refusals before any simulation
 test settle-bench-1 {a kit without switch sizes is refused} -body {
     nantic::settle::bench [file join $work nokit] {} 1.8 4 nokit $integrator

@@ -28,7 +28,8 @@ proc write_text {path text} {
 }
 
 # Eight-code sweep of the ac bench at one corner: code -> {ugf idd}, with ugf
-# "none" for a code whose loop gain never crosses 0 dB
+# "none" for a code whose loop gain never crosses 0 dB and "above" or "below"
+# for one that crosses outside the band of the sweep
 proc sweep {folder corner} {
     set log [file join $folder spec ac $corner command.log]
     set text [read_text $log]
@@ -36,6 +37,8 @@ proc sweep {folder corner} {
     foreach line [regexp -all -inline -line {^code \d+: .*$} $text] {
         if {[regexp {^code (\d+): ugf (\S+) MHz, idd (\S+) uA$} $line -> code ugf idd]} {
             dict set codes $code [list $ugf $idd]
+        } elseif {[regexp {^code (\d+): ugf (above|below) \S+ MHz, idd (\S+) uA$} $line -> code bound idd]} {
+            dict set codes $code [list $bound $idd]
         } elseif {[regexp {^code (\d+): no crossing, idd (\S+) uA$} $line -> code idd]} {
             dict set codes $code [list none $idd]
         } else {
@@ -124,12 +127,12 @@ proc datasheet {kit folder run output} {
     file mkdir $data $plots
     set corners [nantic::char::corners]
 
-    # sweeps against code, one curve a corner; '?' marks a code without a crossing
+    # sweeps against code, one curve a corner; '?' marks a code without a measured crossing
     foreach corner $corners {
         set lines {}
         dict for {code pair} [sweep $folder $corner] {
             lassign $pair ugf idd
-            lappend lines "$code [expr {$ugf eq "none" ? "?" : $ugf}] $idd"
+            lappend lines "$code [expr {[string is double -strict $ugf] ? $ugf : "?"}] $idd"
         }
         write_text [file join $data sweep_$corner.dat] [join $lines \n]\n
     }

@@ -19,7 +19,8 @@ proc sweep {folder corner} {
     close $handle
     set results {}
     foreach line [regexp -all -inline -line {^code \d+: .*$} $text] {
-        if {[regexp {^code (\d+): ugf (\S+) MHz, idd (\S+) uA$} $line -> code ugf idd]} {
+        # A crossing outside the band of the sweep counts at its bound, as in the trim choice
+        if {[regexp {^code (\d+): ugf (?:above |below )?(\S+) MHz, idd (\S+) uA$} $line -> code ugf idd]} {
             lappend results [dict create code $code ugf_mhz $ugf idd_ua $idd condition $corner]
         } elseif {[regexp {^code (\d+): no crossing, idd (\S+) uA$} $line -> code idd]} {
             lappend results [dict create code $code crosses 0 idd_ua $idd condition $corner]
