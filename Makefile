@@ -63,7 +63,7 @@ signoff: all
 
 test: unit char-check prediction signoff
 
-# Needs gnuplot and a finished sign-off run in build/signoff/invamp_sky130
+# Needs gnuplot, a finished sign-off run in build/signoff/invamp_sky130 and make mc
 datasheet:
 	tclsh tools/datasheet.tcl sky130 build/signoff/invamp_sky130 \
 		"signoff run signoff/invamp_sky130.toml at commit $$(git rev-parse --short HEAD)" doc/datasheet_sky130.md
@@ -76,7 +76,8 @@ CORES := $(shell nproc)
 
 mc: all
 	tclsh tools/mc.tcl run signoff/invamp_sky130.toml signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" 10 50 $(CORES)
-	tclsh tools/mc.tcl report signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" doc
+	tclsh tools/mc.tcl report signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" doc \
+		"make mc at commit $$(git rev-parse --short HEAD)"
 
 # Crossings study on the extracted netlist of a finished sign-off run; gates nothing
 CROSSINGS_RUN ?= build/signoff/invamp_sky130

@@ -97,8 +97,28 @@ This is our table of the design review of the amplifier and clock design, with e
      - Severity
      - Fix
      - Test or run
+   * - 10
+     - The calibration transient at 180 s a corner, run again by the swapped-sense fault, and the amplifier benches at their first cost (about 95 CPU-minutes a sign-off) would take CI far past its budget once four configurations run. The rows at 0 C and 75 C ran each process three times at the same temperature (18 runs, 6 distinct).
+     - high
+     - The amplifier benches were made cheaper with the same figures: the KLU solver, the trim sources set by ``alter`` without a reset, and the eight-code sweep measuring its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement, with the low end checked at 1 and 10 Hz. The rows at 0 C and 75 C run at one corner per process. The clock benches and the calibration budget belong to the clock generator and are not built yet.
+     - The before and after table of bench CPU times and figures in doc/invamp.md, section "Bench cost"; the CI time and CPU time that .ci/run prints; ``corners`` of the two rows in signoff/invamp_sky130.toml.
    * - 11
      - A row that stays unmet cannot carry a fault, out_of_reach sits on a locked row that the project cannot edit, and a stretch miss can stand neither in signoff/pending (a row on no locked key fails the lock check) nor anywhere else that CI prints.
      - high
      - Stretch misses are printed by the sign-off as notes, and .ci/run prints those notes after signoff/pending. The datasheet lists every missed stretch row in its open items with its worst figure and corner (tools/datasheet.tcl). The SG13G2 width fault on an own ugf row and the three recorded attempts for out_of_reach belong to the SG13G2 sign-off and are not built yet; those rows stand under invamp_sg13g2 in signoff/pending.
      - tests/reports.test (a missed stretch row listed with its worst corner, in both orders; a met row and one 0.01 past its limit; missing and garbled values); the psrr line in doc/datasheet_sky130.md and in the output of .ci/run.
+   * - 12
+     - The crossings study moved only res and cap models, which change nothing in a netlist of transistors and plain wiring capacitance, so the crossing that matters, fast hot transistors against capacitors about 10 % high, was never run.
+     - medium
+     - The study scales the load, Cs and Cf by the kit's capacitor corner factor (sky130: 0.89 and 1.115 from the MIM area capacitance of its corner files), kept in designs/invamp.tcl with the list of crossed conditions, and holds the code chosen at nominal supply. It gates nothing. crossings:invamp stays in signoff/pending for SG13G2 only.
+     - ``make crossings`` (tools/crossings.tcl) and its table in doc/invamp.md, section "Crossings"; tests/crossings.test.
+   * - 13
+     - t_settle is measured against the value at the end of the held phase, so a hold of 150 ns or less could never fail the 150 ns row, and a narrower sweep band could turn a high crossing into no crossing and change the pick unseen.
+     - high
+     - The hold stays at 400 ns, and the schedule is tested to hold at least 300 ns. A loop gain still above 0 dB at the top of the band is a crossing above the band, and one that crosses below the band's start a crossing below it; both are given as the bound and printed as such, never as no crossing. The chosen code of the new benches was compared with the old at every corner.
+     - tests/settle.test (a single pole that settles in 155 ns on the bench's schedule and measure fails the row, one in 145 ns meets it); tests/loopgain.test (crossings above the band, at 0.9 MHz below it and at 1.1 MHz inside it); the code table in doc/invamp.md, section "Bench cost".
+   * - 14
+     - The skewed corners sf and fs have no tables, and the ac bench's prediction refused "sf_27" and exited, so the spec check would fail at all six skewed corners.
+     - medium
+     - The ac bench prints no prediction at a corner that the tables do not hold, as at 0 C and 75 C, and the skewed corners run at -40, 27 and 125 C as corners of our own configuration. The ladder is placed on the nine tabulated corners and judged at the skewed ones by the sign-off.
+     - tests/bench.test (no prediction at sf_27; a table without a tabulated corner still fails); the sign-off run at 15 corners in doc/invamp.md.

@@ -16,6 +16,12 @@ test corner-table-2 {a corner filter keeps only its corners} -body {
     list [string match *ff_125* $text] [string match *tt_27* $text]
 } -result {1 0}
 
+test corner-table-6 {a list of corners keeps only those} -body {
+    source $tool
+    set text [corner_table [file join $cases good] $limits dc_gain * {ff_125}]
+    list [string match *ff_125* $text] [string match *tt_27* $text]
+} -result {1 0}
+
 test corner-table-3 {a garbled value fails} -body {
     exec tclsh $tool [file join $cases garbled] $limits dc_gain
 } -returnCodes error -match glob -result {*garbled line*abc*}

@@ -70,6 +70,19 @@ test crossings-5 {a current just past its row and a slow step are named as misse
     set line
 } -match glob -result {Missed: supply_current at ff_125_cap_high: 60.1 uA; settling at tt_125_vdd_1.1: 150.1 ns.}
 
+test crossings-8 {a failed bench is written down as a miss with its message} -body {
+    set folder [figures failed]
+    set path [file join $folder ss_n40_vdd_0.9 figures.txt]
+    set handle [open $path w]
+    puts $handle "condition = ss_n40_vdd_0.9\ntrim_code = 7\ngain_db = 42\nugf_mhz = 5\npm_deg = 89\nidd_ua = 3"
+    puts $handle "failed settle: settle: the output steps by 0.291 V where charge balance gives 0.324 V"
+    close $handle
+    set text [::crossings::report $work $limits $folder]
+    list [string match "*| ss n40 vdd 0.9 | 7 |*| failed | |*" $text] \
+        [string match "*settling at ss_n40_vdd_0.9: the settle bench failed (settle: the output steps by 0.291 V*" $text] \
+        [string match "*ugf at ss_n40_vdd_0.9: 5 MHz*" $text]
+} -result {1 1 1}
+
 test crossings-6 {a garbled figure and a missing condition fail} -body {
     set folder [figures garbled {ss_27_cap_low {ugf_mhz fast}}]
     set one [catch {::crossings::report $work $limits $folder} first]

@@ -62,6 +62,10 @@ test mc-misses-1 {a sample just past each row is caught, one just inside is not}
         [::mc::misses $spec [sample 5 40 40 41 [expr {$pm - 0.01}]]]
 } -result {{} ugf supply_current dc_gain phase_margin}
 
+test mc-binwidth-1 {bin widths are round and put about 25 bins across the values} -body {
+    list [::mc::binwidth {0 5}] [::mc::binwidth {27.33 30.03}] [::mc::binwidth {4 4 4}]
+} -result {0.2 0.2 1.0}
+
 # A folder of the layout that signoff sim writes
 proc run_folder {name logs} {
     set folder [file join $::work $name]

@@ -167,6 +167,13 @@ test datasheet-stretch-3 {a stretch row without values and a garbled value fail}
     list [catch {stretch_misses $none $limits} one] $one [catch {stretch_misses $garbled $limits} two] $two
 } -match glob -result {1 {*no values of the stretch row psrr} 1 {*garbled value of psrr*}}
 
+test datasheet-stretch-4 {a row that values.csv leaves out is judged on the values given for it} -body {
+    set max [dict get $rows gbw_prediction max]
+    set folder [values left_out [list "psrr,tt_27,[dict get $rows psrr min],dB,x"]]
+    list [stretch_misses $folder $limits [list gbw_prediction [list {tt_27 4} [list ff_125 [expr {$max + 0.1}]]]]] \
+        [stretch_misses $folder $limits [list gbw_prediction {{tt_27 4} {ff_125 5}}]]
+} -match glob -result {{{stretch row gbw_prediction, missed: 15.1 % against at most 15 at ff_125, the worst of 2 corners}} {}}
+
 test datasheet-sweep-1 {the sweep reader keeps a code without a crossing} -body {
     set sweeps [plain]
     dict set sweeps tt_27 0 {none 30}

@@ -51,7 +51,8 @@ proc margin {row value} {
     return [expr {100.0 * (1 - double($value) / [dict get $row max])}]
 }
 
-proc corner_table {folder limits rows {where_glob *}} {
+# Only the corners that match WHERE_GLOB, and of those only CORNERS where given
+proc corner_table {folder limits rows {where_glob *} {corners {}}} {
     set values [read_values [file join $folder spec values.csv]]
     set spec [nantic::spec::limits $limits]
     set header "| corner | code |"
@@ -63,7 +64,7 @@ proc corner_table {folder limits rows {where_glob *}} {
     }
     set lines [list $header $rule]
     foreach where [dict keys [dict get $values [lindex $rows 0]]] {
-        if {![string match $where_glob $where]} {
+        if {![string match $where_glob $where] || ([llength $corners] && $where ni $corners)} {
             continue
         }
         set line "| $where | [trim_code $folder $where] |"

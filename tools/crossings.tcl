@@ -7,7 +7,8 @@
 # and Cf at the kit's capacitor corner) or CORNER_vdd_FACTOR (the supply times
 # FACTOR). Each runs on the extracted netlist and header of a sign-off run at
 # the code that its ac bench chose at CORNER at nominal supply, and writes the
-# ac and settle figures into FOLDER/figures.txt.
+# ac and settle figures into FOLDER/figures.txt, or the message of a bench
+# that failed.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -79,15 +80,23 @@ proc ::crossings::run {run limits condition folder} {
     foreach name {ac settle} {
         file copy -force [file join $run spice .spiceinit] [file join $folder $name .spiceinit]
     }
+    # A bench that fails under a crossing is a finding of the study, so its
+    # message is written down in place of its figures.
     set includes [list $header $netlist]
-    set ac [nantic::bench::loopgain [file join $folder ac] chosen $includes $vdd $code [dict get $integrator load_pf]]
-    set settle [nantic::settle::bench [file join $folder settle] $includes $vdd $code $kit $integrator]
-
     set lines [list "condition = $condition" "trim_code = $code"]
-    foreach name {gain_db ugf_mhz pm_deg idd_ua} {
-        lappend lines "$name = [format %.6g [dict get $ac $name]]"
+    if {[catch {nantic::bench::loopgain [file join $folder ac] chosen $includes $vdd $code \
+            [dict get $integrator load_pf]} ac]} {
+        lappend lines "failed ac: [lindex [split $ac \n] 0]"
+    } else {
+        foreach name {gain_db ugf_mhz pm_deg idd_ua} {
+            lappend lines "$name = [format %.6g [dict get $ac $name]]"
+        }
     }
-    lappend lines "t_settle_ns = [format %.6g [dict get $settle t_settle_ns]]"
+    if {[catch {nantic::settle::bench [file join $folder settle] $includes $vdd $code $kit $integrator} settle]} {
+        lappend lines "failed settle: [lindex [split $settle \n] 0]"
+    } else {
+        lappend lines "t_settle_ns = [format %.6g [dict get $settle t_settle_ns]]"
+    }
     set handle [open [file join $folder figures.txt] w]
     puts $handle [join $lines \n]
     close $handle
@@ -117,10 +126,25 @@ proc ::crossings::report {run limits folder} {
     set lines [list $header $rule]
     set misses {}
     foreach condition [conditions [nantic::spec::kit $limits]] {
-        set path [file join $folder $condition figures.txt]
-        set values [nantic::bench::parse [read_text $path] [concat trim_code $figures]]
+        set text [read_text [file join $folder $condition figures.txt]]
+        set failed [dict create]
+        foreach {all bench message} [regexp -all -inline -line {^failed (ac|settle): (.*)$} $text] {
+            dict set failed $bench $message
+        }
+        set needed trim_code
+        foreach figure $figures bench {ac ac ac ac settle} {
+            if {![dict exists $failed $bench]} {
+                lappend needed $figure
+            }
+        }
+        set values [nantic::bench::parse $text $needed]
         set line "| [string map {_ " "} $condition] | [dict get $values trim_code] |"
-        foreach name $rows figure $figures {
+        foreach name $rows figure $figures bench {ac ac ac ac settle} {
+            if {[dict exists $failed $bench]} {
+                append line " failed | |"
+                lappend misses "$name at $condition: the $bench bench failed ([dict get $failed $bench])"
+                continue
+            }
             set value [dict get $values $figure]
             set margin [margin [dict get $spec $name] $value]
             append line [format " %.4g | %+.1f %% |" $value $margin]

@@ -1,6 +1,6 @@
 # Monte Carlo of the amplifier on its extracted netlist:
 #   tclsh tools/mc.tcl run CONFIG LIMITS FOLDER CORNERS CHUNKS SAMPLES CORES
-#   tclsh tools/mc.tcl report LIMITS FOLDER CORNERS PLOTS
+#   tclsh tools/mc.tcl report LIMITS FOLDER CORNERS PLOTS RUN_NAME
 #
 # run takes CHUNKS draws of SAMPLES mismatch samples at each corner with
 # `signoff sim CONFIG mc`, seed 1 to CHUNKS (signoff numbers the samples of
@@ -109,8 +109,24 @@ proc ::mc::gnuplot {script} {
     exec gnuplot << $script
 }
 
+# A round bin width that puts about 25 bins across the values
+proc ::mc::binwidth {values} {
+    set sorted [lsort -real $values]
+    set span [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+    if {$span <= 0} {
+        return 1.0
+    }
+    set raw [expr {$span / 25.0}]
+    set decade [expr {10 ** floor(log10($raw))}]
+    foreach step {1 2 5 10} {
+        if {$step * $decade >= $raw} {
+            return [expr {$step * $decade}]
+        }
+    }
+}
+
 proc ::mc::histogram {data output xlabel binwidth} {
-    gnuplot "set terminal pngcairo size 480,300 font ',9'
+    gnuplot "set terminal pngcairo size 480,300 font ',9' noenhanced
 set output '$output'
 set xlabel '$xlabel'
 set ylabel 'samples'
@@ -169,11 +185,11 @@ proc ::mc::run {config limits folder corners chunks samples cores} {
     }
 }
 
-proc ::mc::report {limits folder corners plots} {
+proc ::mc::report {limits folder corners plots run_name} {
     set spec [nantic::spec::limits $limits]
     set build [dict get [nantic::kit::get [nantic::spec::kit $limits]] build]
     file mkdir $plots
-    set lines {}
+    set lines [list "The samples come from $run_name, each trimmed by its own eight-code search and judged on every ac row at its chosen code, as in the sign-off." ""]
     foreach corner $corners {
         set samples [samples $folder $corner]
         set count [llength $samples]
@@ -190,12 +206,14 @@ proc ::mc::report {limits folder corners plots} {
 
         # data and histograms
         set data [file join $folder $corner]
-        foreach {name key binwidth unit} {ugf ugf_chosen_mhz 1.0 MHz idd idd_ua 0.5 uA code trim_code 1 {}} {
+        foreach {name key label} {ugf ugf_chosen_mhz "ugf at the chosen code (MHz)" idd idd_ua "supply current (uA)" \
+                code trim_code "trim code"} {
+            set values [lmap sample $samples {dict get $sample $key}]
             set handle [open [file join $data $name.dat] w]
-            puts $handle [join [lmap sample $samples {dict get $sample $key}] \n]
+            puts $handle [join $values \n]
             close $handle
-            set label [expr {$unit eq "" ? "trim code" : "$key ($unit)"}]
-            histogram [file join $data $name.dat] [file join $plots ${build}_mc_${corner}_$name.png] $label $binwidth
+            histogram [file join $data $name.dat] [file join $plots ${build}_mc_${corner}_$name.png] $label \
+                [expr {$name eq "code" ? 1 : [binwidth $values]}]
         }
 
         lappend lines "### $corner" "" \
@@ -233,11 +251,11 @@ proc ::mc::report {limits folder corners plots} {
 }
 
 if {[info script] eq $argv0} {
-    set usage "usage: tclsh tools/mc.tcl run CONFIG LIMITS FOLDER CORNERS CHUNKS SAMPLES CORES | report LIMITS FOLDER CORNERS PLOTS"
+    set usage "usage: tclsh tools/mc.tcl run CONFIG LIMITS FOLDER CORNERS CHUNKS SAMPLES CORES | report LIMITS FOLDER CORNERS PLOTS RUN_NAME"
     set arguments [lrange $argv 1 end]
     switch -exact -- [lindex $argv 0] {
         run {set count 7}
-        report {set count 4}
+        report {set count 5}
         default {set count -1}
     }
     if {[llength $arguments] != $count} {

@@ -65,7 +65,7 @@ OUT is a metal2 bus fed by a metal1 strap down every output contact column, IN i
 
 ## Sign-off
 
-The figures below come from `signoff run signoff/invamp_sky130.toml` at commit 2828232, which ended in SIGNOFF PASS. DRC (Magic's full rules and the kit's KLayout deck), LVS (116 devices and 7 ports), extraction with wire resistance (215 fF and 2,642 resistors of wiring), the LEF abstract and the rebuilt views passed, and the three planted faults were caught. Every row is judged on the extracted netlist. The tables were printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` on that run's folder, and the code is the one that the ac bench chose by simulating all eight codes at the corner. A margin is the distance to the limit as a share of the limit.
+The figures below come from `signoff run signoff/invamp_sky130.toml` at commit e1a4f09, which ended in SIGNOFF PASS after 271 s on 8 cores and 24 CPU-minutes. DRC (Magic's full rules and the kit's KLayout deck), LVS (116 devices and 7 ports), extraction with wire resistance (215 fF and 2,642 resistors of wiring), the LEF abstract and the rebuilt views passed, and the three planted faults were caught. Every row is judged on the extracted netlist, at the nine corners of the limits file and at the kit's skewed corners sf and fs at -40, 27 and 125 C, which our configuration adds. The tables were printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` on that run's folder, and the code is the one that the ac bench chose by simulating all eight codes at the corner. A margin is the distance to the limit as a share of the limit. The nine locked corners gave the same figures and codes as the run at commit 2828232.
 
 | corner | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -78,10 +78,18 @@ The figures below come from `signoff run signoff/invamp_sky130.toml` at commit 2
 | ff_n40 | 7 | 42.71 | +42.4 % | 54.78 | +114.0 % | 88.99 | +48.3 % | 28.95 | +51.8 % |
 | ff_27 | 3 | 41.26 | +37.5 % | 45.04 | +75.9 % | 89.8 | +49.7 % | 37.5 | +37.5 % |
 | ff_125 | 0 | 38.66 | +28.9 % | 32.08 | +25.3 % | 90.21 | +50.3 % | 45.62 | +24.0 % |
+| sf_n40 | 7 | 43.1 | +43.7 % | 34.83 | +36.1 % | 89.12 | +48.5 % | 16.9 | +71.8 % |
+| sf_27 | 4 | 41.86 | +39.5 % | 46.3 | +80.9 % | 89.63 | +49.4 % | 34.97 | +41.7 % |
+| sf_125 | 1 | 39.29 | +31.0 % | 36.49 | +42.5 % | 90.07 | +50.1 % | 46.88 | +21.9 % |
+| fs_n40 | 7 | 43.17 | +43.9 % | 45.73 | +78.6 % | 89.03 | +48.4 % | 23.38 | +61.0 % |
+| fs_27 | 3 | 41.81 | +39.4 % | 40.19 | +57.0 % | 89.79 | +49.7 % | 32.25 | +46.2 % |
+| fs_125 | 0 | 39.2 | +30.7 % | 29.49 | +15.2 % | 90.17 | +50.3 % | 40.56 | +32.4 % |
 
-The rows that the trim steers are closest at the ends of the ladder: ss_n40 keeps 11.2 % in ugf at the top code, tt_125 keeps 16.4 % in current and ff_125 24.0 %. The phase margin stays near 90 degrees, because the 3 pF load sets the only pole below the unity-gain frequency. The sizer's predicted GBW lies 1.0 to 9.6 % above the simulated one (doc/sizer.md), within the 15 % of the gbw_prediction stretch row.
+The rows that the trim steers are closest at the ends of the ladder: ss_n40 keeps 11.2 % in ugf at the top code, tt_125 keeps 16.4 % in current and ff_125 24.0 %. The phase margin stays near 90 degrees, because the 3 pF load sets the only pole below the unity-gain frequency. The sizer's predicted GBW lies 1.0 to 9.6 % above the simulated one at the nine tabulated corners (doc/sizer.md), within the 15 % of the gbw_prediction stretch row.
 
-Dies between the simulated temperatures are covered by two rows of our own configuration, which run the ac bench at 0 C and 75 C at every process corner (`tclsh tools/corner_table.tcl -where "*_27 temp=*" build/signoff/invamp_sky130 signoff/invamp_sky130.toml ugf_mid_temperature supply_current_mid_temperature`; the other corners of a process give the same figures).
+At the skewed corners the least margins are 15.2 % in ugf at fs_125 (code 0) and 21.9 % in current at sf_125 (code 1), both wider than the binding margins of the locked corners, so the ladder needed no change there. The tables hold no sf or fs corner, so the ac bench prints no prediction there and the sign-off notes gbw_prediction as not measured at those six corners. The ladder is placed on the nine tabulated corners and judged at the skewed ones by this run. It holds because at every code the ugf and the current of sf and fs lie between those of ss and ff at the same temperature, in the sweeps of that run (at 125 C and code 0: ss 25.2 MHz and 31.4 uA, sf 27.5 MHz and 35.2 uA, fs 29.5 MHz and 40.6 uA, ff 32.1 MHz and 45.6 uA). The window of a skewed corner then lies inside the span that the locked corners already need.
+
+Dies between the simulated temperatures are covered by two rows of our own configuration, which run the ac bench at 0 C and 75 C at one corner of every process, because the corners of a process differ only in temperature there (`tclsh tools/corner_table.tcl -where "*temp=*" build/signoff/invamp_sky130 signoff/invamp_sky130.toml ugf_mid_temperature supply_current_mid_temperature`).
 
 | corner | code | ac.ugf_mhz (MHz) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|
@@ -91,14 +99,70 @@ Dies between the simulated temperatures are covered by two rows of our own confi
 | ss_27 temp=75 | 3 | 41.81 | +63.3 % | 40.59 | +32.3 % |
 | ff_27 temp=0 | 4 | 49.01 | +91.4 % | 34.15 | +43.1 % |
 | ff_27 temp=75 | 1 | 37.53 | +46.6 % | 41.28 | +31.2 % |
+| sf_27 temp=0 | 6 | 52.84 | +106.4 % | 33.68 | +43.9 % |
+| sf_27 temp=75 | 2 | 38.71 | +51.2 % | 38.68 | +35.5 % |
+| fs_27 temp=0 | 5 | 48.02 | +87.6 % | 32.34 | +46.1 % |
+| fs_27 temp=75 | 1 | 34.17 | +33.5 % | 36.34 | +39.4 % |
 
-The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its own eight-code search. Every sample met every ac row at its chosen code (38 chose code 4 and 2 chose code 3), and the unity-gain frequency ranged from 38.43 to 50.56 MHz. A sample whose chosen code missed the gain, phase margin or current row would print ugf_mhz = 0 and fail mc_ugf.
+The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its own eight-code search. Every sample met every ac row at its chosen code (38 chose code 4 and 2 chose code 3), and the unity-gain frequency ranged from 38.43 to 50.56 MHz. A sample whose chosen code missed the gain, phase margin or current row would print ugf_mhz = 0 and fail mc_ugf. `make mc` runs 500 samples at each of the tightest corners; doc/datasheet_sky130.md gives its figures.
 
 | fault | planted in | caught by |
 |---|---|---|
-| input nMOS at a quarter of its width | nantic/emit.tcl, after the sizes are read, so netlist and layout both get it | spec:ugf, 13.0 MHz at ss_n40 at code 7 |
+| input nMOS at a quarter of its width | nantic/emit.tcl, after the sizes are read, so netlist and layout both get it | spec:ugf, 13.04 MHz at ss_n40 at code 7 |
 | OUT shorted to IN by a metal2 strap | layout/invamp.tcl | lvs, the ports IN and OUT are shorted |
 | every id_w value multiplied by 1e6 on reading | nantic/table.tcl | the sizer's prediction check (`make prediction`) |
+
+## Bench cost
+
+The benches were made cheaper before the skewed corners were added. Three changes did it, and none of them moves a figure of the rows. ngspice solves with KLU (`.options klu` in every bench deck), which is several times faster than its default solver on the extracted RC netlist. The eight-code sweep sets the trim sources with `alter` instead of `alterparam` and `reset`, which parsed the 4,000-line netlist again for every code. And the sweep measures its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement (40 a decade), with the low end of the loop checked at 1 and 10 Hz on the voltage injection alone, since every ac analysis costs an operating point. A loop gain still above 0 dB at the top of the band is a crossing above the band, and one that is above 0 dB at 10 Hz but below it at 1 MHz is a crossing below the band. Both are printed as `ugf above` or `ugf below` with the bound, never as no crossing. Only the chosen code is measured over the whole range, from 1 Hz.
+
+CPU time of one bench at one corner on the extracted netlist of the sign-off run at commit d7b6616, three corners at a time on this 8-core machine, before (commit d7b6616) and after (commit e1a4f09); the mc figure is one sample at tt_27.
+
+| bench | budget | tt_27 before | tt_27 after | ss_n40 before | ss_n40 after | ff_125 before | ff_125 after |
+|---|---|---|---|---|---|---|---|
+| ac | 10 s | 31.4 s | 6.4 s | 31.7 s | 6.4 s | 31.0 s | 6.2 s |
+| settle | 60 s | 254.4 s | 44.5 s | 243.0 s | 42.8 s | 237.5 s | 42.9 s |
+| psrr | 20 s | 34.2 s | 7.3 s | 33.5 s | 7.1 s | 33.6 s | 6.9 s |
+| mc, one sample | 10 s | 30.7 s | 6.8 s | | | | |
+
+The slowest ac bench is at ff_n40, 7.9 s after, where the operating point takes about three times the iterations of tt_27. The whole sign-off took 11 min 45 s and 76 CPU-minutes at nine corners before (commit d7b6616), and 4 min 31 s and 24 CPU-minutes at fifteen corners after.
+
+Every figure of the ac, psrr and mc benches is the same to the printed digits at tt_27, ss_n40 and ff_125, and every ac figure and chosen code is the same at all nine locked corners. t_settle_ns moved by at most 0.0011 % and step_v by 0.0006 %. The one figure that moved by more than 1 % is err_nominal_ppm where it is below 1 ppm: 0.0647 to 0.0636 ppm at tt_27 (-1.6 %) and 0.927 to 0.950 ppm at ss_n40 (+2.5 %), while ff_125 moved from 58.16 to 58.19 ppm (+0.07 %). Those two are 23 nV and 330 nV on the output, below the bench's vntol of 1 uV, so they are the solver's noise and KLU draws them differently. No row judges err_nominal_ppm.
+
+| corner | code before | code after | ugf before (MHz) | ugf after (MHz) | t_settle before (ns) | t_settle after (ns) |
+|---|---|---|---|---|---|---|
+| tt_27 | 4 | 4 | 49.8034 | 49.8034 | 35.9465 | 35.9467 |
+| ss_n40 | 7 | 7 | 28.4785 | 28.4785 | 44.9014 | 44.9009 |
+| ff_125 | 0 | 0 | 32.0845 | 32.0845 | 55.6754 | 55.6754 |
+
+## Crossings
+
+The crossings study gates nothing. It runs the ac and settle benches on the extracted netlist of the sign-off run at commit e1a4f09, at the code that the ac bench chose at nominal supply, under two kinds of crossing (`make crossings CROSSINGS_RUN=...`, tools/crossings.tcl, commit e1a4f09). The amplifier netlist holds only transistors and its wiring is plain capacitance, so the res and cap model settings alone change nothing. The study scales the load, Cs and Cf instead, by the MIM capacitor corner of the kit (0.89 and 1.115 on sky130, from the 2 fF/um2 area capacitance of its low and high cap corner files), kept in designs/invamp.tcl: slow transistors with low capacitors, and fast transistors with high capacitors. Then it moves the supply by -10 % and +10 % at the cold and hot corners with the code held.
+
+| condition | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin | settle.t_settle_ns (ns) | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss n40 cap low | 7 | 43.5 | +45.0 % | 31.68 | +23.7 % | 89.02 | +48.4 % | 13.48 | +77.5 % | 40.37 | +73.1 % |
+| ss 27 cap low | 5 | 42.39 | +41.3 % | 51.02 | +99.3 % | 89.43 | +49.0 % | 33.5 | +44.2 % | 35.27 | +76.5 % |
+| ss 125 cap low | 1 | 39.86 | +32.9 % | 37.37 | +46.0 % | 89.99 | +50.0 % | 41.78 | +30.4 % | 47.09 | +68.6 % |
+| ff n40 cap high | 7 | 42.71 | +42.4 % | 49.55 | +93.5 % | 89.13 | +48.5 % | 28.95 | +51.8 % | 32.43 | +78.4 % |
+| ff 27 cap high | 3 | 41.26 | +37.5 % | 40.64 | +58.7 % | 89.87 | +49.8 % | 37.5 | +37.5 % | 43.66 | +70.9 % |
+| ff 125 cap high | 0 | 38.66 | +28.9 % | 28.92 | +13.0 % | 90.27 | +50.4 % | 45.62 | +24.0 % | 61.15 | +59.2 % |
+| ss n40 vdd 0.9 | 7 | 42.99 | +43.3 % | 3.981 | -84.4 % | 89.59 | +49.3 % | 1.662 | +97.2 % | failed | |
+| ss n40 vdd 1.1 | 7 | 43.03 | +43.4 % | 102.4 | +300.1 % | 88.67 | +47.8 % | 71.08 | -18.5 % | 16.12 | +89.3 % |
+| tt n40 vdd 0.9 | 7 | 42.77 | +42.6 % | 6.077 | -76.3 % | 89.53 | +49.2 % | 2.566 | +95.7 % | 233.9 | -55.9 % |
+| tt n40 vdd 1.1 | 7 | 42.44 | +41.5 % | 124 | +384.2 % | 88.59 | +47.7 % | 93.74 | -56.2 % | 13.93 | +90.7 % |
+| ff n40 vdd 0.9 | 7 | 42.52 | +41.7 % | 9.238 | -63.9 % | 89.46 | +49.1 % | 3.952 | +93.4 % | 160 | -6.7 % |
+| ff n40 vdd 1.1 | 7 | 41.83 | +39.4 % | 147 | +474.4 % | 88.51 | +47.5 % | 121.2 | -102.0 % | 12.02 | +92.0 % |
+| ss 125 vdd 0.9 | 1 | 40.97 | +36.6 % | 19.51 | -23.8 % | 90.05 | +50.1 % | 17.78 | +70.4 % | 89.12 | +40.6 % |
+| ss 125 vdd 1.1 | 1 | 38.53 | +28.4 % | 46.03 | +79.8 % | 90.09 | +50.2 % | 78.2 | -30.3 % | 37.52 | +75.0 % |
+| tt 125 vdd 0.9 | 1 | 40.43 | +34.8 % | 23.19 | -9.4 % | 90.04 | +50.1 % | 22.42 | +62.6 % | 75.85 | +49.4 % |
+| tt 125 vdd 1.1 | 1 | 37.95 | +26.5 % | 50.61 | +97.7 % | 90.09 | +50.1 % | 90.66 | -51.1 % | 33.66 | +77.6 % |
+| ff 125 vdd 0.9 | 0 | 39.85 | +32.8 % | 20.59 | -19.6 % | 90.24 | +50.4 % | 21.59 | +64.0 % | 87.5 | +41.7 % |
+| ff 125 vdd 1.1 | 0 | 37.37 | +24.6 % | 41.9 | +63.7 % | 90.25 | +50.4 % | 79.6 | -32.7 % | 41.57 | +72.3 % |
+
+Every row holds under the capacitor crossings. The closest is the one that matters most, fast hot transistors against high capacitors: ff_125 with 1.115 times the load, Cs and Cf keeps 28.92 MHz (+13.0 %) and settles in 61.2 ns.
+
+The supply crossings miss, and badly, because the self-biased inverter's current follows its supply steeply while the code is held. At -40 C the current nearly doubles for +10 % of supply (ss_n40 from 13.5 to 71.1 uA, ff_n40 to 121 uA) and the ugf falls by a factor of 3 to 7 for -10 % (tt_n40 6.1 MHz, ss_n40 4.0 MHz, where the settle bench fails its charge balance because the integrator no longer completes its step). At 125 C the misses are smaller but still every one: the ugf falls to 19.5 to 23.2 MHz at -10 % and the current rises to 78 to 91 uA at +10 %. So a code chosen at one supply does not carry over to a supply 10 % away. The trim must be chosen at the supply the modulator runs at (for example at power-up), or the supply held well inside 10 % by its regulator. These misses are findings of the study, not rows of the specification, which holds its corners at 1.8 V.
 
 ## Benches
 
