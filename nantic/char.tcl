@@ -9,9 +9,14 @@ namespace eval ::nantic::char {
     variable processes {tt ff ss}
     variable temperatures {-40 27 125}
     variable width_um 5
-    variable lmax_um 2
-    variable middle_lengths_um {0.5 1}
-    variable vgs_step 0.025
+
+    # Lengths and VGS steps per kit. SG13G2 carries 0.7 um for the input
+    # devices and steps VGS by 50 mV above VDD/2, where the current is smooth
+    # in ln(id_w), to keep all tables inside the size cap.
+    variable grids {
+        sky130 {lengths {0.15 0.5 1 2} fine_step 0.025 fine_to 1.8 coarse_step 0.025}
+        ihp-sg13g2 {lengths {0.13 0.5 0.7 1 2} fine_step 0.025 fine_to 0.6 coarse_step 0.05}
+    }
     variable vds_low {0 0.005 0.01 0.02 0.035 0.05 0.075}
     variable vds_fractions {0.15 0.3 0.5 0.75 1}
     variable vsb_values {0 0.2}
@@ -89,21 +94,36 @@ proc ::nantic::char::round {value digits} {
 }
 
 proc ::nantic::char::grid {kit} {
-    variable lmax_um
-    variable middle_lengths_um
-    variable vgs_step
+    variable grids
     variable vds_low
     variable vds_fractions
     variable vsb_values
     set record [nantic::kit::get $kit]
     set vdd [dict get $record vdd]
+    set settings [dict get $grids $kit]
+    set lengths [dict get $settings lengths]
+    if {[lindex $lengths 0] != [dict get $record lmin_um]} {
+        error "kit $kit: the grid starts at L = [lindex $lengths 0] um, not at the kit's least length [dict get $record lmin_um] um"
+    }
 
-    set lengths [list [dict get $record lmin_um] {*}$middle_lengths_um $lmax_um]
-
-    set steps [expr {int(ceil($vdd / $vgs_step - 1e-9))}]
+    # The DC sweep runs at the fine step to VDD, and the table keeps the fine
+    # steps up to fine_to and the coarse ones from there
+    set fine_step [dict get $settings fine_step]
+    set fine_to [dict get $settings fine_to]
+    set coarse [expr {int(round([dict get $settings coarse_step] / $fine_step))}]
+    set steps [expr {int(ceil($vdd / $fine_step - 1e-9))}]
+    set sweep {}
     set vgs {}
     for {set index 0} {$index <= $steps} {incr index} {
-        lappend vgs [round [expr {$vdd * $index / $steps}] 6]
+        set value [round [expr {$vdd * $index / $steps}] 6]
+        lappend sweep $value
+        set beyond [expr {int(round(($value - $fine_to) / $fine_step))}]
+        if {$value <= $fine_to + 1e-9 || $beyond % $coarse == 0} {
+            lappend vgs $value
+        }
+    }
+    if {[lindex $vgs end] != [lindex $sweep end]} {
+        error "kit $kit: the coarse VGS steps do not end at VDD"
     }
 
     # Upper drain voltages on 50 mV steps
@@ -115,7 +135,7 @@ proc ::nantic::char::grid {kit} {
     if {$sorted ne $vds} {
         error "kit $kit: drain voltages $vds do not rise"
     }
-    return [dict create l $lengths vgs $vgs vds $vds vsb $vsb_values vdd $vdd]
+    return [dict create l $lengths vgs $vgs sweep $sweep vds $vds vsb $vsb_values vdd $vdd]
 }
 
 # Deck
@@ -179,7 +199,7 @@ proc ::nantic::char::deck {kit name corner data} {
     set grid [grid $kit]
     set sign [expr {[dict get $device type] eq "n" ? 1 : -1}]
     set top [expr {$sign * [dict get $grid vdd]}]
-    set increment [expr {$top / ([llength [dict get $grid vgs]] - 1)}]
+    set increment [expr {$top / ([llength [dict get $grid sweep]] - 1)}]
     set sweep "dc vg 0 [format %.6g $top] [format %.9g $increment]"
     set prefix [dict get $device prefix]
     set saves [list i(vd) {*}[lmap name [lsort -unique [concat [dict get $device gate] [dict get $device drain]]] {
@@ -269,7 +289,8 @@ proc ::nantic::char::rows {kit name data} {
     set channel [open $data]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    set vgs_list [dict get $grid vgs]
+    set vgs_list [dict get $grid sweep]
+    set kept [dict get $grid vgs]
     set expected [expr {[llength [dict get $grid l]] * [llength [dict get $grid vsb]]
         * [llength [dict get $grid vds]] * [llength $vgs_list]}]
     if {[llength $lines] != $expected} {
@@ -291,6 +312,9 @@ proc ::nantic::char::rows {kit name data} {
                     lassign $fields gate id gm gds cgg cdd
                     if {abs($sign * $gate - $vgs) > 1e-6} {
                         error "char: line $index of $data is at VGS = $gate, not [expr {$sign * $vgs}]"
+                    }
+                    if {$vgs ni $kept} {
+                        continue
                     }
                     # The drain current at VDS = 0 is zero by symmetry, and what
                     # ngspice prints there is solver noise near 1e-24 A.

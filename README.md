@@ -10,7 +10,7 @@ The first block is the sliced tri-state inverter amplifier on SKY130. `signoff r
     make test     # the tcltest suite, the table and prediction checks, then the sign-off of every block
     make -j8 char # rebuild the 36 gm/ID tables in tests/cases/char
 
-`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about 25 s from a clean tree (most of it sizing both kits). `.ci/run` on a clean clone at commit 021e5b8 took 585 s on this 8-core machine and 40 CPU-minutes (38.5 user and 1.6 system), most of it the sign-off at 15 corners (about 4.5 minutes and 24 CPU-minutes); on 2 cores expect the sign-off to take about four times as long. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
+`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about 25 s from a clean tree (most of it sizing both kits). `.ci/run` on a clean clone at commit 021e5b8 took 585 s on this 8-core machine and 40 CPU-minutes (38.5 user and 1.6 system), most of it the sign-off at 15 corners (about 4.5 minutes and 24 CPU-minutes); on 2 cores the sign-off alone should take about 12 minutes. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
 
 Two studies gate nothing and run on demand: `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md gives the results of both.
 
