@@ -27,7 +27,7 @@ set ::design::invamp::integrator {
 # corners (sky130: 2 fF/um2 -0.22 and +0.23 fF/um2; SG13G2: 0.9 and 1.1).
 dict set ::design::invamp::kits sky130 {
     finger      {wn 1.7}
-    search      {l {0.5} ratio {2.5 3 3.5} degeneration {0.15 0.5}
+    search      {l_n {0.5} l_p {0.5} ratio {2.5 3 3.5} degeneration {0.15 0.5}
                  bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.15 wn 0.42 wp 0.84}
     wiring_ff   60
@@ -35,7 +35,7 @@ dict set ::design::invamp::kits sky130 {
 }
 dict set ::design::invamp::kits ihp-sg13g2 {
     finger      {wn 1.0}
-    search      {l {0.5 1 2} ratio {2 3 4} degeneration {0.13 0.5}
+    search      {l_n {0.5 0.7 1 2} l_p {0.13 0.5 0.7 1 2} ratio {1 1.5 2 3 4} degeneration {0.13 0.5}
                  bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.13 wn 0.3 wp 0.6}
     wiring_ff   60

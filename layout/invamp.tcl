@@ -78,6 +78,10 @@ proc ::invamp_layout::draw {kit folder} {
     set wbp [dict get $devices bp w]
     set lin [dict get $devices p l]
     set lin_n [dict get $devices n l]
+    # one gate poly runs through both strips
+    if {abs($lin - $lin_n) > 1e-9} {
+        error "the layout draws equal input lengths only, got $lin_n um (nMOS) and $lin um (pMOS)"
+    }
     set ldeg [dict get $devices bp l]
     set ldeg_n [dict get $devices bn l]
     set series_gap [gap [list $wbn $wn $wbp $wp]]

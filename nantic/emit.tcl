@@ -38,8 +38,8 @@ proc ::nantic::emit::drawn {kit folder} {
 
     set devices [dict create \
         bp [dict create w [dict get $input wp] l [dict get $degeneration l]] \
-        p  [dict create w [dict get $input wp] l [dict get $input l]] \
-        n  [dict create w [dict get $input wn] l [dict get $input l]] \
+        p  [dict create w [dict get $input wp] l [dict get $input l_p]] \
+        n  [dict create w [dict get $input wn] l [dict get $input l_n]] \
         bn [dict create w [dict get $input wn] l [dict get $degeneration l]]]
 
     return [dict create kit $kit devices $devices order $order slices $slices \

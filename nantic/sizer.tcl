@@ -58,7 +58,7 @@ proc ::nantic::sizer::branch_excess {table sizes type vnode vdrop} {
     set input [dict get $sizes input]
     set width [dict get $input [expr {$type eq "n" ? "wn" : "wp"}]]
     set overdrive [expr {$vnode - $vdrop}]
-    set id_input [look $table id_w [dict get $input l] $overdrive $overdrive $vdrop]
+    set id_input [look $table id_w [dict get $input l_$type] $overdrive $overdrive $vdrop]
     set vdd [dict get $sizes vdd]
     set id_degeneration [look $table id_w [dict get $sizes degeneration l] $vdd $vdrop 0]
     return [expr {($id_input - $id_degeneration) * $width * 1e-6}]
@@ -103,7 +103,7 @@ proc ::nantic::sizer::imbalance {kit corner sizes vtrip} {
 proc ::nantic::sizer::off_capacitance {table sizes type vnode} {
     set input [dict get $sizes input]
     set width [dict get $input [expr {$type eq "n" ? "wn" : "wp"}]]
-    set length [dict get $input l]
+    set length [dict get $input l_$type]
     set command [list apply {{table input_length degeneration_length vnode x} {
         set vsb [expr {min(0.2, $vnode - $x)}]
         set on [nantic::table::lookup $table id_w l $input_length vgs $x vds $x vsb $vsb]
@@ -127,12 +127,12 @@ proc ::nantic::sizer::finger {kit corner sizes} {
     set vtrip [bisect [list ::nantic::sizer::imbalance $kit $corner $sizes] 0.1 [expr {$vdd - 0.1}] \
         "the trip point at $corner"]
     set input [dict get $sizes input]
-    set length [dict get $input l]
     set result [dict create vtrip $vtrip]
     set capacitance 0.0
     set off 0.0
     foreach type {n p} vnode [list $vtrip [expr {$vdd - $vtrip}]] width [list [dict get $input wn] [dict get $input wp]] {
         set table [table $kit $type $corner]
+        set length [dict get $input l_$type]
         set vdrop [drop $table $sizes $type $vnode]
         if {$vdrop >= $::nantic::sizer::drop_limit - 1e-9} {
             error "sizer: the $type degeneration drop at the trip point at $corner reaches the tables' top VSB of $::nantic::sizer::drop_limit V"
@@ -323,10 +323,10 @@ proc ::nantic::sizer::limits {path} {
 }
 
 # Sizes of one candidate in the form the finger solve takes
-proc ::nantic::sizer::candidate {kit design length ratio degeneration} {
+proc ::nantic::sizer::candidate {kit design length_n length_p ratio degeneration} {
     set wn [dict get $design finger wn]
     return [dict create vdd [dict get [nantic::kit::get $kit] vdd] \
-        input [dict create l $length wn $wn wp [expr {$ratio * $wn}]] \
+        input [dict create l_n $length_n l_p $length_p wn $wn wp [expr {$ratio * $wn}]] \
         degeneration [dict create l $degeneration] \
         load_pf [dict get $design load_pf] wiring_ff [dict get $design wiring_ff]]
 }
@@ -344,17 +344,17 @@ proc ::nantic::sizer::size {kit design limits {report stdout}} {
     # sizing (see doc/characteriser.md), so only tabulated lengths are searched.
     foreach type {n p} {
         set lengths [dict get [table $kit $type [lindex $corners 0]] axes l]
-        foreach length [concat [dict get $search l] [dict get $search degeneration]] {
+        foreach length [concat [dict get $search l_$type] [dict get $search degeneration]] {
             if {[lsearch -exact -real $lengths $length] < 0} {
                 error "sizer: length $length um is not one of the tabulated lengths [join $lengths {, }] um"
             }
         }
     }
     set best {}
-    foreach length [dict get $search l] {
+    foreach {length_n length_p} [pairs [dict get $search l_n] [dict get $search l_p]] {
         foreach ratio [dict get $search ratio] {
             foreach degeneration [dict get $search degeneration] {
-                set sizes [candidate $kit $design $length $ratio $degeneration]
+                set sizes [candidate $kit $design $length_n $length_p $ratio $degeneration]
                 set fingers [dict create]
                 foreach corner $corners {
                     dict set fingers $corner [finger $kit $corner $sizes]
@@ -377,18 +377,29 @@ proc ::nantic::sizer::size {kit design limits {report stdout}} {
                             if {$best eq "" || [better $key [dict get $best key]]} {
                                 set best [dict create key $key sizes $sizes ladder $ladder \
                                     score $score fingers $fingers gain_db $gain \
-                                    chosen [dict create l $length ratio $ratio degeneration $degeneration \
+                                    chosen [dict create l_n $length_n l_p $length_p ratio $ratio degeneration $degeneration \
                                         bottom $bottom top $top bend $bend]]
                             }
                         }
                     }
                 }
-                puts $report [format "%s L %.3g um, pMOS ratio %.3g, degeneration L %.3g um: least gain %.1f dB" \
-                    $kit $length $ratio $degeneration $gain]
+                puts $report [format "%s input L %.3g um (nMOS) and %.3g um (pMOS), pMOS ratio %.3g, degeneration L %.3g um: least gain %.1f dB" \
+                    $kit $length_n $length_p $ratio $degeneration $gain]
             }
         }
     }
     return $best
+}
+
+# Every pair of an nMOS and a pMOS input length, as a flat list
+proc ::nantic::sizer::pairs {lengths_n lengths_p} {
+    set found {}
+    foreach length_n $lengths_n {
+        foreach length_p $lengths_p {
+            lappend found $length_n $length_p
+        }
+    }
+    return $found
 }
 
 # Edges of the search that the best design sits on: a list of

@@ -293,7 +293,7 @@ test char-grid-points {every row comes back exactly at its grid point, and nan a
         }
     }
     list $checked $refused $wrong
-} -result {56606 1954 0}
+} -result {55330 1910 0}
 
 test char-vgs-logarithmic {between VGS points id_w goes in its logarithm, the others linearly} -body {
     set table [nantic::table::read [fixture small]]
@@ -518,6 +518,33 @@ test char-second-simulation-pfet-between-lengths {sky130 pfet_01v8 at L = 0.7 um
     file delete -force $folder
     expr {abs($error) <= 0.03}
 } -result 1
+
+# SG13G2 steps VGS by 50 mV above VDD/2, and holds L = 0.7 um between 0.5 and 1
+test char-second-simulation-sg13g2-coarse {sg13_lv_pmos between lengths and coarse VGS steps agrees with ngspice within 3 %} -body {
+    set folder [file join [tcltest::temporaryDirectory] point_coarse]
+    set simulation [nantic::char::point ihp-sg13g2 sg13_lv_pmos tt_27 0.85 0.925 0.6 0 $folder]
+    set table [table ihp-sg13g2 sg13_lv_pmos tt_27]
+    set errors {}
+    foreach column {id_w gm_id cgg_w} {
+        lappend errors [expr {[look $table $column 0.85 0.925 0.6 0] / [dict get $simulation $column] - 1}]
+    }
+    puts "second simulation ihp-sg13g2 sg13_lv_pmos tt_27 0.85 0.925 0.6 0: [join [lmap column {id_w gm_id cgg_w} error $errors {format "%s %+.2f %%" $column [expr {100 * $error}]}] {, }]"
+    file delete -force $folder
+    expr {max(abs([lindex $errors 0]), abs([lindex $errors 1]), abs([lindex $errors 2])) <= 0.03}
+} -result 1
+
+test char-sizes {every committed table stays under 400 kB and all of them under 12 MB} -body {
+    set total 0
+    set over {}
+    foreach path [glob -directory [file join $root tests cases char] */*.tsv] {
+        set size [file size $path]
+        incr total $size
+        if {$size > 409600} {
+            lappend over [file tail $path]
+        }
+    }
+    list [llength [glob -directory [file join $root tests cases char] */*.tsv]] $over [expr {$total <= 12000000}]
+} -result {36 {} 1}
 
 foreach kit [dict keys $points] {
     file delete -force [file join [tcltest::temporaryDirectory] point_$kit]

@@ -20,7 +20,7 @@ proc near {value expected tolerance} {
 # The hand-calculated point of doc/sizer.md: sky130 tt_27, input L 0.5 um,
 # Wn 1.7 um, Wp 4.25 um, degeneration L 0.15 um
 set design {finger {wn 1.7} load_pf 3.0 wiring_ff 60}
-set sizes [nantic::sizer::candidate sky130 $design 0.5 2.5 0.15]
+set sizes [nantic::sizer::candidate sky130 $design 0.5 0.5 2.5 0.15]
 set finger [nantic::sizer::finger sky130 tt_27 $sizes]
 
 test sizer-gain-1 {equation 4.9 on the hand-worked small-signal values} -body {
@@ -86,14 +86,14 @@ test sizer-bisect {a function without a root in the range is refused} -body {
 # No ladder can meet 1 GHz, yet the sizer returns its best design with the
 # negative margin rather than stopping.
 test sizer-negative {an impossible specification still gives a design} -body {
-    set search {l {0.5} ratio {2.5} degeneration {0.15} bottom {3} top {15} bend {1.3}}
+    set search {l_n {0.5} l_p {0.5} ratio {2.5} degeneration {0.15} bottom {3} top {15} bend {1.3}}
     set best [nantic::sizer::size sky130 [dict merge $design [dict create search $search]] \
         {ugf_min 1000 idd_max 60 gain_min 30} [open /dev/null w]]
     list [dict get $best ladder] [expr {[dict get $best score smallest] < 0}]
 } -result [list [nantic::sizer::ladder 3 15 1.3] 1]
 
 test sizer-length {a length between the tabulated ones is refused} -body {
-    set search {l {0.7} ratio {2.5} degeneration {0.15} bottom {3} top {15} bend {1.3}}
+    set search {l_n {0.7} l_p {0.5} ratio {2.5} degeneration {0.15} bottom {3} top {15} bend {1.3}}
     nantic::sizer::size sky130 [dict merge $design [dict create search $search]] \
         {ugf_min 25.6 idd_max 60 gain_min 30} [open /dev/null w]
 } -returnCodes error -match glob -result {*length 0.7 um is not one of the tabulated lengths*}
@@ -185,8 +185,8 @@ test sizer-score-3 {corners met counts the corners whose code meets both rows} -
 
 # Edges of the search
 test sizer-edges-1 {values on the least or greatest of a range are reported, single values are not} -body {
-    set search {l {0.5} ratio {2 3 4} bend {1 1.3 2}}
-    nantic::sizer::edges $search {l 0.5 ratio 4 bend 1.3}
+    set search {l_n {0.5} ratio {2 3 4} bend {1 1.3 2}}
+    nantic::sizer::edges $search {l_n 0.5 ratio 4 bend 1.3}
 } -result {{ratio 4 {2 3 4}}}
 
 test sizer-edges-2 {an unsorted range is judged by its values} -body {

@@ -77,8 +77,8 @@ dict for {corner finger} [dict get $best fingers] {
 write_file [file join $folder invamp_pred.tsv] [join $lines \n]\n
 
 # report
-puts [format "%s for %s: input L %.3g um, Wn %.3g um, Wp %.3g um, degeneration L %.3g um, fingers %s (slices %s)" \
-    $kit $limits_path [dict get $sizes input l] [dict get $sizes input wn] [dict get $sizes input wp] \
+puts [format "%s for %s: input L %.3g um (nMOS) and %.3g um (pMOS), Wn %.3g um, Wp %.3g um, degeneration L %.3g um, fingers %s (slices %s)" \
+    $kit $limits_path [dict get $sizes input l_n] [dict get $sizes input l_p] [dict get $sizes input wn] [dict get $sizes input wp] \
     [dict get $sizes degeneration l] $ladder $slices]
 puts [format "least predicted gain %.1f dB, narrowest window %.2f, corners met %d of %d, smallest margin at a corner %.3f, between corners %.3f" \
     [dict get $best gain_db] [dict get $score narrowest] [dict get $score met] [dict size [dict get $score corners]] \

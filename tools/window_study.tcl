@@ -22,12 +22,12 @@ set limits [nantic::sizer::limits [file join $root signoff invamp_$build.limits.
 set search [dict get $design search]
 set fingers 15
 
-puts "| input L (um) | pMOS ratio | degeneration L (um) | least gain (dB) | Gm/I at $corner (S/A) | C_node (pF) | window at $corner |"
-puts "|---|---|---|---|---|---|---|"
-foreach length [dict get $search l] {
+puts "| input L nMOS (um) | input L pMOS (um) | pMOS ratio | degeneration L (um) | least gain (dB) | Gm/I at $corner (S/A) | C_node (pF) | window at $corner |"
+puts "|---|---|---|---|---|---|---|---|"
+foreach {length_n length_p} [nantic::sizer::pairs [dict get $search l_n] [dict get $search l_p]] {
     foreach ratio [dict get $search ratio] {
         foreach degeneration [dict get $search degeneration] {
-            set sizes [nantic::sizer::candidate $kit $design $length $ratio $degeneration]
+            set sizes [nantic::sizer::candidate $kit $design $length_n $length_p $ratio $degeneration]
             set gain Inf
             foreach each [nantic::char::corners] {
                 set finger [nantic::sizer::finger $kit $each $sizes]
@@ -39,7 +39,7 @@ foreach length [dict get $search l] {
             set all [nantic::sizer::code_figures $at $sizes $fingers $fingers]
             set window [expr {([dict get $limits idd_max] / [dict get $all idd_ua]) \
                 * ([dict get $all ugf_mhz] / [dict get $limits ugf_min])}]
-            puts [format "| %.3g | %.3g | %.3g | %.1f | %.2f | %.3f | %.2f |" $length $ratio $degeneration $gain \
+            puts [format "| %.3g | %.3g | %.3g | %.3g | %.1f | %.2f | %.3f | %.2f |" $length_n $length_p $ratio $degeneration $gain \
                 [expr {[dict get $at gm_effective] / [dict get $at current]}] \
                 [expr {[dict get $all c_node] * 1e12}] $window]
         }
