@@ -60,6 +60,7 @@ prediction: netlist
 
 signoff: all
 	signoff run signoff/invamp_sky130.toml
+	signoff run signoff/invamp_sg13g2.toml
 
 test: unit char-check prediction signoff
 
@@ -79,16 +80,20 @@ mc: all
 	tclsh tools/mc.tcl report signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" doc \
 		"make mc at commit $$(git rev-parse --short HEAD)"
 
-# Crossings study on the extracted netlist of a finished sign-off run; gates nothing
-CROSSINGS_RUN ?= build/signoff/invamp_sky130
-CROSSINGS_DIR := build/crossings/sky130
-CROSSINGS := $(shell tclsh tools/crossings.tcl list sky130)
+# Crossings study on the netlist of a finished sign-off run (extracted, or the
+# schematic where there is no layout yet); gates nothing.
+# make crossings CROSSINGS_BUILD=sg13g2 runs it on SG13G2.
+CROSSINGS_BUILD ?= sky130
+CROSSINGS_LIMITS := signoff/invamp_$(CROSSINGS_BUILD).limits.toml
+CROSSINGS_RUN ?= build/signoff/invamp_$(CROSSINGS_BUILD)
+CROSSINGS_DIR := build/crossings/$(CROSSINGS_BUILD)
+CROSSINGS := $(shell tclsh tools/crossings.tcl list $(CROSSINGS_LIMITS))
 
 crossings: $(CROSSINGS:%=$(CROSSINGS_DIR)/%/figures.txt)
-	tclsh tools/crossings.tcl report $(CROSSINGS_RUN) signoff/invamp_sky130.limits.toml $(CROSSINGS_DIR)
+	tclsh tools/crossings.tcl report $(CROSSINGS_RUN) $(CROSSINGS_LIMITS) $(CROSSINGS_DIR)
 
 $(CROSSINGS_DIR)/%/figures.txt: tools/crossings.tcl designs/invamp.tcl
-	tclsh tools/crossings.tcl run $(CROSSINGS_RUN) signoff/invamp_sky130.limits.toml $* $(CROSSINGS_DIR)/$* > /dev/null
+	tclsh tools/crossings.tcl run $(CROSSINGS_RUN) $(CROSSINGS_LIMITS) $* $(CROSSINGS_DIR)/$* > /dev/null
 
 clean:
 	rm -rf build

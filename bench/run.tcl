@@ -93,7 +93,7 @@ proc settle {limits} {
     lassign [trimmed $design] code figures
     set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
     set result [nantic::settle::bench [setting SIGNOFF_DIR] $includes [setting SIGNOFF_VDD] $code \
-        [dict get $design kit] [dict filter [dict get $design choices] key load_pf sampling_pf feedback_pf]]
+        [dict get $design kit] [::design::invamp::integrator [dict get $design kit]]]
     foreach name {t_settle_ns err_nominal_ppm step_v reset_v final_v} {
         puts "$name = [format %.6g [dict get $result $name]]"
     }

@@ -22,7 +22,12 @@ set ::design::invamp::integrator {
 
 # Input nMOS finger width: a quarter of it must still be a legal device width
 # (0.42 um for nfet_01v8, 0.15 um for sg13_lv_nmos), so that the quarter-width
-# fault simulates. Lengths in um and the wiring allowance in fF. The capacitor
+# fault simulates. Lengths in um and the wiring allowance in fF. The switches
+# are the transmission gates of the integrator bench: their length, the
+# diffusion length for ad and as (empty where the model computes them), and the
+# nMOS and pMOS widths of the plain switches and of the output switch. With
+# disabled_gates switched (the third attempt of doc/sizer.md) the input gates of
+# a trim slice leave IN when the slice is off; connected keeps them on IN. The capacitor
 # corner is the factor on the MIM capacitors at the kit's low and high cap
 # corners (sky130: 2 fF/um2 -0.22 and +0.23 fF/um2; SG13G2: 0.9 and 1.1).
 dict set ::design::invamp::kits sky130 {
@@ -32,14 +37,20 @@ dict set ::design::invamp::kits sky130 {
     logic       {l 0.15 wn 0.42 wp 0.84}
     wiring_ff   60
     capacitor_corner {low 0.89 high 1.115}
+    switches    {length 0.15 diffusion 0.4 plain {8 16} output {32 64}}
+    disabled_gates connected
 }
+# The SG13G2 search is narrowed around the design that the wide search of the
+# second attempt (doc/sizer.md) chose, so that make stays quick.
 dict set ::design::invamp::kits ihp-sg13g2 {
     finger      {wn 1.0}
-    search      {l_n {0.5 0.7 1 2} l_p {0.13 0.5 0.7 1 2} ratio {1 1.5 2 3 4} degeneration {0.13 0.5}
+    search      {l_n {1 2} l_p {0.13 0.5 0.7} ratio {2 3 4} degeneration {0.13}
                  bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
     logic       {l 0.13 wn 0.3 wp 0.6}
     wiring_ff   60
     capacitor_corner {low 0.9 high 1.1}
+    switches    {length 0.13 diffusion {} plain {8 16} output {32 64}}
+    disabled_gates connected
 }
 
 # Crossings study: the transistors at one corner against the capacitors of the
@@ -84,6 +95,11 @@ proc ::design::invamp::choices {kit} {
     return [dict merge $integrator [dict get $kits $kit]]
 }
 
+# Integrator of the settle bench on a kit: capacitors and switches
+proc ::design::invamp::integrator {kit} {
+    return [dict filter [choices $kit] key load_pf sampling_pf feedback_pf switches]
+}
+
 # Sized design in FOLDER: the sizer's result with the fixed choices
 proc ::design::invamp::sizes {kit folder} {
     set choices [choices $kit]
@@ -106,5 +122,5 @@ proc ::design::invamp::sizes {kit folder} {
     if {[dict get $sized kit] ne $kit} {
         error "invamp on $kit: $path holds sizes for [dict get $sized kit]"
     }
-    return [dict merge $sized [dict filter $choices key logic load_pf wiring_ff]]
+    return [dict merge $sized [dict filter $choices key logic load_pf wiring_ff disabled_gates]]
 }

@@ -105,13 +105,13 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 11
      - A row that stays unmet cannot carry a fault, out_of_reach sits on a locked row that the project cannot edit, and a stretch miss can stand neither in signoff/pending (a row on no locked key fails the lock check) nor anywhere else that CI prints.
      - high
-     - Stretch misses are printed by the sign-off as notes, and .ci/run prints those notes after signoff/pending. The datasheet lists every missed stretch row in its open items with its worst figure and corner (tools/datasheet.tcl). The SG13G2 width fault on an own ugf row and the three recorded attempts for out_of_reach belong to the SG13G2 sign-off and are not built yet; those rows stand under invamp_sg13g2 in signoff/pending.
-     - tests/reports.test (a missed stretch row listed with its worst corner, in both orders; a met row and one 0.01 past its limit; missing and garbled values); the psrr line in doc/datasheet_sky130.md and in the output of .ci/run.
+     - Stretch misses are printed by the sign-off as notes, and .ci/run prints those notes after signoff/pending. The datasheet lists every missed stretch row in its open items with its worst figure and corner (tools/datasheet.tcl). On SG13G2 the quarter-width input nMOS turned out to be no fault that any row can see: the trim search recovers it and every ac row keeps more margin than the sized design. Its [[fault]] entry runs the sizer's prediction check on the SG13G2 netlist instead, which catches it. The three attempts are recorded in doc/sizer.md in a short form. After them the SG13G2 settling row at 125 C and our own current row at ff 75 C stay unmet on the schematic and stand in signoff/pending with their best figures; out_of_reach for the locked settling row is for the review to write from those records.
+     - tests/reports.test (a missed stretch row listed with its worst corner, in both orders; a met row and one 0.01 past its limit; missing and garbled values); the psrr line in doc/datasheet_sky130.md and in the output of .ci/run; the SG13G2 fault run of ``signoff run signoff/invamp_sg13g2.toml`` (doc/invamp_sg13g2.md, section "Planted fault").
    * - 12
      - The crossings study moved only res and cap models, which change nothing in a netlist of transistors and plain wiring capacitance, so the crossing that matters, fast hot transistors against capacitors about 10 % high, was never run.
      - medium
-     - The study scales the load, Cs and Cf by the kit's capacitor corner factor (sky130: 0.89 and 1.115 from the MIM area capacitance of its corner files), kept in designs/invamp.tcl with the list of crossed conditions, and holds the code chosen at nominal supply. It gates nothing. crossings:invamp stays in signoff/pending for SG13G2 only.
-     - ``make crossings`` (tools/crossings.tcl) and its table in doc/invamp.md, section "Crossings"; tests/crossings.test.
+     - The study scales the load, Cs and Cf by the kit's capacitor corner factor (sky130: 0.89 and 1.115 from the MIM area capacitance of its corner files), kept in designs/invamp.tcl with the list of crossed conditions, and holds the code chosen at nominal supply. It gates nothing. It has run on both kits, on SG13G2 on the schematic until its layout exists, which closed crossings:invamp.
+     - ``make crossings`` (tools/crossings.tcl) and its tables in doc/invamp.md and doc/invamp_sg13g2.md, sections "Crossings"; tests/crossings.test.
    * - 13
      - t_settle is measured against the value at the end of the held phase, so a hold of 150 ns or less could never fail the 150 ns row, and a narrower sweep band could turn a high crossing into no crossing and change the pick unseen.
      - high
@@ -120,5 +120,5 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 14
      - The skewed corners sf and fs have no tables, and the ac bench's prediction refused "sf_27" and exited, so the spec check would fail at all six skewed corners.
      - medium
-     - The ac bench prints no prediction at a corner that the tables do not hold, as at 0 C and 75 C, and the skewed corners run at -40, 27 and 125 C as corners of our own configuration. The ladder is placed on the nine tabulated corners and judged at the skewed ones by the sign-off.
-     - tests/bench.test (no prediction at sf_27; a table without a tabulated corner still fails); the sign-off run at 15 corners in doc/invamp.md.
+     - The ac bench prints no prediction at a corner that the tables do not hold, as at 0 C and 75 C, and the skewed corners run at -40, 27 and 125 C as corners of our own configuration. The ladder is placed on the nine tabulated corners and judged at the skewed ones by the sign-off, on both kits. Before the second SG13G2 attempt the grid was set per kit: SG13G2 gained L = 0.7 um and steps VGS by 50 mV above VDD/2, and the 36 tables take 11.31 MB, the largest 390,588 bytes.
+     - tests/bench.test (no prediction at sf_27; a table without a tabulated corner still fails); the sign-off runs at 15 corners in doc/invamp.md and doc/invamp_sg13g2.md; tests/char.test (char-sizes: every table under 400 kB and all under 12 MB).

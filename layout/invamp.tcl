@@ -78,6 +78,9 @@ proc ::invamp_layout::draw {kit folder} {
     set wbp [dict get $devices bp w]
     set lin [dict get $devices p l]
     set lin_n [dict get $devices n l]
+    if {[dict get $drawn disabled_gates] ne "connected"} {
+        error "the layout draws input gates connected to IN only, not '[dict get $drawn disabled_gates]'"
+    }
     # one gate poly runs through both strips
     if {abs($lin - $lin_n) > 1e-9} {
         error "the layout draws equal input lengths only, got $lin_n um (nMOS) and $lin um (pMOS)"

@@ -43,7 +43,8 @@ proc ::nantic::emit::drawn {kit folder} {
         bn [dict create w [dict get $input wn] l [dict get $degeneration l]]]
 
     return [dict create kit $kit devices $devices order $order slices $slices \
-        logic [dict get $sizes logic] gates $::design::invamp::decoder]
+        logic [dict get $sizes logic] gates $::design::invamp::decoder \
+        disabled_gates [dict get $sizes disabled_gates]]
 }
 
 # Gate topology
@@ -95,16 +96,44 @@ proc ::nantic::emit::invamp_spice {kit folder} {
     lappend lines "* invamp for $kit, written by nantic/emit.tcl from designs/invamp.tcl"
     lappend lines ".subckt invamp IN OUT TRIM0 TRIM1 TRIM2 VDD VSS"
 
+    # With switched gates a trim slice's input gates leave IN when the slice is
+    # off: a transmission gate to IN for the nMOS and for the pMOS gates, and a
+    # pull to the rail that keeps each of them off.
+    set switched [expr {[dict get $drawn disabled_gates] eq "switched"}]
+    if {$switched} {
+        lappend lines "* gate switches of the trim slices"
+        set logic [dict get $drawn logic]
+        for {set slice 1} {$slice < 8} {incr slice} {
+            lassign [enables $slice] enb en
+            foreach {name type d g s b width} [list \
+                    gn_n n IN $en gn$slice VSS [dict get $logic wn] \
+                    gn_p p IN $enb gn$slice VDD [dict get $logic wp] \
+                    gn_off n gn$slice $enb VSS VSS [dict get $logic wn] \
+                    gp_n n IN $en gp$slice VSS [dict get $logic wn] \
+                    gp_p p IN $enb gp$slice VDD [dict get $logic wp] \
+                    gp_off p gp$slice $en VDD VDD [dict get $logic wp]] {
+                lappend lines [::nantic::kit::device_line $kit $type xs${slice}_$name \
+                    $d $g $s $b $width [dict get $logic l]]
+            }
+        }
+    }
+
     lappend lines "* slice fingers"
     set finger 0
     foreach slice [dict get $drawn order] {
         lassign [enables $slice] enb en
         set sp f${finger}_sp
         set sn f${finger}_sn
+        set gate_n IN
+        set gate_p IN
+        if {$switched && $slice > 0} {
+            set gate_n gn$slice
+            set gate_p gp$slice
+        }
         foreach {name type d g s b} [list \
                 bp p $sp $enb VDD VDD \
-                p  p OUT IN $sp VDD \
-                n  n OUT IN $sn VSS \
+                p  p OUT $gate_p $sp VDD \
+                n  n OUT $gate_n $sn VSS \
                 bn n $sn $en VSS VSS] {
             set size [dict get $devices $name]
             lappend lines [::nantic::kit::device_line $kit $type xf${finger}_$name \

@@ -21,11 +21,6 @@ namespace eval ::nantic::settle {
     variable band 1e-3
     variable step_tolerance 0.1
     variable data settle.data
-
-    # Switch geometry in um, nMOS and pMOS widths by role
-    variable switches {
-        sky130 {length 0.15 diffusion 0.4 plain {8 16} output {32 64}}
-    }
 }
 
 proc ::nantic::settle::finite {value} {
@@ -279,20 +274,20 @@ proc ::nantic::settle::step_pwl {times levels} {
     return "pwl([join $points])"
 }
 
-proc ::nantic::settle::tgate {kit role name a b on} {
-    variable switches
-    if {![dict exists $switches $kit]} {
-        error "settle: no switch sizes for kit '$kit': known kits are [join [dict keys $switches] {, }]"
-    }
-    set sizes [dict get $switches $kit]
+# Transmission gate; SIZES holds the length, the diffusion length for ad and
+# as (empty where the model computes them) and the widths of each role
+proc ::nantic::settle::tgate {kit sizes role name a b on} {
     set length [dict get $sizes length]
     set diffusion [dict get $sizes diffusion]
     set lines {}
     foreach type {n p} width [dict get $sizes $role] gate [list $on ${on}_b] bulk {VSS VDD} {
         set line [nantic::kit::device_line $kit $type ${name}_$type $a $gate $b $bulk $width $length]
-        set area [format %.6g [expr {$width * $diffusion}]]
-        set perimeter [format %.6g [expr {2 * ($width + $diffusion)}]]
-        lappend lines "$line ad=$area as=$area pd=$perimeter ps=$perimeter"
+        if {$diffusion ne ""} {
+            set area [format %.6g [expr {$width * $diffusion}]]
+            set perimeter [format %.6g [expr {2 * ($width + $diffusion)}]]
+            append line " ad=$area as=$area pd=$perimeter ps=$perimeter"
+        }
+        lappend lines $line
     }
     return $lines
 }
@@ -314,14 +309,15 @@ proc ::nantic::settle::half {kit integrator suffix input reset integrate serve} 
     set bottom a$suffix
     set top x$suffix
     set plate y$suffix
+    set switches [dict get $integrator switches]
     set lines [list \
         "cs$suffix $bottom $top [format %.6g $sampling_pf]p" \
         "cf$suffix $top $plate [format %.6g $feedback_pf]p"]
-    lappend lines {*}[tgate $kit plain sample$suffix $input $bottom $reset]
-    lappend lines {*}[tgate $kit plain reference$suffix REF $bottom $integrate]
-    lappend lines {*}[tgate $kit plain serve$suffix $top IN $serve]
-    lappend lines {*}[tgate $kit output feedback$suffix $plate OUT $integrate]
-    lappend lines {*}[tgate $kit plain zero$suffix IN OUT $reset]
+    lappend lines {*}[tgate $kit $switches plain sample$suffix $input $bottom $reset]
+    lappend lines {*}[tgate $kit $switches plain reference$suffix REF $bottom $integrate]
+    lappend lines {*}[tgate $kit $switches plain serve$suffix $top IN $serve]
+    lappend lines {*}[tgate $kit $switches output feedback$suffix $plate OUT $integrate]
+    lappend lines {*}[tgate $kit $switches plain zero$suffix IN OUT $reset]
     return $lines
 }
 
@@ -427,7 +423,8 @@ proc ::nantic::settle::nominal_error {times values time final step} {
     return [expr {1e6 * abs($value - $final) / abs($step)}]
 }
 
-# INTEGRATOR holds load_pf, sampling_pf and feedback_pf, from the design source
+# INTEGRATOR holds load_pf, sampling_pf, feedback_pf and switches, from the
+# design source
 proc ::nantic::settle::bench {folder includes vdd code kit integrator} {
     variable data
     variable nominal_ns
@@ -440,6 +437,9 @@ proc ::nantic::settle::bench {folder includes vdd code kit integrator} {
         if {[catch {dict get $integrator $key} value] || ![nantic::bench::number $value] || $value <= 0} {
             error "settle: the integrator needs a positive $key in pF, got '$integrator'"
         }
+    }
+    if {[catch {dict get $integrator switches} switches] || [catch {dict get $switches length}]} {
+        error "settle: the integrator has no switch sizes: '$integrator'"
     }
     set sampling_pf [dict get $integrator sampling_pf]
     set feedback_pf [dict get $integrator feedback_pf]

@@ -188,6 +188,29 @@ test loopgain-5.5 {a garbled band end fails} -body {
     nantic::bench::figures "[printout]band_high_db = high\n"
 } -returnCodes error -match glob -result {*band_high_db is not a finite number*}
 
+# The probe under SG13G2's start file and environment, which load the kit's
+# compiled models into every run, gives the same single pole
+test loopgain-6.1 {the single pole measures the same in a run folder of SG13G2} -body {
+    set folder [file join $work sg13g2]
+    nantic::kit::prepare_run ihp-sg13g2 $folder
+    set saved [array get ::env]
+    array set ::env [dict get [nantic::kit::get ihp-sg13g2] env]
+    try {
+        set result [nantic::bench::loopgain $folder single [transconductor sg13g2_single 500u] 1.8 0 $load_pf]
+    } finally {
+        foreach key [dict keys [dict get [nantic::kit::get ihp-sg13g2] env]] {
+            if {[dict exists $saved $key]} {
+                set ::env($key) [dict get $saved $key]
+            } else {
+                unset -nocomplain ::env($key)
+            }
+        }
+    }
+    list [file exists [file join $folder .spiceinit]] \
+        [within [dict get $result ugf_mhz] [dict get $single ugf_mhz] 1e-6] \
+        [within [dict get $result ugf_mhz] [exact_ugf_mhz 500e-6] [expr {0.005 * [exact_ugf_mhz 500e-6]}]]
+} -result {1 1 1}
+
 # The load comes from the caller, which takes it from the design source
 test loopgain-4.1 {the load at OUT is the one given, and there is no default} -body {
     set lines [nantic::bench::circuit {} 1.8 0 2.5]

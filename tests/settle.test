@@ -11,7 +11,7 @@ package require nantic
 
 set cases [file join $here cases settle]
 source [file join $root designs invamp.tcl]
-set integrator [dict filter [::design::invamp::choices sky130] key load_pf sampling_pf feedback_pf]
+set integrator [::design::invamp::integrator sky130]
 set temporary /tmp
 if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
     set temporary $::env(TMPDIR)
@@ -28,15 +28,20 @@ proc within {value expected tolerance} {
 set rise_ns 10
 set fall_ns 410
 set stop_ns 810
-proc rc {name resistance level} {
+proc rc {name resistance level {kit ""}} {
     global cases work rise_ns fall_ns stop_ns
     set folder [file join $work $name]
+    set environment {}
+    if {$kit ne ""} {
+        nantic::kit::prepare_run $kit $folder
+        set environment [dict get [nantic::kit::get $kit] env]
+    }
     set source [format "vin in 0 pwl(0 0 %gn 0 %gn %g %gn %g %gn 0)" \
         $rise_ns [expr {$rise_ns + 1}] $level $fall_ns $level [expr {$fall_ns + 1}]]
     set lines [list ".param resistance=$resistance capacitance=1p" \
         ".include \"[file join $cases rc.spice]\"" $source]
     set text [nantic::bench::deck "RC settling check" $lines [nantic::settle::control $stop_ns]]
-    nantic::bench::run $folder rc $text
+    nantic::bench::run $folder rc $text $environment
     return [nantic::settle::waveform $folder]
 }
 
@@ -63,6 +68,12 @@ test settle-rc-2 {doubling tau doubles the settling time} -body {
         [expr {2 * $tau_ns}] $settle $ratio $tau_ns]
     within $ratio 2 0.04
 } -result 1
+
+test settle-rc-sg13g2 {the RC step settles the same in a run folder of SG13G2, with its start file} -body {
+    set settle [dict get [rc_rising [rc sg13g2 10k 1 ihp-sg13g2]] settle]
+    list [within [expr {$settle / $expected_ns}] 1 0.02] \
+        [within $settle [dict get [rc_rising $single] settle] 1e-6] [file exists [file join $work sg13g2 .spiceinit]]
+} -result {1 1 1}
 
 test settle-rc-3 {the falling edge taken for the rising one is refused} -body {
     lassign $single times values
@@ -300,7 +311,8 @@ test settle-nominal-2 {a step of 0 and a time past the waveform fail} -body {
 } -match glob -result {1 {*a step other than 0*} 1 {*time 2 lies outside the waveform*}}
 
 test settle-integrator-1 {the capacitors of the deck are the ones given} -body {
-    set lines [nantic::settle::circuit sky130 {load_pf 2.5 sampling_pf 0.7 feedback_pf 3.5} {} 1.8 4 [nantic::settle::schedule]]
+    set lines [nantic::settle::circuit sky130 [dict merge $integrator {load_pf 2.5 sampling_pf 0.7 feedback_pf 3.5}] \
+        {} 1.8 4 [nantic::settle::schedule]]
     list [lsearch -inline -glob $lines "cl OUT 0 *"] [lsearch -inline -glob $lines "csp *"] [lsearch -inline -glob $lines "cfp *"]
 } -result {{cl OUT 0 2.5p} {csp ap xp 0.7p} {cfp xp yp 3.5p}}
 
@@ -341,9 +353,19 @@ test settle-hold-2 {a single pole settling in 155 ns fails the row, one in 145 n
 } -result {155 settling 145 {}}
 
 # Bench refusals before any simulation
-test settle-bench-1 {a kit without switch sizes is refused} -body {
+test settle-bench-1 {an unknown kit is refused} -body {
     nantic::settle::bench [file join $work nokit] {} 1.8 4 nokit $integrator
-} -returnCodes error -result {settle: no switch sizes for kit 'nokit': known kits are sky130}
+} -returnCodes error -result {unknown kit 'nokit': known kits are sky130 and ihp-sg13g2}
+
+test settle-bench-switches {an integrator without switch sizes is refused} -body {
+    nantic::settle::bench [file join $work switches] {} 1.8 4 sky130 [dict remove $integrator switches]
+} -returnCodes error -match glob -result {settle: the integrator has no switch sizes*}
+
+test settle-switches-sg13g2 {SG13G2 switches leave ad and as to the model and carry SI units} -body {
+    set lines [nantic::settle::circuit ihp-sg13g2 [::design::invamp::integrator ihp-sg13g2] {} 1.2 4 [nantic::settle::schedule]]
+    set line [lsearch -inline -glob $lines "Xfeedbackp_n *"]
+    list [string match "* w=32u l=0.13u ng=1" $line] [string match "*ad=*" $line]
+} -result {1 0}
 
 test settle-bench-2 {a missing netlist is refused} -body {
     nantic::settle::bench [file join $work missing] [list [file join $work no_such.spice]] 1.8 4 sky130 $integrator
@@ -392,6 +414,26 @@ test settle-bench-4 {the integrator settles within 150 ns at tt, 27 C, code 4} -
     list [expr {$settle > 0 && $settle <= 150}] [expr {$settle < $::nantic::settle::nominal_ns}] \
         [expr {abs($error - $again) <= 1e-6 * $again + 1e-9}] [expr {$error < 1e6 * $::nantic::settle::band}]
 } -result {1 1 1 1}
+
+# Schematic netlist of SG13G2 at tt, 27 C, with its own switches and start file
+set netlist_sg13g2 [file join $root build sg13g2 invamp.spice]
+test settle-bench-sg13g2 {the SG13G2 integrator settles within 150 ns at tt, 27 C, code 1} -body {
+    if {![file isfile $netlist_sg13g2]} {
+        error "the schematic netlist $netlist_sg13g2 does not exist; run make netlist"
+    }
+    set header [file join $work sg13g2_tt_27.spice]
+    set channel [open $header w]
+    puts $channel [nantic::kit::lib_line ihp-sg13g2 tt]
+    puts $channel ".temp 27"
+    close $channel
+    set vdd [dict get [nantic::kit::get ihp-sg13g2] vdd]
+    set figures [nantic::settle::bench [file join $work sg13g2_tt_27] [list $header $netlist_sg13g2] $vdd 1 \
+        ihp-sg13g2 [::design::invamp::integrator ihp-sg13g2]]
+    puts [format "sg13g2 tt_27 code 1: t_settle_ns = %.4g, err_nominal_ppm = %.4g, step %.4g V" \
+        [dict get $figures t_settle_ns] [dict get $figures err_nominal_ppm] [dict get $figures step_v]]
+    set settle [dict get $figures t_settle_ns]
+    list [expr {$settle > 0 && $settle <= 150}] [file exists [file join $work sg13g2_tt_27 .spiceinit]]
+} -result {1 1}
 
 file delete -force $work
 cleanupTests

@@ -1,5 +1,5 @@
 # Crossings study of the amplifier, which gates nothing:
-#   tclsh tools/crossings.tcl list KIT
+#   tclsh tools/crossings.tcl list LIMITS
 #   tclsh tools/crossings.tcl run RUN_FOLDER LIMITS CONDITION FOLDER
 #   tclsh tools/crossings.tcl report RUN_FOLDER LIMITS FOLDER
 #
@@ -70,9 +70,9 @@ proc ::crossings::run {run limits condition folder} {
         error "crossings: the ac log of $corner prints no trim_code"
     }
     set vdd [expr {[dict get [nantic::kit::get $kit] vdd] * $vdd_factor}]
-    set integrator [dict filter [::design::invamp::choices $kit] key load_pf sampling_pf feedback_pf]
-    dict for {key value} $integrator {
-        dict set integrator $key [expr {$value * $cap_factor}]
+    set integrator [::design::invamp::integrator $kit]
+    foreach key {load_pf sampling_pf feedback_pf} {
+        dict set integrator $key [expr {[dict get $integrator $key] * $cap_factor}]
     }
 
     # The sign-off run's ngspice start file, which the run folders read
@@ -159,7 +159,7 @@ proc ::crossings::report {run limits folder} {
 }
 
 if {[info script] eq $argv0} {
-    set usage "usage: tclsh tools/crossings.tcl list KIT | run RUN_FOLDER LIMITS CONDITION FOLDER | report RUN_FOLDER LIMITS FOLDER"
+    set usage "usage: tclsh tools/crossings.tcl list LIMITS | run RUN_FOLDER LIMITS CONDITION FOLDER | report RUN_FOLDER LIMITS FOLDER"
     set arguments [lrange $argv 1 end]
     switch -exact -- [lindex $argv 0] {
         list {set count 1}
@@ -172,7 +172,7 @@ if {[info script] eq $argv0} {
         exit 2
     }
     if {[lindex $argv 0] eq "list"} {
-        set command [list ::crossings::conditions {*}$arguments]
+        set command [list ::crossings::conditions [nantic::spec::kit [lindex $arguments 0]]]
     } else {
         set command [list ::crossings::[lindex $argv 0] {*}$arguments]
     }

@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier on SKY130. `signoff run signoff/invamp_sky130.toml` ended in SIGNOFF PASS at commit 2828232 and again, on a clean clone in CI, at commit d7b6616. doc/invamp.md describes the amplifier, doc/datasheet_sky130.md gives its figures at every corner, doc/thesis.md compares it with the amplifier of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier on SKY130. `signoff run signoff/invamp_sky130.toml` ended in SIGNOFF PASS at commit 2828232 and again, on a clean clone in CI, at commit d7b6616. doc/invamp.md describes the amplifier, doc/datasheet_sky130.md gives its figures at every corner, doc/invamp_sg13g2.md describes the SG13G2 amplifier, which has no layout yet and whose `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN on the schematic, doc/thesis.md compares it with the amplifier of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 

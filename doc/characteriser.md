@@ -9,9 +9,9 @@ The tables live in tests/cases/char/BUILD/DEVICE_CORNER.tsv, where BUILD is sky1
 | kit | build folder | devices | VDD | lengths (µm) |
 |---|---|---|---|---|
 | sky130 | sky130 | nfet_01v8, pfet_01v8 | 1.8 V | 0.15, 0.5, 1, 2 |
-| ihp-sg13g2 | sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 1.2 V | 0.13, 0.5, 1, 2 |
+| ihp-sg13g2 | sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 1.2 V | 0.13, 0.5, 0.7, 1, 2 |
 
-Each table starts with comment lines that name the kit, device, model, corner and reference width, then has one tab-separated row per bias point. The device is 5 µm wide with one finger. VGS runs from 0 to VDD in steps of 25 mV (73 values on sky130, 49 on SG13G2). VDS takes 0, 5, 10, 20, 35, 50 and 75 mV, then 15, 30, 50, 75 and 100 % of VDD rounded to 50 mV (0.25, 0.55, 0.9, 1.35 and 1.8 V on sky130, 0.2, 0.35, 0.6, 0.9 and 1.2 V on SG13G2). VSB is 0 or 0.2 V. A sky130 table has 7008 rows and an SG13G2 table 4704.
+Each table starts with comment lines that name the kit, device, model, corner and reference width, then has one tab-separated row per bias point. The device is 5 µm wide with one finger. The grid is set per kit in nantic/char.tcl. On sky130 VGS runs from 0 to VDD in steps of 25 mV (73 values). On SG13G2 it runs in steps of 25 mV up to VDD/2 and of 50 mV from there to VDD (37 values), where the current is smooth in ln(id_w). The simulation still sweeps every 25 mV and the table keeps only the grid's values, which paid for the 0.7 um length inside the size caps. VDS takes 0, 5, 10, 20, 35, 50 and 75 mV, then 15, 30, 50, 75 and 100 % of VDD rounded to 50 mV (0.25, 0.55, 0.9, 1.35 and 1.8 V on sky130, 0.2, 0.35, 0.6, 0.9 and 1.2 V on SG13G2). VSB is 0 or 0.2 V. A sky130 table has 7008 rows and an SG13G2 table 4440.
 
 | column | unit | meaning |
 |---|---|---|
@@ -25,7 +25,7 @@ Each table starts with comment lines that name the kit, device, model, corner an
 
 Numbers have five significant digits and are written without a leading zero (.15 for 0.15) to keep a sky130 table under the limit of 409,600 bytes. At VDS = 0 we write id_w as exactly 0 and gm_id and gm_ro as nan, because the current there is zero by symmetry and what ngspice prints is solver noise. gm_id and gm_ro are also nan wherever the current or gds is not positive.
 
-The largest table is sky130 pfet_01v8 ss_27 at 390,588 bytes, and the 36 tables take 11,571,342 bytes together, against a limit of 12,000,000.
+The largest table is sky130 pfet_01v8 ss_27 at 390,588 bytes, and the 36 tables take 11,305,585 bytes together, against a limit of 12,000,000 (`make -j4 char` at commit 6c0ab9c, which left the sky130 tables byte for byte as they were). The SG13G2 tables take 4,330,595 bytes, the largest of them 243,879, against 4,596,352 before the grid was set per kit (commit 021e5b8), with one length fewer. tests/char.test holds every table under 409,600 bytes and all of them under 12,000,000.
 
 At the lowest currents the drain current settles on the drain junction current of the model, about 10 fA for the 5 µm device or 2e-9 A/m. The committed table sky130/pfet_01v8_tt_27.tsv (commit 37477ca) shows it at L = 0.5 µm and VDS = 0.9 V: id_w is 2.0033e-9 A/m at VGS = 0, 2.0074e-9 at 50 mV and 2.0373e-9 at 100 mV, and only leaves the floor above 150 mV. Below about 1e-8 A/m gm/ID therefore falls back towards zero, and gm_id and gm_ro there are small, negative or nan. This is worst in the sky130 pfet tables at -40 °C, where 15 to 17 % of the rows with VDS above 0 have a gm_ro that is nan or not positive. Size from the region above that floor.
 
@@ -58,7 +58,7 @@ cdd_w is the least accurate column. On sky130 it reads high in triode, and the e
 
 nantic/table.tcl reads a table and refuses a missing, empty, garbled or oversized file, a wrong header or unit and an incomplete grid, and it refuses any point outside the grid. Between grid points it interpolates multilinearly in L, VDS and VSB. Along VGS it interpolates id_w linearly in ln(id_w), which is exact for the exponential weak-inversion current, and the other columns linearly. The inverse lookups (the VGS for a given gm/ID or ID/W) bisect from the gm/ID peak upwards, because below the peak the junction floor makes both columns non-monotonic, and they skip the VDS = 0 row.
 
-tests/char.test compares one off-grid point per kit with a direct operating point of the device (`nantic::char::point`), and fails above 3 %. The tables were accepted at commit 37477ca, and `tclsh tests/char.test -verbose bpe` printed these errors there and again at commit c4836bb:
+tests/char.test compares one off-grid point per kit with a direct operating point of the device (`nantic::char::point`), and fails above 3 %. The tables were accepted at commit 37477ca, and `tclsh tests/char.test -verbose bpe` printed these errors there and again at commit c4836bb. At commit 6c0ab9c the SG13G2 point lies on the new 0.7 um length, and its errors fell to -0.45 % in id_w, +0.08 % in gm_id and +0.25 % in cgg_w.
 
 | point, tt_27, VSB = 0 | id_w | gm_id | cgg_w |
 |---|---|---|---|
@@ -66,6 +66,8 @@ tests/char.test compares one off-grid point per kit with a direct operating poin
 | sg13_lv_nmos, L = 0.7 um, VGS = 0.5125 V, VDS = 0.5 V | +2.55 % | +1.78 % | +0.27 % |
 
 Most of the SG13G2 error comes from the linear step in L between 0.5 and 1 um, since the same point at L = 0.5 um is off by only 0.5 %. The L grid is too coarse for the sky130 pfet: at tt_27, L = 0.7 um, VGS = 0.8 V and VDS = 0.9 V the interpolated id_w is 51 % above ngspice (case char-second-simulation-pfet-between-lengths of tests/char.test at commit c4836bb, a listed miss), while on the grid at L = 0.5 um it was within 0.2 %. Until the grid has more lengths, size at the tabulated lengths, as the sizer does.
+
+A second SG13G2 point lies between lengths and between the coarse VGS steps: sg13_lv_pmos at tt_27, L = 0.85 um, VGS = 0.925 V, VDS = 0.6 V. There id_w is 2.4 % high and cgg_w within 0.1 %, but gm_id is 3.5 % low (case char-second-simulation-sg13g2-coarse, a listed miss). The cause is the tabulated point at VGS = 0.95 V, which is 8 % low in gm_id, the same as on the 25 mV grid before. In the run folder its finite differences are disturbed (the gm and gds from the runs 2 mV either side fall out of line with their neighbours), while gm_id agrees within 0.3 % at the neighbouring points 0.9 and 1.0 V. Isolated points like this one are a weakness of the difference method that we have not traced further.
 
 ## What CI checks
 

@@ -42,11 +42,21 @@ tests/sizer.test sizes SKY130 for a specification of its own (tests/cases/sizer/
 
 `make size` at commit c4836bb chose, for SKY130, input L = 0.5 um, Wn = 1.7 um and Wp = 4.25 um per finger (a pMOS ratio of 2.5), degeneration L = 0.15 um and the ladder 3, 4, 5, 6, 8, 9, 12, 15 fingers (slices of 3, 1, 1, 1, 2, 1, 3 and 3 fingers). Its least predicted gain is 38.5 dB, the smallest predicted margin at a corner is 0.151 (tt_125, ugf) and the margin for a die between corners is 0.095, set by the narrowest window of 1.61 against the step of 12 to 9 fingers. The input nMOS finger stays at 1.7 um so that a quarter of it is still a legal width for the planted fault.
 
-On SG13G2 no candidate meets the gain, unity-gain frequency and current rows at ff_125 together. The sizer still writes its best design. Before the sizer counted the corners met (commit d7b6616), that was input L = 2 um, Wn = 1 um, Wp = 2 um, degeneration L = 0.13 um and the ladder 5 to 12 fingers, with negative margins at tt_125, ff_125 and ss_125 and a narrowest window of 0.88. At commit c4836bb it is input L = 1 um, Wn = 1 um, Wp = 3 um, degeneration L = 0.13 um and the ladder 3, 4, 5, 6, 7, 8, 10, 12, which meets seven corners. It misses the current row at tt_125 (margin -0.048) and ff_125 (-0.070), and the margin between corners is -0.182, with a narrowest window of 0.93.
+On SG13G2 the design is the one of the second attempt below: input L = 2 um for the nMOS and 0.5 um for the pMOS, Wn = 1 um, Wp = 3 um, degeneration L = 0.13 um and the ladder 3, 4, 5, 6, 7, 8, 10, 12 fingers. `make size` at commit 6c0ab9c predicts all nine corners met, with a least gain of 32.1 dB and margins of only 0.002 in current at ff_125 and 0.015 at tt_125. The margin between corners is -0.131, because the narrowest window (1.03 at ff_125) is narrower than every step of the ladder. The search in designs/invamp.tcl is narrowed around that design (input L 1 and 2 um for the nMOS, 0.13 to 0.7 um for the pMOS, ratios 2 to 4), which keeps `make` at about 40 s and chooses the same design.
 
-### SG13G2 at ff_125
+## SG13G2: three attempts
 
-This is the first recorded attempt at the SG13G2 ff_125 row. `tclsh tools/window_study.tcl ihp-sg13g2 ff_125` printed the table below at commit 44aa016, and the same table at commit c4836bb, for every candidate of the joint search, with 15 fingers in the array. The window is the ratio of the largest to the smallest enabled width that meets both 25.6 MHz and 60 uA, so a window under 1 holds no code at all.
+The SG13G2 rows are the hardest of the amplifier. The supply is 1.2 V and the hot fast corner leaves a narrow window between the ugf and current rows. Three attempts were made. The first was judged on the predictions of the sizer, the second and third were simulated on the schematic netlist at every corner of signoff/invamp_sg13g2.toml (the nine locked corners and sf and fs at -40, 27 and 125 C).
+
+| attempt | what changed | least ugf | most current | settling at 125 C | outcome |
+|---|---|---|---|---|---|
+| 1 (commit 44aa016) | joint search of input L (0.5, 1, 2 um, equal for both devices), pMOS ratio 2 to 4 and degeneration L | predicted -5.4 % at ff_125 | predicted -4.6 % over at ff_125 | not simulated | no candidate meets gain, ugf and current at ff_125 |
+| 2 (commit 6c0ab9c) | tables with L = 0.7 um, unequal nMOS and pMOS input lengths, pMOS ratios from 1 to 4 | 27.03 MHz at ff_27 (+5.6 %) | 58.78 uA at ff_125 (+2.0 %) | 228 to 232 ns | every ac and mc row met at 15 corners; settling missed at 125 C; the current at ff 75 C misses by 0.8 % |
+| 3 (schematic only) | gates of a disabled trim slice switched off IN and pulled to their rails (42 more devices) | 27.30 MHz at ff_27 (+6.6 %) | 58.74 uA at ff_125 (+2.1 %) | 175 to 378 ns | 1 % more ugf margin, settling worse at 125 C; not adopted |
+
+### Attempt 1: joint search at ff_125
+
+`tclsh tools/window_study.tcl ihp-sg13g2 ff_125` printed the table below at commit 44aa016, and the same table at commit c4836bb, for every candidate of the joint search, with 15 fingers in the array. The window is the ratio of the largest to the smallest enabled width that meets both 25.6 MHz and 60 uA, so a window under 1 holds no code at all.
 
 | input L (um) | pMOS ratio | degeneration L (um) | least gain (dB) | Gm/I at ff_125 (S/A) | C_node (pF) | window at ff_125 |
 |---|---|---|---|---|---|---|
@@ -69,11 +79,31 @@ This is the first recorded attempt at the SG13G2 ff_125 row. `tclsh tools/window
 | 2 | 4 | 0.13 | 33.0 | 8.74 | 4.461 | 0.73 |
 | 2 | 4 | 0.5 | 32.9 | 8.49 | 4.456 | 0.71 |
 
-A window needs Gm/I of at least 2 pi x 25.6 MHz x C_node / 60 uA, which is 8.9 S/A at 3.3 pF and 12 S/A at 4.5 pF. At ff_125 the degenerated inverter reaches only 8.3 to 9.1 S/A on SG13G2, so only the shortest input (L = 0.5 um) with the least node capacitance opens a window, of at most 1.02, and that input has at most 28.8 dB of gain against the 30 dB row. Lengthening the input raises the gain above 30 dB from L = 1 um but adds gate capacitance faster than it adds Gm/I, and a stronger degeneration (0.5 um) lowers Gm/I further. The SG13G2 amplifier is not built into sign-off yet (its rows stand under invamp_sg13g2 in signoff/pending), and the next two attempts belong to that step. They are a search at lengths between 0.5 and 1 um once the tables hold them, and at pMOS ratios below 2, which this search did not try.
+A window needs Gm/I of at least 2 pi x 25.6 MHz x C_node / 60 uA, which is 8.9 S/A at 3.3 pF and 12 S/A at 4.5 pF. At ff_125 the degenerated inverter reaches only 8.3 to 9.1 S/A on SG13G2, so only the shortest input (L = 0.5 um) with the least node capacitance opens a window, of at most 1.02, and that input has at most 28.8 dB of gain against the 30 dB row. Lengthening the input raises the gain above 30 dB from L = 1 um but adds gate capacitance faster than it adds Gm/I, and a stronger degeneration (0.5 um) lowers Gm/I further. The next attempts therefore search lengths between 0.5 and 1 um, pMOS ratios below 2 and unequal input lengths, and then aim at the node capacitance.
+
+### Attempt 2: a wider search
+
+The tables of SG13G2 gained L = 0.7 um, paid for by 50 mV VGS steps above VDD/2 (doc/characteriser.md), and the sizer learned unequal input lengths for the nMOS and the pMOS. `tclsh tools/size.tcl ihp-sg13g2 FOLDER` at commit 6c0ab9c searched 200 candidates: nMOS input L of 0.5, 0.7, 1 and 2 um, pMOS input L of 0.13, 0.5, 0.7, 1 and 2 um, pMOS ratios of 1, 1.5, 2, 3 and 4, and degeneration L of 0.13 and 0.5 um, in 4 min 52 s. It chose a long nMOS (2 um) for gain and a short pMOS (0.5 um) for less gate capacitance, with a ratio of 3, and predicted every corner met. Ratios below 2 lose gain (30.7 dB least at ratio 1 with L = 2 and 0.5 um) without opening a wider window, and a 0.13 um pMOS leaves at most 24.5 dB.
+
+`signoff run signoff/invamp_sg13g2.toml` at commit 6c0ab9c on the schematic (doc/invamp_sg13g2.md) met every ac row and mc_ugf at all 15 corners: least gain 32.4 dB, least ugf 27.03 MHz at ff_27 and most current 58.78 uA at ff_125. Two rows miss. The settling row misses at all five 125 C corners with 228 to 232 ns, because the output still moves by 0.18 % of the step during the held phase (doc/invamp_sg13g2.md). And the current at 0 C and 75 C, a row of our own, misses at ff 75 C with 60.47 uA at code 1, where the window between the ugf and current rows lies between 3.2 and 4.0 fingers and holds no whole finger.
+
+In the fault run of that sign-off the input nMOS at a quarter of its width met the ugf row at every corner with more margin than the sized design (least 28.99 MHz) and a higher gain (least 33.2 dB), because the trim search recovers the lost nMOS and the node loses three quarters of the nMOS gate capacitance. The nMOS of this design is wider than the rows need. The search cannot follow that, since the finger is 1 um wide so that its quarter stays a legal width, and a pMOS ratio of 12 lies far outside the range searched.
+
+### Attempt 3: the gates of disabled slices off IN
+
+The node carries the gate capacitance of every finger, enabled or not. In this attempt each trim slice has its nMOS and its pMOS gates on nets of their own, each joined to IN by a transmission gate that conducts while the slice is enabled, with an nMOS that pulls the nMOS gates to VSS and a pMOS that pulls the pMOS gates to VDD while it is off. The emitter draws it with `disabled_gates switched` in designs/invamp.tcl (42 devices of the decoder's size more, on both kits). `signoff sim ... ac settle --schematic` on a copy with that setting gave, on SG13G2, a least ugf of 27.30 MHz (1 % more margin than attempt 2) and the same most current and mid-temperature miss, because the disabled fingers carried little capacitance beside the 3 pF load. At 27 C the settling improved (tt_27 from 96 to 55 ns), but at 125 C it became worse (175 to 378 ns), because the off transmission gates now leak onto IN. On SKY130 the ac rows stayed met, but the settle bench at ff_125 failed its charge balance and fs_125 took 395 ns, for the same leakage. The attempt is not adopted, and both kits keep their gates on IN (`disabled_gates connected`).
+
+### Records
+
+These are the three records in a short form.
+
+1. Joint search of input L, pMOS ratio and degeneration on the 36 first tables (commit 44aa016): no point meets gain, ugf and current at ff_125; Gm/I 8.3 to 9.1 S/A against the 8.9 to 12 S/A that the node needs; best window 1.02 with 27.7 dB of gain.
+2. Wider search with L = 0.7 um, unequal input lengths and pMOS ratios from 1 (commit 6c0ab9c): every ac row met on the schematic at 15 corners (least ugf 27.03 MHz, most current 58.78 uA); settling at 125 C 228 to 232 ns against 150 ns; current at ff 75 C 60.47 uA against 60 uA.
+3. Gates of disabled slices switched off IN (schematic, on top of 2): least ugf 27.30 MHz, settling at 125 C 175 to 378 ns; not adopted.
 
 ## Prediction check
 
-`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the device capacitance on the node with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The load and the wiring allowance are left out on both sides, because they are the same number there: with 3.06 pF of them beside 0.17 to 0.31 pF of devices, a device capacitance at half or twice its value would move the whole node by less than 10 % and pass. The planted fault id_w_times_million multiplies every id_w value by 1e6 on reading, and the check fails on it. `make prediction` at commit c4836bb printed:
+`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the device capacitance on the node with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The load and the wiring allowance are left out on both sides, because they are the same number there: with 3.06 pF of them beside 0.17 to 0.31 pF of devices, a device capacitance at half or twice its value would move the whole node by less than 10 % and pass. The planted fault id_w_times_million multiplies every id_w value by 1e6 on reading, and the check fails on it, and on SG13G2 the check also catches the quarter-width input nMOS, which no row of the specification can (attempt 2 below). `make prediction` printed the SKY130 rows at commit c4836bb and again at 6c0ab9c, and the SG13G2 rows, for the design of attempt 2, at commit 6c0ab9c:
 
 | kit | corner | code | gm pred / sim (uS) | idd pred / sim (uA) | C_device pred / sim (pF) |
 |---|---|---|---|---|---|
@@ -86,15 +116,15 @@ A window needs Gm/I of at least 2 pi x 25.6 MHz x C_node / 60 uA, which is 8.9 S
 | sky130 | ss_n40 | 7 | 657.8 / 594.4 (+10.7 %) | 14.98 / 13.44 (+11.5 %) | 0.2516 / 0.2513 (+0.1 %) |
 | sky130 | ss_27 | 4 | 939 / 870.8 (+7.8 %) | 32.64 / 29.91 (+9.1 %) | 0.1983 / 0.1925 (+3.0 %) |
 | sky130 | ss_125 | 1 | 777.5 / 740.5 (+5.0 %) | 44.88 / 42.13 (+6.5 %) | 0.1714 / 0.163 (+5.1 %) |
-| ihp-sg13g2 | tt_n40 | 1 | 789.4 / 753.2 (+4.8 %) | 52.51 / 48.92 (+7.3 %) | 0.2731 / 0.2676 (+2.1 %) |
-| ihp-sg13g2 | tt_27 | 1 | 652.4 / 631.9 (+3.2 %) | 50.46 / 47.79 (+5.6 %) | 0.2718 / 0.2656 (+2.4 %) |
-| ihp-sg13g2 | tt_125 | 2 | 648.4 / 639.5 (+1.4 %) | 62.95 / 60.69 (+3.7 %) | 0.2986 / 0.291 (+2.6 %) |
-| ihp-sg13g2 | ff_n40 | 0 | 707.8 / 687.2 (+3.0 %) | 54.22 / 52 (+4.3 %) | 0.254 / 0.2482 (+2.3 %) |
-| ihp-sg13g2 | ff_27 | 0 | 575.9 / 566.5 (+1.7 %) | 50.49 / 49.02 (+3.0 %) | 0.2535 / 0.2469 (+2.7 %) |
-| ihp-sg13g2 | ff_125 | 1 | 596 / 600.2 (-0.7 %) | 64.34 / 63.42 (+1.5 %) | 0.2902 / 0.2805 (+3.5 %) |
-| ihp-sg13g2 | ss_n40 | 2 | 804.2 / 749.6 (+7.3 %) | 45.72 / 41.01 (+11.5 %) | 0.2893 / 0.2839 (+1.9 %) |
-| ihp-sg13g2 | ss_27 | 2 | 678 / 644 (+5.3 %) | 45.73 / 41.99 (+8.9 %) | 0.2879 / 0.2815 (+2.3 %) |
-| ihp-sg13g2 | ss_125 | 3 | 666 / 645.8 (+3.1 %) | 57.8 / 54.41 (+6.2 %) | 0.3109 / 0.3042 (+2.2 %) |
+| ihp-sg13g2 | tt_n40 | 1 | 811.4 / 773.8 (+4.9 %) | 53.46 / 49.37 (+8.3 %) | 0.2413 / 0.238 (+1.4 %) |
+| ihp-sg13g2 | tt_27 | 1 | 662.8 / 641.2 (+3.4 %) | 49.67 / 46.77 (+6.2 %) | 0.2397 / 0.2359 (+1.6 %) |
+| ihp-sg13g2 | tt_125 | 2 | 653.6 / 642.9 (+1.7 %) | 59.12 / 56.88 (+3.9 %) | 0.2647 / 0.2578 (+2.7 %) |
+| ihp-sg13g2 | ff_n40 | 0 | 724.6 / 702.8 (+3.1 %) | 54.57 / 51.87 (+5.2 %) | 0.2249 / 0.2214 (+1.6 %) |
+| ihp-sg13g2 | ff_27 | 0 | 584.2 / 573.8 (+1.8 %) | 49.11 / 47.41 (+3.6 %) | 0.224 / 0.2198 (+1.9 %) |
+| ihp-sg13g2 | ff_125 | 1 | 603.1 / 604.2 (-0.2 %) | 59.86 / 58.78 (+1.8 %) | 0.2591 / 0.247 (+4.9 %) |
+| ihp-sg13g2 | ss_n40 | 2 | 834.2 / 778.2 (+7.2 %) | 47.21 / 42.17 (+12.0 %) | 0.255 / 0.2519 (+1.2 %) |
+| ihp-sg13g2 | ss_27 | 2 | 692.9 / 658.3 (+5.3 %) | 45.77 / 41.84 (+9.4 %) | 0.2534 / 0.2496 (+1.5 %) |
+| ihp-sg13g2 | ss_125 | 3 | 672 / 651 (+3.2 %) | 55.02 / 51.79 (+6.2 %) | 0.2739 / 0.2693 (+1.7 %) |
 
 The device capacitance agrees within 5.1 % because the prediction and the operating point add up the same device capacitances, the prediction at the operating point that the tables give. The wiring allowance and the Miller effect of the gate-drain capacitance are judged only through the GBW error of the ac bench below, which compares the predicted unity-gain frequency with the simulated one on the extracted netlist at the code that the simulation chose. The ac bench printed these figures in `signoff run signoff/invamp_sky130.toml` at commit 2828232, and again at commits d7b6616 and c4836bb.
 

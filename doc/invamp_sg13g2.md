@@ -1,0 +1,126 @@
+# Amplifier on SG13G2
+
+The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/invamp.md), from the same design source and the same emitter, on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. It has no layout yet, so `signoff run signoff/invamp_sg13g2.toml` holds every row on the schematic netlist and ends in SIGNOFF OPEN, with the rows that wait for the layout and the two rows missed on the schematic in signoff/pending. doc/sizer.md records the three attempts that led to this design.
+
+| device | kit device | W per finger (um) | L (um) |
+|---|---|---|---|
+| Mbp | sg13_lv_pmos | 3 | 0.13 |
+| Mp | sg13_lv_pmos | 3 | 0.5 |
+| Mn | sg13_lv_nmos | 1 | 2 |
+| Mbn | sg13_lv_nmos | 1 | 0.13 |
+| decoder nMOS | sg13_lv_nmos | 0.3 | 0.13 |
+| decoder pMOS | sg13_lv_pmos | 0.6 | 0.13 |
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| fingers enabled | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 |
+
+The nMOS input is long (2 um) for gain and the pMOS input short (0.5 um) for less gate capacitance on the node. The layout generator draws one gate poly through both strips, so the unequal input lengths are drawn with the layout of the next step.
+
+## Rows on the schematic
+
+`signoff run signoff/invamp_sg13g2.toml` at commit 6c0ab9c, on the schematic netlist at the nine corners of the limits file and the kit's sf and fs corners at -40, 27 and 125 C, printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sg13g2 signoff/invamp_sg13g2.limits.toml`:
+
+| corner | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 1 | 34.18 | +13.9 % | 30.08 | +17.5 % | 90.41 | +50.7 % | 46.77 | +22.0 % |
+| ss_n40 | 2 | 35.16 | +17.2 % | 36.38 | +42.1 % | 90.15 | +50.3 % | 42.17 | +29.7 % |
+| ss_27 | 2 | 34.85 | +16.2 % | 30.89 | +20.7 % | 90.21 | +50.3 % | 41.84 | +30.3 % |
+| ss_125 | 3 | 34.12 | +13.7 % | 30.42 | +18.8 % | 90.16 | +50.3 % | 51.79 | +13.7 % |
+| tt_n40 | 1 | 34.5 | +15.0 % | 36.1 | +41.0 % | 90.35 | +50.6 % | 49.37 | +17.7 % |
+| tt_125 | 2 | 33.35 | +11.2 % | 30.08 | +17.5 % | 90.36 | +50.6 % | 56.88 | +5.2 % |
+| ff_n40 | 0 | 33.79 | +12.6 % | 32.88 | +28.4 % | 90.59 | +51.0 % | 51.87 | +13.6 % |
+| ff_27 | 0 | 33.44 | +11.5 % | 27.03 | +5.6 % | 90.65 | +51.1 % | 47.41 | +21.0 % |
+| ff_125 | 1 | 32.44 | +8.1 % | 28.33 | +10.7 % | 90.68 | +51.1 % | 58.78 | +2.0 % |
+| sf_n40 | 1 | 34.47 | +14.9 % | 36.21 | +41.5 % | 90.35 | +50.6 % | 49.38 | +17.7 % |
+| sf_27 | 1 | 34.15 | +13.8 % | 30.26 | +18.2 % | 90.42 | +50.7 % | 46.88 | +21.9 % |
+| sf_125 | 2 | 33.29 | +11.0 % | 30.35 | +18.6 % | 90.38 | +50.6 % | 57.08 | +4.9 % |
+| fs_n40 | 1 | 34.5 | +15.0 % | 36.15 | +41.2 % | 90.35 | +50.6 % | 49.51 | +17.5 % |
+| fs_27 | 1 | 34.18 | +13.9 % | 30 | +17.2 % | 90.41 | +50.7 % | 46.76 | +22.1 % |
+| fs_125 | 2 | 33.36 | +11.2 % | 29.89 | +16.7 % | 90.36 | +50.6 % | 56.75 | +5.4 % |
+
+Every ac row holds at all 15 corners. The closest are the current at ff_125 (+2.0 %), fs_125 and sf_125 (about +5 %) and tt_125 (+5.2 %), and the ugf at ff_27 (+5.6 %). The 40 mismatch samples of mc_ugf at tt_27 all met every ac row at their chosen code, the least at 29.87 MHz. The sizer's predicted GBW lay within 15 % of the simulation at the nine tabulated corners.
+
+At 0 C and 75 C, one corner per process (signoff/invamp_sg13g2.toml):
+
+| corner | code | ac.ugf_mhz (MHz) | margin | ac.idd_ua (uA) | margin |
+|---|---|---|---|---|---|
+| tt_27 temp=0 | 1 | 32.28 | +26.1 % | 47.63 | +20.6 % |
+| tt_27 temp=75 | 1 | 26.85 | +4.9 % | 45.83 | +23.6 % |
+| ss_27 temp=0 | 2 | 32.89 | +28.5 % | 41.83 | +30.3 % |
+| ss_27 temp=75 | 3 | 33.3 | +30.1 % | 50.71 | +15.5 % |
+| ff_27 temp=0 | 0 | 29.17 | +13.9 % | 48.98 | +18.4 % |
+| ff_27 temp=75 | 1 | 31.65 | +23.6 % | 60.47 | -0.8 % |
+| sf_27 temp=0 | 1 | 32.44 | +26.7 % | 47.71 | +20.5 % |
+| sf_27 temp=75 | 1 | 27.05 | +5.7 % | 45.96 | +23.4 % |
+| fs_27 temp=0 | 1 | 32.24 | +26.0 % | 47.66 | +20.6 % |
+| fs_27 temp=75 | 2 | 33.19 | +29.6 % | 57.19 | +4.7 % |
+
+At ff 75 C the current misses by 0.8 %. There code 0 gives 23.9 MHz and code 1 draws 60.47 uA, so the window between the two rows lies between 3.2 and 4.0 enabled fingers and holds no whole finger. The ladder's steps (4 to 3 fingers is 1.33) are wider than the narrowest window (about 1.03 in the sizer's prediction at ff_125), which the sizer reports as a negative margin between corners. A finer finger would give the ladder finer steps, but the finger is 1 um wide so that a quarter of it stays a legal width for the planted fault.
+
+## Settling and supply rejection
+
+The settle bench uses the integrator of SKY130 with SG13G2 transmission gates (0.13 um long, 8 and 16 um wide, 32 and 64 um at the output), whose ad and as the model computes.
+
+| corner | code | settle.t_settle_ns (ns) | margin | psrr.psrr_1k_db (dB) | margin |
+|---|---|---|---|---|---|
+| tt_27 | 1 | 95.96 | +36.0 % | 4.146 | -89.6 % |
+| ss_n40 | 2 | 34.75 | +76.8 % | 4.417 | -89.0 % |
+| ss_27 | 2 | 44.65 | +70.2 % | 4.185 | -89.5 % |
+| ss_125 | 3 | 231.4 | -54.2 % | 3.798 | -90.5 % |
+| tt_n40 | 1 | 42.14 | +71.9 % | 4.421 | -88.9 % |
+| tt_125 | 2 | 228.6 | -52.4 % | 3.73 | -90.7 % |
+| ff_n40 | 0 | 90 | +40.0 % | 4.363 | -89.1 % |
+| ff_27 | 0 | 62.31 | +58.5 % | 4.058 | -89.9 % |
+| ff_125 | 1 | 227.7 | -51.8 % | 3.626 | -90.9 % |
+| sf_n40 | 1 | 42.97 | +71.4 % | 4.348 | -89.1 % |
+| sf_27 | 1 | 50.88 | +66.1 % | 4.077 | -89.8 % |
+| sf_125 | 2 | 231.6 | -54.4 % | 3.666 | -90.8 % |
+| fs_n40 | 1 | 35.62 | +76.3 % | 4.468 | -88.8 % |
+| fs_27 | 1 | 86.99 | +42.0 % | 4.194 | -89.5 % |
+| fs_125 | 2 | 227.7 | -51.8 % | 3.779 | -90.6 % |
+
+The settling row misses at all five 125 C corners with 228 to 232 ns, and is in signoff/pending. At 125 C the output still falls by about 0.18 % of the step (err_nominal_ppm 1,770 to 1,880) between 88 ns after the edge and the end of the 400 ns hold, so it leaves the 0.1 % band around the value at the end of the hold late. At tt_125 the output falls by 450 uV over the last 312 ns of the hold, almost linearly, and a 0 V source in series with IN shows 3 to 5 nA flowing into the amplifier's input there. We ran the settle deck of tt_125 (code 2) in ngspice with changes one at a time, and none of them removed that fall:
+
+| change to the tt_125 deck | fall of OUT over the last 312 ns of the hold |
+|---|---|
+| none (the sign-off run at commit 6c0ab9c) | 450 uV |
+| the seven disabled fingers removed from the netlist | 447 uV |
+| every switch 0.26 um long | 447 uV |
+| every switch 0.5 um long | 450 uV |
+| the gate current of the model switched off (swigate = 0 in a copy of the model cards) | 461 uV |
+
+At 27 C a smaller fall is seen too (263 uV at tt_27, which takes 96 ns because of it), and there it does come from the disabled fingers: the third attempt of doc/sizer.md, which switches the gates of disabled slices off IN, brings err_nominal_ppm at tt_27 from 1,054 to 7.9 and the settling time to 55 ns. At 125 C removing the disabled fingers leaves the fall as it was, and the third attempt makes it worse through the leakage of its own switches. The cause of the fall at 125 C is not found yet. It is inside the amplifier, it grows with temperature, and it is a property of this SG13G2 design rather than of the bench.
+
+The supply rejection is 3.6 to 4.5 dB against the 40 dB stretch row, lower than on SKY130, as expected of a plain inverter on a 1.2 V supply.
+
+## Crossings
+
+`make crossings CROSSINGS_BUILD=sg13g2` at commit 6c0ab9c ran the crossings study on the schematic netlist of that sign-off run, with the MIM capacitor corner of SG13G2 (0.9 and 1.1 from its cornerCAP.lib) and the supply 10 % down and up at the cold and hot corners, the code held from nominal supply:
+
+| condition | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin | settle.t_settle_ns (ns) | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss n40 cap low | 2 | 35.16 | +17.2 % | 40.15 | +56.8 % | 90.06 | +50.1 % | 42.17 | +29.7 % | 31.77 | +78.8 % |
+| ss 27 cap low | 2 | 34.85 | +16.2 % | 34.09 | +33.2 % | 90.12 | +50.2 % | 41.84 | +30.3 % | 40.54 | +73.0 % |
+| ss 125 cap low | 3 | 34.12 | +13.7 % | 33.55 | +31.0 % | 90.06 | +50.1 % | 51.79 | +13.7 % | 246.8 | -64.5 % |
+| ff n40 cap high | 0 | 33.79 | +12.6 % | 30.02 | +17.3 % | 90.64 | +51.1 % | 51.87 | +13.6 % | 50.19 | +66.5 % |
+| ff 27 cap high | 0 | 33.44 | +11.5 % | 24.69 | -3.6 % | 90.7 | +51.2 % | 47.41 | +21.0 % | 67.91 | +54.7 % |
+| ff 125 cap high | 1 | 32.44 | +8.1 % | 25.89 | +1.1 % | 90.75 | +51.3 % | 58.78 | +2.0 % | 211.7 | -41.1 % |
+| ss n40 vdd 0.9 | 2 | 35.33 | +17.8 % | 26.24 | +2.5 % | 90.19 | +50.3 % | 23.31 | +61.2 % | 352 | -134.7 % |
+| ss n40 vdd 1.1 | 2 | 35.05 | +16.8 % | 46.4 | +81.3 % | 90.12 | +50.2 % | 67.15 | -11.9 % | 32.08 | +78.6 % |
+| tt n40 vdd 0.9 | 1 | 34.63 | +15.4 % | 27.74 | +8.4 % | 90.37 | +50.6 % | 30.11 | +49.8 % | 47.18 | +68.5 % |
+| tt n40 vdd 1.1 | 1 | 34.39 | +14.6 % | 44.18 | +72.6 % | 90.34 | +50.6 % | 73.59 | -22.7 % | 36.17 | +75.9 % |
+| ff n40 vdd 0.9 | 0 | 33.9 | +13.0 % | 26.45 | +3.3 % | 90.59 | +51.0 % | 34.02 | +43.3 % | 56.54 | +62.3 % |
+| ff n40 vdd 1.1 | 0 | 33.68 | +12.3 % | 38.98 | +52.3 % | 90.58 | +51.0 % | 73.43 | -22.4 % | 113.9 | +24.1 % |
+| ss 125 vdd 0.9 | 3 | 34.15 | +13.8 % | 24.59 | -3.9 % | 90.2 | +50.3 % | 35.65 | +40.6 % | 238.6 | -59.1 % |
+| ss 125 vdd 1.1 | 3 | 34.07 | +13.6 % | 36.23 | +41.5 % | 90.13 | +50.2 % | 71.26 | -18.8 % | 224.1 | -49.4 % |
+| tt 125 vdd 0.9 | 2 | 33.4 | +11.3 % | 25.02 | -2.3 % | 90.39 | +50.7 % | 40.82 | +32.0 % | 237.1 | -58.1 % |
+| tt 125 vdd 1.1 | 2 | 33.29 | +11.0 % | 35.05 | +36.9 % | 90.35 | +50.6 % | 75.77 | -26.3 % | 219.4 | -46.2 % |
+| ff 125 vdd 0.9 | 1 | 32.49 | +8.3 % | 24.12 | -5.8 % | 90.72 | +51.2 % | 43.68 | +27.2 % | 242.7 | -61.8 % |
+| ff 125 vdd 1.1 | 1 | 32.36 | +7.9 % | 32.43 | +26.7 % | 90.66 | +51.1 % | 76.19 | -27.0 % | 209.5 | -39.7 % |
+
+The capacitor crossing that matters, fast transistors against high capacitors, misses on SG13G2. ff_27 with 1.1 times the load, Cs and Cf gives 24.69 MHz (-3.6 %), and ff_125 keeps only 25.89 MHz (+1.1 %). The supply crossings move the current by 25 to 35 % for +10 % of supply, less than on SKY130 because the devices sit in moderate rather than weak inversion, but still past the current row at every corner with the code held, and the ugf falls under 25.6 MHz at 125 C for -10 %. The settling misses at 125 C are those of the nominal supply. These are findings of the study, which gates nothing.
+
+## Planted fault
+
+The input nMOS at a quarter of its width is no fault that a row can see on SG13G2. In the fault run the trim search recovered it at every corner, with a least ugf of 28.99 MHz and a least gain of 33.2 dB, both better than the sized design, because the node loses three quarters of the nMOS gate capacitance. Its [[fault]] entry therefore runs the sizer's prediction check on the SG13G2 netlist, which finds the emitted devices outside 25 % of the sizes it predicted for, and the sign-off counts that as caught.
