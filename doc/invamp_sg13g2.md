@@ -58,6 +58,8 @@ At 0 C and 75 C, one corner per process (signoff/invamp_sg13g2.toml):
 
 At ff 75 C the current misses by 0.8 %. There code 0 gives 23.9 MHz and code 1 draws 60.47 uA, so the window between the two rows lies between 3.2 and 4.0 enabled fingers and holds no whole finger. The ladder's steps (4 to 3 fingers is 1.33) are wider than the narrowest window (about 1.03 in the sizer's prediction at ff_125), which the sizer reports as a negative margin between corners. A finer finger would give the ladder finer steps, but the finger is 1 um wide so that a quarter of it stays a legal width for the planted fault.
 
+CPU time of one bench at ff_125 on the schematic netlist of that run, at commit f744d58: ac 2.4 s, psrr 3.0 s, settle 18.3 s and one mc sample 2.4 s, inside the budgets of the SKY130 benches (10, 20, 60 and 10 s). The extracted netlist of the layout will cost more, as it did on SKY130. The whole sign-off took 1 min 52 s and 10 CPU-minutes.
+
 ## Settling and supply rejection
 
 The settle bench uses the integrator of SKY130 with SG13G2 transmission gates (0.13 um long, 8 and 16 um wide, 32 and 64 um at the output), whose ad and as the model computes.
