@@ -3,6 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_SG13G2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SOURCES := layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/drc_count.tcl
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
@@ -16,7 +18,7 @@ include char.mk
 
 netlist: build/sky130/invamp.spice build/sg13g2/invamp.spice
 
-layout: build/sky130/invamp.gds
+layout: build/sky130/invamp.gds build/sg13g2/invamp.gds
 
 TABLES := $(wildcard tests/cases/char/*/*.tsv)
 
@@ -37,19 +39,25 @@ build/sg13g2/invamp.spice: $(SOURCES) build/sg13g2/invamp_sizes.dict
 	tclsh tools/emit.tcl ihp-sg13g2 build/sg13g2
 
 # The GDS is removed again when the layout has DRC errors, so that the next make runs it again
-build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/drc_count.tcl
+build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict $(LAYOUT_SOURCES)
 	mkdir -p build/sky130
 	cd build/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/invamp.tcl sky130 invamp.gds > layout.log 2>&1 \
 		|| { tail -20 layout.log; exit 1; }
 	tclsh tools/drc_count.tcl build/sky130/layout.log || { grep -A20 "DRC errors" build/sky130/layout.log; rm -f $@; exit 1; }
 
-views: build/sky130/invamp.sym build/sky130/invamp.va
+build/sg13g2/invamp.gds: $(SOURCES) build/sg13g2/invamp_sizes.dict $(LAYOUT_SOURCES)
+	mkdir -p build/sg13g2
+	cd build/sg13g2 && magic -dnull -noconsole -rcfile $(MAGICRC_SG13G2) ../../layout/invamp.tcl ihp-sg13g2 invamp.gds > layout.log 2>&1 \
+		|| { tail -20 layout.log; exit 1; }
+	tclsh tools/drc_count.tcl build/sg13g2/layout.log || { grep -A20 "DRC errors" build/sg13g2/layout.log; rm -f $@; exit 1; }
 
-build/sky130/invamp.sym: build/sky130/invamp.spice tools/symbol.tcl
-	tclsh tools/symbol.tcl build/sky130/invamp.spice $@
+views: build/sky130/invamp.sym build/sky130/invamp.va build/sg13g2/invamp.sym build/sg13g2/invamp.va
 
-build/sky130/invamp.va: build/sky130/invamp.spice tools/veriloga.tcl
-	tclsh tools/veriloga.tcl build/sky130/invamp.spice $@
+build/%/invamp.sym: build/%/invamp.spice tools/symbol.tcl
+	tclsh tools/symbol.tcl $< $@
+
+build/%/invamp.va: build/%/invamp.spice tools/veriloga.tcl
+	tclsh tools/veriloga.tcl $< $@
 
 unit: netlist
 	tclsh tests/all.tcl
@@ -70,14 +78,18 @@ datasheet:
 		"signoff run signoff/invamp_sky130.toml at commit $$(git rev-parse --short HEAD)" doc/datasheet_sky130.md
 
 # 500 mismatch samples at each of the tightest corners on the extracted
-# netlist, ten fixed seeds of 50; gates nothing, needs gnuplot
-MC_CORNERS := tt_27 ss_n40 tt_125
-MC_DIR := build/mc/sky130
+# netlist, ten fixed seeds of 50; gates nothing, needs gnuplot.
+# make mc MC_BUILD=sg13g2 runs it on SG13G2, at its own tightest corners.
+MC_BUILD ?= sky130
+MC_CORNERS_sky130 := tt_27 ss_n40 tt_125
+MC_CORNERS_sg13g2 := ff_27 ff_125 tt_125
+MC_CORNERS ?= $(MC_CORNERS_$(MC_BUILD))
+MC_DIR := build/mc/$(MC_BUILD)
 CORES := $(shell nproc)
 
 mc: all
-	tclsh tools/mc.tcl run signoff/invamp_sky130.toml signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" 10 50 $(CORES)
-	tclsh tools/mc.tcl report signoff/invamp_sky130.limits.toml $(MC_DIR) "$(MC_CORNERS)" doc \
+	tclsh tools/mc.tcl run signoff/invamp_$(MC_BUILD).toml signoff/invamp_$(MC_BUILD).limits.toml $(MC_DIR) "$(MC_CORNERS)" 10 50 $(CORES)
+	tclsh tools/mc.tcl report signoff/invamp_$(MC_BUILD).limits.toml $(MC_DIR) "$(MC_CORNERS)" doc \
 		"make mc at commit $$(git rev-parse --short HEAD)"
 
 # Crossings study on the netlist of a finished sign-off run (extracted, or the
