@@ -72,10 +72,14 @@ signoff: all
 
 test: unit char-check prediction signoff
 
-# Needs gnuplot, a finished sign-off run in build/signoff/invamp_sky130 and make mc
+# Needs gnuplot, a finished sign-off run in build/signoff/invamp_BUILD and
+# make mc for that build; make datasheet DATASHEET_BUILD=sg13g2 writes SG13G2's
+DATASHEET_BUILD ?= sky130
+DATASHEET_KIT := $(if $(filter sg13g2,$(DATASHEET_BUILD)),ihp-sg13g2,$(DATASHEET_BUILD))
+
 datasheet:
-	tclsh tools/datasheet.tcl sky130 build/signoff/invamp_sky130 \
-		"signoff run signoff/invamp_sky130.toml at commit $$(git rev-parse --short HEAD)" doc/datasheet_sky130.md
+	tclsh tools/datasheet.tcl $(DATASHEET_KIT) build/signoff/invamp_$(DATASHEET_BUILD) \
+		"signoff run signoff/invamp_$(DATASHEET_BUILD).toml at commit $$(git rev-parse --short HEAD)" doc/datasheet_$(DATASHEET_BUILD).md
 
 # 500 mismatch samples at each of the tightest corners on the extracted
 # netlist, ten fixed seeds of 50; gates nothing, needs gnuplot.

@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set tool [file join $root tools symbol.tcl]
 set netlist [file join $root build sky130 invamp.spice]
+set sg13g2_netlist [file join $root build sg13g2 invamp.spice]
 
 set temporary /tmp
 if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
@@ -16,10 +17,10 @@ configure {*}$argv -tmpdir $work
 
 # xschem netlists a schematic with one invamp whose pins carry labels in the
 # order of the subcircuit, so its instance line shows the symbol's pin order.
-test symbol-1 {xschem writes the pins in the order of the subcircuit} -body {
-    set folder [makeDirectory symbol]
-    exec tclsh $tool $netlist [file join $folder invamp.sym]
-    file copy -force [file join $here cases symbol top.sch] $folder
+proc instance_line {netlist name} {
+    set folder [makeDirectory $name]
+    exec tclsh $::tool $netlist [file join $folder invamp.sym]
+    file copy -force [file join $::here cases symbol top.sch] $folder
     file mkdir [file join $folder home .xschem]
     set saved $::env(HOME)
     set ::env(HOME) [file join $folder home]
@@ -37,19 +38,28 @@ test symbol-1 {xschem writes the pins in the order of the subcircuit} -body {
     set handle [open [file join $folder top.spice]]
     set text [read $handle]
     close $handle
-    regexp -line -inline {^x1 .*$} $text
-} -result {{x1 a_in y b0 b1 b2 supply ground invamp}}
+    return [regexp -line -inline {^x1 .*$} $text]
+}
 
-test symbol-2 {the committed symbol is the one the tool writes} -body {
-    set folder [makeDirectory symbol_committed]
-    exec tclsh $tool $netlist [file join $folder invamp.sym]
+# Whether the committed symbol is the one the tool writes from the netlist
+proc committed {netlist name view} {
+    set folder [makeDirectory $name]
+    exec tclsh $::tool $netlist [file join $folder invamp.sym]
     set handle [open [file join $folder invamp.sym]]
     set built [read $handle]
     close $handle
-    set handle [open [file join $root views sky130 invamp.sym]]
+    set handle [open $view]
     set committed [read $handle]
     close $handle
-    expr {$built eq $committed}
+    return [expr {$built eq $committed}]
+}
+
+test symbol-1 {xschem writes the pins in the order of the subcircuit} -body {
+    instance_line $netlist symbol
+} -result {{x1 a_in y b0 b1 b2 supply ground invamp}}
+
+test symbol-2 {the committed symbol is the one the tool writes} -body {
+    committed $netlist symbol_committed [file join $root views sky130 invamp.sym]
 } -result 1
 
 test symbol-3 {a netlist without the subcircuit is refused} -body {
@@ -61,6 +71,14 @@ test symbol-4 {a port the tool cannot place is refused} -body {
     set file [makeFile ".subckt invamp IN OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS\n.ends\n" extra.spice]
     exec tclsh $tool $file [file join [temporaryDirectory] extra.sym]
 } -returnCodes error -match glob -result {*no place for port TRIM3*}
+
+test symbol-5 {xschem writes the pins of the SG13G2 symbol in the order of its subcircuit} -body {
+    instance_line $sg13g2_netlist symbol_sg13g2
+} -result {{x1 a_in y b0 b1 b2 supply ground invamp}}
+
+test symbol-6 {the committed SG13G2 symbol is the one the tool writes} -body {
+    committed $sg13g2_netlist symbol_sg13g2_committed [file join $root views sg13g2 invamp.sym]
+} -result 1
 
 file delete -force $work
 cleanupTests

@@ -224,7 +224,7 @@ The error of the sizer's predicted GBW (gbw_prediction, a stretch row) at the co
 
 $predictions
 
-The settling time runs from the 50 % point of the integrating edge to the last exit from a band of 0.1 % of the output step, and that step is taken from the reset level (the trip point) to the value at the end of a held integrating phase of $::nantic::settle::hold_ns ns. It is about twice the state increment of the frame, because in reset OUT sits at the trip point. doc/invamp.md gives a hand calculation at ss_n40.
+The settling time runs from the 50 % point of the integrating edge to the last exit from a band of 0.1 % of the output step, and that step is taken from the reset level (the trip point) to the value at the end of a held integrating phase of $::nantic::settle::hold_ns ns. It is about twice the state increment of the frame, because in reset OUT sits at the trip point. doc/invamp.md gives a hand calculation on SKY130 at ss_n40.
 
 At 0 C and 75 C, one corner per process (the corners of a process differ only in temperature there):
 

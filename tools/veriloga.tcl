@@ -5,7 +5,6 @@ package require nantic
 
 namespace eval ::veriloga {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable kit sky130
     variable process tt
     variable temperature 27
     variable corner ${process}_$temperature
@@ -29,6 +28,7 @@ proc ::veriloga::label {netlist} {
     return $path
 }
 
+# Kit of the netlist, from the title line the emitter writes
 proc ::veriloga::check_netlist {netlist} {
     if {![file isfile $netlist]} {
         error "veriloga: the netlist $netlist does not exist"
@@ -36,16 +36,23 @@ proc ::veriloga::check_netlist {netlist} {
     set channel [open $netlist]
     set text [read $channel]
     close $channel
+    set title [lindex [split $text \n] 0]
+    if {![regexp {^\* invamp for (\S+), written by nantic/emit\.tcl\M} $title -> kit]} {
+        error "veriloga: $netlist does not begin with '* invamp for KIT, written by nantic/emit.tcl', so its kit is unknown"
+    }
+    if {$kit ni [nantic::kit::names]} {
+        error "veriloga: $netlist is for kit '$kit', not one of [join [nantic::kit::names] { and }]"
+    }
     if {![regexp -line {^\.subckt invamp IN OUT TRIM0 TRIM1 TRIM2 VDD VSS\s*$} $text]} {
         error "veriloga: $netlist has no line '.subckt invamp IN OUT TRIM0 TRIM1 TRIM2 VDD VSS'"
     }
+    return $kit
 }
 
 # Two copies of the amplifier. The tied copy has IN on OUT and sets the trip
 # voltage, which a behavioural source copies to both ports of the held copy, so
 # the held copy sits at the same bias while its ports are driven one at a time.
-proc ::veriloga::deck {netlist} {
-    variable kit
+proc ::veriloga::deck {kit netlist} {
     variable process
     variable temperature
     variable corner
@@ -109,10 +116,9 @@ proc ::veriloga::deck {netlist} {
 }
 
 # Figures of every code from the ngspice output
-proc ::veriloga::figures {text} {
+proc ::veriloga::figures {kit text} {
     variable codes
     variable names
-    variable kit
     set vdd [dict get [nantic::kit::get $kit] vdd]
 
     set segments [nantic::bench::code_segments $text veriloga "ngspice output"]
@@ -139,9 +145,12 @@ proc ::veriloga::figures {text} {
     return $result
 }
 
+# SG13G2 loads its compiled device models through its start file in the run folder
 proc ::veriloga::measure {netlist folder} {
-    check_netlist $netlist
-    return [figures [nantic::bench::run $folder veriloga [deck $netlist]]]
+    set kit [check_netlist $netlist]
+    nantic::kit::prepare_run $kit $folder
+    set environment [dict get [nantic::kit::get $kit] env]
+    return [figures $kit [nantic::bench::run $folder veriloga [deck $kit $netlist] $environment]]
 }
 
 proc ::veriloga::hertz {value} {

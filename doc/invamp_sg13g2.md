@@ -1,6 +1,6 @@
 # Amplifier on SG13G2
 
-The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/invamp.md), from the same design source and the same emitter, on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. It has no layout yet, so `signoff run signoff/invamp_sg13g2.toml` holds every row on the schematic netlist and ends in SIGNOFF OPEN, with the rows that wait for the layout and the two rows missed on the schematic in signoff/pending. doc/sizer.md records the three attempts that led to this design.
+The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/invamp.md), from the same design source, the same emitter and the same Magic generator, on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. `signoff run signoff/invamp_sg13g2.toml` checks its layout with the kit's KLayout DRC deck, matches it in LVS, extracts it with resistance and capacitance and runs every bench on the extracted netlist. It ends in SIGNOFF OPEN, because two rows stay missed after three recorded attempts (doc/sizer.md) and are in signoff/pending.
 
 | device | kit device | W per finger (um) | L (um) |
 |---|---|---|---|
@@ -15,7 +15,29 @@ The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/inv
 |---|---|---|---|---|---|---|---|---|
 | fingers enabled | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 |
 
-The nMOS input is long (2 um) for gain and the pMOS input short (0.5 um) for less gate capacitance on the node. The layout generator draws one gate poly through both strips, so the unequal input lengths are drawn with the layout of the next step.
+The nMOS input is long (2 um) for gain and the pMOS input short (0.5 um) for less gate capacitance on the node.
+
+## Layout
+
+layout/invamp.tcl draws both kits. Every size that a design rule sets comes from the kit's table in layout/paint.tcl (contact and via sizes, enclosures, gate end caps, well enclosures, least metal areas), and the generator draws in its own layer names, which the table maps onto the kit. SG13G2 has no local interconnect, so its stack sits one metal higher than on SKY130:
+
+| layer of the generator | SKY130 | SG13G2 | carries |
+|---|---|---|---|
+| local | li | Metal1 | contacts, gate straps, decoder wiring |
+| wire1 | met1 | Metal2 | enable tracks, contact stubs, VDD and VSS |
+| wire2 | met2 | Metal3 | IN, OUT and supply buses |
+| wire3 | met3 | Metal4 | TRIM0 to TRIM2, base-slice ties |
+
+Each strip places its degeneration gate next to the supply contact and its input gate next to the OUT contact. Where the input lengths differ (2 um nMOS, 0.5 um pMOS), the pMOS strip takes the 1.5 um difference in the diffusion between its two gates, where it loads only the floating source node and not OUT. The two input gates meet in the poly bus between the strips, which is 0.30 um wide on SG13G2 so that a contact fits with its 0.07 um enclosure, and the region between the strips grows to 1.02 um to keep the poly spacing from the ends of the degeneration gates. A via whose metal connects nothing else gets a pad of the kit's least metal area (0.09 um2 on Metal1, 0.144 um2 above). The decoder's pitch grows from 0.70 to 0.73 um, so that a via on an input poly keeps the Metal1 spacing from the output column beside it.
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| size (um) | 54.47 by 17.95 | 68.59 by 16.02 |
+| area (um2) | 979.9 | 1,098.8 |
+| devices in LVS | 116 | 104 |
+| wiring after extraction | 215 fF, 2,642 resistors | 319.4 fF, 511 resistors |
+
+The SG13G2 block is wider because its twelve fingers carry 2 um input gates, and lower because its widest strip (3 um of pMOS) is narrower than SKY130's. Magic's own DRC of the generator and the kit's KLayout deck in sign-off find no violation. Antenna and density rules are not run. The SKY130 layout that the same generator draws is unchanged by the kit table: its .mag and LEF were compared before and after, and only Magic's time stamp differs.
 
 ## Rows on the schematic
 

@@ -101,6 +101,10 @@ These are the three records in a short form.
 2. Wider search with L = 0.7 um, unequal input lengths and pMOS ratios from 1 (commit 6c0ab9c): every ac row met on the schematic at 15 corners (least ugf 27.03 MHz, most current 58.78 uA); settling at 125 C 228 to 232 ns against 150 ns; current at ff 75 C 60.47 uA against 60 uA.
 3. Gates of disabled slices switched off IN (schematic, on top of 2): least ugf 27.30 MHz, settling at 125 C 175 to 378 ns; not adopted.
 
+After the layout, the extracted netlist of design 2 (doc/invamp_sg13g2.md) keeps every ac row met, with a least ugf of 26.86 MHz at ff_27 and a most current of 58.62 uA at ff_125. It still misses settling at 125 C (226.9 to 228.7 ns) and the current at ff 75 C (60.28 uA).
+
+A narrower finger would give the ladder finer steps for the ff 75 C window. With the nMOS finger at 0.6 um (its quarter, 0.15 um, is still the least legal width) `make size` on a copy chose 4 to 12 fingers again (Wp 2.4 um), with a smallest margin at a corner of 0.010 (current at ff_125) and -0.060 between corners. The ladder's steps stay as wide as before, so this was not simulated and not adopted.
+
 ## Prediction check
 
 `make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the device capacitance on the node with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The load and the wiring allowance are left out on both sides, because they are the same number there: with 3.06 pF of them beside 0.17 to 0.31 pF of devices, a device capacitance at half or twice its value would move the whole node by less than 10 % and pass. The planted fault id_w_times_million multiplies every id_w value by 1e6 on reading, and the check fails on it, and on SG13G2 the check also catches the quarter-width input nMOS, which no row of the specification can (attempt 2 below). `make prediction` printed the SKY130 rows at commit c4836bb and again at 6c0ab9c, and the SG13G2 rows, for the design of attempt 2, at commit 6c0ab9c:
