@@ -145,6 +145,22 @@ proc values {name lines} {
     return $folder
 }
 
+# The sign-off's values.csv carries 40 samples; the sentence once counted the
+# figures of the last predicted corner instead
+test datasheet-mc-3 {the sentence counts every sample and gives the least and greatest, in both orders} -body {
+    set one [values mc_one [list "mc_ugf,tt_27 sample 1,38.4,MHz,x" "psrr,tt_27,5,dB,x" \
+        "mc_ugf,tt_27 sample 2,50.6,MHz,x" "mc_ugf,tt_27 sample 3,44,MHz,x"]]
+    set two [values mc_two [list "mc_ugf,tt_27 sample 3,44,MHz,x" "mc_ugf,tt_27 sample 2,50.6,MHz,x" \
+        "mc_ugf,tt_27 sample 1,38.4,MHz,x"]]
+    list [mismatch_summary $one] [expr {[mismatch_summary $one] eq [mismatch_summary $two]}]
+} -result {{3 mismatch samples at tt_27, each trimmed by its own eight-code search: the unity-gain frequency ranges from 38.4 to 50.6 MHz.} 1}
+
+test datasheet-mc-4 {a run without samples and a garbled sample fail} -body {
+    set none [values mc_none [list "psrr,tt_27,5,dB,x"]]
+    set garbled [values mc_garbled [list "mc_ugf,tt_27 sample 1,fast,MHz,x"]]
+    list [catch {mismatch_summary $none} one] $one [catch {mismatch_summary $garbled} two] $two
+} -match glob -result {1 {datasheet: the run has no mc_ugf samples} 1 {*garbled value of mc_ugf*}}
+
 test datasheet-stretch-1 {a missed stretch row is listed with its worst corner, in both orders} -body {
     set psrr_min [dict get $rows psrr min]
     set low [expr {$psrr_min - 30}]

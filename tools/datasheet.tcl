@@ -81,6 +81,16 @@ proc mc_range {values} {
     return [list [lindex $sorted 0] [lindex $sorted end]]
 }
 
+# Sentence on the Monte Carlo samples of the sign-off, which values.csv holds
+# as "CORNER sample N"
+proc mismatch_summary {folder} {
+    set samples [row_values $folder mc_ugf]
+    set values [lmap pair $samples {lindex $pair 1}]
+    lassign [mc_range $values] least greatest
+    set corners [lsort -unique [lmap pair $samples {lindex [lindex $pair 0] 0}]]
+    return "[llength $values] mismatch samples at [join $corners {, }], each trimmed by its own eight-code search: the unity-gain frequency ranges from $least to $greatest MHz."
+}
+
 # Stretch rows that miss at some corner, each with its worst value
 # EXTRA gives the values of rows that values.csv leaves out: row -> {where value} pairs
 proc stretch_misses {folder limits {extra {}}} {
@@ -183,7 +193,6 @@ plot [join $curves {, }], $limit with lines dashtype 2 lc rgb 'black' title 'lim
 
     # Monte Carlo histogram
     set values [lmap pair [row_values $folder mc_ugf] {lindex $pair 1}]
-    lassign [mc_range $values] least greatest
     write_text [file join $data mc.dat] [join $values \n]\n
     gnuplot "set terminal pngcairo size 640,400 font ',9'
 set output '[file join $plots ${build}_mc.png]'
@@ -201,7 +210,7 @@ plot '[file join $data mc.dat]' using (bin(\$1)):(1.0) smooth frequency with box
     set others [corner_table $folder $limits {settling psrr}]
     set predicted [predictions $folder [nantic::char::corners]]
     set predictions [prediction_table $limits $predicted]
-    set extra [dict create gbw_prediction [lmap {corner values} $predicted {list $corner [dict get $values gbw_pred_err_pct]}]]
+    set extra [dict create gbw_prediction [lmap {corner figures} $predicted {list $corner [dict get $figures gbw_pred_err_pct]}]]
     set own [file join $root signoff invamp_$build.toml]
     set middle [corner_table $folder $own {ugf_mid_temperature supply_current_mid_temperature} "*_27 temp=*"]
     set monte_carlo [read_text [file join $root build mc $build summary.md]]
@@ -232,7 +241,7 @@ $middle
 
 ## Mismatch in the sign-off
 
-[llength $values] mismatch samples at tt_27, each trimmed by its own eight-code search: the unity-gain frequency ranges from $least to $greatest MHz.
+[mismatch_summary $folder]
 
 !\[Monte Carlo histogram\](${build}_mc.png)
 
