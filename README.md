@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier on SKY130. `signoff run signoff/invamp_sky130.toml` ended in SIGNOFF PASS at commit 2828232 and again, on a clean clone in CI, at commit d7b6616. doc/invamp.md describes the amplifier, doc/datasheet_sky130.md gives its figures at every corner, doc/invamp_sg13g2.md describes the SG13G2 amplifier, which has no layout yet and whose `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN on the schematic, doc/thesis.md compares it with the amplifier of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 22d1ce0): DRC, LVS, extraction, the views and the faults pass and every ac row holds at every corner after extraction, but the settling row at 125 C and our own current row at ff 75 C stay missed after three recorded attempts and are in signoff/pending. doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
@@ -12,7 +12,7 @@ The first block is the sliced tri-state inverter amplifier on SKY130. `signoff r
 
 `make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about 25 s from a clean tree (most of it sizing both kits). `.ci/run` on a clean clone at commit 021e5b8 took 585 s on this 8-core machine and 40 CPU-minutes (38.5 user and 1.6 system), most of it the sign-off at 15 corners (about 4.5 minutes and 24 CPU-minutes); on 2 cores the sign-off alone should take about 12 minutes. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
 
-Two studies gate nothing and run on demand: `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md gives the results of both.
+Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (28 minutes on 6 cores). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
 
 To size for another specification, give the sizer a limits file and a folder of its own, and emit from the same folder:
 
@@ -28,7 +28,7 @@ One bench at one corner runs without the rest of the sign-off, on the extracted 
     signoff sim signoff/invamp_sky130.toml settle --corner ss_125
     signoff sim signoff/invamp_sky130.toml ac --corner tt_27 --schematic
 
-The plots are PNG files beside the documents: doc/char/ for the gm/ID tables (`make char-plots`) and doc/sky130_*.png for the datasheet (`make datasheet`, after a sign-off run). Both targets need gnuplot (`apt-get install gnuplot-nox`); nothing in `make test` uses it.
+The plots are PNG files beside the documents: doc/char/ for the gm/ID tables (`make char-plots`) and doc/sky130_*.png and doc/sg13g2_*.png for the datasheets (`make datasheet` and `make datasheet DATASHEET_BUILD=sg13g2`, after a sign-off run and `make mc` of that build). Both targets need gnuplot (`apt-get install gnuplot-nox`); nothing in `make test` uses it.
 
 ## Tools
 

@@ -39,52 +39,64 @@ Each strip places its degeneration gate next to the supply contact and its input
 
 The SG13G2 block is wider because its twelve fingers carry 2 um input gates, and lower because its widest strip (3 um of pMOS) is narrower than SKY130's. Magic's own DRC of the generator and the kit's KLayout deck in sign-off find no violation. Antenna and density rules are not run. The SKY130 layout that the same generator draws is unchanged by the kit table: its .mag and LEF were compared before and after, and only Magic's time stamp differs.
 
-## Rows on the schematic
+## Rows after extraction
 
-`signoff run signoff/invamp_sg13g2.toml` at commit 6c0ab9c, on the schematic netlist at the nine corners of the limits file and the kit's sf and fs corners at -40, 27 and 125 C, printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sg13g2 signoff/invamp_sg13g2.limits.toml`:
+`signoff run signoff/invamp_sg13g2.toml` at commit 22d1ce0 ended in SIGNOFF OPEN after 3 min 19 s on 8 cores and 19 CPU-minutes. DRC, LVS (104 devices and 7 ports), extraction, the LEF abstract, the three rebuilt views and both planted faults passed, and every row was judged on the extracted netlist at the nine corners of the limits file and the kit's sf and fs corners at -40, 27 and 125 C. doc/datasheet_sg13g2.md holds every table of that run. The ac rows, printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sg13g2 signoff/invamp_sg13g2.limits.toml`:
 
 | corner | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1 | 34.18 | +13.9 % | 30.08 | +17.5 % | 90.41 | +50.7 % | 46.77 | +22.0 % |
-| ss_n40 | 2 | 35.16 | +17.2 % | 36.38 | +42.1 % | 90.15 | +50.3 % | 42.17 | +29.7 % |
-| ss_27 | 2 | 34.85 | +16.2 % | 30.89 | +20.7 % | 90.21 | +50.3 % | 41.84 | +30.3 % |
-| ss_125 | 3 | 34.12 | +13.7 % | 30.42 | +18.8 % | 90.16 | +50.3 % | 51.79 | +13.7 % |
-| tt_n40 | 1 | 34.5 | +15.0 % | 36.1 | +41.0 % | 90.35 | +50.6 % | 49.37 | +17.7 % |
-| tt_125 | 2 | 33.35 | +11.2 % | 30.08 | +17.5 % | 90.36 | +50.6 % | 56.88 | +5.2 % |
-| ff_n40 | 0 | 33.79 | +12.6 % | 32.88 | +28.4 % | 90.59 | +51.0 % | 51.87 | +13.6 % |
-| ff_27 | 0 | 33.44 | +11.5 % | 27.03 | +5.6 % | 90.65 | +51.1 % | 47.41 | +21.0 % |
-| ff_125 | 1 | 32.44 | +8.1 % | 28.33 | +10.7 % | 90.68 | +51.1 % | 58.78 | +2.0 % |
-| sf_n40 | 1 | 34.47 | +14.9 % | 36.21 | +41.5 % | 90.35 | +50.6 % | 49.38 | +17.7 % |
-| sf_27 | 1 | 34.15 | +13.8 % | 30.26 | +18.2 % | 90.42 | +50.7 % | 46.88 | +21.9 % |
-| sf_125 | 2 | 33.29 | +11.0 % | 30.35 | +18.6 % | 90.38 | +50.6 % | 57.08 | +4.9 % |
-| fs_n40 | 1 | 34.5 | +15.0 % | 36.15 | +41.2 % | 90.35 | +50.6 % | 49.51 | +17.5 % |
-| fs_27 | 1 | 34.18 | +13.9 % | 30 | +17.2 % | 90.41 | +50.7 % | 46.76 | +22.1 % |
-| fs_125 | 2 | 33.36 | +11.2 % | 29.89 | +16.7 % | 90.36 | +50.6 % | 56.75 | +5.4 % |
+| tt_27 | 1 | 34.18 | +13.9 % | 29.87 | +16.7 % | 90.42 | +50.7 % | 46.63 | +22.3 % |
+| ss_n40 | 2 | 35.16 | +17.2 % | 36.14 | +41.2 % | 90.16 | +50.3 % | 42.04 | +29.9 % |
+| ss_27 | 2 | 34.85 | +16.2 % | 30.71 | +19.9 % | 90.22 | +50.4 % | 41.73 | +30.4 % |
+| ss_125 | 3 | 34.12 | +13.7 % | 30.26 | +18.2 % | 90.17 | +50.3 % | 51.67 | +13.9 % |
+| tt_n40 | 1 | 34.5 | +15.0 % | 35.82 | +39.9 % | 90.35 | +50.6 % | 49.19 | +18.0 % |
+| tt_125 | 2 | 33.35 | +11.2 % | 29.9 | +16.8 % | 90.38 | +50.6 % | 56.74 | +5.4 % |
+| ff_n40 | 0 | 33.79 | +12.6 % | 32.64 | +27.5 % | 90.59 | +51.0 % | 51.71 | +13.8 % |
+| ff_27 | 0 | 33.44 | +11.5 % | 26.86 | +4.9 % | 90.65 | +51.1 % | 47.3 | +21.2 % |
+| ff_125 | 1 | 32.44 | +8.1 % | 28.16 | +10.0 % | 90.7 | +51.2 % | 58.62 | +2.3 % |
+| sf_n40 | 1 | 34.47 | +14.9 % | 35.93 | +40.3 % | 90.36 | +50.6 % | 49.2 | +18.0 % |
+| sf_27 | 1 | 34.15 | +13.8 % | 30.05 | +17.4 % | 90.42 | +50.7 % | 46.74 | +22.1 % |
+| sf_125 | 2 | 33.29 | +11.0 % | 30.18 | +17.9 % | 90.39 | +50.7 % | 56.94 | +5.1 % |
+| fs_n40 | 1 | 34.5 | +15.0 % | 35.87 | +40.1 % | 90.35 | +50.6 % | 49.33 | +17.8 % |
+| fs_27 | 1 | 34.18 | +13.9 % | 29.79 | +16.4 % | 90.41 | +50.7 % | 46.62 | +22.3 % |
+| fs_125 | 2 | 33.35 | +11.2 % | 29.72 | +16.1 % | 90.37 | +50.6 % | 56.61 | +5.7 % |
 
-Every ac row holds at all 15 corners. The closest are the current at ff_125 (+2.0 %), fs_125 and sf_125 (about +5 %) and tt_125 (+5.2 %), and the ugf at ff_27 (+5.6 %). The 40 mismatch samples of mc_ugf at tt_27 all met every ac row at their chosen code, the least at 29.87 MHz. The sizer's predicted GBW lay within 15 % of the simulation at the nine tabulated corners.
+Every ac row holds at all 15 corners, at the same codes as on the schematic. Extraction lowers the ugf by 0.5 to 0.8 % (ff_27 from 27.03 to 26.86 MHz) and the current by up to 0.3 %, because the 319 fF of wiring is spread over many nets and adds little beside the 3 pF load at OUT. The closest margins are the current at ff_125 (+2.3 %) and the ugf at ff_27 (+4.9 %). The 40 mismatch samples of mc_ugf at tt_27 all met every ac row at their chosen code, the least at 29.63 MHz. The sizer's predicted GBW lay within 4.7 % of the extracted simulation at the nine tabulated corners, and it predicted the chosen code at all nine.
 
-At 0 C and 75 C, one corner per process (signoff/invamp_sg13g2.toml):
+At 0 C and 75 C, one corner per process (signoff/invamp_sg13g2.toml), after extraction:
 
 | corner | code | ac.ugf_mhz (MHz) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|
-| tt_27 temp=0 | 1 | 32.28 | +26.1 % | 47.63 | +20.6 % |
-| tt_27 temp=75 | 1 | 26.85 | +4.9 % | 45.83 | +23.6 % |
-| ss_27 temp=0 | 2 | 32.89 | +28.5 % | 41.83 | +30.3 % |
-| ss_27 temp=75 | 3 | 33.3 | +30.1 % | 50.71 | +15.5 % |
-| ff_27 temp=0 | 0 | 29.17 | +13.9 % | 48.98 | +18.4 % |
-| ff_27 temp=75 | 1 | 31.65 | +23.6 % | 60.47 | -0.8 % |
-| sf_27 temp=0 | 1 | 32.44 | +26.7 % | 47.71 | +20.5 % |
-| sf_27 temp=75 | 1 | 27.05 | +5.7 % | 45.96 | +23.4 % |
-| fs_27 temp=0 | 1 | 32.24 | +26.0 % | 47.66 | +20.6 % |
-| fs_27 temp=75 | 2 | 33.19 | +29.6 % | 57.19 | +4.7 % |
+| tt_27 temp=0 | 1 | 32.05 | +25.2 % | 47.48 | +20.9 % |
+| tt_27 temp=75 | 2 | 33.13 | +29.4 % | 57.12 | +4.8 % |
+| ss_27 temp=0 | 2 | 32.69 | +27.7 % | 41.72 | +30.5 % |
+| ss_27 temp=75 | 3 | 33.13 | +29.4 % | 50.59 | +15.7 % |
+| ff_27 temp=0 | 0 | 28.97 | +13.2 % | 48.84 | +18.6 % |
+| ff_27 temp=75 | 1 | 31.43 | +22.8 % | 60.28 | -0.5 % |
+| sf_27 temp=0 | 1 | 32.21 | +25.8 % | 47.56 | +20.7 % |
+| sf_27 temp=75 | 1 | 26.88 | +5.0 % | 45.84 | +23.6 % |
+| fs_27 temp=0 | 1 | 32.01 | +25.0 % | 47.51 | +20.8 % |
+| fs_27 temp=75 | 2 | 32.99 | +28.9 % | 57.03 | +4.9 % |
 
-At ff 75 C the current misses by 0.8 %. There code 0 gives 23.9 MHz and code 1 draws 60.47 uA, so the window between the two rows lies between 3.2 and 4.0 enabled fingers and holds no whole finger. The ladder's steps (4 to 3 fingers is 1.33) are wider than the narrowest window (about 1.03 in the sizer's prediction at ff_125), which the sizer reports as a negative margin between corners. A finer finger would give the ladder finer steps, but the finger is 1 um wide so that a quarter of it stays a legal width for the planted fault.
+At ff 75 C the current misses by 0.5 % (0.8 % on the schematic). There code 0 gives about 24 MHz and code 1 draws 60.28 uA, so the window between the two rows lies between 3.2 and 4.0 enabled fingers and holds no whole finger. The ladder's steps (4 to 3 fingers is 1.33) are wider than the narrowest window (about 1.03 in the sizer's prediction at ff_125), which the sizer reports as a negative margin between corners. A finer finger would give the ladder finer steps, but a 0.6 um finger did not give the sizer finer steps either (doc/sizer.md). At tt 75 C the extracted netlist needs code 2 where the schematic took code 1 (26.85 MHz there).
 
-CPU time of one bench at ff_125 on the schematic netlist of that run, at commit f744d58: ac 2.4 s, psrr 3.0 s, settle 18.3 s and one mc sample 2.4 s, inside the budgets of the SKY130 benches (10, 20, 60 and 10 s). The extracted netlist of the layout will cost more, as it did on SKY130. The whole sign-off took 1 min 52 s and 10 CPU-minutes.
+CPU time of one bench at ff_125 on the extracted netlist, at commit 22d1ce0, from `signoff sim signoff/invamp_sg13g2.toml BENCH --corner ff_125 -j 1` less the 1.8 s of extraction: ac 5.3 s (17.6 s for the corner and its two mid-temperature runs), psrr 4.5 s, settle 33.7 s and one mc sample 4.9 s (11.6 s for two), inside the budgets of the SKY130 benches (10, 20, 60 and 10 s).
+
+## Monte Carlo at the tightest corners
+
+`make mc MC_BUILD=sg13g2` at commit fe0e502 ran 500 mismatch samples on the extracted netlist at each of ff_27 (least ugf), ff_125 (most current) and tt_125 (the next current), ten fixed seeds of 50 each, in 28 minutes on 6 cores (137 CPU-minutes). All 1,500 samples met every ac row at their chosen code, and every sample at a corner chose the same code:
+
+| corner | code | ugf mean (MHz) | ugf sigma | ugf least | current mean (uA) | current sigma | current most | closest row |
+|---|---|---|---|---|---|---|---|---|
+| ff_27 | 0 | 26.86 | 0.083 | 26.63 | 47.31 | 0.25 | 48.09 | ugf, 15.2 sigma |
+| ff_125 | 1 | 28.16 | 0.069 | 27.99 | 58.62 | 0.23 | 59.33 | current, 5.9 sigma |
+| tt_125 | 2 | 29.90 | 0.071 | 29.72 | 56.74 | 0.22 | 57.37 | current, 15.1 sigma |
+
+The spread is about 25 times smaller than on SKY130 (ugf sigma 2.09 MHz at tt_27 there). Both come from the kits' own mismatch sections (mos_tt_mismatch of cornerMOSlv.lib here), and we did not check the SG13G2 figure against a Pelgrom estimate. The worst samples settled in 65.6 ns at ff_27 and in 226.8 and 228.1 ns at the 125 C corners, the settling miss of the nominal design. The histograms are in doc/datasheet_sg13g2.md.
 
 ## Settling and supply rejection
 
-The settle bench uses the integrator of SKY130 with SG13G2 transmission gates (0.13 um long, 8 and 16 um wide, 32 and 64 um at the output), whose ad and as the model computes.
+The settle bench uses the integrator of SKY130 with SG13G2 transmission gates (0.13 um long, 8 and 16 um wide, 32 and 64 um at the output), whose ad and as the model computes. The table below is from the schematic run at commit 6c0ab9c, on which the analysis was made. After extraction (commit 22d1ce0) the 125 C corners take 226.9 to 228.7 ns, and tt_27 settles in 50.6 ns instead of 96 ns (doc/datasheet_sg13g2.md). We have not looked into the change at tt_27.
 
 | corner | code | settle.t_settle_ns (ns) | margin | psrr.psrr_1k_db (dB) | margin |
 |---|---|---|---|---|---|
@@ -145,6 +157,11 @@ The supply rejection is 3.6 to 4.5 dB against the 40 dB stretch row, lower than 
 
 The capacitor crossing that matters, fast transistors against high capacitors, misses on SG13G2. ff_27 with 1.1 times the load, Cs and Cf gives 24.69 MHz (-3.6 %), and ff_125 keeps only 25.89 MHz (+1.1 %). The supply crossings move the current by 25 to 35 % for +10 % of supply, less than on SKY130 because the devices sit in moderate rather than weak inversion, but still past the current row at every corner with the code held, and the ugf falls under 25.6 MHz at 125 C for -10 %. The settling misses at 125 C are those of the nominal supply. These are findings of the study, which gates nothing.
 
-## Planted fault
+## Planted faults
+
+| fault | planted in | caught by |
+|---|---|---|
+| input nMOS at a quarter of its width | nantic/emit.tcl, so netlist and layout both get it | the prediction check, devices outside 25 % |
+| OUT shorted to IN by a wire2 (Metal3) strap | layout/invamp.tcl, the same patch as on SKY130 | lvs, the ports IN and OUT are shorted |
 
 The input nMOS at a quarter of its width is no fault that a row can see on SG13G2. In the fault run the trim search recovered it at every corner, with a least ugf of 28.99 MHz and a least gain of 33.2 dB, both better than the sized design, because the node loses three quarters of the nMOS gate capacitance. Its [[fault]] entry therefore runs the sizer's prediction check on the SG13G2 netlist, which finds the emitted devices outside 25 % of the sizes it predicted for, and the sign-off counts that as caught.
