@@ -68,6 +68,19 @@ proc ::invamp_layout::enable_gate {x length y1 y2 ypc} {
     paint::pcontact $x $ypc
 }
 
+# Every device of a strip carries a contact column across its width, with the
+# kit's diffusion enclosure on both sides; the generator draws no dogbone, so a
+# narrower device is refused here instead of failing DRC
+proc ::invamp_layout::check_widths {devices} {
+    set least [expr {[paint::rule contact] + 2 * [paint::rule contact_enclosure]}]
+    foreach name {bp p n bn} {
+        set width [dict get $devices $name w]
+        if {$width < $least - 1e-9} {
+            error "device $name is $width um wide, narrower than the [format %.3g $least] um that a contact column needs on [set paint::kit]"
+        }
+    }
+}
+
 proc ::invamp_layout::draw {kit folder} {
     variable contact_width
     variable middle
@@ -75,6 +88,7 @@ proc ::invamp_layout::draw {kit folder} {
 
     set drawn [::nantic::emit::drawn $kit $folder]
     set devices [dict get $drawn devices]
+    check_widths $devices
     set order [dict get $drawn order]
     set fingers [llength $order]
     set wn [dict get $devices n w]

@@ -82,4 +82,32 @@ test paint-3.3 {SKY130's vias hold their own area, so no pad is drawn} {
     list [paint::pad_size local] [paint::pad_size wire2 0.3]
 } {{} {}}
 
+# Strip widths that the slice generator can draw
+source [file join $root layout invamp.tcl]
+
+proc strips {bp p n bn} {
+    dict create bp [dict create w $bp] p [dict create w $p] n [dict create w $n] bn [dict create w $bn]
+}
+
+test paint-4.1 {a device just narrower than a contact column is refused, one at the width drawn} -body {
+    paint::use ihp-sg13g2
+    list [invamp_layout::check_widths [strips 3 3 0.3 1]] \
+        [catch {invamp_layout::check_widths [strips 3 3 0.295 1]} message] $message
+} -result {{} 1 {device n is 0.295 um wide, narrower than the 0.3 um that a contact column needs on ihp-sg13g2}}
+
+test paint-4.2 {the quarter-width nMOS fits on SKY130 and not on SG13G2} -body {
+    paint::use sky130
+    set sky130 [catch {invamp_layout::check_widths [strips 4.25 4.25 0.425 1.7]}]
+    paint::use ihp-sg13g2
+    list $sky130 [catch {invamp_layout::check_widths [strips 3 3 0.25 1]}]
+} -result {0 1}
+
+test paint-4.3 {a narrow device is found in any position} -body {
+    paint::use ihp-sg13g2
+    lmap case [list [strips 0.2 3 1 1] [strips 3 0.2 1 1] [strips 3 3 1 0.2]] {
+        catch {invamp_layout::check_widths $case} message
+        lindex $message 1
+    }
+} -result {bp p bn}
+
 cleanupTests
