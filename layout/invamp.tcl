@@ -329,7 +329,7 @@ proc ::invamp_layout::main {kit output} {
     foreach line $lines { puts "  $line" }
 }
 
-if {[info exists argv] && [llength $argv] >= 2} {
+if {[info commands ::magic::box] ne "" && [info exists argv] && [llength $argv] >= 2} {
     if {[catch {::invamp_layout::main [lindex $argv end-1] [lindex $argv end]} message]} {
         puts stderr "layout failed: $message\n$::errorInfo"
         exit 1
