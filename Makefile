@@ -8,7 +8,7 @@ LAYOUT_SOURCES := layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/dr
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all size netlist layout views prediction test unit signoff datasheet crossings mc clean
+.PHONY: all size netlist layout layout-png views prediction test unit signoff datasheet crossings mc clean
 
 all: size netlist layout views
 
@@ -50,6 +50,13 @@ build/sg13g2/invamp.gds: $(SOURCES) build/sg13g2/invamp_sizes.dict $(LAYOUT_SOUR
 	cd build/sg13g2 && magic -dnull -noconsole -rcfile $(MAGICRC_SG13G2) ../../layout/invamp.tcl ihp-sg13g2 invamp.gds > layout.log 2>&1 \
 		|| { tail -20 layout.log; exit 1; }
 	tclsh tools/drc_count.tcl build/sg13g2/layout.log || { grep -A20 "DRC errors" build/sg13g2/layout.log; rm -f $@; exit 1; }
+
+# Pictures of both layouts for the notes, in the kits' layer colours
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/sky130/invamp.gds \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/sky130_layout.png
+	klayout -zz -r tools/layout_png.py -rd gds=build/sg13g2/invamp.gds \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/sg13g2_layout.png
 
 views: build/sky130/invamp.sym build/sky130/invamp.va build/sg13g2/invamp.sym build/sg13g2/invamp.va
 

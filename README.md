@@ -28,7 +28,7 @@ One bench at one corner runs without the rest of the sign-off, on the extracted 
     signoff sim signoff/invamp_sky130.toml settle --corner ss_125
     signoff sim signoff/invamp_sky130.toml ac --corner tt_27 --schematic
 
-The plots are PNG files beside the documents: doc/char/ for the gm/ID tables (`make char-plots`) and doc/sky130_*.png and doc/sg13g2_*.png for the datasheets (`make datasheet` and `make datasheet DATASHEET_BUILD=sg13g2`, after a sign-off run and `make mc` of that build). Both targets need gnuplot (`apt-get install gnuplot-nox`); nothing in `make test` uses it.
+The plots are PNG files beside the documents: doc/char/ for the gm/ID tables (`make char-plots`) and doc/sky130_*.png and doc/sg13g2_*.png for the datasheets (`make datasheet` and `make datasheet DATASHEET_BUILD=sg13g2`, after a sign-off run and `make mc` of that build), and doc/sky130_layout.png and doc/sg13g2_layout.png, pictures of the two layouts (`make layout-png`, with KLayout). Both targets need gnuplot (`apt-get install gnuplot-nox`); nothing in `make test` uses it.
 
 ## Tools
 

@@ -30,6 +30,10 @@ layout/invamp.tcl draws both kits. Every size that a design rule sets comes from
 
 Each strip places its degeneration gate next to the supply contact and its input gate next to the OUT contact. Where the input lengths differ (2 um nMOS, 0.5 um pMOS), the pMOS strip takes the 1.5 um difference in the diffusion between its two gates, where it loads only the floating source node and not OUT. The two input gates meet in the poly bus between the strips, which is 0.30 um wide on SG13G2 so that a contact fits with its 0.07 um enclosure, and the region between the strips grows to 1.02 um to keep the poly spacing from the ends of the degeneration gates. A via whose metal connects nothing else gets a pad of the kit's least metal area (0.09 um2 on Metal1, 0.144 um2 above). The decoder's pitch grows from 0.70 to 0.73 um, so that a via on an input poly keeps the Metal1 spacing from the output column beside it.
 
+![SG13G2 layout](sg13g2_layout.png)
+
+The picture shows the decoder at the left and the twelve fingers at the right, with the pMOS strip in its n-well at the top, and the enable tracks above and below. `make layout-png` draws it, and doc/sky130_layout.png for SKY130, with tools/layout_png.py in KLayout.
+
 | | SKY130 | SG13G2 |
 |---|---|---|
 | size (um) | 54.47 by 17.95 | 68.59 by 16.02 |
