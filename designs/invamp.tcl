@@ -41,7 +41,10 @@ dict set ::design::invamp::kits sky130 {
     disabled_gates connected
 }
 # The SG13G2 search is narrowed around the design that the wide search of the
-# second attempt (doc/sizer.md) chose, so that make stays quick.
+# second attempt (doc/sizer.md) chose, so that make stays quick. Its switches
+# are a quarter of SKY130's width: at 125 C the leakage of the wider ones
+# discharged the virtual ground during the held phase, and the output drifted
+# by 0.18 % of the step (doc/invamp_sg13g2.md).
 dict set ::design::invamp::kits ihp-sg13g2 {
     finger      {wn 1.0}
     search      {l_n {1 2} l_p {0.13 0.5 0.7} ratio {2 3 4} degeneration {0.13}
@@ -49,7 +52,7 @@ dict set ::design::invamp::kits ihp-sg13g2 {
     logic       {l 0.13 wn 0.3 wp 0.6}
     wiring_ff   60
     capacitor_corner {low 0.9 high 1.1}
-    switches    {length 0.13 diffusion {} plain {8 16} output {32 64}}
+    switches    {length 0.13 diffusion {} plain {2 4} output {8 16}}
     disabled_gates connected
 }
 

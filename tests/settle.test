@@ -364,7 +364,7 @@ test settle-bench-switches {an integrator without switch sizes is refused} -body
 test settle-switches-sg13g2 {SG13G2 switches leave ad and as to the model and carry SI units} -body {
     set lines [nantic::settle::circuit ihp-sg13g2 [::design::invamp::integrator ihp-sg13g2] {} 1.2 4 [nantic::settle::schedule]]
     set line [lsearch -inline -glob $lines "Xfeedbackp_n *"]
-    list [string match "* w=32u l=0.13u ng=1" $line] [string match "*ad=*" $line]
+    list [string match "* w=8u l=0.13u ng=1" $line] [string match "*ad=*" $line]
 } -result {1 0}
 
 test settle-bench-2 {a missing netlist is refused} -body {
