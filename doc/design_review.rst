@@ -105,8 +105,8 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 11
      - A row that stays unmet cannot carry a fault, out_of_reach sits on a locked row that the project cannot edit, and a stretch miss can stand neither in signoff/pending (a row on no locked key fails the lock check) nor anywhere else that CI prints.
      - high
-     - Stretch misses are printed by the sign-off as notes, and .ci/run prints those notes after signoff/pending. The datasheet lists every missed stretch row in its open items with its worst figure and corner (tools/datasheet.tcl). On SG13G2 the quarter-width input nMOS turned out to be no fault that any row can see: the trim search recovers it and every ac row keeps more margin than the sized design. Its [[fault]] entry runs the sizer's prediction check on the SG13G2 netlist instead, which catches it. The three attempts are recorded in doc/sizer.md in a short form. After them the SG13G2 settling row at 125 C and our own current row at ff 75 C stay unmet on the schematic and stand in signoff/pending with their best figures; out_of_reach for the locked settling row is for the review to write from those records.
-     - tests/reports.test (a missed stretch row listed with its worst corner, in both orders; a met row and one 0.01 past its limit; missing and garbled values); the psrr line in doc/datasheet_sky130.md and in the output of .ci/run; the SG13G2 fault run of ``signoff run signoff/invamp_sg13g2.toml`` (doc/invamp_sg13g2.md, section "Planted fault").
+     - Stretch misses are printed by the sign-off as notes, and .ci/run prints those notes after signoff/pending. The datasheet lists every missed stretch row in its open items with its worst figure and corner (tools/datasheet.tcl). On SG13G2 the quarter-width input nMOS turned out to be no fault that any row can see: the trim search recovers it and every ac row keeps more margin than the sized design. Its [[fault]] entry runs the sizer's prediction check on the SG13G2 netlist instead, which catches it. The three attempts are recorded in doc/sizer.md in a short form. After them the SG13G2 settling row at 125 C and our own current row at ff 75 C stayed unmet. The settling miss was later traced to the leakage of the integrator's switches at 125 C, and switches a quarter as wide meet it at every corner after extraction (doc/invamp_sg13g2.md, section "The drift at 125 C"). Our own current row at ff 75 C stands in signoff/pending with its best figure, 60.28 uA after extraction.
+     - tests/reports.test (a missed stretch row listed with its worst corner, in both orders; a met row and one 0.01 past its limit; missing and garbled values); the psrr line in doc/datasheet_sky130.md and in the output of .ci/run; the SG13G2 fault run of ``signoff run signoff/invamp_sg13g2.toml`` (doc/invamp_sg13g2.md, section "Planted faults").
    * - 12
      - The crossings study moved only res and cap models, which change nothing in a netlist of transistors and plain wiring capacitance, so the crossing that matters, fast hot transistors against capacitors about 10 % high, was never run.
      - medium

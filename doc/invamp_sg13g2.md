@@ -1,6 +1,6 @@
 # Amplifier on SG13G2
 
-The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/invamp.md), from the same design source, the same emitter and the same Magic generator, on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. `signoff run signoff/invamp_sg13g2.toml` checks its layout with the kit's KLayout DRC deck, matches it in LVS, extracts it with resistance and capacitance and runs every bench on the extracted netlist. It ends in SIGNOFF OPEN, because two rows stay missed after three recorded attempts (doc/sizer.md) and are in signoff/pending.
+The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/invamp.md), from the same design source, the same emitter and the same Magic generator, on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. `signoff run signoff/invamp_sg13g2.toml` checks its layout with the kit's KLayout DRC deck, matches it in LVS, extracts it with resistance and capacitance and runs every bench on the extracted netlist. It ends in SIGNOFF OPEN, because our own current row at ff 75 C misses by 0.5 % and stands in signoff/pending (doc/sizer.md records the attempts). Every row of the specification is met at all 15 corners.
 
 | device | kit device | W per finger (um) | L (um) |
 |---|---|---|---|
@@ -45,7 +45,7 @@ The SG13G2 block is wider because its twelve fingers carry 2 um input gates, and
 
 ## Rows after extraction
 
-`signoff run signoff/invamp_sg13g2.toml` at commit 22d1ce0 ended in SIGNOFF OPEN after 3 min 19 s on 8 cores and 19 CPU-minutes. DRC, LVS (104 devices and 7 ports), extraction, the LEF abstract, the three rebuilt views and both planted faults passed, and every row was judged on the extracted netlist at the nine corners of the limits file and the kit's sf and fs corners at -40, 27 and 125 C. doc/datasheet_sg13g2.md holds every table of that run. The ac rows, printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sg13g2 signoff/invamp_sg13g2.limits.toml`:
+`signoff run signoff/invamp_sg13g2.toml` at commit 311e36c ended in SIGNOFF OPEN after 3 min 0 s on 8 cores and 18 CPU-minutes, with our own current row at ff 75 C as its only open item. DRC, LVS (104 devices and 7 ports), extraction, the LEF abstract, the three rebuilt views and both planted faults passed, and every row was judged on the extracted netlist at the nine corners of the limits file and the kit's sf and fs corners at -40, 27 and 125 C. doc/datasheet_sg13g2.md holds every table of that run. The ac rows, printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sg13g2 signoff/invamp_sg13g2.limits.toml`:
 
 | corner | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ At 0 C and 75 C, one corner per process (signoff/invamp_sg13g2.toml), after extr
 
 At ff 75 C the current misses by 0.5 % (0.8 % on the schematic). There code 0 gives about 24 MHz and code 1 draws 60.28 uA, so the window between the two rows lies between 3.2 and 4.0 enabled fingers and holds no whole finger. The ladder's steps (4 to 3 fingers is 1.33) are wider than the narrowest window (about 1.03 in the sizer's prediction at ff_125), which the sizer reports as a negative margin between corners. A finer finger would give the ladder finer steps, but a 0.6 um finger did not give the sizer finer steps either (doc/sizer.md). At tt 75 C the extracted netlist needs code 2 where the schematic took code 1 (26.85 MHz there).
 
-CPU time of one bench at ff_125 on the extracted netlist, at commit 22d1ce0, from `signoff sim signoff/invamp_sg13g2.toml BENCH --corner ff_125 -j 1` less the 1.8 s of extraction: ac 5.3 s (17.6 s for the corner and its two mid-temperature runs), psrr 4.5 s, settle 33.7 s and one mc sample 4.9 s (11.6 s for two), inside the budgets of the SKY130 benches (10, 20, 60 and 10 s).
+CPU time of one bench at ff_125 on the extracted netlist, at commit 22d1ce0 (with the wide switches), from `signoff sim signoff/invamp_sg13g2.toml BENCH --corner ff_125 -j 1` less the 1.8 s of extraction: ac 5.3 s (17.6 s for the corner and its two mid-temperature runs), psrr 4.5 s, settle 33.7 s (28.4 s with the narrow switches at commit 311e36c) and one mc sample 4.9 s (11.6 s for two), inside the budgets of the SKY130 benches (10, 20, 60 and 10 s).
 
 ## Monte Carlo at the tightest corners
 
@@ -100,37 +100,43 @@ The spread is about 25 times smaller than on SKY130 (ugf sigma 2.09 MHz at tt_27
 
 ## Settling and supply rejection
 
-The settle bench uses the integrator of SKY130 with SG13G2 transmission gates (0.13 um long, 8 and 16 um wide, 32 and 64 um at the output), whose ad and as the model computes. The table below is from the schematic run at commit 6c0ab9c, on which the analysis was made. After extraction (commit 22d1ce0) the 125 C corners take 226.9 to 228.7 ns, and tt_27 settles in 50.6 ns instead of 96 ns (doc/datasheet_sg13g2.md). We have not looked into the change at tt_27.
+The settle bench uses the integrator of SKY130 with SG13G2 transmission gates, 0.13 um long and a quarter of SKY130's width (2 and 4 um, 8 and 16 um at the output), whose ad and as the model computes. After extraction, at commit 311e36c (doc/datasheet_sg13g2.md):
 
 | corner | code | settle.t_settle_ns (ns) | margin | psrr.psrr_1k_db (dB) | margin |
 |---|---|---|---|---|---|
-| tt_27 | 1 | 95.96 | +36.0 % | 4.146 | -89.6 % |
-| ss_n40 | 2 | 34.75 | +76.8 % | 4.417 | -89.0 % |
-| ss_27 | 2 | 44.65 | +70.2 % | 4.185 | -89.5 % |
-| ss_125 | 3 | 231.4 | -54.2 % | 3.798 | -90.5 % |
-| tt_n40 | 1 | 42.14 | +71.9 % | 4.421 | -88.9 % |
-| tt_125 | 2 | 228.6 | -52.4 % | 3.73 | -90.7 % |
-| ff_n40 | 0 | 90 | +40.0 % | 4.363 | -89.1 % |
-| ff_27 | 0 | 62.31 | +58.5 % | 4.058 | -89.9 % |
-| ff_125 | 1 | 227.7 | -51.8 % | 3.626 | -90.9 % |
-| sf_n40 | 1 | 42.97 | +71.4 % | 4.348 | -89.1 % |
-| sf_27 | 1 | 50.88 | +66.1 % | 4.077 | -89.8 % |
-| sf_125 | 2 | 231.6 | -54.4 % | 3.666 | -90.8 % |
-| fs_n40 | 1 | 35.62 | +76.3 % | 4.468 | -88.8 % |
-| fs_27 | 1 | 86.99 | +42.0 % | 4.194 | -89.5 % |
-| fs_125 | 2 | 227.7 | -51.8 % | 3.779 | -90.6 % |
+| tt_27 | 1 | 47.6 | +68.3 % | 4.148 | -89.6 % |
+| ss_n40 | 2 | 53.36 | +64.4 % | 4.419 | -89.0 % |
+| ss_27 | 2 | 50.25 | +66.5 % | 4.187 | -89.5 % |
+| ss_125 | 3 | 48.56 | +67.6 % | 3.801 | -90.5 % |
+| tt_n40 | 1 | 43.69 | +70.9 % | 4.423 | -88.9 % |
+| tt_125 | 2 | 50.11 | +66.6 % | 3.733 | -90.7 % |
+| ff_n40 | 0 | 45.23 | +69.8 % | 4.365 | -89.1 % |
+| ff_27 | 0 | 58.36 | +61.1 % | 4.061 | -89.8 % |
+| ff_125 | 1 | 53.23 | +64.5 % | 3.63 | -90.9 % |
+| sf_n40 | 1 | 43.25 | +71.2 % | 4.35 | -89.1 % |
+| sf_27 | 1 | 48.42 | +67.7 % | 4.08 | -89.8 % |
+| sf_125 | 2 | 48.75 | +67.5 % | 3.67 | -90.8 % |
+| fs_n40 | 1 | 44.06 | +70.6 % | 4.47 | -88.8 % |
+| fs_27 | 1 | 49.32 | +67.1 % | 4.197 | -89.5 % |
+| fs_125 | 2 | 51.94 | +65.4 % | 3.782 | -90.5 % |
 
-The settling row misses at all five 125 C corners with 228 to 232 ns, and is in signoff/pending. At 125 C the output still falls by about 0.18 % of the step (err_nominal_ppm 1,770 to 1,880) between 88 ns after the edge and the end of the 400 ns hold, so it leaves the 0.1 % band around the value at the end of the hold late. At tt_125 the output falls by 450 uV over the last 312 ns of the hold, almost linearly, and a 0 V source in series with IN shows 3 to 5 nA flowing into the amplifier's input there. We ran the settle deck of tt_125 (code 2) in ngspice with changes one at a time, and none of them removed that fall:
+Every corner settles in 43 to 58 ns against the 150 ns row. The closest is ff_27 at code 0, the smallest enabled width.
+
+### The drift at 125 C
+
+With switches as wide as on SKY130 (8 and 16 um, 32 and 64 um at the output), the settling row missed at all five 125 C corners with 227 to 232 ns. At 125 C the output still fell by about 0.18 % of the step (err_nominal_ppm 1,770 to 1,880) between 88 ns after the edge and the end of the 400 ns hold, so it left the 0.1 % band around the value at the end of the hold late. At tt_125 the output fell by 450 uV over the last 312 ns of the hold, almost linearly. We first ran the settle deck of tt_125 (code 2, schematic, commit 6c0ab9c) in ngspice with changes one at a time, and none of them removed that fall:
 
 | change to the tt_125 deck | fall of OUT over the last 312 ns of the hold |
 |---|---|
-| none (the sign-off run at commit 6c0ab9c) | 450 uV |
+| none | 450 uV |
 | the seven disabled fingers removed from the netlist | 447 uV |
 | every switch 0.26 um long | 447 uV |
 | every switch 0.5 um long | 450 uV |
 | the gate current of the model switched off (swigate = 0 in a copy of the model cards) | 461 uV |
 
-At 27 C a smaller fall is seen too (263 uV at tt_27, which takes 96 ns because of it), and there it does come from the disabled fingers: the third attempt of doc/sizer.md, which switches the gates of disabled slices off IN, brings err_nominal_ppm at tt_27 from 1,054 to 7.9 and the settling time to 55 ns. At 125 C removing the disabled fingers leaves the fall as it was, and the third attempt makes it worse through the leakage of its own switches. The cause of the fall at 125 C is not found yet. It is inside the amplifier, it grows with temperature, and it is a property of this SG13G2 design rather than of the bench.
+Then 0 V sources in series with every switch terminal on IN and OUT, in the extracted tt_125 deck of commit 22d1ce0, showed where the charge goes. During the hold the closed feedback switch draws 0.54 uA at its OUT terminal 100 ns into the hold and 0.23 uA at its end (almost all in the 64 um pMOS), while its two terminals differ by only 1 uV, so that current leaves the device through its gate or well. The switches on the virtual ground (the closed serve switch, the open reset and serve switches of the other half) carry 1 to 20 nA each in the same way, and the amplifier's input takes only -1 to -0.3 nA. We did not split these currents between gate and well. They discharge the virtual-ground node, whose charge sets the output through Cf, at about 4 nA, which is the 0.14 mV per 100 ns seen on 3 pF. The fall did not change with the switch length and went away with a quarter of the width (below), so this leakage goes with the width of the switches.
+
+A quarter of the width brought tt_125 from 227.9 to 50.1 ns in a `signoff sim` of the settle bench, and the full sign-off then met the row at every corner. The narrower switches add on-resistance, but the settling at the cold corners did not suffer (ss_n40 53.4 ns, against 35.0 ns with the wide switches). At 27 C a smaller fall was also seen with the wide switches (263 uV at tt_27 on the schematic), and there it came from the disabled fingers: the third attempt of doc/sizer.md, which switches the gates of disabled slices off IN, brought err_nominal_ppm at tt_27 from 1,054 to 7.9. With the narrow switches tt_27 settles in 47.6 ns without that attempt.
 
 The supply rejection is 3.6 to 4.5 dB against the 40 dB stretch row, lower than on SKY130, as expected of a plain inverter on a 1.2 V supply.
 
@@ -159,7 +165,7 @@ The supply rejection is 3.6 to 4.5 dB against the 40 dB stretch row, lower than 
 | ff 125 vdd 0.9 | 1 | 32.49 | +8.3 % | 24.12 | -5.8 % | 90.72 | +51.2 % | 43.68 | +27.2 % | 242.7 | -61.8 % |
 | ff 125 vdd 1.1 | 1 | 32.36 | +7.9 % | 32.43 | +26.7 % | 90.66 | +51.1 % | 76.19 | -27.0 % | 209.5 | -39.7 % |
 
-The capacitor crossing that matters, fast transistors against high capacitors, misses on SG13G2. ff_27 with 1.1 times the load, Cs and Cf gives 24.69 MHz (-3.6 %), and ff_125 keeps only 25.89 MHz (+1.1 %). The supply crossings move the current by 25 to 35 % for +10 % of supply, less than on SKY130 because the devices sit in moderate rather than weak inversion, but still past the current row at every corner with the code held, and the ugf falls under 25.6 MHz at 125 C for -10 %. The settling misses at 125 C are those of the nominal supply. These are findings of the study, which gates nothing.
+The capacitor crossing that matters, fast transistors against high capacitors, misses on SG13G2. ff_27 with 1.1 times the load, Cs and Cf gives 24.69 MHz (-3.6 %), and ff_125 keeps only 25.89 MHz (+1.1 %). The supply crossings move the current by 25 to 35 % for +10 % of supply, less than on SKY130 because the devices sit in moderate rather than weak inversion, but still past the current row at every corner with the code held, and the ugf falls under 25.6 MHz at 125 C for -10 %. The settling misses at 125 C are those of the nominal supply. These are findings of the study, which gates nothing. The study ran with the integrator's wide switches of that commit, so its settling column at 125 C shows their leakage (see above) and is not a figure of the present design.
 
 ## Planted faults
 

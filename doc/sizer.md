@@ -101,7 +101,7 @@ These are the three records in a short form.
 2. Wider search with L = 0.7 um, unequal input lengths and pMOS ratios from 1 (commit 6c0ab9c): every ac row met on the schematic at 15 corners (least ugf 27.03 MHz, most current 58.78 uA); settling at 125 C 228 to 232 ns against 150 ns; current at ff 75 C 60.47 uA against 60 uA.
 3. Gates of disabled slices switched off IN (schematic, on top of 2): least ugf 27.30 MHz, settling at 125 C 175 to 378 ns; not adopted.
 
-After the layout, the extracted netlist of design 2 (doc/invamp_sg13g2.md) keeps every ac row met, with a least ugf of 26.86 MHz at ff_27 and a most current of 58.62 uA at ff_125. It still misses settling at 125 C (226.9 to 228.7 ns) and the current at ff 75 C (60.28 uA).
+After the layout, the extracted netlist of design 2 (doc/invamp_sg13g2.md) keeps every ac row met, with a least ugf of 26.86 MHz at ff_27 and a most current of 58.62 uA at ff_125. The settling miss at 125 C (226.9 to 228.7 ns) turned out to be the leakage of the integrator's switches, not of the amplifier, and switches a quarter as wide meet the row at every corner (43 to 58 ns, doc/invamp_sg13g2.md). The current at ff 75 C (60.28 uA) still misses.
 
 A narrower finger would give the ladder finer steps for the ff 75 C window. With the nMOS finger at 0.6 um (its quarter, 0.15 um, is still the least legal width) `make size` on a copy chose 4 to 12 fingers again (Wp 2.4 um), with a smallest margin at a corner of 0.010 (current at ff_125) and -0.060 between corners. The ladder's steps stay as wide as before, so this was not simulated and not adopted.
 
