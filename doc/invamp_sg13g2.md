@@ -88,7 +88,7 @@ CPU time of one bench at ff_125 on the extracted netlist, at commit 22d1ce0 (wit
 
 ## Monte Carlo at the tightest corners
 
-`make mc MC_BUILD=sg13g2` at commit fe0e502 ran 500 mismatch samples on the extracted netlist at each of ff_27 (least ugf), ff_125 (most current) and tt_125 (the next current), ten fixed seeds of 50 each, in 28 minutes on 6 cores (137 CPU-minutes). All 1,500 samples met every ac row at their chosen code, and every sample at a corner chose the same code:
+`make mc MC_BUILD=sg13g2` at commit 311e36c ran 500 mismatch samples on the extracted netlist at each of ff_27 (least ugf), ff_125 (most current) and tt_125 (the next current), ten fixed seeds of 50 each, in 20 minutes on 8 cores (133 CPU-minutes). All 1,500 samples met every ac row at their chosen code, and every sample at a corner chose the same code:
 
 | corner | code | ugf mean (MHz) | ugf sigma | ugf least | current mean (uA) | current sigma | current most | closest row |
 |---|---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ CPU time of one bench at ff_125 on the extracted netlist, at commit 22d1ce0 (wit
 | ff_125 | 1 | 28.16 | 0.069 | 27.99 | 58.62 | 0.23 | 59.33 | current, 5.9 sigma |
 | tt_125 | 2 | 29.90 | 0.071 | 29.72 | 56.74 | 0.22 | 57.37 | current, 15.1 sigma |
 
-The spread is about 25 times smaller than on SKY130 (ugf sigma 2.09 MHz at tt_27 there). Both come from the kits' own mismatch sections (mos_tt_mismatch of cornerMOSlv.lib here), and we did not check the SG13G2 figure against a Pelgrom estimate. The worst samples settled in 65.6 ns at ff_27 and in 226.8 and 228.1 ns at the 125 C corners, the settling miss of the nominal design. The histograms are in doc/datasheet_sg13g2.md.
+The spread is about 25 times smaller than on SKY130 (ugf sigma 2.09 MHz at tt_27 there). Both come from the kits' own mismatch sections (mos_tt_mismatch of cornerMOSlv.lib here), and we did not check the SG13G2 figure against a Pelgrom estimate. The worst sample of each corner settled in 59.0 ns (ff_27), 52.8 ns (ff_125) and 49.9 ns (tt_125). The run at commit fe0e502, with the wide switches, drew the same ac figures for every sample. The histograms are in doc/datasheet_sg13g2.md.
 
 ## Settling and supply rejection
 
