@@ -110,7 +110,7 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 12
      - The crossings study moved only res and cap models, which change nothing in a netlist of transistors and plain wiring capacitance, so the crossing that matters, fast hot transistors against capacitors about 10 % high, was never run.
      - medium
-     - The study scales the load, Cs and Cf by the kit's capacitor corner factor (sky130: 0.89 and 1.115 from the MIM area capacitance of its corner files), kept in designs/invamp.tcl with the list of crossed conditions, and holds the code chosen at nominal supply. It gates nothing. It has run on both kits, on SG13G2 on the schematic until its layout exists, which closed crossings:invamp.
+     - The study scales the load, Cs and Cf by the kit's capacitor corner factor (sky130: 0.89 and 1.115 from the MIM area capacitance of its corner files), kept in designs/invamp.tcl with the list of crossed conditions, and holds the code chosen at nominal supply. It gates nothing. It has run on both kits, on SG13G2 first on the schematic and then on the extracted netlist of its layout, which closed crossings:invamp.
      - ``make crossings`` (tools/crossings.tcl) and its tables in doc/invamp.md and doc/invamp_sg13g2.md, sections "Crossings"; tests/crossings.test.
    * - 13
      - t_settle is measured against the value at the end of the held phase, so a hold of 150 ns or less could never fail the 150 ns row, and a narrower sweep band could turn a high crossing into no crossing and change the pick unseen.

@@ -142,30 +142,30 @@ The supply rejection is 3.6 to 4.5 dB against the 40 dB stretch row, lower than 
 
 ## Crossings
 
-`make crossings CROSSINGS_BUILD=sg13g2` at commit 6c0ab9c ran the crossings study on the schematic netlist of that sign-off run, with the MIM capacitor corner of SG13G2 (0.9 and 1.1 from its cornerCAP.lib) and the supply 10 % down and up at the cold and hot corners, the code held from nominal supply:
+`make -j8 crossings CROSSINGS_BUILD=sg13g2` at commit 8c56268 ran the crossings study on the extracted netlist of the sign-off run at commit 311e36c, with the MIM capacitor corner of SG13G2 (0.9 and 1.1 from its cornerCAP.lib) and the supply 10 % down and up at the cold and hot corners, the code held from nominal supply:
 
 | condition | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin | settle.t_settle_ns (ns) | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss n40 cap low | 2 | 35.16 | +17.2 % | 40.15 | +56.8 % | 90.06 | +50.1 % | 42.17 | +29.7 % | 31.77 | +78.8 % |
-| ss 27 cap low | 2 | 34.85 | +16.2 % | 34.09 | +33.2 % | 90.12 | +50.2 % | 41.84 | +30.3 % | 40.54 | +73.0 % |
-| ss 125 cap low | 3 | 34.12 | +13.7 % | 33.55 | +31.0 % | 90.06 | +50.1 % | 51.79 | +13.7 % | 246.8 | -64.5 % |
-| ff n40 cap high | 0 | 33.79 | +12.6 % | 30.02 | +17.3 % | 90.64 | +51.1 % | 51.87 | +13.6 % | 50.19 | +66.5 % |
-| ff 27 cap high | 0 | 33.44 | +11.5 % | 24.69 | -3.6 % | 90.7 | +51.2 % | 47.41 | +21.0 % | 67.91 | +54.7 % |
-| ff 125 cap high | 1 | 32.44 | +8.1 % | 25.89 | +1.1 % | 90.75 | +51.3 % | 58.78 | +2.0 % | 211.7 | -41.1 % |
-| ss n40 vdd 0.9 | 2 | 35.33 | +17.8 % | 26.24 | +2.5 % | 90.19 | +50.3 % | 23.31 | +61.2 % | 352 | -134.7 % |
-| ss n40 vdd 1.1 | 2 | 35.05 | +16.8 % | 46.4 | +81.3 % | 90.12 | +50.2 % | 67.15 | -11.9 % | 32.08 | +78.6 % |
-| tt n40 vdd 0.9 | 1 | 34.63 | +15.4 % | 27.74 | +8.4 % | 90.37 | +50.6 % | 30.11 | +49.8 % | 47.18 | +68.5 % |
-| tt n40 vdd 1.1 | 1 | 34.39 | +14.6 % | 44.18 | +72.6 % | 90.34 | +50.6 % | 73.59 | -22.7 % | 36.17 | +75.9 % |
-| ff n40 vdd 0.9 | 0 | 33.9 | +13.0 % | 26.45 | +3.3 % | 90.59 | +51.0 % | 34.02 | +43.3 % | 56.54 | +62.3 % |
-| ff n40 vdd 1.1 | 0 | 33.68 | +12.3 % | 38.98 | +52.3 % | 90.58 | +51.0 % | 73.43 | -22.4 % | 113.9 | +24.1 % |
-| ss 125 vdd 0.9 | 3 | 34.15 | +13.8 % | 24.59 | -3.9 % | 90.2 | +50.3 % | 35.65 | +40.6 % | 238.6 | -59.1 % |
-| ss 125 vdd 1.1 | 3 | 34.07 | +13.6 % | 36.23 | +41.5 % | 90.13 | +50.2 % | 71.26 | -18.8 % | 224.1 | -49.4 % |
-| tt 125 vdd 0.9 | 2 | 33.4 | +11.3 % | 25.02 | -2.3 % | 90.39 | +50.7 % | 40.82 | +32.0 % | 237.1 | -58.1 % |
-| tt 125 vdd 1.1 | 2 | 33.29 | +11.0 % | 35.05 | +36.9 % | 90.35 | +50.6 % | 75.77 | -26.3 % | 219.4 | -46.2 % |
-| ff 125 vdd 0.9 | 1 | 32.49 | +8.3 % | 24.12 | -5.8 % | 90.72 | +51.2 % | 43.68 | +27.2 % | 242.7 | -61.8 % |
-| ff 125 vdd 1.1 | 1 | 32.36 | +7.9 % | 32.43 | +26.7 % | 90.66 | +51.1 % | 76.19 | -27.0 % | 209.5 | -39.7 % |
+| ss n40 cap low | 2 | 35.16 | +17.2 % | 39.87 | +55.7 % | 90.07 | +50.1 % | 42.04 | +29.9 % | 47.62 | +68.3 % |
+| ss 27 cap low | 2 | 34.85 | +16.2 % | 33.88 | +32.3 % | 90.13 | +50.2 % | 41.73 | +30.4 % | 45.04 | +70.0 % |
+| ss 125 cap low | 3 | 34.12 | +13.7 % | 33.37 | +30.4 % | 90.07 | +50.1 % | 51.67 | +13.9 % | 43.19 | +71.2 % |
+| ff n40 cap high | 0 | 33.79 | +12.6 % | 29.81 | +16.4 % | 90.64 | +51.1 % | 51.71 | +13.8 % | 49.79 | +66.8 % |
+| ff 27 cap high | 0 | 33.44 | +11.5 % | 24.54 | -4.2 % | 90.7 | +51.2 % | 47.3 | +21.2 % | 64.64 | +56.9 % |
+| ff 125 cap high | 1 | 32.44 | +8.1 % | 25.74 | +0.6 % | 90.77 | +51.3 % | 58.62 | +2.3 % | 58.36 | +61.1 % |
+| ss n40 vdd 0.9 | 2 | 35.33 | +17.8 % | 26.1 | +2.0 % | 90.2 | +50.3 % | 23.25 | +61.2 % | 154 | -2.7 % |
+| ss n40 vdd 1.1 | 2 | 35.05 | +16.8 % | 46.04 | +79.8 % | 90.12 | +50.2 % | 66.89 | -11.5 % | 34.89 | +76.7 % |
+| tt n40 vdd 0.9 | 1 | 34.63 | +15.4 % | 27.56 | +7.7 % | 90.38 | +50.6 % | 30.02 | +50.0 % | 61.76 | +58.8 % |
+| tt n40 vdd 1.1 | 1 | 34.39 | +14.6 % | 43.79 | +71.1 % | 90.33 | +50.6 % | 73.26 | -22.1 % | 34.96 | +76.7 % |
+| ff n40 vdd 0.9 | 0 | 33.9 | +13.0 % | 26.28 | +2.7 % | 90.6 | +51.0 % | 33.94 | +43.4 % | 57.59 | +61.6 % |
+| ff n40 vdd 1.1 | 0 | 33.68 | +12.3 % | 38.66 | +51.0 % | 90.58 | +51.0 % | 73.16 | -21.9 % | 37.03 | +75.3 % |
+| ss 125 vdd 0.9 | 3 | 34.15 | +13.8 % | 24.48 | -4.4 % | 90.22 | +50.4 % | 35.59 | +40.7 % | 59.97 | +60.0 % |
+| ss 125 vdd 1.1 | 3 | 34.07 | +13.6 % | 36.02 | +40.7 % | 90.14 | +50.2 % | 71.07 | -18.5 % | 41.41 | +72.4 % |
+| tt 125 vdd 0.9 | 2 | 33.4 | +11.3 % | 24.9 | -2.7 % | 90.41 | +50.7 % | 40.74 | +32.1 % | 60.42 | +59.7 % |
+| tt 125 vdd 1.1 | 2 | 33.28 | +10.9 % | 34.83 | +36.0 % | 90.36 | +50.6 % | 75.55 | -25.9 % | 42.93 | +71.4 % |
+| ff 125 vdd 0.9 | 1 | 32.49 | +8.3 % | 24 | -6.3 % | 90.74 | +51.2 % | 43.57 | +27.4 % | 62.08 | +58.6 % |
+| ff 125 vdd 1.1 | 1 | 32.36 | +7.9 % | 32.22 | +25.9 % | 90.67 | +51.1 % | 75.94 | -26.6 % | 46.96 | +68.7 % |
 
-The capacitor crossing that matters, fast transistors against high capacitors, misses on SG13G2. ff_27 with 1.1 times the load, Cs and Cf gives 24.69 MHz (-3.6 %), and ff_125 keeps only 25.89 MHz (+1.1 %). The supply crossings move the current by 25 to 35 % for +10 % of supply, less than on SKY130 because the devices sit in moderate rather than weak inversion, but still past the current row at every corner with the code held, and the ugf falls under 25.6 MHz at 125 C for -10 %. The settling misses at 125 C are those of the nominal supply. These are findings of the study, which gates nothing. The study ran with the integrator's wide switches of that commit, so its settling column at 125 C shows their leakage (see above) and is not a figure of the present design.
+The capacitor crossing that matters, fast transistors against high capacitors, misses on SG13G2. ff_27 with 1.1 times the load, Cs and Cf gives 24.54 MHz (-4.2 %), and ff_125 keeps only 25.74 MHz (+0.6 %). The supply crossings move the current by 25 to 35 % for +10 % of supply, less than on SKY130 because the devices sit in moderate rather than weak inversion, but still past the current row at every corner with the code held, and the ugf falls under 25.6 MHz at 125 C for -10 %. With the narrow switches the settling holds in every crossing but ss_n40 at 1.08 V, where the switches' on-resistance brings it to 154 ns (-2.7 %). These are findings of the study, which gates nothing. An earlier run on the schematic with the wide switches (commit 6c0ab9c) gave the same ac figures within 1 % and settling of 209 to 352 ns at 125 C and at ss_n40 1.08 V.
 
 ## Planted faults
 
