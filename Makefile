@@ -101,7 +101,7 @@ CORES := $(shell nproc)
 mc: all
 	tclsh tools/mc.tcl run signoff/invamp_$(MC_BUILD).toml signoff/invamp_$(MC_BUILD).limits.toml $(MC_DIR) "$(MC_CORNERS)" 10 50 $(CORES)
 	tclsh tools/mc.tcl report signoff/invamp_$(MC_BUILD).limits.toml $(MC_DIR) "$(MC_CORNERS)" doc \
-		"make mc at commit $$(git rev-parse --short HEAD)"
+		"make mc$(if $(filter-out sky130,$(MC_BUILD)), MC_BUILD=$(MC_BUILD)) at commit $$(git rev-parse --short HEAD)"
 
 # Crossings study on the netlist of a finished sign-off run (extracted, or the
 # schematic where there is no layout yet); gates nothing.
