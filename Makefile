@@ -1,4 +1,4 @@
-# Nantic: size, build and sign off the amplifier
+# Nantic: size, build and sign off the amplifier and the clock generator
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -7,10 +7,11 @@ MAGICRC_SG13G2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/drc_count.tcl
 
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
+CLKGEN_SOURCES := designs/clkgen.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all size netlist layout layout-png views prediction test unit signoff datasheet crossings mc clean
+.PHONY: all size netlist layout layout-png views prediction clock clock-prediction test unit signoff datasheet crossings mc clean
 
-all: size netlist layout views
+all: size netlist layout views clock
 
 size: build/sky130/invamp_sizes.dict build/sg13g2/invamp_sizes.dict
 
@@ -37,6 +38,17 @@ build/sky130/invamp.spice: $(SOURCES) build/sky130/invamp_sizes.dict
 
 build/sg13g2/invamp.spice: $(SOURCES) build/sg13g2/invamp_sizes.dict
 	tclsh tools/emit.tcl ihp-sg13g2 build/sg13g2
+
+# Clock generator, SKY130 only so far
+clock: build/sky130/clkgen.spice
+
+build/sky130/clkgen_sizes.dict: $(CLKGEN_SOURCES) tools/size_clkgen.tcl $(TABLES)
+	mkdir -p build/sky130
+	tclsh tools/size_clkgen.tcl sky130 build/sky130 > build/sky130/size_clkgen.log 2>&1 || { cat build/sky130/size_clkgen.log; exit 1; }
+	cat build/sky130/size_clkgen.log
+
+build/sky130/clkgen.spice: $(CLKGEN_SOURCES) tools/emit_clkgen.tcl build/sky130/clkgen_sizes.dict
+	tclsh tools/emit_clkgen.tcl sky130 build/sky130
 
 # The GDS is removed again when the layout has DRC errors, so that the next make runs it again
 build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict $(LAYOUT_SOURCES)
@@ -69,13 +81,17 @@ build/%/invamp.va: build/%/invamp.spice tools/veriloga.tcl
 unit: netlist
 	tclsh tests/all.tcl
 
-prediction: netlist
+prediction: netlist clock-prediction
 	tclsh tools/prediction.tcl sky130
 	tclsh tools/prediction.tcl ihp-sg13g2
+
+clock-prediction: clock
+	tclsh tools/ring_prediction.tcl sky130
 
 signoff: all
 	signoff run signoff/invamp_sky130.toml
 	signoff run signoff/invamp_sg13g2.toml
+	signoff run signoff/clkgen_sky130.toml
 
 test: unit char-check prediction signoff
 

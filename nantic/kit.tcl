@@ -85,7 +85,9 @@ proc ::nantic::kit::positive {what value} {
     }
 }
 
-proc ::nantic::kit::device_line {name type instance drain gate source bulk w_um l_um {fingers 1}} {
+# multiplier is the device count of an array of equal kit devices (m=), which
+# LVS merges with the drawn devices
+proc ::nantic::kit::device_line {name type instance drain gate source bulk w_um l_um {fingers 1} {multiplier 1}} {
     set kit [get $name]
     switch -exact -- $type {
         n {set model [dict get $kit nmos]}
@@ -102,8 +104,15 @@ proc ::nantic::kit::device_line {name type instance drain gate source bulk w_um 
     }
     set width [size $kit $w_um]
     set length [size $kit $l_um]
+    if {![string is integer -strict $multiplier] || $multiplier < 1} {
+        error "multiplier of $instance must be a whole number of at least 1, got '$multiplier'"
+    }
     set fingers_param [dict get $kit fingers_param]
-    return "$instance $drain $gate $source $bulk $model w=$width l=$length $fingers_param=$fingers"
+    set line "$instance $drain $gate $source $bulk $model w=$width l=$length $fingers_param=$fingers"
+    if {$multiplier > 1} {
+        append line " m=$multiplier"
+    }
+    return $line
 }
 
 proc ::nantic::kit::prepare_run {name folder} {

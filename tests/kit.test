@@ -83,6 +83,16 @@ test kit-device-bad {a bad type, size or finger count is refused} -body {
     }
 } -match glob -result {{unknown device type 'q'*} {width of M1 must be a positive number, got '0'} {length of M1 must be a positive number, got 'nan'} {fingers of M1 must be*got '0'}}
 
+test kit-device-array {an array of equal devices carries m, a single device none} -body {
+    list [nantic::kit::device_line sky130 n M1 d g s b 0.42 2 1 58] \
+        [nantic::kit::device_line sky130 n M2 d g s b 0.42 2 1 1]
+} -result {{XM1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=58} {XM2 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1}}
+
+test kit-device-array-bad {a count under 1 or not whole is refused} -body {
+    list [catch {nantic::kit::device_line sky130 n M1 d g s b 0.42 2 1 0}] \
+        [catch {nantic::kit::device_line sky130 n M1 d g s b 0.42 2 1 2.5}]
+} -result {1 1}
+
 test kit-prepare-sky130 {sky130 needs no .spiceinit} -setup {
     set folder [scratch sky130]
 } -body {

@@ -1,0 +1,570 @@
+# Sizer and frequency prediction of the starved ring oscillator
+#
+# The bias chain is solved node by node with the tables (reference into its
+# diode, trim legs into the pull-up diode, mirror into the pull-down diode).
+# A ring node slews between the rails on the starver current alone, and the
+# next stage switches at VDD/2, so a stage takes the integral of C(V)/I(V)
+# from its rail to VDD/2, and the period is the stage count times one rising
+# and one falling stage. C(V) counts the load capacitors, the gates of the
+# next stage, the drains of the driving stage and the wiring.
+
+namespace eval ::nantic::ring {
+    variable iterations 30
+    variable volt_step 0.025
+    variable dv_step 0.05
+    variable crossings 3
+    variable centre_tolerance 0.02
+    variable step_limit 20000
+    variable inner_grids
+    array set inner_grids {}
+}
+
+proc ::nantic::ring::look {kit type corner column l vgs vds} {
+    return [nantic::table::lookup [nantic::sizer::table $kit $type $corner] $column \
+        l $l vgs $vgs vds $vds vsb 0]
+}
+
+# Current of W um at a bias, in A
+proc ::nantic::ring::current {kit type corner w l vgs vds} {
+    return [expr {$w * 1e-6 * [look $kit $type $corner id_w $l $vgs $vds]}]
+}
+
+# Root of a decreasing function by bisection
+proc ::nantic::ring::solve {command low high what} {
+    variable iterations
+    set at_low [{*}$command $low]
+    set at_high [{*}$command $high]
+    if {$at_low < 0 || $at_high > 0} {
+        error "ring: $what has no root between $low and $high V ([format %.3g $at_low] and [format %.3g $at_high] A)"
+    }
+    for {set step 0} {$step < $iterations} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$command $middle] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc ::nantic::ring::vdd {kit} {
+    return [dict get [nantic::kit::get $kit] vdd]
+}
+
+# Excess currents of the three diode nodes, each falling with its voltage
+proc ::nantic::ring::reference_excess {kit corner design v} {
+    set vdd [vdd $kit]
+    set reference [dict get $design reference]
+    set trim [dict get $design trim]
+    set diode [expr {[dict get $design reference_units] * [dict get $trim unit_w]}]
+    return [expr {[current $kit p $corner [dict get $reference w] [dict get $reference l] $vdd [expr {$vdd - $v}]]
+        - [current $kit n $corner $diode [dict get $trim unit_l] $v $v]}]
+}
+
+proc ::nantic::ring::legs_excess {kit corner design width vref v} {
+    set vdd [vdd $kit]
+    set l [dict get $design trim unit_l]
+    set starve [dict get $design starve]
+    return [expr {[current $kit n $corner $width $l $vref [expr {$vdd - $v}]]
+        - [current $kit p $corner [dict get $starve wp] [dict get $starve l] $v $v]}]
+}
+
+proc ::nantic::ring::mirror_excess {kit corner design vp v} {
+    set vdd [vdd $kit]
+    set starve [dict get $design starve]
+    return [expr {[current $kit p $corner [dict get $starve wp] [dict get $starve l] $vp [expr {$vdd - $v}]]
+        - [current $kit n $corner [dict get $starve wn] [dict get $starve l] $v $v]}]
+}
+
+# Trim width of a code: the units of the base leg and of the legs of the set bits
+proc ::nantic::ring::leg_width {design code} {
+    set bits [dict get $design bits]
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+        error "ring: code '$code' is not a whole number from 0 to [expr {(1 << $bits) - 1}]"
+    }
+    return [expr {([dict get $design base_units] + $code) * [dict get $design trim unit_w]}]
+}
+
+# Diode voltages of one code (magnitudes)
+proc ::nantic::ring::bias {kit corner design code} {
+    set vdd [vdd $kit]
+    set low 0.05
+    set high [expr {$vdd - 0.05}]
+    set vref [solve [list reference_excess $kit $corner $design] $low $high "the reference diode at $corner"]
+    set width [leg_width $design $code]
+    set vp [solve [list legs_excess $kit $corner $design $width $vref] $low $high "the pull-up diode at $corner"]
+    set vn [solve [list mirror_excess $kit $corner $design $vp] $low $high "the pull-down diode at $corner"]
+    set trim [dict get $design trim]
+    set diode [expr {[dict get $design reference_units] * [dict get $trim unit_w]}]
+    return [dict create vref $vref vp $vp vn $vn \
+        i_ref [current $kit n $corner $diode [dict get $trim unit_l] $vref $vref] \
+        i_trim [current $kit p $corner [dict get $design starve wp] [dict get $design starve l] $vp $vp]]
+}
+
+# Capacitance of a ring node at V, in F. rising: the node is charging, so the
+# driving stage has its pMOS on and its nMOS off.
+proc ::nantic::ring::node_capacitance {kit corner design v rising} {
+    set vdd [vdd $kit]
+    set load [dict get $design load]
+    set inner [dict get $design inner]
+    set w [dict get $design load_w]
+    set c [expr {$w * 1e-6 * ([look $kit n $corner cgg_w [dict get $load l] $v 0]
+        + [look $kit p $corner cgg_w [dict get $load l] [expr {$vdd - $v}] 0])}]
+
+    # gates of the next stage, whose output still sits at the opposite rail
+    set l [dict get $inner l]
+    set wn [dict get $inner wn]
+    set wp [dict get $inner wp]
+    if {$rising} {
+        set c [expr {$c + $wn * 1e-6 * [look $kit n $corner cgg_w $l $v $vdd]
+            + $wp * 1e-6 * [look $kit p $corner cgg_w $l [expr {$vdd - $v}] 0]}]
+        set c [expr {$c + $wn * 1e-6 * [look $kit n $corner cdd_w $l 0 $v]
+            + $wp * 1e-6 * [look $kit p $corner cdd_w $l $vdd [expr {$vdd - $v}]]}]
+    } else {
+        set c [expr {$c + $wn * 1e-6 * [look $kit n $corner cgg_w $l $v 0]
+            + $wp * 1e-6 * [look $kit p $corner cgg_w $l [expr {$vdd - $v}] $vdd]}]
+        set c [expr {$c + $wn * 1e-6 * [look $kit n $corner cdd_w $l $vdd $v]
+            + $wp * 1e-6 * [look $kit p $corner cdd_w $l 0 [expr {$vdd - $v}]]}]
+    }
+    return [expr {$c + [dict get $design wiring_ff] * 1e-15}]
+}
+
+# Device currents on the voltage grid of the ring model
+#
+# The inner devices depend on the corner only, so their grids (gate voltage
+# by drain voltage) are built once a corner. The starvers and the node
+# capacitance depend on the code and the sizes too.
+proc ::nantic::ring::grid_points {kit} {
+    variable volt_step
+    return [expr {int(round([vdd $kit] / $volt_step))}]
+}
+
+proc ::nantic::ring::inner_grid {kit corner design} {
+    variable inner_grids
+    variable volt_step
+    set inner [dict get $design inner]
+    set key [list $kit $corner $inner]
+    if {[info exists inner_grids($key)]} {
+        return $inner_grids($key)
+    }
+    set points [grid_points $kit]
+    set grid [dict create]
+    foreach type {n p} width [list [dict get $inner wn] [dict get $inner wp]] {
+        set values {}
+        for {set gate 0} {$gate <= $points} {incr gate} {
+            for {set drain 0} {$drain <= $points} {incr drain} {
+                if {$drain == 0} {
+                    lappend values 0.0
+                } else {
+                    lappend values [current $kit $type $corner $width [dict get $inner l] \
+                        [expr {$gate * $volt_step}] [expr {$drain * $volt_step}]]
+                }
+            }
+        }
+        dict set grid $type $values
+    }
+    set inner_grids($key) $grid
+    return $grid
+}
+
+proc ::nantic::ring::code_grid {kit corner design bias} {
+    variable volt_step
+    set starve [dict get $design starve]
+    set l [dict get $starve l]
+    set points [grid_points $kit]
+    set grid [dict create]
+    foreach name {starve_n starve_p rising falling} {
+        dict set grid $name {}
+    }
+    for {set index 0} {$index <= $points} {incr index} {
+        set v [expr {$index * $volt_step}]
+        if {$index == 0} {
+            dict lappend grid starve_n 0.0
+            dict lappend grid starve_p 0.0
+        } else {
+            dict lappend grid starve_n [current $kit n $corner [dict get $starve wn] $l [dict get $bias vn] $v]
+            dict lappend grid starve_p [current $kit p $corner [dict get $starve wp] $l [dict get $bias vp] $v]
+        }
+        dict lappend grid rising [node_capacitance $kit $corner $design $v 1]
+        dict lappend grid falling [node_capacitance $kit $corner $design $v 0]
+    }
+    return $grid
+}
+
+# Slope of every ring node, in V/s. A stage pulls up through its inner pMOS
+# and its starver in series, and down likewise; the smaller current of each
+# pair is taken as the current of the series pair. The interpolation is
+# written out here because this runs a few thousand times a prediction.
+proc ::nantic::ring::slopes {vdd points step inner_n inner_p starve_n starve_p rising falling voltages} {
+    set stages [llength $voltages]
+    set row [expr {$points + 1}]
+    set top [expr {$points - 1e-9}]
+    set result {}
+    set input [lindex $voltages end]
+    foreach output $voltages {
+        set x [expr {min(max($output / $step, 0.0), $top)}]
+        set i [expr {int($x)}]
+        set f [expr {$x - $i}]
+        set xb [expr {min(max(($vdd - $output) / $step, 0.0), $top)}]
+        set ib [expr {int($xb)}]
+        set fb [expr {$xb - $ib}]
+        set y [expr {min(max($input / $step, 0.0), $top)}]
+        set j [expr {int($y)}]
+        set g [expr {$y - $j}]
+        set yb [expr {min(max(($vdd - $input) / $step, 0.0), $top)}]
+        set jb [expr {int($yb)}]
+        set gb [expr {$yb - $jb}]
+
+        set up_starve [expr {[lindex $starve_p $ib] + $fb * ([lindex $starve_p $ib+1] - [lindex $starve_p $ib])}]
+        set down_starve [expr {[lindex $starve_n $i] + $f * ([lindex $starve_n $i+1] - [lindex $starve_n $i])}]
+        set base [expr {$jb * $row + $ib}]
+        set up_inner [expr {(1 - $gb) * (1 - $fb) * [lindex $inner_p $base] + $gb * (1 - $fb) * [lindex $inner_p $base+$row]
+            + (1 - $gb) * $fb * [lindex $inner_p $base+1] + $gb * $fb * [lindex $inner_p [expr {$base + $row + 1}]]}]
+        set base [expr {$j * $row + $i}]
+        set down_inner [expr {(1 - $g) * (1 - $f) * [lindex $inner_n $base] + $g * (1 - $f) * [lindex $inner_n $base+$row]
+            + (1 - $g) * $f * [lindex $inner_n $base+1] + $g * $f * [lindex $inner_n [expr {$base + $row + 1}]]}]
+        set net [expr {min($up_starve, $up_inner) - min($down_starve, $down_inner)}]
+        set c [expr {$net > 0 ? $rising : $falling}]
+        set capacitance [expr {[lindex $c $i] + $f * ([lindex $c $i+1] - [lindex $c $i])}]
+        lappend result [expr {$net / $capacitance}]
+        set input $output
+    }
+    return $result
+}
+
+# Stage delays of the ring, in s: the nodes are integrated in time (Heun's
+# method, at most dv_step on any node a step) from alternate rails until node
+# 0 has crossed VDD/2 upwards crossings times, and the delays are taken over
+# the last period, from each node's crossing of VDD/2 to the next node's.
+proc ::nantic::ring::stage_delays {kit corner design code} {
+    variable volt_step
+    set vdd [vdd $kit]
+    set stages [dict get $design stages]
+    set inner [inner_grid $kit $corner $design]
+    set grid [code_grid $kit $corner $design [bias $kit $corner $design $code]]
+    set model [list $vdd [grid_points $kit] $volt_step [dict get $inner n] [dict get $inner p] \
+        [dict get $grid starve_n] [dict get $grid starve_p] [dict get $grid rising] [dict get $grid falling]]
+
+    return [integrate $model $stages "at $corner, code $code"]
+}
+
+# Integration of a ring model (the slopes arguments) with a stage count
+proc ::nantic::ring::integrate {model stages what} {
+    variable dv_step
+    variable crossings
+    variable step_limit
+    set vdd [lindex $model 0]
+    set half [expr {$vdd / 2}]
+    set voltages {}
+    for {set k 0} {$k < $stages} {incr k} {
+        lappend voltages [expr {$k == 0 ? $half : ($k % 2 ? $vdd : 0.0)}]
+    }
+    set time 0.0
+    set events {}
+    set upward 0
+    for {set step 0} {$step < $step_limit && $upward < $crossings} {incr step} {
+        set first [slopes {*}$model $voltages]
+        set largest [tcl::mathfunc::max {*}[lmap slope $first {expr {abs($slope)}}]]
+        if {$largest <= 0} {
+            error "ring: the ring $what stands still"
+        }
+        set dt [expr {$dv_step / $largest}]
+        set guess [lmap v $voltages slope $first {expr {min($vdd, max(0.0, $v + $slope * $dt))}}]
+        set second [slopes {*}$model $guess]
+        set next [lmap v $voltages a $first b $second {expr {min($vdd, max(0.0, $v + ($a + $b) / 2 * $dt))}}]
+        for {set k 0} {$k < $stages} {incr k} {
+            set before [lindex $voltages $k]
+            set after [lindex $next $k]
+            if {($before - $half) * ($after - $half) < 0 || ($after == $half && $before != $half)} {
+                set at [expr {$time + $dt * ($half - $before) / ($after - $before)}]
+                set rising [expr {$after > $before}]
+                lappend events [list $k $at $rising]
+                if {$k == 0 && $rising} {
+                    incr upward
+                }
+            }
+        }
+        set voltages $next
+        set time [expr {$time + $dt}]
+    }
+    if {$upward < $crossings} {
+        error "ring: the ring $what gave $upward of $crossings periods in $step_limit steps"
+    }
+
+    # the last period: from the second-last upward crossing of node 0
+    set starts [lmap event $events {expr {[lindex $event 0] == 0 && [lindex $event 2] ? [lindex $event 1] : [continue]}}]
+    set from [lindex $starts end-1]
+    set window [lmap event $events {expr {[lindex $event 1] >= $from ? $event : [continue]}}]
+    set rise {}
+    set fall {}
+    foreach event $window {
+        lassign $event node time rising
+        set next [expr {($node + 1) % $stages}]
+        foreach later $window {
+            lassign $later other when direction
+            if {$other == $next && $when > $time && $direction != $rising} {
+                if {$direction} {
+                    lappend rise [expr {$when - $time}]
+                } else {
+                    lappend fall [expr {$when - $time}]
+                }
+                break
+            }
+        }
+    }
+    if {[llength $rise] == 0 || [llength $fall] == 0} {
+        error "ring: the ring $what has no complete period to measure"
+    }
+    set mean_rise [expr {[tcl::mathop::+ {*}$rise] / [llength $rise]}]
+    set mean_fall [expr {[tcl::mathop::+ {*}$fall] / [llength $fall]}]
+    return [list $mean_rise $mean_fall]
+}
+
+# Predicted frequency of one code at one corner, in MHz: a period is one
+# rising and one falling stage delay for every stage
+proc ::nantic::ring::frequency {kit corner design code} {
+    lassign [stage_delays $kit $corner $design $code] rise fall
+    set period [expr {[dict get $design stages] * ($rise + $fall)}]
+    return [expr {1e-6 / $period}]
+}
+
+# Frequencies of the lowest and highest code at every corner
+proc ::nantic::ring::ends {kit design} {
+    set top [expr {(1 << [dict get $design bits]) - 1}]
+    set result [dict create]
+    foreach corner [nantic::char::corners] {
+        dict set result $corner [list [frequency $kit $corner $design 0] [frequency $kit $corner $design $top]]
+    }
+    return $result
+}
+
+proc ::nantic::ring::spread {ends} {
+    set low Inf
+    set high 0
+    dict for {corner pair} $ends {
+        set f [lindex $pair 0]
+        set low [expr {min($low, $f)}]
+        set high [expr {max($high, $f)}]
+    }
+    return [expr {$high / $low}]
+}
+
+# Margins of the span around the target, in percent: the fastest code 0
+# under it and the slowest top code over it
+proc ::nantic::ring::margins {ends target} {
+    set low_margin Inf
+    set high_margin Inf
+    dict for {corner pair} $ends {
+        lassign $pair bottom top
+        set low_margin [expr {min($low_margin, 100.0 * ($target / $bottom - 1))}]
+        set high_margin [expr {min($high_margin, 100.0 * ($top / $target - 1))}]
+    }
+    return [list $low_margin $high_margin]
+}
+
+# Units of the base leg for a span: the legs add one unit a code, and a
+# whole unit count sets the span a little above the one asked for
+proc ::nantic::ring::base_units {design span} {
+    if {$span <= 1} {
+        error "ring: a trim span of $span does not widen the range"
+    }
+    set top [expr {(1 << [dict get $design bits]) - 1}]
+    return [expr {max(1, int(floor($top / ($span - 1))))}]
+}
+
+proc ::nantic::ring::reference_units {design base} {
+    return [expr {max(1, int(round($base / [dict get $design trim base_ratio])))}]
+}
+
+proc ::nantic::ring::round_width {w} {
+    return [expr {round($w * 100) / 100.0}]
+}
+
+# Extreme corners of a set of ends: the fastest code 0 and the slowest top code
+proc ::nantic::ring::extremes {ends} {
+    set fast ""
+    set slow ""
+    dict for {corner pair} $ends {
+        lassign $pair bottom top
+        if {$fast eq "" || $bottom > [lindex [dict get $ends $fast] 0]} {
+            set fast $corner
+        }
+        if {$slow eq "" || $top < [lindex [dict get $ends $slow] 1]} {
+            set slow $corner
+        }
+    }
+    return [list $fast $slow]
+}
+
+# Difference of the two margins beyond their allowances, in percent of log
+# frequency, at a load width, from the two extreme corners only
+proc ::nantic::ring::imbalance {kit design fast slow width} {
+    set top [expr {(1 << [dict get $design bits]) - 1}]
+    set target [dict get $design ring_mhz]
+    set allowance [dict get $design allowance]
+    dict set design load_w $width
+    set high [expr {log([frequency $kit $slow $design $top] / $target / [dict get $allowance slow])}]
+    set low [expr {log($target / [frequency $kit $fast $design 0] / [dict get $allowance fast])}]
+    return [expr {100.0 * ($high - $low)}]
+}
+
+# Load width that balances the margins, by the secant method in log width
+proc ::nantic::ring::centre {kit design fast slow} {
+    variable centre_tolerance
+    lassign [dict get $design load range] low high
+    set a [expr {log([dict get $design load_w])}]
+    set b [expr {$a + 0.1}]
+    set ga [imbalance $kit $design $fast $slow [expr {exp($a)}]]
+    for {set step 0} {$step < 12} {incr step} {
+        set gb [imbalance $kit $design $fast $slow [expr {exp($b)}]]
+        if {abs($gb) < $centre_tolerance} {
+            break
+        }
+        if {$gb == $ga} {
+            error "ring: the margins do not move with the load width"
+        }
+        set c [expr {$b - $gb * ($b - $a) / ($gb - $ga)}]
+        set c [expr {min(max($c, log($low)), log($high))}]
+        set a $b
+        set ga $gb
+        set b $c
+    }
+    set width [expr {exp($b)}]
+    if {abs($gb) >= $centre_tolerance} {
+        error "ring: no load width between $low and $high um centres the span on the target"
+    }
+    return $width
+}
+
+# Sizing: in each round the load width centres the span on the target in log
+# frequency, the allowances set aside, then the base leg follows the spread
+# of code 0 over the nine corners, until the base leg stays
+proc ::nantic::ring::size {kit design {report ""}} {
+    set target [dict get $design ring_mhz]
+    lassign [dict get $design load range] low high
+    dict set design load_w [expr {sqrt($low * $high)}]
+    set base [base_units $design 1.3]
+    dict set design base_units $base
+    dict set design reference_units [reference_units $design $base]
+    for {set round 0} {$round < 5} {incr round} {
+        set ends [ends $kit $design]
+        set spread [spread $ends]
+        set span [expr {$spread * [dict get $design span_factor]
+            * [dict get $design allowance fast] * [dict get $design allowance slow]}]
+        set base [base_units $design $span]
+        lassign [margins $ends $target] low_margin high_margin
+        if {$report ne ""} {
+            puts $report [format "round %d: load %.2f um, %d base and %d reference units, margins %.2f %% under and %.2f %% over %.4g MHz, spread %.4f, span %.4f, base for it %d units" \
+                $round [dict get $design load_w] [dict get $design base_units] [dict get $design reference_units] \
+                $low_margin $high_margin $target $spread $span $base]
+        }
+        set allowance [dict get $design allowance]
+        set balance [expr {100.0 * (log((1 + $high_margin / 100.0) / [dict get $allowance slow])
+            - log((1 + $low_margin / 100.0) / [dict get $allowance fast]))}]
+        if {$base == [dict get $design base_units] && abs($balance) < 0.1} {
+            break
+        }
+        dict set design base_units $base
+        dict set design reference_units [reference_units $design $base]
+        lassign [extremes $ends] fast slow
+        dict set design load_w [round_width [centre $kit $design $fast $slow]]
+    }
+    return [dict create base_units [dict get $design base_units] reference_units [dict get $design reference_units] \
+        load_w [dict get $design load_w] spread $spread span $span low_margin $low_margin high_margin $high_margin]
+}
+
+# Predicted frequency of every code at every corner: corner -> list of MHz
+proc ::nantic::ring::table {kit design} {
+    set top [expr {(1 << [dict get $design bits]) - 1}]
+    set result [dict create]
+    foreach corner [nantic::char::corners] {
+        set row {}
+        for {set code 0} {$code <= $top} {incr code} {
+            lappend row [frequency $kit $corner $design $code]
+        }
+        dict set result $corner $row
+    }
+    return $result
+}
+
+# Code whose frequency is nearest the target
+proc ::nantic::ring::nearest {frequencies target} {
+    set best ""
+    set error Inf
+    set code 0
+    foreach f $frequencies {
+        set distance [expr {abs($f / $target - 1)}]
+        if {$distance < $error} {
+            set error $distance
+            set best $code
+        }
+        incr code
+    }
+    if {$best eq ""} {
+        error "ring: no frequencies to choose from"
+    }
+    return $best
+}
+
+# Prediction file: one line a corner and code
+proc ::nantic::ring::write_predictions {path kit table target} {
+    set lines [list "# clkgen predictions for $kit, generated by tools/size_clkgen.tcl" \
+        [join {corner code f_mhz nearest} \t]]
+    dict for {corner frequencies} $table {
+        set best [nearest $frequencies $target]
+        set code 0
+        foreach f $frequencies {
+            lappend lines [join [list $corner $code [format %.5g $f] [expr {$code == $best}]] \t]
+            incr code
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc ::nantic::ring::read_predictions {path} {
+    if {![file isfile $path]} {
+        error "ring: the prediction file $path does not exist"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set lines [lsearch -all -inline -not -regexp $lines {^\s*(#|$)}]
+    if {[lindex $lines 0] ne [join {corner code f_mhz nearest} \t]} {
+        error "ring: $path does not start with the columns corner, code, f_mhz and nearest"
+    }
+    set table [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line \t]
+        lassign $fields corner code f nearest
+        if {[llength $fields] != 4 || ![string is integer -strict $code] || ![nantic::bench::number $f] || $f <= 0
+                || $nearest ni {0 1}} {
+            error "ring: line $number of $path is not a corner, a code, a positive frequency and 0 or 1: '$line'"
+        }
+        set known [expr {[dict exists $table $corner] ? [llength [dict get $table $corner]] : 0}]
+        if {$code != $known} {
+            error "ring: line $number of $path gives code $code of $corner where code $known is due"
+        }
+        dict lappend table $corner $f
+    }
+    if {[dict size $table] == 0} {
+        error "ring: $path holds no predictions"
+    }
+    return $table
+}
+
+# Error of a predicted against a simulated frequency, as a fraction, and
+# whether it lies within the tolerance
+proc ::nantic::ring::compare {predicted simulated tolerance} {
+    foreach {what value} [list predicted $predicted simulated $simulated tolerance $tolerance] {
+        if {![nantic::bench::number $value] || $value <= 0} {
+            error "ring: the $what value is not a positive number: '$value'"
+        }
+    }
+    set error [expr {double($predicted) / $simulated - 1}]
+    return [list $error [expr {abs($error) <= $tolerance}]]
+}

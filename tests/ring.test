@@ -1,0 +1,149 @@
+# Ring model, trim sizing and prediction file
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path $root
+package require nantic
+source [file join $root designs clkgen.tcl]
+
+set temporary /tmp
+if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+    set temporary $::env(TMPDIR)
+}
+set work [file join $temporary ring-[pid]]
+file delete -force $work
+file mkdir $work
+
+set design [dict merge [::design::clkgen::choices sky130] {base_units 60 reference_units 200 load_w 8}]
+
+# Ideal ring on the model grid: every starver carries 1 uA at any drain
+# voltage, every node holds 1 pF, and an inner device conducts 1 mA once its
+# gate passes VDD/2. A node then slews at 1 V/us from its rail, and the next
+# stage starts when it crosses VDD/2, so a stage takes 0.9 us and a period of
+# N stages 2 N 0.9 us (a little more, as the inner devices switch over one
+# 25 mV step of the grid).
+proc ideal_model {} {
+    set points 72
+    set starve [lrepeat [expr {$points + 1}] 1e-6]
+    lset starve 0 0.0
+    set capacitance [lrepeat [expr {$points + 1}] 1e-12]
+    set inner {}
+    for {set gate 0} {$gate <= $points} {incr gate} {
+        for {set drain 0} {$drain <= $points} {incr drain} {
+            lappend inner [expr {$gate > $points / 2 && $drain > 0 ? 1e-3 : 0.0}]
+        }
+    }
+    return [list 1.8 $points 0.025 $inner $inner $starve $starve $capacitance $capacitance]
+}
+
+test ring-ideal-1 {an ideal five-stage ring runs at 1 / (10 x 0.9 us) within 3 %} -body {
+    lassign [nantic::ring::integrate [ideal_model] 5 ideal] rise fall
+    set f [expr {1e-6 / (5 * ($rise + $fall))}]
+    puts [format "ideal ring: rise %.4g us, fall %.4g us, %.5g MHz against 0.1111 MHz" \
+        [expr {$rise * 1e6}] [expr {$fall * 1e6}] $f]
+    expr {abs($f / (1.0 / 9) - 1) < 0.03}
+} -result 1
+
+test ring-ideal-2 {nine stages run at five ninths of five} -body {
+    lassign [nantic::ring::integrate [ideal_model] 5 ideal] rise5 fall5
+    lassign [nantic::ring::integrate [ideal_model] 9 ideal] rise9 fall9
+    expr {abs(($rise9 + $fall9) / ($rise5 + $fall5) - 1) < 0.01}
+} -result 1
+
+test ring-ideal-3 {a ring whose starvers carry nothing stands still} -body {
+    set model [ideal_model]
+    lset model 5 [lrepeat 73 0.0]
+    lset model 6 [lrepeat 73 0.0]
+    nantic::ring::integrate $model 5 ideal
+} -returnCodes error -match glob -result {*stands still*}
+
+test ring-slopes-1 {a node pulled up by its starver slews at I / C} -body {
+    set slopes [nantic::ring::slopes {*}[ideal_model] {0.3 0 0 0 0}]
+    format %.4g [lindex $slopes 0]
+} -result 1e+06
+
+# Trim legs
+test ring-legs-1 {a code adds one unit a code to the base} -body {
+    list [nantic::ring::leg_width $design 0] [nantic::ring::leg_width $design 31]
+} -result {25.2 38.22}
+
+test ring-legs-2 {codes outside 0 to 31 are refused} -body {
+    list [catch {nantic::ring::leg_width $design 32}] [catch {nantic::ring::leg_width $design -1}] \
+        [catch {nantic::ring::leg_width $design 1.5}]
+} -result {1 1 1}
+
+test ring-units-1 {the base count follows the span, the reference count the ratio} -body {
+    set base [nantic::ring::base_units $design 1.5]
+    list $base [nantic::ring::reference_units $design $base]
+} -result {62 207}
+
+test ring-units-2 {a span of 1 or less is refused} -body {
+    nantic::ring::base_units $design 1.0
+} -returnCodes error -match glob -result {*does not widen*}
+
+# Spread, margins and extremes, with the corners in both orders
+set ends_a {tt_27 {4.0 6.0} ff_27 {5.0 7.0} ss_27 {3.5 5.5}}
+set ends_b {ss_27 {3.5 5.5} ff_27 {5.0 7.0} tt_27 {4.0 6.0}}
+
+test ring-spread-1 {the spread is the fastest over the slowest code 0, in either order} -body {
+    list [format %.4f [nantic::ring::spread $ends_a]] [format %.4f [nantic::ring::spread $ends_b]]
+} -result {1.4286 1.4286}
+
+test ring-margins-1 {margins come from the fastest code 0 and the slowest top code, in either order} -body {
+    list [lmap m [nantic::ring::margins $ends_a 5.12] {format %.3f $m}] \
+        [lmap m [nantic::ring::margins $ends_b 5.12] {format %.3f $m}]
+} -result {{2.400 7.422} {2.400 7.422}}
+
+test ring-extremes-1 {the extreme corners in either order} -body {
+    list [nantic::ring::extremes $ends_a] [nantic::ring::extremes $ends_b]
+} -result {{ff_27 ss_27} {ff_27 ss_27}}
+
+test ring-nearest-1 {the nearest code above and below the target} -body {
+    list [nantic::ring::nearest {4.0 5.0 5.3} 5.12] [nantic::ring::nearest {4.0 5.2 5.3} 5.12]
+} -result {1 1}
+
+test ring-nearest-2 {no frequencies is an error} -body {
+    nantic::ring::nearest {} 5.12
+} -returnCodes error -match glob -result {*no frequencies*}
+
+# Prediction check
+test ring-compare-1 {just inside and just past 25 %, in both senses} -body {
+    list [lindex [nantic::ring::compare 1.25 1.0 0.25] 1] [lindex [nantic::ring::compare 1.2501 1.0 0.25] 1] \
+        [lindex [nantic::ring::compare 0.75 1.0 0.25] 1] [lindex [nantic::ring::compare 0.7499 1.0 0.25] 1]
+} -result {1 0 1 0}
+
+test ring-compare-2 {a garbled or missing frequency is an error} -body {
+    list [catch {nantic::ring::compare abc 1.0 0.25}] [catch {nantic::ring::compare 1.0 "" 0.25}] \
+        [catch {nantic::ring::compare 1.0 0 0.25}]
+} -result {1 1 1}
+
+# Prediction file
+test ring-file-1 {predictions survive a write and a read} -body {
+    set path [file join $work pred.tsv]
+    nantic::ring::write_predictions $path sky130 {tt_27 {4.5 5.1 5.6} ss_27 {4.0 4.9 5.3}} 5.12
+    nantic::ring::read_predictions $path
+} -result {tt_27 {4.5 5.1 5.6} ss_27 {4 4.9 5.3}}
+
+proc write_case {name text} {
+    set path [file join $::work $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test ring-file-2 {a missing file, a wrong header, a garbled line and codes out of order are errors} -body {
+    set header "corner\tcode\tf_mhz\tnearest\n"
+    list [catch {nantic::ring::read_predictions [file join $work none.tsv]}] \
+        [catch {nantic::ring::read_predictions [write_case header.tsv "corner\tcode\tf\n"]}] \
+        [catch {nantic::ring::read_predictions [write_case garbled.tsv "${header}tt_27\t0\tfast\t0\n"]}] \
+        [catch {nantic::ring::read_predictions [write_case order.tsv "${header}tt_27\t1\t4.5\t0\n"]}] \
+        [catch {nantic::ring::read_predictions [write_case empty.tsv $header]}]
+} -result {1 1 1 1 1}
+
+file delete -force $work
+cleanupTests
