@@ -51,7 +51,7 @@ This is our table of the design review of the amplifier and clock design, with e
      - Binary starving devices give equal steps in hertz, so a 2 % step limits the span to 1.62 while the ring spreads about 2 over the corners. Successive approximation also truncates, and the swapped-sense FSM can stop a ring that has no base device, which voids the run.
      - medium
      - The oscillator trim is sized for span from the nine-corner spread plus 10 %, with an always-on base starving device and one rounding window at the end of the search. A stopped ring prints freq_err_pct = -100.
-     - cal bench at nine corners, the stand-alone FSM test and the swapped-sense fault failing spec:cal_freq, all in the later clock generator step. Not built yet.
+     - The span part is built: the sizer sets the trim from the predicted nine-corner spread of code 0 times 1.1 and an allowance for the skewed corners and the model's error, with an always-on base leg of 58 units beside 31 units of legs (doc/clkgen.md). The freq bench at 15 corners on the schematic finds 5.12 MHz inside the span with 6.7 % to spare at the fast end and 12.1 % at the slow end, steps of at most 2.3 %, and the nearest code within 0.79 %. The cal bench, the stand-alone FSM test and the swapped-sense fault come with the calibration step and are not built yet.
    * - 9
      - The calibration transient of about 2,000 oscillator periods through d_cosim dominates the CI time, and its 27 to 36 runs had no budget.
      - low
@@ -75,8 +75,8 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 11
      - phi12 and phi34 can overlap, or fail to cover their phases, while gap_min_ns over phi1 to phi4 still passes.
      - high
-     - The phases bench takes the phi12 and phi34 gaps into gap_min_ns and prints a negative gap_min_ns when cover_ok is false.
-     - phases bench in the later clock generator step, whose description carries this rule. Not built yet, and the rule stands in the clock generator rows of signoff/pending.
+     - The phases bench takes the phi12 and phi34 gap into gap_min_ns beside the six gaps of phi1 to phi4, and when a cover fails gap_min_ns is the negative of the shortfall (nantic/phases.tcl). In the design, phi1 to phi4 are products with the PHI12 or PHI34 output itself, so a quarter cannot start before its half, and the divider clocks two inverters after CLK, so a half falls after its last quarter.
+     - tests/phases.test (overlap of phi12 and phi34 in both orders, a failed cover at the start of phi1 and at the end of phi2, a shortfall of 0.01 ns that must fail); the phases bench of ``signoff run signoff/clkgen_sky130.toml`` on the schematic at 15 corners, where every cover holds and the phi12 to phi34 gap is 2.77 to 4.35 ns (doc/clkgen.md). A 0.5 ns time step made the flip-flop toggle twice in simulation and failed the cover, which is why the bench keeps 0.1 ns.
    * - 12
      - The trim picks the best code even when no code meets both limits, and the mc bench prints only ugf, so Monte Carlo passes samples that draw more than 60 uA.
      - high
@@ -85,8 +85,8 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 13
      - The phase lengths follow the duty cycle of the ring, which nothing sets or measures, so one phase can come out shorter than the one used to judge settling.
      - medium
-     - The ring starves pull-up and pull-down equally, and the phases bench measures all four phase lengths at the calibrated code and prints a failing gap_min_ns if any is shorter than the settling phase.
-     - phases bench in the later clock generator step. Not built yet, and the rule stands in the clock generator rows of signoff/pending.
+     - The ring starves pull-up and pull-down equally (every starver mirrors the same trimmed current) and has nine stages, whose steeper edges halve the duty-cycle error that the CLK buffer adds at the skewed corners. The phases bench measures all four phase lengths and the duty cycle at the code nearest 5.12 MHz, and gap_min_ns is the negative of the shortfall when a phase is shorter than the settle bench's 88 ns.
+     - tests/phases.test (a short phi1 and a short phi4, a phase 0.01 ns under 88 ns and one exactly at it); the phases bench at 15 corners on the schematic: duty cycle 48.67 to 51.13 %, shortest phase 90.32 ns at fs_125 (doc/clkgen.md). With five stages the duty cycle fell to 47.8 % at fs_27 and phi1 to 87.4 ns.
 
 .. list-table:: Review of the next steps
    :header-rows: 1
@@ -100,8 +100,8 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 10
      - The calibration transient at 180 s a corner, run again by the swapped-sense fault, and the amplifier benches at their first cost (about 95 CPU-minutes a sign-off) would take CI far past its budget once four configurations run. The rows at 0 C and 75 C ran each process three times at the same temperature (18 runs, 6 distinct).
      - high
-     - The amplifier benches were made cheaper with the same figures: the KLU solver, the trim sources set by ``alter`` without a reset, and the eight-code sweep measuring its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement, with the low end checked at 1 and 10 Hz. The rows at 0 C and 75 C run at one corner per process. The clock benches and the calibration budget belong to the clock generator and are not built yet.
-     - The before and after table of bench CPU times and figures in doc/invamp.md, section "Bench cost"; the CI time and CPU time that .ci/run prints; ``corners`` of the two rows in signoff/invamp_sky130.toml.
+     - The amplifier benches were made cheaper with the same figures: the KLU solver, the trim sources set by ``alter`` without a reset, and the eight-code sweep measuring its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement, with the low end checked at 1 and 10 Hz. The rows at 0 C and 75 C run at one corner per process. The clock benches have budgets of their own and hold them on the schematic: freq runs the 32 codes in one ngspice run to the second rising edge of CLK (27.4 s at tt_27, 41.0 s at ff_n40 against 60 s), and phases finds the code by successive approximation instead of a sweep (19.6 s and 24.9 s against 30 s). One calibration-length transient, 128 us at tt_27, took 227 s of CPU, four times its 60 s budget, so the calibration step must shape its windows to it. The FSM fault and its one-corner row belong to that step.
+     - The before and after table of bench CPU times and figures in doc/invamp.md, section "Bench cost", and doc/clkgen.md, sections "Benches" and "The calibration transient" (``tclsh tools/time_clock.tcl sky130 tt_27 128``); the CI time and CPU time that .ci/run prints; ``corners`` of the two rows in signoff/invamp_sky130.toml.
    * - 11
      - A row that stays unmet cannot carry a fault, out_of_reach sits on a locked row that the project cannot edit, and a stretch miss can stand neither in signoff/pending (a row on no locked key fails the lock check) nor anywhere else that CI prints.
      - high

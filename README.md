@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider and four-phase generator), is built on SKY130 as a schematic: `signoff run signoff/clkgen_sky130.toml` meets every row on the schematic at 15 corners and ends in SIGNOFF OPEN, since the calibration FSM and the layout are not built yet (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
@@ -13,6 +13,8 @@ The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff r
 `make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about 25 s from a clean tree (most of it sizing both kits). `.ci/run` on a clean clone at commit 8c56268 took 818 s on this 8-core machine and 57.9 CPU-minutes (55.7 user and 2.2 system), most of it the two sign-offs at 15 corners each (about 5.5 minutes and 27 CPU-minutes for SKY130, 3 minutes and 18 CPU-minutes for SG13G2). On 2 cores that CPU time gives about 29 minutes for the whole of CI, at the edge of the 30-minute budget, so the next block must come with cheaper benches or fewer runs. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
 
 Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
+
+The clock generator has targets of its own: `make clock` sizes it and writes build/sky130/clkgen.spice, `make clock-prediction` holds the ring model's predicted frequency within 25 % of ngspice at every table corner, `tclsh tools/clock_table.tcl` prints the frequency and phase tables of a sign-off run, and `tclsh tools/time_clock.tcl sky130 tt_27 128` times a calibration-length transient.
 
 To size for another specification, give the sizer a limits file and a folder of its own, and emit from the same folder:
 
@@ -39,8 +41,8 @@ The project needs these tools on PATH: tclsh 8.6 (tcltest comes with it), GNU ma
 | folder | contents |
 |---|---|
 | nantic/ | the Tcl package: kits, characteriser and table reader, sizer, trim choice, netlist emitter, bench measurements |
-| designs/ | the design source of each block (design choices, the integrator's capacitors and the load), and the first-cut sizing sweep |
-| bench/ | the command benches, run as `tclsh bench/run.tcl NAME LIMITS` |
+| designs/ | the design source of each block (design choices, the integrator's capacitors and the load, the ring's sizes and the phase generator's gates), and the first-cut sizing sweep |
+| bench/ | the command benches, run as `tclsh bench/run.tcl NAME LIMITS` (amplifier) and `tclsh bench/clock.tcl NAME LIMITS` (clock generator) |
 | layout/ | Magic Tcl layout generators |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest files, tests/cases (own inputs and the gm/ID tables), tests/faults (planted faults) |
