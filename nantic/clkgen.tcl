@@ -81,21 +81,8 @@ proc ::nantic::clkgen::gate_lines {kit sizes index type size output inputs ring_
         }
         return $lines
     }
-    set topology [nantic::emit::gate_nets $type $index]
-    if {[llength $inputs] != [dict get $topology inputs]} {
-        error "clkgen on $kit: gate $output is a $type with inputs $inputs"
-    }
-    set lines {}
-    foreach row {p n} body {VDD VSS} width [list [dict get $devices wp] [dict get $devices wn]] {
-        set nets [dict get $topology rows $row]
-        for {set column 1} {$column <= [dict get $topology inputs]} {incr column} {
-            set left [lindex $nets [expr {$column - 1}]]
-            set right [lindex $nets $column]
-            if {$left eq "Y"} { set left $output }
-            if {$right eq "Y"} { set right $output }
-            lappend lines [nantic::kit::device_line $kit $row xg${index}_$row$column \
-                $left [lindex $inputs [expr {$column - 1}]] $right $body $width [dict get $devices l]]
-        }
+    if {[catch {nantic::emit::gate_lines $kit $index $type $output $inputs $devices} lines]} {
+        error "clkgen on $kit: $lines"
     }
     return $lines
 }

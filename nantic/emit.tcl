@@ -82,6 +82,28 @@ proc ::nantic::emit::gate_nets {type index} {
     return [dict create inputs $inputs rows $rows]
 }
 
+# Devices of one static gate, xgINDEX_ROWCOLUMN, with the widths wn and wp
+# and the length l of sizes
+proc ::nantic::emit::gate_lines {kit index type output inputs sizes} {
+    set topology [gate_nets $type $index]
+    if {[llength $inputs] != [dict get $topology inputs]} {
+        error "gate $output is a $type with inputs $inputs"
+    }
+    set lines {}
+    foreach row {p n} body {VDD VSS} width [list [dict get $sizes wp] [dict get $sizes wn]] {
+        set nets [dict get $topology rows $row]
+        for {set column 1} {$column <= [dict get $topology inputs]} {incr column} {
+            set left [lindex $nets [expr {$column - 1}]]
+            set right [lindex $nets $column]
+            if {$left eq "Y"} { set left $output }
+            if {$right eq "Y"} { set right $output }
+            lappend lines [::nantic::kit::device_line $kit $row xg${index}_$row$column \
+                $left [lindex $inputs [expr {$column - 1}]] $right $body $width [dict get $sizes l]]
+        }
+    }
+    return $lines
+}
+
 proc ::nantic::emit::enables {slice} {
     if {$slice == 0} {
         return {VSS VDD}
@@ -147,19 +169,8 @@ proc ::nantic::emit::invamp_spice {kit folder} {
     set index 0
     foreach gate [dict get $drawn gates] {
         lassign $gate type output inputs
-        set topology [gate_nets $type $index]
-        foreach row {p n} body {VDD VSS} width [list [dict get $logic wp] [dict get $logic wn]] {
-            set nets [dict get $topology rows $row]
-            for {set column 1} {$column <= [dict get $topology inputs]} {incr column} {
-                set left [lindex $nets [expr {$column - 1}]]
-                set right [lindex $nets $column]
-                if {$left eq "Y"} { set left $output }
-                if {$right eq "Y"} { set right $output }
-                set input [string map {trim TRIM} [lindex $inputs [expr {$column - 1}]]]
-                lappend lines [::nantic::kit::device_line $kit $row xg${index}_$row$column \
-                    $left $input $right $body $width [dict get $logic l]]
-            }
-        }
+        set inputs [lmap input $inputs {string map {trim TRIM} $input}]
+        lappend lines {*}[gate_lines $kit $index $type $output $inputs $logic]
         incr index
     }
     lappend lines ".ends invamp"

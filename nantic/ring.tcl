@@ -9,7 +9,6 @@
 # next stage, the drains of the driving stage and the wiring.
 
 namespace eval ::nantic::ring {
-    variable iterations 30
     variable volt_step 0.025
     variable dv_step 0.05
     variable crossings 3
@@ -27,25 +26,6 @@ proc ::nantic::ring::look {kit type corner column l vgs vds} {
 # Current of W um at a bias, in A
 proc ::nantic::ring::current {kit type corner w l vgs vds} {
     return [expr {$w * 1e-6 * [look $kit $type $corner id_w $l $vgs $vds]}]
-}
-
-# Root of a decreasing function by bisection
-proc ::nantic::ring::solve {command low high what} {
-    variable iterations
-    set at_low [{*}$command $low]
-    set at_high [{*}$command $high]
-    if {$at_low < 0 || $at_high > 0} {
-        error "ring: $what has no root between $low and $high V ([format %.3g $at_low] and [format %.3g $at_high] A)"
-    }
-    for {set step 0} {$step < $iterations} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$command $middle] > 0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
 }
 
 proc ::nantic::ring::vdd {kit} {
@@ -91,10 +71,10 @@ proc ::nantic::ring::bias {kit corner design code} {
     set vdd [vdd $kit]
     set low 0.05
     set high [expr {$vdd - 0.05}]
-    set vref [solve [list reference_excess $kit $corner $design] $low $high "the reference diode at $corner"]
+    set vref [nantic::sizer::bisect [list ::nantic::ring::reference_excess $kit $corner $design] $low $high "the reference diode at $corner"]
     set width [leg_width $design $code]
-    set vp [solve [list legs_excess $kit $corner $design $width $vref] $low $high "the pull-up diode at $corner"]
-    set vn [solve [list mirror_excess $kit $corner $design $vp] $low $high "the pull-down diode at $corner"]
+    set vp [nantic::sizer::bisect [list ::nantic::ring::legs_excess $kit $corner $design $width $vref] $low $high "the pull-up diode at $corner"]
+    set vn [nantic::sizer::bisect [list ::nantic::ring::mirror_excess $kit $corner $design $vp] $low $high "the pull-down diode at $corner"]
     set trim [dict get $design trim]
     set diode [expr {[dict get $design reference_units] * [dict get $trim unit_w]}]
     return [dict create vref $vref vp $vp vn $vn \
