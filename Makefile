@@ -81,7 +81,7 @@ build/%/invamp.va: build/%/invamp.spice tools/veriloga.tcl
 unit: netlist
 	tclsh tests/all.tcl
 
-prediction: netlist clock-prediction
+prediction: netlist
 	tclsh tools/prediction.tcl sky130
 	tclsh tools/prediction.tcl ihp-sg13g2
 
@@ -93,7 +93,7 @@ signoff: all
 	signoff run signoff/invamp_sg13g2.toml
 	signoff run signoff/clkgen_sky130.toml
 
-test: unit char-check prediction signoff
+test: unit char-check prediction clock-prediction signoff
 
 # Needs gnuplot, a finished sign-off run in build/signoff/invamp_BUILD and
 # make mc for that build; make datasheet DATASHEET_BUILD=sg13g2 writes SG13G2's
