@@ -2,11 +2,11 @@
 #
 # The bias chain is solved node by node with the tables (reference into its
 # diode, trim legs into the pull-up diode, mirror into the pull-down diode).
-# A ring node slews between the rails on the starver current alone, and the
-# next stage switches at VDD/2, so a stage takes the integral of C(V)/I(V)
-# from its rail to VDD/2, and the period is the stage count times one rising
-# and one falling stage. C(V) counts the load capacitors, the gates of the
-# next stage, the drains of the driving stage and the wiring.
+# The ring's node voltages are then integrated in time, each stage pulling up
+# and down through its inner device and starver in series, and each node
+# carrying C(V): the load capacitors, the gates of the next stage, the drains
+# of its own stage and the wiring. The period is the stage count times one
+# rising and one falling stage delay.
 
 namespace eval ::nantic::ring {
     variable volt_step 0.025
@@ -452,20 +452,6 @@ proc ::nantic::ring::size {kit design {report ""}} {
     }
     return [dict create base_units [dict get $design base_units] reference_units [dict get $design reference_units] \
         load_w [dict get $design load_w] spread $spread span $span low_margin $low_margin high_margin $high_margin]
-}
-
-# Predicted frequency of every code at every corner: corner -> list of MHz
-proc ::nantic::ring::table {kit design} {
-    set top [expr {(1 << [dict get $design bits]) - 1}]
-    set result [dict create]
-    foreach corner [nantic::char::corners] {
-        set row {}
-        for {set code 0} {$code <= $top} {incr code} {
-            lappend row [frequency $kit $corner $design $code]
-        }
-        dict set result $corner $row
-    }
-    return $result
 }
 
 # Code whose frequency is nearest the target
