@@ -9,9 +9,9 @@ LAYOUT_SOURCES := layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/dr
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 CLKGEN_SOURCES := designs/clkgen.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all size netlist layout layout-png views prediction clock clock-prediction test unit signoff datasheet crossings mc clean
+.PHONY: all size netlist layout layout-png views prediction clock clock-prediction fsm test unit signoff datasheet crossings mc clean
 
-all: size netlist layout views clock
+all: size netlist layout views clock fsm
 
 size: build/sky130/invamp_sizes.dict build/sg13g2/invamp_sizes.dict
 
@@ -49,6 +49,12 @@ build/sky130/clkgen_sizes.dict: $(CLKGEN_SOURCES) tools/size_clkgen.tcl $(TABLES
 
 build/sky130/clkgen.spice: $(CLKGEN_SOURCES) tools/emit_clkgen.tcl build/sky130/clkgen_sizes.dict
 	tclsh tools/emit_clkgen.tcl sky130 build/sky130
+
+# Calibration FSM as a Verilator model for d_cosim in the cal bench
+fsm: build/rtl/cal_fsm.so
+
+build/rtl/cal_fsm.so: rtl/cal_fsm.v designs/clkgen.tcl nantic/cal.tcl tools/build_fsm.tcl
+	tclsh tools/build_fsm.tcl build/rtl
 
 # The GDS is removed again when the layout has DRC errors, so that the next make runs it again
 build/sky130/invamp.gds: $(SOURCES) build/sky130/invamp_sizes.dict $(LAYOUT_SOURCES)

@@ -89,7 +89,19 @@ proc phases {limits} {
     }
 }
 
-set usage "usage: tclsh bench/clock.tcl freq LIMITS ?PREDICTIONS? | phases LIMITS"
+# Calibration by the FSM in one transient, and the error of the held code
+proc cal {limits} {
+    set choices [choices $limits]
+    puts "corner [setting SIGNOFF_CORNER]"
+    set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
+    set library [file join $::root build rtl cal_fsm.so]
+    set figures [nantic::cal::run [setting SIGNOFF_DIR] cal $includes [setting SIGNOFF_VDD] $choices $library]
+    foreach name {freq_err_pct final_code windows held held_us f_mhz tail_periods} {
+        puts "$name = [format %.6g [dict get $figures $name]]"
+    }
+}
+
+set usage "usage: tclsh bench/clock.tcl freq LIMITS ?PREDICTIONS? | phases LIMITS | cal LIMITS"
 set arguments [lrange $argv 1 end]
 switch -exact -- [lindex $argv 0] {
     freq {
@@ -98,7 +110,7 @@ switch -exact -- [lindex $argv 0] {
             exit 2
         }
     }
-    phases {
+    phases - cal {
         if {[llength $arguments] != 1} {
             puts stderr $usage
             exit 2

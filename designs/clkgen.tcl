@@ -22,6 +22,27 @@ set ::design::clkgen::ring {
     bits         5
 }
 
+# Calibration FSM (rtl/cal_fsm.v). Each decision counts cycles of an ideal
+# reference over a whole number of ring periods: 256 MHz over 8 periods is 400
+# counts at 5.12 MHz, a resolution of 0.25 % in 1.6 us. The MSB needs only a
+# coarse count, so the windows double from coarse_periods to fine_periods,
+# and the ring settles within one period of a code change (schematic at
+# tt_27), so settle_periods edges are skipped before each count. The search
+# then takes 44 periods, about 8.6 us. After the hold the cal bench measures
+# CLK over tail_periods periods, in a tail long enough for them down to
+# 1 / tail_slack of the target. A transient that has not held its code after
+# timeout times the search's nominal length ends there.
+set ::design::clkgen::calibration {
+    ref_mhz         256
+    coarse_periods  2
+    fine_periods    8
+    settle_periods  1
+    tail_periods    4
+    tail_slack      1.25
+    timeout         3
+    reset_ns        20
+}
+
 # Widths and lengths in um, wiring in fF a ring node. Nine stages rather
 # than five make the ring's edges steeper, which halves the duty-cycle error
 # that the CLK buffer's threshold adds at the skewed corners (48.8 % at fs_27
@@ -63,7 +84,8 @@ proc ::design::clkgen::choices {kit} {
     if {![dict exists $kits $kit]} {
         error "clkgen has no design for kit '$kit'"
     }
-    return [dict merge $ring [dict get $kits $kit]]
+    variable calibration
+    return [dict merge $ring [dict get $kits $kit] [dict create calibration $calibration]]
 }
 
 # Sized design in FOLDER: the sizer's result with the fixed choices

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our table of the design review of the amplifier and clock design, with each failing case, what we changed and the test or run that shows it. A second table holds four more cases that we found on a second reading of the design, and a third the cases of the review of the next steps, after the SKY130 amplifier was signed off.
+This is our table of the design review of the amplifier and clock design, with each failing case, what we changed and the test or run that shows it. A second table holds four more cases that we found on a second reading of the design, a third the cases of the review of the next steps, after the SKY130 amplifier was signed off, and a fourth those of the review of the clock generator before its layout.
 
 .. list-table:: Design review
    :header-rows: 1
@@ -51,7 +51,8 @@ This is our table of the design review of the amplifier and clock design, with e
      - Binary starving devices give equal steps in hertz, so a 2 % step limits the span to 1.62 while the ring spreads about 2 over the corners. Successive approximation also truncates, and the swapped-sense FSM can stop a ring that has no base device, which voids the run.
      - medium
      - The oscillator trim is sized for span from the nine-corner spread plus 10 %, with an always-on base starving device and one rounding window at the end of the search. A stopped ring prints freq_err_pct = -100.
-     - The span part is built: the sizer sets the trim from the predicted nine-corner spread of code 0 times 1.1 and an allowance for the skewed corners and the model's error, with an always-on base leg of 58 units beside 31 units of legs (doc/clkgen.md). The freq bench at 15 corners on the schematic finds 5.12 MHz inside the span with 6.7 % to spare at the fast end and 12.1 % at the slow end, steps of at most 2.3 %, and the nearest code within 0.79 %. The cal bench, the stand-alone FSM test and the swapped-sense fault come with the calibration step and are not built yet.
+     - The sizer sets the trim from the predicted nine-corner spread of code 0 times 1.1 and an allowance for the skewed corners and the model's error, with an always-on base leg of 58 units beside 31 units of legs (doc/clkgen.md). The freq bench at 15 corners on the schematic finds 5.12 MHz inside the span with 6.7 % to spare at the fast end and 12.1 % at the slow end. The calibration FSM (rtl/cal_fsm.v) rounds with one last window on the neighbour of its code, and a window without ring edges ends as a slow ring, so a stopped ring drives the code to 31 and the cal bench prints freq_err_pct = -100 when CLK has stopped or no code is held.
+     - The cal bench through d_cosim in ``signoff run signoff/clkgen_sky130.toml`` on the schematic at 15 corners: every held code within 0.83 % of 5.12 MHz (fs_27), and within 0.17 % of the freq bench's frequency of that code (doc/clkgen.md, section "Corners on the schematic"). tests/fsm.test (Icarus: codes at both ends, rounding down, up and at an exact tie, a stopped ring, rings that ignore the trim, a reset in the third window). The [[fault]] cal_fsm_sense_swapped, which fails our row cal_freq_tt at tt_27 with +28.7 % at code 31. tests/cal.test (the figure after the hold, a stopped ring and no held code giving -100, the FSM's parameters at and past their limits).
    * - 9
      - The calibration transient of about 2,000 oscillator periods through d_cosim dominates the CI time, and its 27 to 36 runs had no budget.
      - low
@@ -100,8 +101,8 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 10
      - The calibration transient at 180 s a corner, run again by the swapped-sense fault, and the amplifier benches at their first cost (about 95 CPU-minutes a sign-off) would take CI far past its budget once four configurations run. The rows at 0 C and 75 C ran each process three times at the same temperature (18 runs, 6 distinct).
      - high
-     - The amplifier benches were made cheaper with the same figures: the KLU solver, the trim sources set by ``alter`` without a reset, and the eight-code sweep measuring its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement, with the low end checked at 1 and 10 Hz. The rows at 0 C and 75 C run at one corner per process. The clock benches have budgets of their own and hold them on the schematic: freq runs the 32 codes in one ngspice run to the second rising edge of CLK (27.4 s at tt_27, 41.0 s at ff_n40 against 60 s), and phases finds the code by successive approximation instead of a sweep (19.6 s and 24.9 s against 30 s). One calibration-length transient, 128 us at tt_27, took 227 s of CPU, four times its 60 s budget, so the calibration step must shape its windows to it. The FSM fault and its one-corner row belong to that step.
-     - The before and after table of bench CPU times and figures in doc/invamp.md, section "Bench cost", and doc/clkgen.md, sections "Benches" and "The calibration transient" (``tclsh tools/time_clock.tcl sky130 tt_27 128``); the CI time and CPU time that .ci/run prints; ``corners`` of the two rows in signoff/invamp_sky130.toml.
+     - The amplifier benches were made cheaper with the same figures: the KLU solver, the trim sources set by ``alter`` without a reset, and the eight-code sweep measuring its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement, with the low end checked at 1 and 10 Hz. The rows at 0 C and 75 C run at one corner per process. The clock benches have budgets of their own and hold them on the schematic: freq runs the 32 codes in one ngspice run to the second rising edge of CLK (27.4 s at tt_27, 41.0 s at ff_n40 against 60 s), and phases finds the code by successive approximation instead of a sweep (19.6 s and 24.9 s against 30 s). The calibration counts a 256 MHz reference over 2 to 8 ring periods a decision instead of ring cycles in long windows, so its search ends within 10 us, and the cal transient takes 29.4 s at tt_27 and 43.7 s at ff_n40 against 60 s. The FSM fault fails our own row cal_freq_tt, held at tt_27, so it costs one transient.
+     - The before and after table of bench CPU times and figures in doc/invamp.md, section "Bench cost", and doc/clkgen.md, sections "Benches" and "The calibration transient"; the CI time and CPU time that .ci/run prints; ``corners`` of the two rows in signoff/invamp_sky130.toml and of cal_freq_tt in signoff/clkgen_sky130.toml.
    * - 11
      - A row that stays unmet cannot carry a fault, out_of_reach sits on a locked row that the project cannot edit, and a stretch miss can stand neither in signoff/pending (a row on no locked key fails the lock check) nor anywhere else that CI prints.
      - high
@@ -122,3 +123,19 @@ This is our table of the design review of the amplifier and clock design, with e
      - medium
      - The ac bench prints no prediction at a corner that the tables do not hold, as at 0 C and 75 C, and the skewed corners run at -40, 27 and 125 C as corners of our own configuration. The ladder is placed on the nine tabulated corners and judged at the skewed ones by the sign-off, on both kits. Before the second SG13G2 attempt the grid was set per kit: SG13G2 gained L = 0.7 um and steps VGS by 50 mV above VDD/2, and the 36 tables take 11.31 MB, the largest 390,588 bytes.
      - tests/bench.test (no prediction at sf_27; a table without a tabulated corner still fails); the sign-off runs at 15 corners in doc/invamp.md and doc/invamp_sg13g2.md; tests/char.test (char-sizes: every table under 400 kB and all under 12 MB).
+
+.. list-table:: Review of the clock generator, before its layout
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - At the bench limits each amplifier configuration costs about 29 CPU-minutes and each clock configuration about 42, over the 120 of the budget for four, and a calibration that counts ring cycles for 40 us windows costs 227 s of CPU per 128 us on the schematic.
+     - high
+     - The FSM counts a 256 MHz reference over 2 to 8 ring periods a decision (reciprocal counting), so a search takes 44 ring periods, and the cal transient runs the search with the divider held and measures 4 periods after the hold. The phases and the current at the held code are not taken from the cal transient yet.
+     - Bench times in doc/clkgen.md, sections "Benches" and "The calibration transient": 29.4 s at tt_27 and 43.7 s at ff_n40 on the schematic. The CI time and CPU time in the README. The extracted netlist is not timed yet.
+

@@ -3,7 +3,9 @@
 #
 # RUN is the sign-off folder (build/signoff/clkgen_sky130), PREDICTIONS the
 # sizer's clkgen_pred.tsv. Writes every code at every corner, predicted and
-# simulated, to TSV and prints the summary tables in Markdown.
+# simulated, to TSV and prints the summary tables in Markdown. The
+# calibration table sets the frequency after the hold beside the freq
+# bench's frequency of the held code, a second simulation of it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -61,6 +63,7 @@ if {[catch {
         [join {corner code predicted_mhz simulated_mhz error_pct} \t]]
     set freq_rows {}
     set phase_rows {}
+    set cal_rows {}
     foreach corner $corners {
         set simulated [swept [file join $run spec freq $corner command.log]]
         set predicted [expr {[dict exists $table $corner] ? [dict get $table $corner] : {}}]
@@ -90,6 +93,14 @@ if {[catch {
             [dict get $phases trim_code] [dict get $phases f_mhz] [dict get $phases gap_min_ns] \
             [dict get $phases cover_ok] [dict get $phases gap_phi1_phi2_ns] [dict get $phases gap_phi2_phi3_ns] \
             [dict get $phases gap_phi1_phi4_ns] [dict get $phases gap_phi12_phi34_ns] $shortest [dict get $phases duty_pct]]
+
+        set cal [figures [file join $run spec cal $corner command.log] \
+            {freq_err_pct final_code windows held held_us f_mhz}]
+        set held_code [dict get $cal final_code]
+        set swept_mhz [lindex $simulated $held_code]
+        lappend cal_rows [format "| %s | %d | %d | %.4f | %+.2f | %.4f | %+.2f | %d | %.2f |" $corner \
+            $held_code $nearest [dict get $cal f_mhz] [dict get $cal freq_err_pct] $swept_mhz \
+            [expr {100.0 * ([dict get $cal f_mhz] / $swept_mhz - 1)}] [dict get $cal windows] [dict get $cal held_us]]
     }
     set handle [open $tsv w]
     puts $handle [join $lines \n]
@@ -106,3 +117,7 @@ puts ""
 puts "| corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | duty (%) |"
 puts "|---|---|---|---|---|---|---|---|---|---|---|"
 puts [join $phase_rows \n]
+puts ""
+puts "| corner | held code | nearest code (freq) | f after hold (MHz) | error (%) | freq bench at held code (MHz) | difference (%) | windows | held at (us) |"
+puts "|---|---|---|---|---|---|---|---|---|"
+puts [join $cal_rows \n]

@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider and four-phase generator), is built on SKY130 as a schematic: `signoff run signoff/clkgen_sky130.toml` meets every row on the schematic at 15 corners and ends in SIGNOFF OPEN, since the calibration FSM and the layout are not built yet (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider, four-phase generator and calibration FSM), is built on SKY130 as a schematic: `signoff run signoff/clkgen_sky130.toml` meets every binding row on the schematic at 15 corners and ends in SIGNOFF OPEN, since the layout is not built yet (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
@@ -14,7 +14,7 @@ The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff r
 
 Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
 
-The clock generator has targets of its own: `make clock` sizes it and writes build/sky130/clkgen.spice, `make clock-prediction` holds the ring model's predicted frequency within 25 % of ngspice at every table corner, `tclsh tools/clock_table.tcl` prints the frequency and phase tables of a sign-off run, and `tclsh tools/time_clock.tcl sky130 tt_27 128` times a calibration-length transient.
+The clock generator has targets of its own: `make clock` sizes it and writes build/sky130/clkgen.spice, `make fsm` builds the Verilator model of the calibration FSM (rtl/cal_fsm.v) that the cal bench runs inside ngspice, `make clock-prediction` holds the ring model's predicted frequency within 25 % of ngspice at every table corner, `tclsh tools/clock_table.tcl` prints the frequency and phase tables of a sign-off run, and `tclsh tools/time_clock.tcl sky130 tt_27 128` times a calibration-length transient.
 
 To size for another specification, give the sizer a limits file and a folder of its own, and emit from the same folder:
 
@@ -34,7 +34,7 @@ The plots are PNG files beside the documents: doc/char/ for the gm/ID tables (`m
 
 ## Tools
 
-The project needs these tools on PATH: tclsh 8.6 (tcltest comes with it), GNU make and patch, ngspice, Magic, Netgen, KLayout, xschem (tests/symbol.test netlists the symbol), OpenVAF (tests/veriloga.test compiles the Verilog-A view) and `signoff`, with the process kits under PDK_ROOT (default /opt/pdk). gnuplot is needed only for the plots. `signoff` is the project's sign-off. It builds nothing and judges what the project built, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which holds every figure not met yet and every part not built yet, each with its reason.
+The project needs these tools on PATH: tclsh 8.6 (tcltest comes with it), GNU make and patch, ngspice, Magic, Netgen, KLayout, xschem (tests/symbol.test netlists the symbol), OpenVAF (tests/veriloga.test compiles the Verilog-A view), Icarus Verilog (tests/fsm.test runs the FSM's stand-alone test), Verilator and g++ (ngspice's vlnggen script compiles the FSM for d_cosim) and `signoff`, with the process kits under PDK_ROOT (default /opt/pdk). gnuplot is needed only for the plots. `signoff` is the project's sign-off. It builds nothing and judges what the project built, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which holds every figure not met yet and every part not built yet, each with its reason.
 
 ## Layout of the repository
 
@@ -44,6 +44,7 @@ The project needs these tools on PATH: tclsh 8.6 (tcltest comes with it), GNU ma
 | designs/ | the design source of each block (design choices, the integrator's capacitors and the load, the ring's sizes and the phase generator's gates), and the first-cut sizing sweep |
 | bench/ | the command benches, run as `tclsh bench/run.tcl NAME LIMITS` (amplifier) and `tclsh bench/clock.tcl NAME LIMITS` (clock generator) |
 | layout/ | Magic Tcl layout generators |
+| rtl/ | the calibration FSM and its Icarus testbench |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest files, tests/cases (own inputs and the gm/ID tables), tests/faults (planted faults) |
 | tools/ | command-line drivers: sizer, emitter, characteriser, table comparison, plots, reports |

@@ -1,6 +1,6 @@
 # Clock generator on SKY130
 
-The clock generator feeds the modulator's integrators. A current-starved ring oscillator runs at 5.12 MHz, a flip-flop divides it by two into the 2.56 MHz frame, and a phase generator cuts the frame into the two non-overlapping halves phi12 and phi34 and the four quarters phi1 to phi4, after section 4.4 of *The Fully Differential Sigma Delta Modulator for Biomedical Audio Front-End Circuit*. A 5-bit trim sets the ring's frequency; the calibration FSM that drives it comes in the next step, and the layout in the one after. Everything here is on the schematic (build/sky130/clkgen.spice), written from designs/clkgen.tcl by nantic/clkgen.tcl after tools/size_clkgen.tcl has sized it.
+The clock generator feeds the modulator's integrators. A current-starved ring oscillator runs at 5.12 MHz, a flip-flop divides it by two into the 2.56 MHz frame, and a phase generator cuts the frame into the two non-overlapping halves phi12 and phi34 and the four quarters phi1 to phi4, after section 4.4 of *The Fully Differential Sigma Delta Modulator for Biomedical Audio Front-End Circuit*. A 5-bit trim sets the ring's frequency, and a calibration FSM in Verilog (rtl/cal_fsm.v) sets the trim against an ideal reference clock and then holds it. The layout comes in a later step. Everything here is on the schematic (build/sky130/clkgen.spice), written from designs/clkgen.tcl by nantic/clkgen.tcl after tools/size_clkgen.tcl has sized it.
 
 ## Ports
 
@@ -58,14 +58,38 @@ The bias currents agree with the ngspice operating point within 2.3 %, and the n
 
 The divider is the six-NAND edge-triggered flip-flop with clear, toggling on ckd, which is the buffered ring clock two inverters later. The delay puts every change of phi12 and phi34 after the quarter that ends with it, and the last of the two inverters is a driver: with a slow falling ckd the flip-flop toggled on the falling edge at ff_n40. NOR latches with delay chains of two long inverters (0.42/2 um) give the non-overlapping pairs phi12 and phi34 from the divider and a and b from CLK. phi1 to phi4 are NAND products of a or b with the PHI12 or PHI34 output itself, so a quarter cannot start before its half has risen, and a quarter ends on the edge of a or b, which comes two gate delays before its half falls. Every output has a driver (1.68/3.36 um), and the benches load each phase with 200 fF.
 
+## Calibration
+
+The calibration FSM sets the trim by successive approximation, MSB first, and then holds it. Each decision counts cycles of a 256 MHz reference over a whole number of ring periods (reciprocal counting), after one ring edge that lets the ring settle at the trial code. A count at or above the target of 400 means the ring runs at or under 5.12 MHz, so the trial bit is kept. After the LSB, one last window measures the neighbour of the chosen code, and the FSM holds whichever of the two has the smaller frequency error, which it compares as (n_low - 400) n_high against (400 - n_high) n_low from the two counts. An exact tie keeps the lower code. A search ending at code 31 needs no last window.
+
+| port | direction | function |
+|---|---|---|
+| ref_clk | input | reference clock, 256 MHz |
+| ring | input | the ring's CLK |
+| rst | input | synchronous to ref_clk, high restarts the search |
+| trim[4:0] | output | trial code during the search, then the held code |
+| done | output | high once the code is held |
+| windows[3:0] | output | measurements made, 6 (5 when the search ends at code 31) |
+
+We count reference cycles over ring periods rather than ring cycles in a reference window, because the resolution is then set by the reference and not by the window length. 400 counts resolve 0.25 % in 8 ring periods (1.6 us), where counting ring cycles in a window of a 1 MHz reference needs about 40 us for 0.5 %. The MSB only needs a coarse count, so the windows grow from 2 periods for the MSB to 8 for bit 2 and below, and a count of a short window is scaled up to the 8-period window before the comparison. A whole search takes 44 ring periods, about 8.6 us. In the schematic at tt_27 the ring settles within the period in which the code changes (its next period is within 0.05 % of the later ones), so one edge is skipped before each count. A window that sees too few ring edges within twice its nominal length ends as a slow ring, so a stopped ring drives the code to 31 and the search still ends. Every one of these numbers is set in designs/clkgen.tcl, and tools/build_fsm.tcl passes them to the Verilog as parameters.
+
+`tests/fsm.test` runs the stand-alone test rtl/cal_fsm_tb.v in Icarus Verilog with a behavioural ring whose period follows the code: the nearest code of a ring with 1.5 % steps, codes at both ends of the range, targets just under and just over the midpoint of two codes and an exact tie, with counts made free of quantisation by ring periods on the reference grid, a stopped ring, rings that ignore the trim on either side of the target, a reset in the third window, and a code exactly at the target. With the FSM's sense swapped, 11 of its 13 cases fail.
+
+In the cal bench the FSM runs inside ngspice through d_cosim, as a Verilator model that `make fsm` builds with ngspice's vlnggen script (build/rtl/cal_fsm.so). The reference is a d_osc, bridges turn CLK into the FSM's ring input and the FSM's outputs into the TRIM levels, and the clock generator's RST is the inverse of done, so the divider and phases start once the code is held. The transient pauses when done rises and goes on for 4 more ring periods after the second CLK edge, over which the bench measures the frequency. It prints freq_err_pct, final_code, windows, held and held_us, and a run whose code is never held, or whose CLK stops after the hold, prints freq_err_pct = -100, which fails the row. The node names of the digital side carry a prefix of their own, because ngspice folds the case of node names and a digital trim4 beside the analog TRIM4 is one node.
+
+Two things of ngspice 45 set the deck. The XSPICE bridges cut the transient's trtol to 1, so the deck sets xtrtol=7, the value of every other clock bench, which gives the same frequency after the hold within 0.02 % at tt_27 in 27 % less CPU time. And the first pause of a run with XSPICE devices is reported as "Too many iterations without convergence" (a pause at a time gives the same line). The run resumes from there, and its frequency after the hold agrees with a run without the pause within 0.04 % at tt_27.
+
+The planted fault tests/faults/cal_fsm_sense_swapped.patch keeps a trial bit when the ring runs faster than the target. Our own row cal_freq_tt holds the 5 % limit at tt_27 alone, so that the fault costs one calibration transient. Under the fault the search runs to code 31, 28.7 % over 5.12 MHz.
+
 ## Benches
 
 | bench | what it does | figures | CPU a corner |
 |---|---|---|---|
 | freq | the 32 codes in one ngspice run, RST held, each from the ring's initial condition to the second rising edge of CLK | code N: f, f_low_mhz, f_high_mhz, low_margin_pct, high_margin_pct, code_nearest, err_nearest_pct, step_bottom_pct, step_top_pct, step_max_pct, monotonic, and at a table corner code_nearest_pred and f_pred_err_pct | 27.4 s at tt_27, 41.0 s at ff_n40 (budget 60 s) |
+| cal | the FSM's search through d_cosim with RST held, then 4 periods after the hold with RST released, 1 ns step | freq_err_pct, final_code, windows, held, held_us, f_mhz, tail_periods | 29.4 s at tt_27, 43.7 s at ff_n40 (budget 60 s, extracted) |
 | phases | successive approximation for the code nearest 5.12 MHz (five trial codes and the nearer of the last two), then 1,150 ns with RST released and a 0.1 ns step, measured from 300 ns on (nantic/phases.tcl) | gap_min_ns and every gap, cover_ok, cover_short_ns, phase_short_ns, phi1_ns to phi4_ns, duty_pct, period_ns, frame_ns, trim_code, f_mhz | 19.6 s at tt_27, 24.9 s at ff_n40 (budget 30 s) |
 
-The CPU times are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
+The CPU times of freq and phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit COMMIT_CAL. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
 
 Cheaper benches, shown before and after:
 
@@ -74,7 +98,7 @@ Cheaper benches, shown before and after:
 
 ## Corners on the schematic
 
-`signoff run signoff/clkgen_sky130.toml` at commit f7de7e9 ends in SIGNOFF OPEN. Every row is met on the schematic at all 15 corners, and the rows stand in signoff/pending only because there is no layout yet; cal_freq waits for the calibration FSM. The planted fault is caught. Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
+`signoff run signoff/clkgen_sky130.toml` on the working tree that became commit COMMIT_CAL ends in SIGNOFF OPEN. Every binding row is met on the schematic at all 15 corners, and the rows stand in signoff/pending only because there is no layout yet. Both planted faults are caught. The freq and phase tables are the same to the last digit as those of the run at commit f7de7e9. Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
 
 | corner | code 0 (MHz) | code 31 (MHz) | under (%) | over (%) | nearest code | predicted nearest | error (%) | largest step (%) | prediction error at nearest (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,7 +118,7 @@ Cheaper benches, shown before and after:
 | fs_27 | 4.669 | 7.258 | 9.7 | 41.8 | 6 | none | +0.79 | 1.89 |  |
 | fs_125 | 4.314 | 6.866 | 18.7 | 34.1 | 10 | none | +0.16 | 1.88 |  |
 
-"under" is how far 5.12 MHz lies above code 0 and "over" how far code 31 lies above 5.12 MHz; our own rows span_under and span_over ask for 3 % each, and trim_monotonic for a frequency that rises with every code, which it does at every corner. The nearest code misses 5.12 MHz by 0.79 % at most, inside the 1 % of the stretch row cal_freq_fine, which only the calibration will judge.
+"under" is how far 5.12 MHz lies above code 0 and "over" how far code 31 lies above 5.12 MHz; our own rows span_under and span_over ask for 3 % each, and trim_monotonic for a frequency that rises with every code, which it does at every corner. The nearest code misses 5.12 MHz by 0.79 % at most.
 
 | corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | duty (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -114,14 +138,33 @@ Cheaper benches, shown before and after:
 | fs_27 | 6 | 5.152 | 3.15 | 1 | 3.33 | 4.10 | 3.98 | 3.15 | 90.54 | 48.82 |
 | fs_125 | 10 | 5.125 | 3.43 | 1 | 3.63 | 4.34 | 4.26 | 3.43 | 90.32 | 48.67 |
 
+The calibration holds the nearest code at 14 of the 15 corners. At fs_27 codes 5 and 6 miss 5.12 MHz by -0.83 % and +0.79 %, closer than the count's resolution of 0.25 %, and the FSM holds code 5. The worst error after the hold is -0.83 % there, inside the binding 5 % of cal_freq and the 1 % of the stretch row cal_freq_fine at every corner. The frequency after the hold is measured with RST released and the freq bench's with RST held, so the two simulations of the held code agree within 0.17 %.
+
+| corner | held code | nearest code (freq) | f after hold (MHz) | error (%) | freq bench at held code (MHz) | difference (%) | windows | held at (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 12 | 12 | 5.1560 | +0.70 | 5.1525 | +0.07 | 6 | 9.75 |
+| ss_n40 | 18 | 18 | 5.1205 | +0.01 | 5.1261 | -0.11 | 6 | 9.56 |
+| ss_27 | 14 | 14 | 5.0992 | -0.41 | 5.0945 | +0.09 | 6 | 9.85 |
+| ss_125 | 15 | 15 | 5.0927 | -0.53 | 5.0899 | +0.05 | 6 | 9.95 |
+| tt_n40 | 12 | 12 | 5.1486 | +0.56 | 5.1422 | +0.12 | 6 | 9.75 |
+| tt_125 | 15 | 15 | 5.1349 | +0.29 | 5.1376 | -0.05 | 6 | 9.93 |
+| ff_n40 | 8 | 8 | 5.1347 | +0.29 | 5.1356 | -0.02 | 6 | 9.80 |
+| ff_27 | 10 | 10 | 5.1069 | -0.25 | 5.1078 | -0.02 | 6 | 9.60 |
+| ff_125 | 15 | 15 | 5.1354 | +0.30 | 5.1365 | -0.02 | 6 | 9.94 |
+| sf_n40 | 21 | 21 | 5.1130 | -0.14 | 5.1119 | +0.02 | 6 | 9.68 |
+| sf_27 | 19 | 19 | 5.1351 | +0.29 | 5.1439 | -0.17 | 6 | 9.64 |
+| sf_125 | 20 | 20 | 5.0969 | -0.45 | 5.0987 | -0.04 | 6 | 9.63 |
+| fs_n40 | 4 | 4 | 5.1230 | +0.06 | 5.1244 | -0.03 | 6 | 9.41 |
+| fs_27 | 5 | 6 | 5.0774 | -0.83 | 5.0763 | +0.02 | 6 | 9.57 |
+| fs_125 | 10 | 10 | 5.1369 | +0.33 | 5.1284 | +0.17 | 6 | 9.61 |
+
 The binding row phase_gap (at least 1 ns) holds with 2.77 ns at ff_n40. The stretch row phase_gap_wide (5 ns) is missed at every corner: a quarter is 97.66 ns, so wider gaps would take the shortest phase, 90.32 ns at fs_125, toward the 88 ns of the settle bench, and we kept the phase length. The phi2-phi3 and phi4-phi1 gaps exceed phi1-phi2 because the divider and the phi12 latch add their delays there.
 
 ## The calibration transient
 
-`tclsh tools/time_clock.tcl sky130 tt_27 128` ran the clock generator for 128 us at code 16 on the schematic, with the divider and phases working and the freq bench's 1 ns step, as a calibration of about a third of six 64 us windows would: 227.4 s of CPU for 698 cycles of CLK at 5.459 MHz, about 1.8 s a microsecond. That is four times the 60 s budget of one calibration transient, so the calibration step must shorten its windows or run the ring without the phase generator's activity; 60 s buys about 33 us at this rate.
+Before the FSM existed, `tclsh tools/time_clock.tcl sky130 tt_27 128` ran the clock generator for 128 us at code 16 on the schematic with the divider and phases working: 227.4 s of CPU, about 1.8 s a microsecond, so a calibration that counted ring cycles in 40 us windows would have cost four times the 60 s budget. With reciprocal counting the search ends after 9.4 to 10.0 us at the 15 corners, and the whole transient with its tail takes 29.4 s of CPU at tt_27 and 43.7 s at ff_n40 on the schematic. ff_n40 is the slowest corner here, as it is for the freq bench. The extracted netlist has not been timed, since the layout does not exist yet.
 
 ## Not done yet
 
-- The calibration FSM and the cal bench (cal_freq, and the stretch row cal_freq_fine).
 - The layout, its sign-off after extraction and the views.
 - The clock generator on SG13G2, and the crossings study of the clock.
