@@ -39,12 +39,13 @@ build/sky130/invamp.spice: $(SOURCES) build/sky130/invamp_sizes.dict
 build/sg13g2/invamp.spice: $(SOURCES) build/sg13g2/invamp_sizes.dict
 	tclsh tools/emit.tcl ihp-sg13g2 build/sg13g2
 
-# Clock generator, SKY130 only so far
+# Clock generator, SKY130 only so far. The sizer writes its sizes before the
+# table of every corner, which its children read, so a failed table removes them.
 clock: build/sky130/clkgen.spice
 
 build/sky130/clkgen_sizes.dict: $(CLKGEN_SOURCES) tools/size_clkgen.tcl $(TABLES)
 	mkdir -p build/sky130
-	tclsh tools/size_clkgen.tcl sky130 build/sky130 > build/sky130/size_clkgen.log 2>&1 || { cat build/sky130/size_clkgen.log; exit 1; }
+	tclsh tools/size_clkgen.tcl sky130 build/sky130 > build/sky130/size_clkgen.log 2>&1 || { cat build/sky130/size_clkgen.log; rm -f $@; exit 1; }
 	cat build/sky130/size_clkgen.log
 
 build/sky130/clkgen.spice: $(CLKGEN_SOURCES) tools/emit_clkgen.tcl build/sky130/clkgen_sizes.dict

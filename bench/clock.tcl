@@ -12,8 +12,15 @@ proc setting {name} {
     return [string trim $::env($name)]
 }
 
+# The netlist under test must have the design's trim width, so that every
+# code is swept
 proc choices {limits} {
-    return [::design::clkgen::choices [nantic::spec::kit $limits]]
+    set choices [::design::clkgen::choices [nantic::spec::kit $limits]]
+    set found [nantic::clock::trim_bits [list [setting SIGNOFF_NETLIST]]]
+    if {$found != [dict get $choices bits]} {
+        error "the netlist has $found trim bits, the design [dict get $choices bits]"
+    }
+    return $choices
 }
 
 proc all_codes {choices} {
@@ -84,7 +91,9 @@ proc phases {limits} {
     }
     foreach name {gap_min_ns cover_ok cover_short_ns phase_short_ns
             gap_phi1_phi2_ns gap_phi1_phi3_ns gap_phi1_phi4_ns gap_phi2_phi3_ns gap_phi2_phi4_ns gap_phi3_phi4_ns
-            gap_phi12_phi34_ns phi1_ns phi2_ns phi3_ns phi4_ns duty_pct period_ns frame_ns trim_code f_mhz} {
+            gap_phi12_phi34_ns phi1_ns phi2_ns phi3_ns phi4_ns duty_pct period_ns frame_ns
+            order_ok frame_ok frame_error_pct trim_code f_mhz above_code above_mhz
+            phi1_above_ns phi2_above_ns phi3_above_ns phi4_above_ns phase_short_above_ns idd_ua} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
 }
@@ -101,7 +110,25 @@ proc cal {limits} {
     }
 }
 
-set usage "usage: tclsh bench/clock.tcl freq LIMITS ?PREDICTIONS? | phases LIMITS | cal LIMITS"
+# Start-up at the lowest and highest code: from a VDD ramp, and from three
+# travelling edges back to one
+proc startup {limits} {
+    set choices [choices $limits]
+    puts "corner [setting SIGNOFF_CORNER]"
+    set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
+    set codes [list 0 [expr {(1 << [dict get $choices bits]) - 1}]]
+    set result [nantic::startup::run [setting SIGNOFF_DIR] startup $includes [setting SIGNOFF_VDD] \
+        [dict get $choices stages] $codes [dict get $choices phase_load_ff]]
+    foreach code $codes {
+        set figures [dict get $result $code]
+        foreach name {f_one_mhz f_three_mhz three_err_pct ramp_edges} {
+            puts "${name}_$code = [format %.6g [dict get $figures $name]]"
+        }
+    }
+    puts "start_ok = [dict get $result start_ok]"
+}
+
+set usage "usage: tclsh bench/clock.tcl freq LIMITS ?PREDICTIONS? | phases LIMITS | cal LIMITS | startup LIMITS"
 set arguments [lrange $argv 1 end]
 switch -exact -- [lindex $argv 0] {
     freq {
@@ -110,7 +137,7 @@ switch -exact -- [lindex $argv 0] {
             exit 2
         }
     }
-    phases - cal {
+    phases - cal - startup {
         if {[llength $arguments] != 1} {
             puts stderr $usage
             exit 2

@@ -13,7 +13,7 @@ namespace eval ::design::clkgen {
     variable kits [dict create]
 }
 
-# The ring runs at twice the 2.56 MHz sampling rate, because the four phases
+# The ring runs at twice the sampling rate, because the four phases
 # are the halves of its period inside one frame. The trim spans the
 # nine-corner spread of the base frequency times span_factor.
 set ::design::clkgen::ring {
@@ -45,8 +45,8 @@ set ::design::clkgen::calibration {
 
 # Widths and lengths in um, wiring in fF a ring node. Nine stages rather
 # than five make the ring's edges steeper, which halves the duty-cycle error
-# that the CLK buffer's threshold adds at the skewed corners (48.8 % at fs_27
-# with five stages). reference is the pMOS with its gate at VSS. Its diode,
+# that the CLK buffer's threshold adds at the skewed corners. reference is
+# the pMOS with its gate at VSS. Its diode,
 # the base leg and the binary legs are arrays of one unit device, so that
 # their ratios hold at every corner whatever the kit does to narrow devices;
 # the sizer sets the base count from the spread, and the diode count is the

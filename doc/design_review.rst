@@ -87,7 +87,7 @@ This is our table of the design review of the amplifier and clock design, with e
      - The phase lengths follow the duty cycle of the ring, which nothing sets or measures, so one phase can come out shorter than the one used to judge settling.
      - medium
      - The ring starves pull-up and pull-down equally (every starver mirrors the same trimmed current) and has nine stages, whose steeper edges halve the duty-cycle error that the CLK buffer adds at the skewed corners. The phases bench measures all four phase lengths and the duty cycle at the code nearest 5.12 MHz, and gap_min_ns is the negative of the shortfall when a phase is shorter than the settle bench's 88 ns.
-     - tests/phases.test (a short phi1 and a short phi4, a phase 0.01 ns under 88 ns and one exactly at it); the phases bench at 15 corners on the schematic: duty cycle 48.67 to 51.13 %, shortest phase 90.32 ns at fs_125 (doc/clkgen.md). With five stages the duty cycle fell to 47.8 % at fs_27 and phi1 to 87.4 ns.
+     - tests/phases.test (a short phi1 and a short phi4, a phase 0.01 ns under 88 ns and one exactly at it); the phases bench at 15 corners on the schematic: duty cycle 48.67 to 51.13 %, shortest phase 90.32 ns at fs_125 (doc/clkgen.md). With five stages, in a run made while choosing the stage count that was not kept, the duty cycle at fs_27 left phi1 under 88 ns.
 
 .. list-table:: Review of the next steps
    :header-rows: 1
@@ -133,9 +133,44 @@ This is our table of the design review of the amplifier and clock design, with e
      - Severity
      - Fix
      - Test or run
+   * - 15
+     - A divider that toggles on the falling edge puts phi2 before phi1 inside phi12, and one that skips a toggle leaves phi12 high for three half periods with two phi1 pulses in it, with every gap, cover and length unchanged.
+     - high
+     - The phases bench checks that every phi12 pulse holds exactly one phi1 then one phi2 (phi3 then phi4 in phi34) and that the frame is twice the CLK period within 1 %, and folds a failure into gap_min_ns as a negative value (nantic/phases.tcl). Two planted faults, the divider clocked from the inverted clock and the phi12 latch fed from p34 instead of its delay chain, fail our row phase_gap_tt at tt_27.
+     - tests/phases.test (phi1 and phi2 swapped, phi3 and phi4 swapped, a frame of one and of one and a half CLK periods, the skipped toggle, 0.99 % and 1.01 % frame errors, two faults of unequal size in both orders); the [[fault]] entries divider_falling_edge (order_ok 0, gap_min_ns -193.35 ns) and phi12_latch_undelayed (0.31 ns); the phases bench at 15 corners, where order and frame hold everywhere (frame error at most 0.031 %).
+   * - 16
+     - The 88 ns phase is judged at the code nearest 5.12 MHz, but the calibration can hold the code above.
+     - medium
+     - The phases bench also judges the code above its own, computed from the measured phases, the duty cycle and the frequencies of both codes over three periods after the first, and folds a phase under 88 ns there into gap_min_ns. The frame of the settle bench is derived from ring_mhz in designs/clkgen.tcl, and the 88 ns phase has its one home in nantic/settle.tcl.
+     - tests/clock.test (the period's change shared by the duty cycle, a phase 0.005 ns under 88 ns at the code above in the first and the last place, the top code); the phases bench at 15 corners (shortest phase at the code above 88.90 ns at fs_125); one simulated run of the code above, ``tclsh tools/phases_at_code.tcl`` at fs_125 and code 11, within 0.13 ns of the computed phases (doc/clkgen.md).
+   * - 17
+     - Every clock bench starts from an initial condition with VDD up, so a ring that cannot start, or that keeps three travelling edges, is never seen.
+     - high
+     - A start-up bench at codes 0 and 31: a VDD ramp of 1 us with nothing forced, and a state with three travelling edges forced through switches, which must run within 1 % of the one-edge frequency from 2 us on. Our own row start_ok at ss_n40, ff_125, sf_n40 and fs_125.
+     - tests/startup.test (a ring that keeps three edges at three times the frequency fails, 0.98 % and 1.02 % off on either side). The bench finds the ring still in three edges at 2 us at code 0 of ff_125 and fs_125, so start_ok is unmet and stands in signoff/pending; the mode suppression in the design is not done (doc/clkgen.md, section "Start-up").
+   * - 18
+     - Each code's frequency comes from the first two CLK edges and scatters by up to 0.52 %, while the smallest step is about 1.1 %, so opposite errors on neighbouring codes can hide a falling step.
+     - medium
+     - Not done. Stepping the code on the fly at pauses on CLK's edges took 112 s of CPU at tt_27, and a fixed schedule of windows needs about 25 us of transient, both over the 40 s a corner.
+     - None yet; listed in doc/clkgen.md, section "Not done yet".
+   * - 19
+     - The clock draws about 88 uA at tt_27, more than the amplifier's 60 uA limit.
+     - high
+     - Our own row supply_current of at most 40 uA at every corner, taken by the phases bench with RST released and the loads on, over whole frames. Two attempts at a low-current bias (a narrow reference, and a stacked reference with diodes a quarter of the starver width) were simulated and not taken.
+     - tests/clock.test (the mean over whole frames, part frames left out, less than a frame refused); the phases bench at 15 corners: 83.3 uA (sf_n40) to 116.3 uA (ff_125), so the row is unmet and stands in signoff/pending with the two attempts (doc/clkgen.md, section "Supply current").
    * - 20
      - At the bench limits each amplifier configuration costs about 29 CPU-minutes and each clock configuration about 42, over the 120 of the budget for four, and a calibration that counts ring cycles for 40 us windows costs 227 s of CPU per 128 us on the schematic.
      - high
      - The FSM counts a 256 MHz reference over 2 to 8 ring periods a decision (reciprocal counting), so a search takes 44 ring periods, and the cal transient runs the search with the divider held and measures 4 periods after the hold. The phases and the current at the held code are not taken from the cal transient yet.
      - Bench times in doc/clkgen.md, sections "Benches" and "The calibration transient": 29.4 s at tt_27 and 43.7 s at ff_n40 on the schematic. The CI time and CPU time in the README. The extracted netlist is not timed yet.
+   * - 21
+     - Every Monte Carlo sample is re-trimmed, so a Pelgrom check on its sigma cannot catch a factor of 2.
+     - medium
+     - Not taken up in this step, which is the clock generator's.
+     - None yet.
+   * - 22
+     - The ring sizer returns after five rounds whether it converged or not, its driver exits 0 on a negative predicted margin, and the sweeps and the prediction check read data files left by an earlier run when ngspice writes nothing.
+     - medium
+     - An unsettled sizing is an error that says what still moves, a load that the centring leaves on its grid step counts as settled, tools/size_clkgen.tcl exits 1 on a negative margin (and make removes the sizes it wrote), and the freq sweep, the phase run, the start-up runs, the cal transient and tools/time_clock.tcl delete their data files before ngspice runs.
+     - tests/ring.test (one round too few, a tolerance that a moving load never meets, a load that stays, margins just inside and past 0.1 %, a negative margin just past zero at either end in both orders); tests/clock.test (a stale code_0.data or phases.data with a run that writes nothing fails).
 

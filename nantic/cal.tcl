@@ -36,8 +36,8 @@ proc ::nantic::cal::parameters {choices} {
             error "cal: the calibration has no $key"
         }
     }
-    if {![whole $bits] || $bits < 2 || $bits > 8} {
-        error "cal: the trim needs 2 to 8 bits, got '$bits'"
+    if {![whole $bits] || $bits < 2 || $bits > $::nantic::clkgen::most_bits} {
+        error "cal: the trim needs 2 to $::nantic::clkgen::most_bits bits, got '$bits'"
     }
     foreach key {ref_mhz timeout reset_ns} {
         set value [dict get $calibration $key]
@@ -136,7 +136,7 @@ proc ::nantic::cal::deck {includes vdd choices library} {
         lappend lines ".include \"[file normalize $path]\""
     }
     lappend lines "vdd VDD 0 dc $vdd" "vss VSS 0 dc 0" \
-        "xdut [join $trims] RST CLK PHI12 PHI34 PHI1 PHI2 PHI3 PHI4 VDD VSS clkgen"
+        "xdut [join [nantic::clkgen::ports $bits]] clkgen"
     foreach phase {PHI12 PHI34 PHI1 PHI2 PHI3 PHI4} {
         lappend lines "cload_$phase $phase 0 [format %g $load_ff]f"
     }

@@ -1,7 +1,23 @@
 # Netlist emitter of the clock generator, from the sizes in a build folder
 
 namespace eval ::nantic::clkgen {
-    variable ports {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST CLK PHI12 PHI34 PHI1 PHI2 PHI3 PHI4 VDD VSS}
+    variable fixed_ports {RST CLK PHI12 PHI34 PHI1 PHI2 PHI3 PHI4 VDD VSS}
+    variable most_bits 8
+}
+
+# Subcircuit ports: one TRIM a bit, then the fixed ones. Eight bits is as far
+# as the cal bench takes the FSM.
+proc ::nantic::clkgen::ports {bits} {
+    variable fixed_ports
+    variable most_bits
+    if {![regexp {^[1-9][0-9]*$} $bits] || $bits > $most_bits} {
+        error "clkgen: the trim needs 1 to $most_bits bits, got '$bits'"
+    }
+    set ports {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend ports TRIM$bit
+    }
+    return [list {*}$ports {*}$fixed_ports]
 }
 
 proc ::nantic::clkgen::design {} {
@@ -88,9 +104,18 @@ proc ::nantic::clkgen::gate_lines {kit sizes index type size output inputs ring_
 }
 
 proc ::nantic::clkgen::spice {kit folder} {
-    variable ports
     design
-    set sizes [::design::clkgen::sizes $kit $folder]
+    return [netlist $kit [::design::clkgen::sizes $kit $folder]]
+}
+
+proc ::nantic::clkgen::netlist {kit sizes} {
+    design
+    if {![dict exists $sizes bits]} {
+        error "clkgen on $kit: the design has no bits"
+    }
+    if {[catch {ports [dict get $sizes bits]} ports]} {
+        error "clkgen on $kit: $ports"
+    }
     set lines [list "* clkgen for $kit, written by nantic/clkgen.tcl from designs/clkgen.tcl" \
         ".subckt clkgen [join $ports]"]
     lappend lines {*}[ring_lines $kit $sizes]

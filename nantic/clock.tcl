@@ -2,7 +2,6 @@
 # phases at one code
 
 namespace eval ::nantic::clock {
-    variable bits 5
     variable reset_ns 20
 
     # Code sweep: each code runs from the ring's initial condition with the
@@ -13,6 +12,11 @@ namespace eval ::nantic::clock {
     variable sweep_step_ns 1
     variable least_edges 2
 
+    # The nearest code and the one above it are measured over periods after
+    # the first, for the phase lengths at the code above
+    variable near_periods 3
+    variable near_stop_ns 1100
+
     # Phase run: two frames are measured after the first
     variable phase_stop_ns 1150
     variable phase_from_ns 300
@@ -20,8 +24,36 @@ namespace eval ::nantic::clock {
     variable phase_data phases.data
 }
 
-proc ::nantic::clock::check_code {code} {
-    variable bits
+# Trim bits of the clock generator in the included files. Its .subckt line
+# must carry the emitter's ports, so that the bench drives every trim gate.
+proc ::nantic::clock::trim_bits {includes} {
+    set found {}
+    foreach path $includes {
+        if {![file isfile $path]} {
+            error "clock: the file $path to include does not exist"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set text [regsub -all {\n[ \t]*\+} [string map {\r ""} $text] " "]
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+clkgen(\s.*)?$} $line -> ports]} {
+                lappend found $path [regexp -all -inline {\S+} $ports]
+            }
+        }
+    }
+    if {[llength $found] != 2} {
+        error "clock: the included files hold [expr {[llength $found] / 2}] clkgen subcircuits, not one"
+    }
+    lassign $found path ports
+    set bits [llength [lsearch -all -nocase -regexp $ports {^trim[0-9]+$}]]
+    if {[catch {nantic::clkgen::ports $bits} expected] || [string toupper $ports] ne $expected} {
+        error "clock: the clkgen subcircuit in $path has the ports '$ports', not those that nantic/clkgen.tcl writes"
+    }
+    return $bits
+}
+
+proc ::nantic::clock::check_code {bits code} {
     set top [expr {(1 << $bits) - 1}]
     if {![string is integer -strict $code] || $code < 0 || $code > $top} {
         error "clock: trim code '$code' is not a whole number from 0 to $top"
@@ -31,7 +63,6 @@ proc ::nantic::clock::check_code {code} {
 # Supply, trim bits, reset (held, or released after reset_ns), the clock
 # generator and the loads of its phases
 proc ::nantic::clock::circuit {includes vdd code load_ff {held 0}} {
-    variable bits
     variable reset_ns
     if {![nantic::bench::number $vdd] || $vdd <= 0} {
         error "clock: supply must be a positive number of volts, got '$vdd'"
@@ -39,12 +70,10 @@ proc ::nantic::clock::circuit {includes vdd code load_ff {held 0}} {
     if {![nantic::bench::number $load_ff] || $load_ff <= 0} {
         error "clock: the phase load must be a positive number of fF, got '$load_ff'"
     }
-    check_code $code
+    set bits [trim_bits $includes]
+    check_code $bits $code
     set lines {}
     foreach path $includes {
-        if {![file isfile $path]} {
-            error "clock: the file $path to include does not exist"
-        }
         lappend lines ".include \"[file normalize $path]\""
     }
     lappend lines "vdd VDD 0 dc $vdd" "vss VSS 0 dc 0"
@@ -56,7 +85,7 @@ proc ::nantic::clock::circuit {includes vdd code load_ff {held 0}} {
     } else {
         lappend lines [format "vrst RST 0 pwl(0 %g %gn %g %gn 0)" $vdd $reset_ns $vdd [expr {$reset_ns + 1}]]
     }
-    lappend lines "xdut TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST CLK PHI12 PHI34 PHI1 PHI2 PHI3 PHI4 VDD VSS clkgen"
+    lappend lines "xdut [join [nantic::clkgen::ports $bits]] clkgen"
     foreach phase {PHI12 PHI34 PHI1 PHI2 PHI3 PHI4} {
         lappend lines "cload_$phase $phase 0 [format %g $load_ff]f"
     }
@@ -66,8 +95,7 @@ proc ::nantic::clock::circuit {includes vdd code load_ff {held 0}} {
     return $lines
 }
 
-proc ::nantic::clock::bit_lines {vdd code} {
-    variable bits
+proc ::nantic::clock::bit_lines {bits vdd code} {
     set lines {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend lines "alter vtrim$bit dc = [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
@@ -75,24 +103,29 @@ proc ::nantic::clock::bit_lines {vdd code} {
     return $lines
 }
 
-# Codes walked in one run, each writing CLK to code_N.data
+proc ::nantic::clock::code_data {code} {
+    return code_$code.data
+}
+
+# Codes walked in one run, each writing CLK to its code_data
 proc ::nantic::clock::sweep_deck {includes vdd codes load_ff} {
     variable sweep_stop_ns
     variable sweep_step_ns
     if {[llength $codes] == 0} {
         error "clock: no trim codes to sweep"
     }
+    set bits [trim_bits $includes]
     foreach code $codes {
-        check_code $code
+        check_code $bits $code
     }
     if {[llength [lsort -unique $codes]] != [llength $codes]} {
         error "clock: trim codes repeat: $codes"
     }
     set control {"set wr_vecnames" "set wr_singlescale"}
     foreach code $codes {
-        lappend control {*}[bit_lines $vdd $code] \
+        lappend control {*}[bit_lines $bits $vdd $code] \
             "tran ${sweep_step_ns}n ${sweep_stop_ns}n" \
-            "wrdata code_$code.data v(CLK)" \
+            "wrdata [code_data $code] v(CLK)" \
             "destroy all"
     }
     return [nantic::bench::deck "clkgen frequency, trim codes [join $codes]" \
@@ -123,12 +156,22 @@ proc ::nantic::clock::read_clk {path} {
     return [list [dict get $waveform time] [dict get $waveform v(clk)]]
 }
 
-# Frequency of every code in MHz, in code order
+# Frequency of every code in MHz, in code order. An earlier run's data would
+# pass for this one's when ngspice writes none, so each code's file is
+# deleted before the run.
 proc ::nantic::clock::sweep {folder name includes vdd codes load_ff} {
-    nantic::bench::run $folder $name [sweep_deck $includes $vdd $codes $load_ff]
+    set deck [sweep_deck $includes $vdd $codes $load_ff]
+    foreach code $codes {
+        file delete [file join $folder [code_data $code]]
+    }
+    nantic::bench::run $folder $name $deck
     set result {}
     foreach code $codes {
-        lassign [read_clk [file join $folder code_$code.data]] times values
+        set path [file join $folder [code_data $code]]
+        if {![file isfile $path]} {
+            error "clock: ngspice wrote no $path (code $code)"
+        }
+        lassign [read_clk $path] times values
         if {[catch {frequency $times $values $vdd} f]} {
             error "$f (code $code)"
         }
@@ -138,8 +181,7 @@ proc ::nantic::clock::sweep {folder name includes vdd codes load_ff} {
 }
 
 # Trim bits of the vector code, set by alter inside the control script
-proc ::nantic::clock::vector_bit_lines {vdd vector} {
-    variable bits
+proc ::nantic::clock::vector_bit_lines {bits vdd vector} {
     set lines {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set weight [expr {1 << $bit}]
@@ -151,15 +193,27 @@ proc ::nantic::clock::vector_bit_lines {vdd vector} {
 
 # Frequency of the code in the vector code, into the vector f (MHz), and a
 # line "code = N f = F" for the log
-proc ::nantic::clock::trial_lines {vdd vector} {
+proc ::nantic::clock::trial_lines {bits vdd vector {periods 0}} {
     variable sweep_stop_ns
     variable sweep_step_ns
+    variable near_stop_ns
     set half [expr {$vdd / 2.0}]
-    return [list {*}[vector_bit_lines $vdd $vector] \
-        "tran ${sweep_step_ns}n ${sweep_stop_ns}n" \
-        "meas tran edge1 when v(CLK)=$half rise=1" \
-        "meas tran edge2 when v(CLK)=$half rise=2" \
-        "let f = 1e-6 / (edge2 - edge1)" \
+    if {$periods == 0} {
+        set stop $sweep_stop_ns
+        set first 1
+        set last 2
+        set count 1
+    } else {
+        set stop $near_stop_ns
+        set first 2
+        set last [expr {2 + $periods}]
+        set count $periods
+    }
+    return [list {*}[vector_bit_lines $bits $vdd $vector] \
+        "tran ${sweep_step_ns}n ${stop}n" \
+        "meas tran edge1 when v(CLK)=$half rise=$first" \
+        "meas tran edge2 when v(CLK)=$half rise=$last" \
+        "let f = $count * 1e-6 / (edge2 - edge1)" \
         "echo trial = \$&$vector f = \$&f"]
 }
 
@@ -167,56 +221,140 @@ proc ::nantic::clock::trial_lines {vdd vector} {
 # target, the nearer of it and the next code, and the phases at that code.
 # The frequency rises with the code, which the freq bench checks.
 proc ::nantic::clock::phase_deck {includes vdd load_ff target_mhz} {
-    variable bits
     variable phase_stop_ns
     variable phase_step_ns
     variable phase_data
     if {![nantic::bench::number $target_mhz] || $target_mhz <= 0} {
         error "clock: the target must be a positive number of MHz, got '$target_mhz'"
     }
+    set bits [trim_bits $includes]
     set top [expr {(1 << $bits) - 1}]
     # Vectors made before the first analysis live in the constant plot, which
     # every later plot sees
     set control [list "set wr_vecnames" "set wr_singlescale"]
-    foreach vector {trial level f low high f_low f_high chosen f_chosen} {
+    variable near_periods
+    foreach vector {trial level f low high f_low f_high chosen f_chosen above f_above} {
         lappend control "let $vector = 0"
     }
     lappend control "let code = 0" "let bit = [expr {1 << ($bits - 1)}]" "while bit >= 1" \
         "let trial = code + bit"
-    lappend control {*}[trial_lines $vdd trial] \
+    lappend control {*}[trial_lines $bits $vdd trial] \
         "if f <= $target_mhz" "let code = trial" "end" "let bit = floor(bit / 2)" "end"
-    lappend control "let low = code" {*}[trial_lines $vdd low] "let f_low = f" \
-        "let high = min(code + 1, $top)" {*}[trial_lines $vdd high] "let f_high = f" \
+    lappend control "let low = code" {*}[trial_lines $bits $vdd low $near_periods] "let f_low = f" \
+        "let high = min(code + 1, $top)" {*}[trial_lines $bits $vdd high $near_periods] "let f_high = f" \
         "let chosen = low" "let f_chosen = f_low" \
         "if abs(f_high / $target_mhz - 1) < abs(f_low / $target_mhz - 1)" \
         "let chosen = high" "let f_chosen = f_high" "end" \
+        "let above = min(chosen + 1, $top)" "let f_above = f_high" \
+        "if above gt high" {*}[trial_lines $bits $vdd above $near_periods] "let f_above = f" "end" \
+        "if above eq chosen" "let f_above = f_chosen" "end" \
         "echo chosen = \$&chosen" "echo chosen_mhz = \$&f_chosen" \
-        {*}[vector_bit_lines $vdd chosen] \
+        "echo above = \$&above" "echo above_mhz = \$&f_above" \
+        {*}[vector_bit_lines $bits $vdd chosen] \
         "tran ${phase_step_ns}n ${phase_stop_ns}n" \
-        "wrdata $phase_data v(CLK) v(PHI12) v(PHI34) v(PHI1) v(PHI2) v(PHI3) v(PHI4)"
+        "wrdata $phase_data v(CLK) v(PHI12) v(PHI34) v(PHI1) v(PHI2) v(PHI3) v(PHI4) i(vdd)"
     return [nantic::bench::deck "clkgen phases at the code nearest $target_mhz MHz" \
         [circuit $includes $vdd 0 $load_ff] $control]
 }
 
+# The waveform is deleted before the run, as in sweep
 proc ::nantic::clock::phases {folder name includes vdd load_ff target_mhz min_phase_ns} {
     variable phase_from_ns
     variable phase_data
-    set output [nantic::bench::run $folder $name [phase_deck $includes $vdd $load_ff $target_mhz]]
+    set deck [phase_deck $includes $vdd $load_ff $target_mhz]
+    set path [file join $folder $phase_data]
+    file delete $path
+    set output [nantic::bench::run $folder $name $deck]
     set trials {}
     foreach line [split $output \n] {
         if {[regexp {^\s*trial = (\S+) f = (\S+)\s*$} $line -> code f]} {
             lappend trials [list [expr {int(round($code))}] $f]
         }
     }
-    set chosen [nantic::bench::parse $output {chosen chosen_mhz}]
+    if {![file isfile $path]} {
+        error "clock: ngspice wrote no $path"
+    }
+    set chosen [nantic::bench::parse $output {chosen chosen_mhz above above_mhz}]
     set code [expr {int(round([dict get $chosen chosen]))}]
+    set above [expr {int(round([dict get $chosen above]))}]
 
-    set names {time v(clk) v(phi12) v(phi34) v(phi1) v(phi2) v(phi3) v(phi4)}
-    set data [nantic::settle::read_waveform [file join $folder $phase_data] $names]
+    set names {time v(clk) v(phi12) v(phi34) v(phi1) v(phi2) v(phi3) v(phi4) i(vdd)}
+    set data [nantic::settle::read_waveform $path $names]
     set waveform [dict create]
     foreach name $names key {time clk phi12 phi34 phi1 phi2 phi3 phi4} {
         dict set waveform $key [dict get $data $name]
     }
     set figures [nantic::phases::measure $waveform $vdd $phase_from_ns $min_phase_ns]
-    return [dict merge $figures [dict create trim_code $code f_mhz [dict get $chosen chosen_mhz] trials $trials]]
+    dict set figures idd_ua [supply_current [dict get $data time] [dict get $data i(vdd)] \
+        [dict get $waveform phi12] $vdd $phase_from_ns]
+    set figures [above_code $figures [dict get $chosen chosen_mhz] [dict get $chosen above_mhz] $min_phase_ns]
+    return [dict merge $figures [dict create trim_code $code f_mhz [dict get $chosen chosen_mhz] \
+        above_code $above above_mhz [dict get $chosen above_mhz] trials $trials]]
+}
+
+# Mean supply current in uA over the whole frames after FROM_NS, a frame
+# running from one rise of phi12 to the next; the source's current flows
+# into VDD, so the supply's is its negative
+proc ::nantic::clock::supply_current {times currents phi12 vdd from_ns} {
+    if {[llength $times] != [llength $currents] || [llength $times] != [llength $phi12]} {
+        error "clock: the waveform has [llength $times] times, [llength $currents] currents and [llength $phi12] phi12 values"
+    }
+    set scaled [lmap time $times {expr {$time * 1e9}}]
+    set rises {}
+    foreach interval [nantic::phases::intervals $scaled $phi12 [expr {$vdd / 2.0}] $from_ns] {
+        if {[lindex $interval 2]} {
+            lappend rises [lindex $interval 0]
+        }
+    }
+    if {[llength $rises] < 2} {
+        error "clock: phi12 rises [llength $rises] times after $from_ns ns, so there is no whole frame for the current"
+    }
+    set start [lindex $rises 0]
+    set end [lindex $rises end]
+    set charge 0.0
+    foreach t0 [lrange $scaled 0 end-1] t1 [lrange $scaled 1 end] i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
+        set low [expr {max($t0, $start)}]
+        set high [expr {min($t1, $end)}]
+        if {$high <= $low} {
+            continue
+        }
+        # the current at the clipped ends, on the line between the samples
+        set slope [expr {($i1 - $i0) / ($t1 - $t0)}]
+        set a [expr {$i0 + $slope * ($low - $t0)}]
+        set b [expr {$i0 + $slope * ($high - $t0)}]
+        set charge [expr {$charge + 0.5 * ($a + $b) * ($high - $low)}]
+    }
+    return [expr {-1e6 * $charge / ($end - $start)}]
+}
+
+# Phase lengths at the code above, which the calibration can hold when its
+# count leaves it one step high. The period shrinks by T (1 - f / f_above),
+# the high half of CLK by the duty cycle's share of that and the low half by
+# the rest; phi1 and phi3 sit in the high half. A phase there shorter than
+# min_phase_ns folds into gap_min_ns as for the measured code.
+proc ::nantic::clock::above_code {figures f_mhz above_mhz min_phase_ns} {
+    foreach value [list $f_mhz $above_mhz] {
+        if {![nantic::bench::number $value] || $value <= 0} {
+            error "clock: the frequencies for the code above must be positive, got '$f_mhz' and '$above_mhz'"
+        }
+    }
+    foreach name {period_ns duty_pct phi1_ns phi2_ns phi3_ns phi4_ns gap_min_ns} {
+        if {![dict exists $figures $name]} {
+            error "clock: the phase figures have no $name"
+        }
+    }
+    set shrink [expr {[dict get $figures period_ns] * (1 - $f_mhz / double($above_mhz))}]
+    set duty [expr {[dict get $figures duty_pct] / 100.0}]
+    set shortest Inf
+    foreach name {phi1 phi2 phi3 phi4} share [list $duty [expr {1 - $duty}] $duty [expr {1 - $duty}]] {
+        set length [expr {[dict get $figures ${name}_ns] - $shrink * $share}]
+        dict set figures ${name}_above_ns $length
+        set shortest [expr {min($shortest, $length)}]
+    }
+    set short [nantic::phases::significant [expr {max(0, $min_phase_ns - $shortest)}]]
+    dict set figures phase_short_above_ns $short
+    if {$short > 0} {
+        dict set figures gap_min_ns [expr {min([dict get $figures gap_min_ns], -$short)}]
+    }
+    return $figures
 }

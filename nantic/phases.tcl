@@ -9,6 +9,13 @@ namespace eval ::nantic::phases {
     # Shortfalls up to 1 fs are rounding of the time scale from seconds to ns,
     # so a phase exactly at its limit is not called short
     variable resolution_ns 1e-6
+
+    # The frame of phi12 against two clock periods, as a fraction
+    variable frame_tolerance 0.01
+
+    # Phases out of order count as minus the length of their half, at least
+    # this much, so that a glitch of a half never reads as a near miss
+    variable order_floor_ns 1.0
 }
 
 proc ::nantic::phases::finite {value} {
@@ -166,6 +173,60 @@ proc ::nantic::phases::shortfall {pulse intervals} {
     return [expr {max($cover_start - $start, $end - $cover_end, 0)}]
 }
 
+# Index of the interval of HALVES that PULSE overlaps most. The overlap is
+# negative apart, so a pulse outside every half goes to the nearest one and
+# is left to the cover check.
+proc ::nantic::phases::owner {pulse halves} {
+    lassign $pulse start end
+    set best ""
+    set most -Inf
+    set index 0
+    foreach half $halves {
+        lassign $half half_start half_end
+        set overlap [expr {min($end, $half_end) - max($start, $half_start)}]
+        if {$overlap > $most} {
+            set most $overlap
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# Length of the longest complete pulse of HALVES that does not hold exactly
+# one pulse of each quarter phase, starting in the order of QUARTERS (a dict
+# of name and pulses), or 0 when every one does
+proc ::nantic::phases::disorder {halves quarters} {
+    variable order_floor_ns
+    set held [lrepeat [llength $halves] {}]
+    dict for {name quarter_pulses} $quarters {
+        foreach pulse $quarter_pulses {
+            set index [owner $pulse $halves]
+            lset held $index [linsert [lindex $held $index] end [list [lindex $pulse 0] $name]]
+        }
+    }
+
+    set worst 0
+    foreach half $halves members $held {
+        lassign $half start end rose fell
+        if {!($rose && $fell)} {
+            continue
+        }
+        set members [lsort -real -index 0 $members]
+        set starts [lmap member $members {lindex $member 0}]
+        set ordered [expr {[lmap member $members {lindex $member 1}] eq [dict keys $quarters]}]
+        foreach earlier [lrange $starts 0 end-1] later [lrange $starts 1 end] {
+            if {$earlier >= $later} {
+                set ordered 0
+            }
+        }
+        if {!$ordered} {
+            set worst [expr {max($worst, $end - $start, $order_floor_ns)}]
+        }
+    }
+    return $worst
+}
+
 proc ::nantic::phases::significant {shortfall} {
     variable resolution_ns
     return [expr {$shortfall > $resolution_ns ? $shortfall : 0}]
@@ -179,6 +240,7 @@ proc ::nantic::phases::measure {waveform vdd from_ns min_phase_ns} {
     variable signals
     variable pairs
     variable covers
+    variable frame_tolerance
     if {![finite $vdd] || $vdd <= 0} {
         error "phases: vdd must be a positive number, got '$vdd'"
     }
@@ -221,6 +283,12 @@ proc ::nantic::phases::measure {waveform vdd from_ns min_phase_ns} {
     }
     set frame [expr {([lindex $frames end 0] - [lindex $frames 0 0]) / ([llength $frames] - 1)}]
 
+    # Frame of two clock periods
+    set clock_period [mean $periods]
+    set frame_error [expr {abs($frame - 2 * $clock_period)}]
+    set frame_ok [expr {[significant [expr {$frame_error - $frame_tolerance * 2 * $clock_period}]] == 0}]
+    set frame_short [expr {$frame_ok ? 0 : $frame_error}]
+
     set result [dict create]
     set gaps {}
     foreach pair $pairs {
@@ -242,6 +310,17 @@ proc ::nantic::phases::measure {waveform vdd from_ns min_phase_ns} {
     set cover_short [significant $cover_short]
     set cover_ok [expr {$cover_short == 0}]
 
+    # Order of the quarter phases in their halves
+    set order_short 0
+    dict for {cover names} $covers {
+        set quarters [dict create]
+        foreach name $names {
+            dict set quarters $name $pulses($name)
+        }
+        set order_short [expr {max($order_short, [disorder $high($cover) $quarters])}]
+    }
+    set order_ok [expr {$order_short == 0}]
+
     set shortest Inf
     foreach name {phi1 phi2 phi3 phi4} {
         set length [tcl::mathfunc::min {*}[lmap pulse $pulses($name) {
@@ -252,18 +331,22 @@ proc ::nantic::phases::measure {waveform vdd from_ns min_phase_ns} {
     }
     set phase_short [significant [expr {max(0, $min_phase_ns - $shortest)}]]
 
-    # A failed cover or a short phase counts as a negative gap
+    # A failed cover, a short phase, phases out of order or a wrong frame
+    # count as a negative gap
     set gap_min [tcl::mathfunc::min {*}$gaps]
-    if {!$cover_ok || $phase_short > 0} {
-        set gap_min [expr {min($gap_min, -$cover_short, -$phase_short)}]
+    if {!$cover_ok || $phase_short > 0 || !$order_ok || !$frame_ok} {
+        set gap_min [expr {min($gap_min, -$cover_short, -$phase_short, -$order_short, -$frame_short)}]
     }
 
     dict set result cover_ok $cover_ok
     dict set result cover_short_ns $cover_short
     dict set result phase_short_ns $phase_short
+    dict set result order_ok $order_ok
     dict set result duty_pct [mean $duties]
-    dict set result period_ns [mean $periods]
+    dict set result period_ns $clock_period
     dict set result frame_ns $frame
+    dict set result frame_ok $frame_ok
+    dict set result frame_error_pct [expr {100 * ($frame / (2 * $clock_period) - 1)}]
     dict set result gap_min_ns $gap_min
     return $result
 }

@@ -13,6 +13,8 @@ namespace eval ::nantic::ring {
     variable dv_step 0.05
     variable crossings 3
     variable centre_tolerance 0.02
+    variable rounds 5
+    variable balance_tolerance 0.1
     variable step_limit 20000
     variable inner_grids
     array set inner_grids {}
@@ -417,17 +419,58 @@ proc ::nantic::ring::centre {kit design fast slow} {
     return $width
 }
 
+# Difference of the two margins beyond their allowances, in percent of log
+# frequency, from the margins in percent
+proc ::nantic::ring::balance {low_margin high_margin allowance} {
+    return [expr {100.0 * (log((1 + $high_margin / 100.0) / [dict get $allowance slow])
+        - log((1 + $low_margin / 100.0) / [dict get $allowance fast]))}]
+}
+
+# What keeps a round from being the last: the base leg moving, or margins out
+# of balance by balance_tolerance or more while the centring still moves the
+# load; empty when neither. A load that the centring leaves on its grid step
+# is as centred as the grid allows.
+proc ::nantic::ring::unsettled {base next balance {load_moves 1}} {
+    variable balance_tolerance
+    foreach {what value} [list "base leg" $base "next base leg" $next] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "ring: the $what is not a whole number of units: '$value'"
+        }
+    }
+    if {![nantic::bench::number $balance]} {
+        error "ring: the balance of the margins is not a number: '$balance'"
+    }
+    set reasons {}
+    if {$next != $base} {
+        lappend reasons "the base leg moves from $base to $next units"
+    }
+    if {$load_moves && abs($balance) >= $balance_tolerance} {
+        lappend reasons [format "the margins are %.4g %% out of balance, against %g %%" $balance $balance_tolerance]
+    }
+    return [join $reasons ", and "]
+}
+
 # Sizing: in each round the load width centres the span on the target in log
 # frequency, the allowances set aside, then the base leg follows the spread
-# of code 0 over the nine corners, until the base leg stays
+# of code 0 over the nine corners, until the base leg stays and the margins
+# balance. A sizing still moving after its last round is an error.
 proc ::nantic::ring::size {kit design {report ""}} {
+    variable rounds
+    variable balance_tolerance
+    if {![string is integer -strict $rounds] || $rounds < 1} {
+        error "ring: the sizing needs a whole number of rounds of at least 1, got '$rounds'"
+    }
+    if {![nantic::bench::number $balance_tolerance] || $balance_tolerance <= 0} {
+        error "ring: the balance tolerance must be a positive number of percent, got '$balance_tolerance'"
+    }
     set target [dict get $design ring_mhz]
     lassign [dict get $design load range] low high
     dict set design load_w [expr {sqrt($low * $high)}]
     set base [base_units $design 1.3]
     dict set design base_units $base
     dict set design reference_units [reference_units $design $base]
-    for {set round 0} {$round < 5} {incr round} {
+    set load_moves 1
+    for {set round 0} {1} {incr round} {
         set ends [ends $kit $design]
         set spread [spread $ends]
         set span [expr {$spread * [dict get $design span_factor]
@@ -439,19 +482,59 @@ proc ::nantic::ring::size {kit design {report ""}} {
                 $round [dict get $design load_w] [dict get $design base_units] [dict get $design reference_units] \
                 $low_margin $high_margin $target $spread $span $base]
         }
-        set allowance [dict get $design allowance]
-        set balance [expr {100.0 * (log((1 + $high_margin / 100.0) / [dict get $allowance slow])
-            - log((1 + $low_margin / 100.0) / [dict get $allowance fast]))}]
-        if {$base == [dict get $design base_units] && abs($balance) < 0.1} {
+        set balance [balance $low_margin $high_margin [dict get $design allowance]]
+        set left [unsettled [dict get $design base_units] $base $balance $load_moves]
+        if {$left eq ""} {
             break
+        }
+        if {$round + 1 >= $rounds} {
+            error "ring: the sizing has not settled in $rounds [expr {$rounds == 1 ? "round" : "rounds"}]: $left"
         }
         dict set design base_units $base
         dict set design reference_units [reference_units $design $base]
         lassign [extremes $ends] fast slow
-        dict set design load_w [round_width [centre $kit $design $fast $slow]]
+        set load [round_width [centre $kit $design $fast $slow]]
+        set load_moves [expr {$load != [dict get $design load_w]}]
+        dict set design load_w $load
     }
     return [dict create base_units [dict get $design base_units] reference_units [dict get $design reference_units] \
         load_w [dict get $design load_w] spread $spread span $span low_margin $low_margin high_margin $high_margin]
+}
+
+# Negative margins of a table of every code's frequency at each corner, at
+# the worst corner on either side: code 0 running above the target, or the
+# top code under it. Empty when neither, so a margin of exactly 0 passes.
+proc ::nantic::ring::shortfall {table target} {
+    if {![nantic::bench::number $target] || $target <= 0} {
+        error "ring: the target is not a positive number: '$target'"
+    }
+    if {[catch {dict size $table} count] || $count == 0} {
+        error "ring: no corners to check the margins on"
+    }
+    set ends [dict create]
+    dict for {corner frequencies} $table {
+        if {[llength $frequencies] < 2} {
+            error "ring: $corner has [llength $frequencies] frequencies, where a trim has at least 2 codes"
+        }
+        foreach f $frequencies {
+            if {![nantic::bench::number $f] || $f <= 0} {
+                error "ring: $corner has the frequency '$f', not a positive number"
+            }
+        }
+        dict set ends $corner [list [lindex $frequencies 0] [lindex $frequencies end]]
+    }
+    lassign [margins $ends $target] low_margin high_margin
+    lassign [extremes $ends] fast slow
+    set found {}
+    if {$low_margin < 0} {
+        lappend found [format "code 0 at %s runs at %.6g MHz, a margin of %.3g %% under %.4g MHz" \
+            $fast [lindex [dict get $ends $fast] 0] $low_margin $target]
+    }
+    if {$high_margin < 0} {
+        lappend found [format "code %d at %s runs at %.6g MHz, a margin of %.3g %% over %.4g MHz" \
+            [expr {[llength [dict get $table $slow]] - 1}] $slow [lindex [dict get $ends $slow] 1] $high_margin $target]
+    }
+    return [join $found ", and "]
 }
 
 # Code whose frequency is nearest the target

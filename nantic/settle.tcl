@@ -3,8 +3,9 @@
 namespace eval ::nantic::settle {
     namespace export bench measure read_waveform value_at
 
-    # Frame of 2.56 MHz
-    variable quarter_ns [expr {1e3 / 2.56 / 4}]
+    # A quarter of the frame is half a period of the clock generator's ring,
+    # whose frequency designs/clkgen.tcl sets
+    variable quarter_ns
     variable gap_ns 5
     variable edge_ns 1
     variable margin_ns 1
@@ -22,6 +23,9 @@ namespace eval ::nantic::settle {
     variable step_tolerance 0.1
     variable data settle.data
 }
+
+nantic::clkgen::design
+set ::nantic::settle::quarter_ns [expr {1e3 / [dict get $::design::clkgen::ring ring_mhz] / 2.0}]
 
 proc ::nantic::settle::finite {value} {
     # NaN makes expr raise, so the catch also rejects it

@@ -76,6 +76,42 @@ proc changed {count args} {
     return $pulses
 }
 
+proc swapped {pulses first second} {
+    set other [dict get $pulses $second]
+    dict set pulses $second [dict get $pulses $first]
+    dict set pulses $first $other
+    return $pulses
+}
+
+# Phase pulses rising at FROM or later moved DELAY later, CLK kept
+proc delayed {pulses from delay} {
+    dict for {name phase_pulses} $pulses {
+        if {$name ne "clk"} {
+            dict set pulses $name [lmap pulse $phase_pulses {
+                lassign $pulse rise fall
+                if {$rise >= $from} {
+                    list [expr {$rise + $delay}] [expr {$fall + $delay}]
+                } else {
+                    set pulse
+                }
+            }]
+        }
+    }
+    return $pulses
+}
+
+# COUNT frames with CLK of PERIOD ns at 45 % duty
+proc clocked {count period} {
+    set pulses [frames $count]
+    set end [expr {400 * $count + 20}]
+    dict set pulses clk {}
+    for {set index 0} {20 + $index * $period < $end} {incr index} {
+        set rise [expr {20 + $index * $period}]
+        dict lappend pulses clk [list $rise [expr {$rise + 0.45 * $period}]]
+    }
+    return $pulses
+}
+
 proc measured {pulses {min_phase_ns 50} {from_ns 0}} {
     nantic::phases::measure [waveform $pulses] $::vdd $from_ns $min_phase_ns
 }
@@ -104,7 +140,11 @@ test phases-clean-3 {a clean pattern is covered and meets its phase length} -bod
 test phases-clean-4 {every key is returned} -body {
     lsort [dict keys $clean]
 } -result [lsort [concat $gaps {phi1_ns phi2_ns phi3_ns phi4_ns cover_ok cover_short_ns
-    phase_short_ns duty_pct period_ns frame_ns gap_min_ns}]]
+    phase_short_ns order_ok duty_pct period_ns frame_ns frame_ok frame_error_pct gap_min_ns}]]
+
+test phases-clean-5 {a clean pattern is in order and its frame is two clock periods} -body {
+    list [dict get $clean order_ok] [dict get $clean frame_ok] [format %.3f [dict get $clean frame_error_pct]]
+} -result {1 1 0.000}
 
 # The same pattern read back from a wrdata file
 test phases-file-1 {a clean pattern through read_waveform} -setup {
@@ -191,6 +231,91 @@ test phases-short-3 {a phase exactly at the least length passes, 0.01 ns under f
         rounded [measured [frames 2] $least] {phase_short_ns gap_min_ns}
     }
 } -result {{0.000 6.000} {0.010 -0.010}}
+
+# Order of the quarter phases in their halves
+proc ordered {pulses {min_phase_ns 50}} {
+    set result [measured $pulses $min_phase_ns]
+    list [dict get $result order_ok] [dict get $result cover_ok] [format %.3f [dict get $result gap_min_ns]]
+}
+
+test phases-order-1 {phi2 before phi1 in phi12 fails by the length of phi12} -body {
+    ordered [swapped [frames 2] phi1 phi2]
+} -result {0 1 -170.000}
+
+test phases-order-2 {phi4 before phi3 in phi34 fails by the length of phi34} -body {
+    ordered [swapped [frames 2] phi3 phi4]
+} -result {0 1 -165.000}
+
+test phases-order-3 {phi2 rising with phi1 is out of order} -body {
+    ordered [changed 2 phi2 0 25 185]
+} -result {0 1 -170.000}
+
+test phases-order-4 {a phi12 holding two phi1 and no phi2 fails} -body {
+    set pulses [frames 2]
+    dict set pulses phi2 [lrange [dict get $pulses phi2] 0 0]
+    dict lappend pulses phi1 {505 585}
+    ordered $pulses
+} -result {0 1 -170.000}
+
+test phases-order-5 {a phi34 holding no quarter fails} -body {
+    set pulses [frames 2]
+    foreach name {phi3 phi4} {
+        dict set pulses $name [lrange [dict get $pulses $name] 0 0]
+    }
+    ordered $pulses
+} -result {0 1 -165.000}
+
+test phases-order-6 {a glitch of phi34 holding no quarter fails by at least 1 ns} -body {
+    set pulses [frames 2]
+    dict lappend pulses phi34 {400 400.5}
+    ordered $pulses
+} -result {0 1 -1.000}
+
+test phases-order-7 {two phi12 out of order give the longer, first or last} -body {
+    list [ordered [swapped [changed 2 phi12 1 420 588] phi1 phi2]] \
+        [ordered [swapped [changed 2 phi12 0 20 188] phi1 phi2]]
+} -result {{0 1 -170.000} {0 1 -170.000}}
+
+test phases-order-8 {a phi12 and a phi34 out of order give the longer of the two} -body {
+    set swaps {phi1 1 505 585 phi2 1 425 495 phi3 0 303 380 phi4 0 225 297}
+    list [ordered [changed 2 {*}$swaps]] [ordered [changed 2 {*}$swaps phi34 0 210 385]]
+} -result {{0 1 -170.000} {0 1 -175.000}}
+
+test phases-order-9 {a quarter sticking out of its half or outside it fails the cover only} -body {
+    list [ordered [changed 2 phi1 0 19 95]] [ordered [changed 2 phi2 1 505 592]] \
+        [ordered [changed 2 phi3 1 591 605] 10]
+} -result {{1 0 -1.000} {1 0 -2.000} {1 0 -14.000}}
+
+# Frame of two clock periods
+proc framed {pulses} {
+    set result [measured $pulses]
+    list [dict get $result frame_ok] [dict get $result order_ok] {*}[rounded $result {frame_error_pct gap_min_ns}]
+}
+
+test phases-frame-1 {a frame of one and a half clock periods fails by its error} -body {
+    framed [clocked 2 [expr {400 / 1.5}]]
+} -result {0 1 -25.000 -133.333}
+
+test phases-frame-2 {a frame of one clock period fails by its error} -body {
+    framed [clocked 3 400]
+} -result {0 1 -50.000 -400.000}
+
+test phases-frame-3 {a frame up to 1 % off passes, 0.01 % further fails, long or short} -body {
+    lmap rise {423.96 424 424.04 416.04 416 415.96} {
+        framed [changed 2 phi12 1 $rise 590]
+    }
+} -result {{1 1 0.990 6.000} {1 1 1.000 6.000} {0 1 1.010 -4.040} {1 1 -0.990 6.000} {1 1 -1.000 6.000} {0 1 -1.010 -4.040}}
+
+test phases-frame-4 {a skipped toggle fails the order and the frame it stretches} -body {
+    set pulses [delayed [changed 3 phi12 1 420 590] 600 100]
+    dict set pulses phi12 [lreplace [dict get $pulses phi12] 1 1 {420 700}]
+    dict lappend pulses phi1 {625 695}
+    framed $pulses
+} -result {0 0 12.500 -280.000}
+
+test phases-frame-5 {the larger of an order and a frame fault is taken, either way} -body {
+    list [framed [swapped [clocked 3 400] phi1 phi2]] [framed [swapped [clocked 2 210] phi1 phi2]]
+} -result {{0 0 -50.000 -400.000} {0 0 -4.762 -170.000}}
 
 # Part measured
 test phases-part-1 {pulses before the start or cut by it are not measured} -body {

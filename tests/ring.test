@@ -145,5 +145,150 @@ test ring-file-2 {a missing file, a wrong header, a garbled line and codes out o
         [catch {nantic::ring::read_predictions [write_case empty.tsv $header]}]
 } -result {1 1 1 1 1}
 
+# Convergence of the sizer
+test ring-settled-1 {a base leg that stays and margins in balance just inside 0.1 % settle} -body {
+    list [nantic::ring::unsettled 58 58 0.0999] [nantic::ring::unsettled 58 58 -0.0999]
+} -result {{} {}}
+
+test ring-settled-2 {margins just past 0.1 % out of balance on either side do not settle} -body {
+    list [nantic::ring::unsettled 58 58 0.1001] [nantic::ring::unsettled 58 58 -0.1001]
+} -result {{the margins are 0.1001 % out of balance, against 0.1 %} {the margins are -0.1001 % out of balance, against 0.1 %}}
+
+test ring-settled-3 {a base leg that moves by one unit does not settle, and both reasons are given} -body {
+    list [nantic::ring::unsettled 58 59 0] [nantic::ring::unsettled 59 58 0.5]
+} -result {{the base leg moves from 58 to 59 units} {the base leg moves from 59 to 58 units, and the margins are 0.5 % out of balance, against 0.1 %}}
+
+test ring-settled-4 {a changed tolerance moves the limit} -setup {
+    set ::nantic::ring::balance_tolerance 0.01
+} -body {
+    list [nantic::ring::unsettled 58 58 0.0099] [nantic::ring::unsettled 58 58 0.0101]
+} -cleanup {
+    set ::nantic::ring::balance_tolerance 0.1
+} -result {{} {the margins are 0.0101 % out of balance, against 0.01 %}}
+
+test ring-settled-6 {a load that the centring leaves where it was settles out of balance, a moving base leg still does not} -body {
+    list [nantic::ring::unsettled 58 58 0.5 0] [nantic::ring::unsettled 58 59 0.5 0]
+} -result {{} {the base leg moves from 58 to 59 units}}
+
+test ring-settled-5 {a garbled balance or base leg is an error} -body {
+    list [catch {nantic::ring::unsettled 58 58 nan}] [catch {nantic::ring::unsettled 58 58 ""}] \
+        [catch {nantic::ring::unsettled 58 many 0}] [catch {nantic::ring::unsettled 0 58 0}]
+} -result {1 1 1 1}
+
+# The sizer's rounds on stubs of the ring model: every load width gives the
+# same ends. Code 0 at 4 MHz and code 31 at 5.979 MHz leave margins 0.005 %
+# out of balance beyond the allowances, and the spread of 4.0 / 3.8 asks for
+# 83 base units, against the 103 of the first round.
+proc stub_model {} {
+    rename ::nantic::ring::ends ::real_ends
+    rename ::nantic::ring::centre ::real_centre
+    proc ::nantic::ring::ends {kit design} {
+        return {tt_27 {4.0 6.2} ss_27 {3.8 5.979}}
+    }
+    proc ::nantic::ring::centre {kit design fast slow} {
+        return 8
+    }
+}
+
+proc restore_model {} {
+    rename ::nantic::ring::ends ""
+    rename ::nantic::ring::centre ""
+    rename ::real_ends ::nantic::ring::ends
+    rename ::real_centre ::nantic::ring::centre
+}
+
+test ring-size-1 {the sizer settles in its second round} -setup {
+    stub_model
+} -body {
+    set result [nantic::ring::size sky130 $design]
+    list [dict get $result base_units] [dict get $result reference_units] [dict get $result load_w]
+} -cleanup {
+    restore_model
+} -result {83 277 8.0}
+
+test ring-size-2 {one round is too few, and the error says how far the base leg moves} -setup {
+    stub_model
+    set ::nantic::ring::rounds 1
+} -body {
+    nantic::ring::size sky130 $design
+} -cleanup {
+    set ::nantic::ring::rounds 5
+    restore_model
+} -returnCodes error -result {ring: the sizing has not settled in 1 round: the base leg moves from 103 to 83 units}
+
+# A centring that moves the load by a grid step every round, with the same ends
+proc stub_moving_centre {} {
+    stub_model
+    proc ::nantic::ring::centre {kit design fast slow} {
+        return [expr {[dict get $design load_w] == 8.0 ? 8.01 : 8.0}]
+    }
+}
+
+test ring-size-3 {a tolerance under the balance is never met while the load moves, and the error says by how much} -setup {
+    stub_moving_centre
+    set ::nantic::ring::balance_tolerance 0.001
+} -body {
+    nantic::ring::size sky130 $design
+} -cleanup {
+    set ::nantic::ring::balance_tolerance 0.1
+    restore_model
+} -returnCodes error -result {ring: the sizing has not settled in 5 rounds: the margins are 0.004636 % out of balance, against 0.001 %}
+
+test ring-size-5 {a load that the centring leaves in place settles out of balance} -setup {
+    stub_model
+    set ::nantic::ring::balance_tolerance 0.001
+} -body {
+    dict get [nantic::ring::size sky130 $design] load_w
+} -cleanup {
+    set ::nantic::ring::balance_tolerance 0.1
+    restore_model
+} -result 8.0
+
+test ring-size-4 {no rounds, a garbled round count and a tolerance of 0 are refused before any round} -setup {
+    stub_model
+} -body {
+    set found {}
+    foreach {name value} {rounds 0 rounds five balance_tolerance 0 balance_tolerance -0.1} {
+        set kept [set ::nantic::ring::$name]
+        set ::nantic::ring::$name $value
+        lappend found [catch {nantic::ring::size sky130 $design}]
+        set ::nantic::ring::$name $kept
+    }
+    set found
+} -cleanup {
+    restore_model
+} -result {1 1 1 1}
+
+# Negative margins of the predicted table, with the corners in both orders
+proc table {first second} {
+    return [dict create {*}$first {*}$second]
+}
+
+test ring-shortfall-1 {code 0 and the top code exactly at the target pass} -body {
+    nantic::ring::shortfall {tt_27 {5.12 5.5 5.12} ss_27 {4.0 4.5 6.0}} 5.12
+} -result {}
+
+test ring-shortfall-2 {code 0 just above the target fails, at the worst corner in either order} -body {
+    set a {ff_27 {5.12001 5.5 6.0}}
+    set b {ff_n40 {5.12002 5.5 6.0}}
+    list [nantic::ring::shortfall [table $a $b] 5.12] [nantic::ring::shortfall [table $b $a] 5.12]
+} -result {{code 0 at ff_n40 runs at 5.12002 MHz, a margin of -0.000391 % under 5.12 MHz} {code 0 at ff_n40 runs at 5.12002 MHz, a margin of -0.000391 % under 5.12 MHz}}
+
+test ring-shortfall-3 {the top code just under the target fails, at the worst corner in either order} -body {
+    set a {ss_125 {4.0 4.5 5.11999}}
+    set b {ss_27 {4.0 4.5 5.11998}}
+    list [nantic::ring::shortfall [table $a $b] 5.12] [nantic::ring::shortfall [table $b $a] 5.12]
+} -result {{code 2 at ss_27 runs at 5.11998 MHz, a margin of -0.000391 % over 5.12 MHz} {code 2 at ss_27 runs at 5.11998 MHz, a margin of -0.000391 % over 5.12 MHz}}
+
+test ring-shortfall-4 {both ends short are both told} -body {
+    nantic::ring::shortfall {tt_27 {5.2 5.5 6.0} ss_27 {4.0 4.5 5.0}} 5.12
+} -match glob -result {code 0 at tt_27 runs at 5.2 MHz, *, and code 2 at ss_27 runs at 5 MHz, *}
+
+test ring-shortfall-5 {no corners, one code, a garbled frequency or target are errors} -body {
+    list [catch {nantic::ring::shortfall {} 5.12}] [catch {nantic::ring::shortfall {tt_27 {4.0 oops}} 5.12}] \
+        [catch {nantic::ring::shortfall {tt_27 {4.0}} 5.12}] [catch {nantic::ring::shortfall {tt_27 {4.0 nan 6.0}} 5.12}] \
+        [catch {nantic::ring::shortfall {tt_27 {4.0 0 6.0}} 5.12}] [catch {nantic::ring::shortfall {tt_27 {4.0 6.0}} fast}]
+} -result {1 1 1 1 1 1}
+
 file delete -force $work
 cleanupTests

@@ -64,6 +64,8 @@ if {[catch {
     set freq_rows {}
     set phase_rows {}
     set cal_rows {}
+    set current_rows {}
+    set startup_rows {}
     foreach corner $corners {
         set simulated [swept [file join $run spec freq $corner command.log]]
         set predicted [expr {[dict exists $table $corner] ? [dict get $table $corner] : {}}]
@@ -87,12 +89,33 @@ if {[catch {
 
         set phases [figures [file join $run spec phases $corner command.log] \
             {trim_code f_mhz gap_min_ns cover_ok gap_phi1_phi2_ns gap_phi2_phi3_ns gap_phi1_phi4_ns gap_phi12_phi34_ns
-                phi1_ns phi2_ns phi3_ns phi4_ns duty_pct}]
+                phi1_ns phi2_ns phi3_ns phi4_ns duty_pct phi1_above_ns phi2_above_ns phi3_above_ns phi4_above_ns}]
         set shortest [tcl::mathfunc::min {*}[lmap name {phi1_ns phi2_ns phi3_ns phi4_ns} {dict get $phases $name}]]
-        lappend phase_rows [format "| %s | %d | %.3f | %.2f | %d | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f |" $corner \
+        set shortest_above [tcl::mathfunc::min {*}[lmap name {phi1_above_ns phi2_above_ns phi3_above_ns phi4_above_ns} {dict get $phases $name}]]
+        lappend phase_rows [format "| %s | %d | %.3f | %.2f | %d | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f |" $corner \
             [dict get $phases trim_code] [dict get $phases f_mhz] [dict get $phases gap_min_ns] \
             [dict get $phases cover_ok] [dict get $phases gap_phi1_phi2_ns] [dict get $phases gap_phi2_phi3_ns] \
-            [dict get $phases gap_phi1_phi4_ns] [dict get $phases gap_phi12_phi34_ns] $shortest [dict get $phases duty_pct]]
+            [dict get $phases gap_phi1_phi4_ns] [dict get $phases gap_phi12_phi34_ns] $shortest $shortest_above \
+            [dict get $phases duty_pct]]
+
+        set current [figures [file join $run spec phases $corner command.log] {idd_ua above_code}]
+        lappend current_rows [format "| %s | %d | %.1f |" $corner [dict get $phases trim_code] [dict get $current idd_ua]]
+
+        set startup_log [file join $run spec startup $corner command.log]
+        if {[file isfile $startup_log]} {
+            set names {}
+            foreach code {0 31} {
+                lappend names f_one_mhz_$code f_three_mhz_$code three_err_pct_$code ramp_edges_$code
+            }
+            set startup [figures $startup_log [list {*}$names start_ok]]
+            set cells {}
+            foreach code {0 31} {
+                lappend cells [format "%.3f | %.3f | %+.2f | %d" [dict get $startup f_one_mhz_$code] \
+                    [dict get $startup f_three_mhz_$code] [dict get $startup three_err_pct_$code] \
+                    [dict get $startup ramp_edges_$code]]
+            }
+            lappend startup_rows "| $corner | [join $cells { | }] | [dict get $startup start_ok] |"
+        }
 
         set cal [figures [file join $run spec cal $corner command.log] \
             {freq_err_pct final_code windows held held_us f_mhz}]
@@ -114,10 +137,18 @@ puts "| corner | code 0 (MHz) | code 31 (MHz) | under (%) | over (%) | nearest c
 puts "|---|---|---|---|---|---|---|---|---|---|"
 puts [join $freq_rows \n]
 puts ""
-puts "| corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | duty (%) |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | shortest at the code above (ns) | duty (%) |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
 puts [join $phase_rows \n]
 puts ""
 puts "| corner | held code | nearest code (freq) | f after hold (MHz) | error (%) | freq bench at held code (MHz) | difference (%) | windows | held at (us) |"
 puts "|---|---|---|---|---|---|---|---|---|"
 puts [join $cal_rows \n]
+puts ""
+puts "| corner | code | idd_ua (uA) |"
+puts "|---|---|---|"
+puts [join $current_rows \n]
+puts ""
+puts "| corner | code 0: one edge (MHz) | after 2 us (MHz) | error (%) | ramp edges | code 31: one edge (MHz) | after 2 us (MHz) | error (%) | ramp edges | start_ok |"
+puts "|---|---|---|---|---|---|---|---|---|---|"
+puts [join $startup_rows \n]

@@ -4,6 +4,8 @@
 # FOLDER/clkgen_pred.tsv with the predicted frequency of every code at every
 # corner. The table runs one child process a corner, at most CORES at once.
 # With -corner CORNER the script prints that corner's frequencies instead.
+# A corner whose code 0 runs above the target or whose top code runs under
+# it fails the sizing after the table is printed.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -96,12 +98,21 @@ set target [dict get $design ring_mhz]
 puts [format "clkgen for %s: %d stages, %d base and %d reference units, load %.2f um, spread %.4f, span %.4f" \
     $kit [dict get $design stages] [dict get $result base_units] [dict get $result reference_units] \
     [dict get $result load_w] [dict get $result spread] [dict get $result span]]
+set unchecked [catch {nantic::ring::shortfall $table $target} shortfall]
 dict for {corner frequencies} $table {
     set code [nantic::ring::nearest $frequencies $target]
     set flag ""
-    if {[lindex $frequencies 0] > $target || [lindex $frequencies end] < $target} {
+    if {!$unchecked && [nantic::ring::shortfall [dict create $corner $frequencies] $target] ne ""} {
         set flag "  NEGATIVE MARGIN"
     }
     puts [format "  %-7s code 0 %.4g MHz, code %d %.4g MHz, nearest %d%s" $corner [lindex $frequencies 0] \
         [expr {[llength $frequencies] - 1}] [lindex $frequencies end] $code $flag]
+}
+if {$unchecked} {
+    puts stderr "margin check failed: $shortfall"
+    exit 1
+}
+if {$shortfall ne ""} {
+    puts stderr "negative margin: $shortfall"
+    exit 1
 }

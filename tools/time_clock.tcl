@@ -28,6 +28,7 @@ if {[catch {
             [dict get [::design::clkgen::choices $kit] phase_load_ff]]]
     set control [list "tran ${::nantic::clock::sweep_step_ns}n ${microseconds}u" \
         "set wr_vecnames" "set wr_singlescale" "wrdata clk.data v(CLK)"]
+    file delete [file join $work clk.data]
     set deck [file join $work timing.sp]
     set handle [open $deck w]
     puts -nonewline $handle [nantic::bench::deck "clkgen timing at $corner" $lines $control]

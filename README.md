@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider, four-phase generator and calibration FSM), is built on SKY130 as a schematic: `signoff run signoff/clkgen_sky130.toml` meets every binding row on the schematic at 15 corners and ends in SIGNOFF OPEN, since the layout is not built yet (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider, four-phase generator and calibration FSM), is built on SKY130 as a schematic. `signoff run signoff/clkgen_sky130.toml` meets the frequency, calibration and phase rows on the schematic at 15 corners, and misses the stretch row phase_gap_wide at every corner. Our own start-up row misses at ff_125 and fs_125, where the ring still runs three edges at 2 us, and our own supply current row misses at every corner (83 to 116 uA against 40 uA). These rows and the layout, which is not built yet, stand in signoff/pending, and the run ends in SIGNOFF OPEN (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
@@ -14,7 +14,7 @@ The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff r
 
 Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
 
-The clock generator has targets of its own: `make clock` sizes it and writes build/sky130/clkgen.spice, `make fsm` builds the Verilator model of the calibration FSM (rtl/cal_fsm.v) that the cal bench runs inside ngspice, `make clock-prediction` holds the ring model's predicted frequency within 25 % of ngspice at every table corner, `tclsh tools/clock_table.tcl` prints the frequency and phase tables of a sign-off run, and `tclsh tools/time_clock.tcl sky130 tt_27 128` times a calibration-length transient.
+The clock generator has targets of its own: `make clock` sizes it and writes build/sky130/clkgen.spice, `make fsm` builds the Verilator model of the calibration FSM (rtl/cal_fsm.v) that the cal bench runs inside ngspice, `make clock-prediction` holds the ring model's predicted frequency within 25 % of ngspice at every table corner, `tclsh tools/clock_table.tcl` prints the frequency, phase and calibration tables of a sign-off run, `tclsh tools/bias_check.tcl sky130 tt_27 0` holds the ring model's bias chain to an ngspice operating point, `tclsh tools/phases_at_code.tcl` simulates the phases at a given code for the comparison with the phases bench's code above, and `tclsh tools/time_clock.tcl sky130 tt_27 128` times a long transient.
 
 To size for another specification, give the sizer a limits file and a folder of its own, and emit from the same folder:
 

@@ -6,7 +6,7 @@ The clock generator feeds the modulator's integrators. A current-starved ring os
 
 | port | direction | function |
 |---|---|---|
-| TRIM0 to TRIM4 | input | trim code, binary (TRIM4 is the MSB); a higher code runs faster |
+| TRIM0 to TRIM4 | input | trim code, binary (TRIM4 is the MSB); a higher code runs faster. The count follows bits in designs/clkgen.tcl, and the emitter and every bench take the port list from it |
 | RST | input | high clears the divider and holds every phase low; CLK keeps running |
 | CLK | output | the ring's clock, 5.12 MHz after calibration |
 | PHI12, PHI34 | output | the two halves of the 2.56 MHz frame, non-overlapping |
@@ -16,7 +16,7 @@ The clock generator feeds the modulator's integrators. A current-starved ring os
 
 ## The ring and its trim
 
-The ring has nine stages. Each stage is an inverter (2/0.15 um nMOS, 4/0.15 um pMOS) between a pull-up starver and a pull-down starver (30/2 um and 10/2 um), and each ring node carries an nMOS capacitor to VSS and a pMOS capacitor to VDD of equal size, so that both edges see the same capacitance. We chose nine stages rather than five because the quarters of the frame are cut at both edges of CLK, so the duty cycle of the ring goes straight into the phase lengths. With five stages the slow node edges let the threshold of the CLK buffer move the duty cycle to 47.8 % at fs_27, which left phi1 at 87.4 ns, under the 88 ns phase of the settle bench. Nine stages make the edges nearly twice as steep, and the duty cycle stays between 48.7 and 51.1 % at all 15 corners.
+The ring has nine stages. Each stage is an inverter (2/0.15 um nMOS, 4/0.15 um pMOS) between a pull-up starver and a pull-down starver (30/2 um and 10/2 um), and each ring node carries an nMOS capacitor to VSS and a pMOS capacitor to VDD of equal size, so that both edges see the same capacitance. We chose nine stages rather than five because the quarters of the frame are cut at both edges of CLK, so the duty cycle of the ring goes straight into the phase lengths. With five stages the slow node edges let the threshold of the CLK buffer pull the duty cycle far enough at fs_27 to leave phi1 under the 88 ns phase of the settle bench, in a run made while choosing the stage count that was not kept. Nine stages make the edges nearly twice as steep, and the duty cycle stays between 48.7 and 51.1 % at all 15 corners.
 
 The starvers mirror one trimmed current. A pMOS with its gate at VSS (4/2 um) is the reference, well above threshold so that its current moves little over the corners, and it feeds an nMOS diode. The always-on base leg and the five binary legs mirror that diode into the pMOS diode of the pull-up starvers, and a second mirror feeds the nMOS diode of the pull-down starvers. Each starver has the width of its diode, so the pull-up and pull-down currents are the same trimmed current. Code c adds c units to the base, so the frequency steps are nearly equal in hertz and the largest relative step sits at code 0.
 
@@ -30,7 +30,7 @@ The diode, the base leg and the legs are arrays of one unit device (0.42/2 um, w
 | predicted spread of code 0 over the nine corners | 1.1755 |
 | trim span | 1.533 |
 
-The bias draws about 64 uA at tt_27 and code 0 (39.5 uA in the reference and 12 uA in each of the two mirrors, from the ngspice operating point), and the ring's switching adds to it. No row of the specification limits it, but it is more than the amplifier's 60 uA, and a lower reference current is the first thing to try when the clock gets a power row.
+`tclsh tools/bias_check.tcl sky130 tt_27 0` compares the ring model's bias chain with an ngspice operating point of the emitted netlist. At tt_27 and code 0 the reference carries 39.47 uA and the trimmed current is 11.85 uA in ngspice, against 38.85 and 11.69 uA in the model (-1.6 % and -1.4 %), and at ss_n40 and code 31 the trimmed current is 16.28 uA in the model against 15.73 uA (+3.5 %). With the pull-down mirror the bias takes about 63 uA at tt_27, and the whole clock draws 93.4 uA with the divider running (section "Supply current"), more than the amplifier's 60 uA.
 
 ## Sizing
 
@@ -52,7 +52,7 @@ The prediction check, `make clock-prediction` (tools/ring_prediction.tcl), simul
 | ss_27 | 19 | 5.130 | 5.447 | -5.8 % |
 | ss_125 | 23 | 5.124 | 5.676 | -9.7 % |
 
-The bias currents agree with the ngspice operating point within 2.3 %, and the node slopes within a few percent, so most of the error sits in how soon a stage starts to switch. We tried the internal nodes between starver and inner device as states of their own (their charge helps the next edge), and inner devices of the table's 5 um width; neither made the errors smaller. The 5 fF of wiring make 3 % of it, since the schematic has none. The planted fault tests/faults/ring_stage_count_half.patch counts half the stages in the period; the sizer then sizes the ring for twice the frequency it predicts, and the check fails at all nine corners with errors of +83 to +113 % (the [[fault]] entry of signoff/clkgen_sky130.toml).
+The bias currents agree with the ngspice operating point within 3.5 % (tools/bias_check.tcl, above), so most of the error sits in the ring's edges. The sizer stops with an error when its rounds have not settled, that is when the base leg still moves or the margins are out of balance while the centring still moves the load, and tools/size_clkgen.tcl exits 1 when code 0 of any corner runs above 5.12 MHz or code 31 under it. We tried the internal nodes between starver and inner device as states of their own (their charge helps the next edge), and inner devices of the table's 5 um width; neither made the errors smaller. The planted fault tests/faults/ring_stage_count_half.patch counts half the stages in the period; the sizer then sizes the ring for twice the frequency it predicts, and the check fails at all nine corners with errors of +83 to +113 % (the [[fault]] entry of signoff/clkgen_sky130.toml).
 
 ## Divider and phase generator
 
@@ -81,15 +81,27 @@ Two things of ngspice 45 set the deck. The XSPICE bridges cut the transient's tr
 
 The planted fault tests/faults/cal_fsm_sense_swapped.patch keeps a trial bit when the ring runs faster than the target. Our own row cal_freq_tt holds the 5 % limit at tt_27 alone, so that the fault costs one calibration transient. Under the fault the search runs to code 31, 28.7 % over 5.12 MHz.
 
+## Planted faults
+
+| fault | planted in | must fail | seen |
+|---|---|---|---|
+| ring_stage_count_half | the ring model (nantic/ring.tcl) | `make clock-prediction` | errors of +83 to +113 % at the nine table corners |
+| cal_fsm_sense_swapped | the FSM (rtl/cal_fsm.v) | cal_freq_tt | code 31, +28.7 % at tt_27 |
+| divider_falling_edge | the divider's clock in designs/clkgen.tcl, from ckb | phase_gap_tt | order_ok 0, gap_min_ns -193.35 ns at tt_27 (-190.43 ns in the sign-off run) |
+| phi12_latch_undelayed | the phi12 latch in designs/clkgen.tcl, fed from p34 | phase_gap_tt | gap of phi12 and phi34 0.31 ns at tt_27 |
+
+Our own rows cal_freq_tt and phase_gap_tt hold the binding limits at tt_27 alone, so that each fault costs one run of its bench. The divider and latch faults change no size, so their build emits the netlist again from the sizes already made, instead of running the sizer. The figures in the last column come from `signoff sim` at tt_27 on patched copies of the working tree before the fault entries were written, and the sign-off run below caught all four.
+
 ## Benches
 
 | bench | what it does | figures | CPU a corner |
 |---|---|---|---|
-| freq | the 32 codes in one ngspice run, RST held, each from the ring's initial condition to the second rising edge of CLK | code N: f, f_low_mhz, f_high_mhz, low_margin_pct, high_margin_pct, code_nearest, err_nearest_pct, step_bottom_pct, step_top_pct, step_max_pct, monotonic, and at a table corner code_nearest_pred and f_pred_err_pct | 27.4 s at tt_27, 41.0 s at ff_n40 (budget 60 s) |
+| freq | the 32 codes in one ngspice run, RST held, each from the ring's initial condition to the second rising edge of CLK | code N: f, f_low_mhz, f_high_mhz, low_margin_pct, high_margin_pct, code_nearest, err_nearest_pct, step_bottom_pct, step_top_pct, step_max_pct, monotonic, and at a table corner code_nearest_pred and f_pred_err_pct | 27.4 s at tt_27, 41.0 s at ff_n40 (budget 40 s) |
 | cal | the FSM's search through d_cosim with RST held, then 4 periods after the hold with RST released, 1 ns step | freq_err_pct, final_code, windows, held, held_us, f_mhz, tail_periods | 29.4 s at tt_27, 43.7 s at ff_n40 (budget 60 s, extracted) |
-| phases | successive approximation for the code nearest 5.12 MHz (five trial codes and the nearer of the last two), then 1,150 ns with RST released and a 0.1 ns step, measured from 300 ns on (nantic/phases.tcl) | gap_min_ns and every gap, cover_ok, cover_short_ns, phase_short_ns, phi1_ns to phi4_ns, duty_pct, period_ns, frame_ns, trim_code, f_mhz | 19.6 s at tt_27, 24.9 s at ff_n40 (budget 30 s) |
+| phases | successive approximation for the code nearest 5.12 MHz (five trial codes, then the nearer of the last two and the code above, each over 3 periods after the first), then 1,150 ns with RST released and a 0.1 ns step, measured from 300 ns on (nantic/phases.tcl) | gap_min_ns and every gap, cover_ok, cover_short_ns, phase_short_ns, order_ok, frame_ok, frame_error_pct, phi1_ns to phi4_ns, the same at the code above (phi1_above_ns to phi4_above_ns, phase_short_above_ns), duty_pct, period_ns, frame_ns, idd_ua, trim_code, f_mhz, above_code, above_mhz | 36.5 to 40.2 s at tt_27, 46.1 s at ff_n40 (budget 30 s) |
+| startup | at codes 0 and 31: 1 us from a state forced into one edge, 2.9 us from a state forced into three edges, and a VDD ramp of 1 us with nothing forced, RST held | f_one_mhz_C, f_three_mhz_C (after 2 us), three_err_pct_C, ramp_edges_C, start_ok | 126 s for the four corners, about 31.5 s a corner (budget 20 s) |
 
-The CPU times of freq and phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit COMMIT_CAL. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
+The CPU times of freq and phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit 9e23606. Those of the phases bench after its change and of the start-up bench are the user time of `signoff sim` in this session, when the machine's CPU time varied by a third from run to run: the phases bench before its change took 31.6 to 41.7 s at tt_27 the same way. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. The order and the frame fold in the same way. Every complete phi12 pulse must hold exactly one phi1 followed by exactly one phi2, and every phi34 pulse one phi3 followed by one phi4, else gap_min_ns is minus the length of the worst such half (at least 1 ns), and the frame must be twice the mean CLK period within 1 %, else gap_min_ns is minus the frame's error in ns. The phases are also judged at the code above the bench's own, because the calibration can hold it when its count leaves it one step high. They are computed rather than simulated, as the measured phase less the period's change T (1 - f / f_above), shared between the two halves of CLK by the measured duty cycle (phi1 and phi3 sit in the high half), and a phase under 88 ns there folds into gap_min_ns too. The phases bench's code and the cal bench's held code agree at 13 of 15 corners in the run below. At tt_27 the cal bench holds code 12, which is the phases bench's code above, and at fs_27 it holds code 5, one under the phases bench's, whose phases are longer. The supply current idd_ua is the mean over the whole frames after 300 ns, from one rise of phi12 to the last. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
 
 Cheaper benches, shown before and after:
 
@@ -98,7 +110,7 @@ Cheaper benches, shown before and after:
 
 ## Corners on the schematic
 
-`signoff run signoff/clkgen_sky130.toml` on the working tree that became commit COMMIT_CAL ends in SIGNOFF OPEN. Every binding row is met on the schematic at all 15 corners, and the rows stand in signoff/pending only because there is no layout yet. Both planted faults are caught. The freq and phase tables are the same to the last digit as those of the run at commit f7de7e9. Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
+The calibration table is from `signoff run signoff/clkgen_sky130.toml` on the working tree that became commit 9e23606, and the other tables from the same command on the working tree that became commit ISSUE20. That run caught all four planted faults and ended in SIGNOFF FAIL, because its start-up runs forced into one edge were too short for three rising edges at the slow corners and our two new rows were not in signoff/pending yet. Both are mended, and the start-up table comes from `signoff sim signoff/clkgen_sky130.toml startup --schematic` after the mend. The frequency, calibration and phase rows are met on the schematic at all 15 corners. The freq table is the same to the last digit as that of the run at commit f7de7e9, and the cal table the same as at 9e23606. The phase table differs at tt_27, where the bench's longer trials now pick code 11, and in f (MHz), which is now measured over three periods after the first. Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
 
 | corner | code 0 (MHz) | code 31 (MHz) | under (%) | over (%) | nearest code | predicted nearest | error (%) | largest step (%) | prediction error at nearest (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -120,23 +132,23 @@ Cheaper benches, shown before and after:
 
 "under" is how far 5.12 MHz lies above code 0 and "over" how far code 31 lies above 5.12 MHz; our own rows span_under and span_over ask for 3 % each, and trim_monotonic for a frequency that rises with every code, which it does at every corner. The nearest code misses 5.12 MHz by 0.79 % at most.
 
-| corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | duty (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 12 | 5.162 | 3.41 | 1 | 3.61 | 4.27 | 4.17 | 3.41 | 92.26 | 49.78 |
-| ss_n40 | 18 | 5.123 | 3.53 | 1 | 3.79 | 4.65 | 4.49 | 3.53 | 92.98 | 49.97 |
-| ss_27 | 14 | 5.105 | 3.95 | 1 | 4.20 | 5.07 | 4.90 | 3.95 | 92.21 | 49.57 |
-| ss_125 | 15 | 5.083 | 4.35 | 1 | 4.59 | 5.44 | 5.31 | 4.35 | 91.36 | 49.27 |
-| tt_n40 | 12 | 5.165 | 3.09 | 1 | 3.35 | 4.07 | 3.94 | 3.09 | 93.15 | 50.10 |
-| tt_125 | 15 | 5.149 | 3.66 | 1 | 3.84 | 4.55 | 4.46 | 3.66 | 91.83 | 49.58 |
-| ff_n40 | 8 | 5.121 | 2.77 | 1 | 2.95 | 3.52 | 3.44 | 2.77 | 93.87 | 50.13 |
-| ff_27 | 10 | 5.085 | 3.00 | 1 | 3.13 | 3.74 | 3.66 | 3.00 | 94.05 | 49.94 |
-| ff_125 | 15 | 5.144 | 3.17 | 1 | 3.31 | 3.92 | 3.87 | 3.17 | 92.98 | 49.85 |
-| sf_n40 | 21 | 5.140 | 3.44 | 1 | 3.70 | 4.41 | 4.23 | 3.44 | 91.44 | 51.13 |
-| sf_27 | 19 | 5.130 | 3.72 | 1 | 3.92 | 4.58 | 4.47 | 3.72 | 91.71 | 50.80 |
-| sf_125 | 20 | 5.104 | 3.92 | 1 | 4.11 | 4.80 | 4.70 | 3.92 | 92.81 | 50.52 |
-| fs_n40 | 4 | 5.113 | 2.84 | 1 | 3.06 | 3.81 | 3.64 | 2.84 | 92.00 | 49.12 |
-| fs_27 | 6 | 5.152 | 3.15 | 1 | 3.33 | 4.10 | 3.98 | 3.15 | 90.54 | 48.82 |
-| fs_125 | 10 | 5.125 | 3.43 | 1 | 3.63 | 4.34 | 4.26 | 3.43 | 90.32 | 48.67 |
+| corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | shortest at the code above (ns) | duty (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 11 | 5.080 | 3.41 | 1 | 3.59 | 4.29 | 4.18 | 3.41 | 93.68 | 92.18 | 49.76 |
+| ss_n40 | 18 | 5.122 | 3.53 | 1 | 3.79 | 4.65 | 4.49 | 3.53 | 92.98 | 91.92 | 49.97 |
+| ss_27 | 14 | 5.096 | 3.95 | 1 | 4.20 | 5.07 | 4.90 | 3.95 | 92.21 | 90.81 | 49.57 |
+| ss_125 | 15 | 5.096 | 4.35 | 1 | 4.59 | 5.44 | 5.31 | 4.35 | 91.36 | 90.13 | 49.27 |
+| tt_n40 | 12 | 5.143 | 3.09 | 1 | 3.35 | 4.07 | 3.94 | 3.09 | 93.15 | 91.86 | 50.10 |
+| tt_125 | 15 | 5.137 | 3.66 | 1 | 3.84 | 4.55 | 4.46 | 3.66 | 91.83 | 90.33 | 49.58 |
+| ff_n40 | 8 | 5.138 | 2.77 | 1 | 2.95 | 3.52 | 3.44 | 2.77 | 93.87 | 92.46 | 50.13 |
+| ff_27 | 10 | 5.109 | 3.00 | 1 | 3.13 | 3.74 | 3.66 | 3.00 | 94.05 | 92.48 | 49.94 |
+| ff_125 | 15 | 5.129 | 3.17 | 1 | 3.31 | 3.92 | 3.87 | 3.17 | 92.98 | 91.52 | 49.85 |
+| sf_n40 | 21 | 5.108 | 3.44 | 1 | 3.70 | 4.41 | 4.23 | 3.44 | 91.44 | 90.15 | 51.13 |
+| sf_27 | 19 | 5.145 | 3.72 | 1 | 3.92 | 4.58 | 4.47 | 3.72 | 91.71 | 90.57 | 50.80 |
+| sf_125 | 20 | 5.093 | 3.92 | 1 | 4.11 | 4.80 | 4.70 | 3.92 | 92.81 | 91.39 | 50.52 |
+| fs_n40 | 4 | 5.122 | 2.84 | 1 | 3.06 | 3.81 | 3.64 | 2.84 | 92.00 | 90.47 | 49.12 |
+| fs_27 | 6 | 5.159 | 3.15 | 1 | 3.33 | 4.10 | 3.98 | 3.15 | 90.54 | 88.99 | 48.82 |
+| fs_125 | 10 | 5.131 | 3.43 | 1 | 3.63 | 4.34 | 4.26 | 3.43 | 90.32 | 88.90 | 48.67 |
 
 The calibration holds the nearest code at 14 of the 15 corners. At fs_27 codes 5 and 6 miss 5.12 MHz by -0.83 % and +0.79 %, closer than the count's resolution of 0.25 %, and the FSM holds code 5. The worst error after the hold is -0.83 % there, inside the binding 5 % of cal_freq and the 1 % of the stretch row cal_freq_fine at every corner. The frequency after the hold is measured with RST released and the freq bench's with RST held, so the two simulations of the held code agree within 0.17 %.
 
@@ -158,7 +170,49 @@ The calibration holds the nearest code at 14 of the 15 corners. At fs_27 codes 5
 | fs_27 | 5 | 6 | 5.0774 | -0.83 | 5.0763 | +0.02 | 6 | 9.57 |
 | fs_125 | 10 | 10 | 5.1369 | +0.33 | 5.1284 | +0.17 | 6 | 9.61 |
 
-The binding row phase_gap (at least 1 ns) holds with 2.77 ns at ff_n40. The stretch row phase_gap_wide (5 ns) is missed at every corner: a quarter is 97.66 ns, so wider gaps would take the shortest phase, 90.32 ns at fs_125, toward the 88 ns of the settle bench, and we kept the phase length. The phi2-phi3 and phi4-phi1 gaps exceed phi1-phi2 because the divider and the phi12 latch add their delays there.
+The binding row phase_gap (at least 1 ns) holds with 2.77 ns at ff_n40. The stretch row phase_gap_wide (5 ns) is missed at every corner: a quarter is 97.66 ns, so wider gaps would take the shortest phase, 90.32 ns at fs_125 and 88.90 ns at the code above there, toward the 88 ns of the settle bench, and we kept the phase length. The phi2-phi3 and phi4-phi1 gaps exceed phi1-phi2 because the divider and the phi12 latch add their delays there.
+
+## Start-up
+
+Every other bench starts the ring from an initial state with VDD already up, so the start-up bench makes the two runs that such a state hides, at codes 0 and 31. In the first, VDD ramps from 0 in 1 us with nothing forced, and the ring must give at least two rising edges of CLK in the 0.6 us after the ramp. In the second, VDD is up and the nine ring nodes are forced through switches for the first nanosecond into a state with three travelling edges (the levels 0 1 0 0 1 0 0 1 0, three pairs of equal neighbours), and from 2 us on CLK must run within 1 % of the frequency of a third run forced into one edge. A state with three edges runs at about three times the frequency and does not show in a ramp from a symmetric state, because the one-edge mode grows fastest there. start_ok is 1 only when both runs pass at both codes, and our own row start_ok asks for it at ss_n40, ff_125, sf_n40 and fs_125. tests/startup.test checks the judgement on synthetic waveforms (a ring back to one edge, one that keeps three edges at three times the frequency, 0.98 % and 1.02 % off on either side, a ramp after which the ring gives one edge, a three-edge run that stops).
+
+| corner | code 0: one edge (MHz) | after 2 us (MHz) | error (%) | ramp edges | code 31: one edge (MHz) | after 2 us (MHz) | error (%) | ramp edges | start_ok |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_n40 | 3.968 | 3.967 | -0.01 | 6 | 5.933 | 5.929 | -0.07 | 10 | 1 |
+| ff_125 | 3.988 | 12.017 | +201.30 | 2 | 6.378 | 6.382 | +0.05 | 4 | 0 |
+| sf_n40 | 3.787 | 3.788 | +0.00 | 6 | 5.737 | 5.740 | +0.05 | 8 | 1 |
+| fs_125 | 4.320 | 8.565 | +98.25 | 2 | 6.864 | 6.860 | -0.06 | 4 | 0 |
+
+The ring starts from the ramp at every corner and code, but at code 0 of ff_125 and fs_125 it still runs three edges at 2 us. In a longer run at fs_125 and code 0 (8 us, made by hand on the bench's deck) the three edges merge into one at about 2.3 us. In the ramp run at tt_27 and code 0, made while writing the bench, the ring also started in the three-edge mode and fell back to one edge at about 2.0 us. The row is unmet and stands in signoff/pending. The ring needs mode suppression in the design. A weak inverting path from node k - 3 to node k, which agrees with the one-edge mode and opposes the three-edge one, or seven stages instead of nine, which leaves 2.3 stages between three edges, are the candidates, and each changes the ring's frequency, duty cycle and sizing, so they belong with the redesign for the supply current.
+
+## Supply current
+
+The phases bench takes the clock's current with RST released, the divider running and the six 200 fF phase loads on, as the mean over whole frames at its code. Our own row asks for at most 40 uA at every corner, less than the amplifier's 60 uA.
+
+| corner | code | idd_ua (uA) |
+|---|---|---|
+| tt_27 | 11 | 93.4 |
+| ss_n40 | 18 | 85.6 |
+| ss_27 | 14 | 89.6 |
+| ss_125 | 15 | 99.2 |
+| tt_n40 | 12 | 88.4 |
+| tt_125 | 15 | 105.7 |
+| ff_n40 | 8 | 92.3 |
+| ff_27 | 10 | 99.3 |
+| ff_125 | 15 | 116.3 |
+| sf_n40 | 21 | 83.3 |
+| sf_27 | 19 | 89.3 |
+| sf_125 | 20 | 100.3 |
+| fs_n40 | 4 | 93.4 |
+| fs_27 | 6 | 99.3 |
+| fs_125 | 10 | 111.6 |
+
+The row is missed by a factor of two to three at every corner. At tt_27 and code 12 a run with RST held, made by hand on the phases bench's circuit, drew 87.4 uA against 94.2 uA with RST released, so the divider, the phases and their loads take 6.8 uA. The bias takes about 68 uA of it (the reference and the two mirrors at code 12, scaled from the operating point at code 0 above), and the ring with its clock buffer about 19 uA. The current must come from a reference of a few microamperes, diodes that carry a fraction of the starver current, and load capacitors resized for the lower current. Two attempts were made on copies of the design, with the sizer and the schematic, and neither was taken:
+
+1. A reference of 0.42/2 um (5.7 uA at tt_27), the leg ratio 0.6, and starvers of 6/2 and 2/2 um. The sizer settled at a load of 1.06 um, but the schematic ran 1.6 to 1.7 times faster than the model (tt_27, code 0: 6.33 MHz against 3.86 MHz predicted). The kit's pMOS of 0.42 um carries 40 % more current per width than the tables, which are wide devices (ngspice against the tables at l = 2 um: +40 % at 0.42 um, +15 % at 1 um, +6 % at 2 um, +1.6 % at 4 um), and the model's node capacitance is too large by about 20 fF, which does not matter on 215 fF nodes and does at 60 fF.
+2. A reference of six 4/2 um pMOS in series, each with its body at its source, 7.05 uA in the model against 7.29 uA in ngspice at tt_27 (the model solves the stack device by device), pull-up and pull-down diodes a quarter of the starver width, and the leg ratio 0.3. The sizer settled at 61 base units and a load of 5.51 um, the prediction error grew to -16 to -19 % (inside the 25 % of the check), and the current at code 16 with RST released came to 38.9 uA at tt_27 and 50.6 uA at ff_125 (with RST held at code 12, 42.3 uA at ff_125). The row would still be missed at the hot fast corners.
+
+A third attempt has to lower the starver current further, where the model's capacitance error takes the prediction past its 25 %, so the model's node capacitance must be mended first. Until then the row stands in signoff/pending with these figures.
 
 ## The calibration transient
 
@@ -166,5 +220,7 @@ Before the FSM existed, `tclsh tools/time_clock.tcl sky130 tt_27 128` ran the cl
 
 ## Not done yet
 
+- Mode suppression for start-up and the redesign for the supply current (sections above), with the model's node capacitance mended first.
+- The freq bench still takes each code's frequency from its first period after the ring's initial state, whose scatter is up to 0.52 % against steps of 1.1 to 2.3 %, and trim_monotonic asks only for a rising frequency. Two cheaper ways to measure periods after the first were tried by hand at tt_27 and missed the 40 s a corner: stepping the code on the fly at pauses on CLK's edges (112 s of CPU for 32 codes, since every pause restarts the time step), and a fixed schedule of windows needs about 25 us of transient for one settling and one measured period a code (by estimate, about 37 s at tt_27 and 58 s at ff_n40 from the freq bench's present rate). step_min_pct and the scatter are not printed yet.
 - The layout, its sign-off after extraction and the views.
 - The clock generator on SG13G2, and the crossings study of the clock.
