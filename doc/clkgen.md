@@ -110,7 +110,7 @@ Cheaper benches, shown before and after:
 
 ## Corners on the schematic
 
-The calibration table is from `signoff run signoff/clkgen_sky130.toml` on the working tree that became commit 9e23606, and the other tables from the same command on the working tree that became commit ISSUE20. That run caught all four planted faults and ended in SIGNOFF FAIL, because its start-up runs forced into one edge were too short for three rising edges at the slow corners and our two new rows were not in signoff/pending yet. Both are mended, and the start-up table comes from `signoff sim signoff/clkgen_sky130.toml startup --schematic` after the mend. The frequency, calibration and phase rows are met on the schematic at all 15 corners. The freq table is the same to the last digit as that of the run at commit f7de7e9, and the cal table the same as at 9e23606. The phase table differs at tt_27, where the bench's longer trials now pick code 11, and in f (MHz), which is now measured over three periods after the first. Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
+The calibration table is from `signoff run signoff/clkgen_sky130.toml` on the working tree that became commit 9e23606, and the other tables from the same command on the working tree that became commit e2ad5fa. That run caught all four planted faults and ended in SIGNOFF FAIL, because its start-up runs forced into one edge were too short for three rising edges at the slow corners and our two new rows were not in signoff/pending yet. Both are mended, and the start-up table comes from `signoff sim signoff/clkgen_sky130.toml startup --schematic` after the mend. The frequency, calibration and phase rows are met on the schematic at all 15 corners. The freq table is the same to the last digit as that of the run at commit f7de7e9, and the cal table the same as at 9e23606. The phase table differs at tt_27, where the bench's longer trials now pick code 11, and in f (MHz), which is now measured over three periods after the first. Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
 
 | corner | code 0 (MHz) | code 31 (MHz) | under (%) | over (%) | nearest code | predicted nearest | error (%) | largest step (%) | prediction error at nearest (%) |
 |---|---|---|---|---|---|---|---|---|---|
