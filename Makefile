@@ -95,10 +95,19 @@ prediction: netlist
 clock-prediction: clock
 	tclsh tools/ring_prediction.tcl sky130
 
+# The three sign-offs run side by side, each into a log of its own, which
+# keeps the cores busy while one of them runs its faults one after another
+SIGNOFF_CONFIGS := invamp_sky130 invamp_sg13g2 clkgen_sky130
+
 signoff: all
-	signoff run signoff/invamp_sky130.toml
-	signoff run signoff/invamp_sg13g2.toml
-	signoff run signoff/clkgen_sky130.toml
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do echo "signoff run signoff/$$config.toml"; cat build/signoff_$$config.log; done; \
+	exit $$status
 
 test: unit char-check prediction clock-prediction signoff
 
