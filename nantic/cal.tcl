@@ -225,12 +225,7 @@ proc ::nantic::cal::figures {times clk done vdd choices held} {
     if {$held_at eq ""} {
         error "cal: ngspice says the code is held, but DONE never rises in the waveform"
     }
-    set edges {}
-    foreach interval [nantic::phases::intervals $times $clk $half $held_at] {
-        if {[lindex $interval 2]} {
-            lappend edges [lindex $interval 0]
-        }
-    }
+    set edges [nantic::phases::rise_times $times $clk $half $held_at]
     dict set stopped held_us [expr {$held_at * 1e6}]
     set edges [lrange $edges 1 $periods+1]
     if {[llength $edges] < 2} {

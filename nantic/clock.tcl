@@ -138,12 +138,7 @@ proc ::nantic::clock::frequency {times values vdd} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "clock: the CLK waveform has [llength $times] times and [llength $values] values"
     }
-    set edges {}
-    foreach interval [nantic::phases::intervals $times $values [expr {$vdd / 2.0}] [lindex $times 0]] {
-        if {[lindex $interval 2]} {
-            lappend edges [lindex $interval 0]
-        }
-    }
+    set edges [nantic::phases::rise_times $times $values [expr {$vdd / 2.0}] [lindex $times 0]]
     if {[llength $edges] < $least_edges} {
         error "clock: CLK has [llength $edges] rising edges, $least_edges are needed, so the ring is stopped or too slow"
     }
@@ -221,9 +216,6 @@ proc ::nantic::clock::trial_lines {bits vdd vector {periods 0}} {
 # target, the nearer of it and the next code, and the phases at that code.
 # The frequency rises with the code, which the freq bench checks.
 proc ::nantic::clock::phase_deck {includes vdd load_ff target_mhz} {
-    variable phase_stop_ns
-    variable phase_step_ns
-    variable phase_data
     if {![nantic::bench::number $target_mhz] || $target_mhz <= 0} {
         error "clock: the target must be a positive number of MHz, got '$target_mhz'"
     }
@@ -250,16 +242,40 @@ proc ::nantic::clock::phase_deck {includes vdd load_ff target_mhz} {
         "if above eq chosen" "let f_above = f_chosen" "end" \
         "echo chosen = \$&chosen" "echo chosen_mhz = \$&f_chosen" \
         "echo above = \$&above" "echo above_mhz = \$&f_above" \
-        {*}[vector_bit_lines $bits $vdd chosen] \
-        "tran ${phase_step_ns}n ${phase_stop_ns}n" \
-        "wrdata $phase_data v(CLK) v(PHI12) v(PHI34) v(PHI1) v(PHI2) v(PHI3) v(PHI4) i(vdd)"
+        {*}[vector_bit_lines $bits $vdd chosen] {*}[phase_run_lines]
     return [nantic::bench::deck "clkgen phases at the code nearest $target_mhz MHz" \
         [circuit $includes $vdd 0 $load_ff] $control]
 }
 
+# The phase run at the code already set, writing phase_data
+proc ::nantic::clock::phase_run_lines {} {
+    variable phase_stop_ns
+    variable phase_step_ns
+    variable phase_data
+    return [list "tran ${phase_step_ns}n ${phase_stop_ns}n" \
+        "wrdata $phase_data v(CLK) v(PHI12) v(PHI34) v(PHI1) v(PHI2) v(PHI3) v(PHI4) i(vdd)"]
+}
+
+# Figures of the phase run in PATH, with the supply current over whole frames
+proc ::nantic::clock::phase_figures {path vdd min_phase_ns} {
+    variable phase_from_ns
+    if {![file isfile $path]} {
+        error "clock: ngspice wrote no $path"
+    }
+    set names {time v(clk) v(phi12) v(phi34) v(phi1) v(phi2) v(phi3) v(phi4) i(vdd)}
+    set data [nantic::settle::read_waveform $path $names]
+    set waveform [dict create]
+    foreach name $names key {time clk phi12 phi34 phi1 phi2 phi3 phi4} {
+        dict set waveform $key [dict get $data $name]
+    }
+    set figures [nantic::phases::measure $waveform $vdd $phase_from_ns $min_phase_ns]
+    dict set figures idd_ua [supply_current [dict get $data time] [dict get $data i(vdd)] \
+        [dict get $waveform phi12] $vdd $phase_from_ns]
+    return $figures
+}
+
 # The waveform is deleted before the run, as in sweep
 proc ::nantic::clock::phases {folder name includes vdd load_ff target_mhz min_phase_ns} {
-    variable phase_from_ns
     variable phase_data
     set deck [phase_deck $includes $vdd $load_ff $target_mhz]
     set path [file join $folder $phase_data]
@@ -278,15 +294,7 @@ proc ::nantic::clock::phases {folder name includes vdd load_ff target_mhz min_ph
     set code [expr {int(round([dict get $chosen chosen]))}]
     set above [expr {int(round([dict get $chosen above]))}]
 
-    set names {time v(clk) v(phi12) v(phi34) v(phi1) v(phi2) v(phi3) v(phi4) i(vdd)}
-    set data [nantic::settle::read_waveform $path $names]
-    set waveform [dict create]
-    foreach name $names key {time clk phi12 phi34 phi1 phi2 phi3 phi4} {
-        dict set waveform $key [dict get $data $name]
-    }
-    set figures [nantic::phases::measure $waveform $vdd $phase_from_ns $min_phase_ns]
-    dict set figures idd_ua [supply_current [dict get $data time] [dict get $data i(vdd)] \
-        [dict get $waveform phi12] $vdd $phase_from_ns]
+    set figures [phase_figures $path $vdd $min_phase_ns]
     set figures [above_code $figures [dict get $chosen chosen_mhz] [dict get $chosen above_mhz] $min_phase_ns]
     return [dict merge $figures [dict create trim_code $code f_mhz [dict get $chosen chosen_mhz] \
         above_code $above above_mhz [dict get $chosen above_mhz] trials $trials]]
@@ -300,12 +308,7 @@ proc ::nantic::clock::supply_current {times currents phi12 vdd from_ns} {
         error "clock: the waveform has [llength $times] times, [llength $currents] currents and [llength $phi12] phi12 values"
     }
     set scaled [lmap time $times {expr {$time * 1e9}}]
-    set rises {}
-    foreach interval [nantic::phases::intervals $scaled $phi12 [expr {$vdd / 2.0}] $from_ns] {
-        if {[lindex $interval 2]} {
-            lappend rises [lindex $interval 0]
-        }
-    }
+    set rises [nantic::phases::rise_times $scaled $phi12 [expr {$vdd / 2.0}] $from_ns]
     if {[llength $rises] < 2} {
         error "clock: phi12 rises [llength $rises] times after $from_ns ns, so there is no whole frame for the current"
     }

@@ -139,6 +139,11 @@ proc ::nantic::phases::rises {intervals} {
     return $result
 }
 
+# Times of the rising crossings at THRESHOLD from FROM on
+proc ::nantic::phases::rise_times {times values threshold from} {
+    return [lmap interval [rises [intervals $times $values $threshold $from]] {lindex $interval 0}]
+}
+
 # Least separation over all pairs of pulses, negative where they overlap
 proc ::nantic::phases::gap {first second} {
     set least Inf

@@ -112,14 +112,8 @@ proc ::nantic::startup::deck {includes vdd stages codes load_ff} {
 
 # Rising edges of CLK in ns after FROM_NS
 proc ::nantic::startup::rises {times values vdd from_ns} {
-    set edges {}
     set scaled [lmap time $times {expr {$time * 1e9}}]
-    foreach interval [nantic::phases::intervals $scaled $values [expr {$vdd / 2.0}] $from_ns] {
-        if {[lindex $interval 2]} {
-            lappend edges [lindex $interval 0]
-        }
-    }
-    return $edges
+    return [nantic::phases::rise_times $scaled $values [expr {$vdd / 2.0}] $from_ns]
 }
 
 # Figures of one code from its three waveforms, each {times values}. The

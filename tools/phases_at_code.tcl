@@ -25,20 +25,9 @@ if {[catch {
     file delete $data
     set vdd [dict get [nantic::kit::get $kit] vdd]
     set lines [nantic::clock::circuit [list $header $netlist] $vdd $code [dict get $choices phase_load_ff]]
-    set control [list "set wr_vecnames" "set wr_singlescale" \
-        "tran ${::nantic::clock::phase_step_ns}n ${::nantic::clock::phase_stop_ns}n" \
-        "wrdata $::nantic::clock::phase_data v(CLK) v(PHI12) v(PHI34) v(PHI1) v(PHI2) v(PHI3) v(PHI4)"]
+    set control [list "set wr_vecnames" "set wr_singlescale" {*}[nantic::clock::phase_run_lines]]
     nantic::bench::run $work phases [nantic::bench::deck "clkgen phases at code $code" $lines $control]
-    if {![file isfile $data]} {
-        error "ngspice wrote no $data"
-    }
-    set names {time v(clk) v(phi12) v(phi34) v(phi1) v(phi2) v(phi3) v(phi4)}
-    set read [nantic::settle::read_waveform $data $names]
-    set waveform [dict create]
-    foreach name $names key {time clk phi12 phi34 phi1 phi2 phi3 phi4} {
-        dict set waveform $key [dict get $read $name]
-    }
-    set figures [nantic::phases::measure $waveform $vdd $::nantic::clock::phase_from_ns $::nantic::settle::nominal_ns]
+    set figures [nantic::clock::phase_figures $data $vdd $::nantic::settle::nominal_ns]
     foreach name {phi1_ns phi2_ns phi3_ns phi4_ns duty_pct period_ns gap_min_ns} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
