@@ -101,7 +101,7 @@ Our own rows cal_freq_tt and phase_gap_tt hold the binding limits at tt_27 alone
 | phases | successive approximation for the code nearest 5.12 MHz (five trial codes, then the nearer of the last two and the code above, each over 3 periods after the first), then 1,150 ns with RST released and a 0.1 ns step, measured from 300 ns on (nantic/phases.tcl) | gap_min_ns and every gap, cover_ok, cover_short_ns, phase_short_ns, order_ok, frame_ok, frame_error_pct, phi1_ns to phi4_ns, the same at the code above (phi1_above_ns to phi4_above_ns, phase_short_above_ns), duty_pct, period_ns, frame_ns, idd_ua, trim_code, f_mhz, above_code, above_mhz | 36.5 to 40.2 s at tt_27, 46.1 s at ff_n40 (budget 30 s) |
 | startup | at codes 0 and 31: 1 us from a state forced into one edge, 2.9 us from a state forced into three edges, and a VDD ramp of 1 us with nothing forced, RST held | f_one_mhz_C, f_three_mhz_C (after 2 us), three_err_pct_C, ramp_edges_C, start_ok | 126 s for the four corners, about 31.5 s a corner (budget 20 s) |
 
-The CPU times of freq and phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit 9e23606. Those of the phases bench after its change and of the start-up bench are the user time of `signoff sim` in this session, when the machine's CPU time varied by a third from run to run: the phases bench before its change took 31.6 to 41.7 s at tt_27 the same way. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. The order and the frame fold in the same way. Every complete phi12 pulse must hold exactly one phi1 followed by exactly one phi2, and every phi34 pulse one phi3 followed by one phi4, else gap_min_ns is minus the length of the worst such half (at least 1 ns), and the frame must be twice the mean CLK period within 1 %, else gap_min_ns is minus the frame's error in ns. The phases are also judged at the code above the bench's own, because the calibration can hold it when its count leaves it one step high. They are computed rather than simulated, as the measured phase less the period's change T (1 - f / f_above), shared between the two halves of CLK by the measured duty cycle (phi1 and phi3 sit in the high half), and a phase under 88 ns there folds into gap_min_ns too. The phases bench's code and the cal bench's held code agree at 13 of 15 corners in the run below. At tt_27 the cal bench holds code 12, which is the phases bench's code above, and at fs_27 it holds code 5, one under the phases bench's, whose phases are longer. The supply current idd_ua is the mean over the whole frames after 300 ns, from one rise of phi12 to the last. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
+The CPU times of freq and phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit 9e23606. Those of the phases bench after its change and of the start-up bench are the user time of `signoff sim` on the working tree that became e2ad5fa, when the machine's CPU time varied by a third from run to run: the phases bench before its change took 31.6 to 41.7 s at tt_27 the same way. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. The order and the frame fold in the same way. Every complete phi12 pulse must hold exactly one phi1 followed by exactly one phi2, and every phi34 pulse one phi3 followed by one phi4, else gap_min_ns is minus the length of the worst such half (at least 1 ns), and the frame must be twice the mean CLK period within 1 %, else gap_min_ns is minus the frame's error in ns. The phases are also judged at the code above the bench's own, because the calibration can hold it when its count leaves it one step high. They are computed rather than simulated, as the measured phase less the period's change T (1 - f / f_above), shared between the two halves of CLK by the measured duty cycle (phi1 and phi3 sit in the high half), and a phase under 88 ns there folds into gap_min_ns too. The phases bench's code and the cal bench's held code agree at 13 of 15 corners in the run below. At tt_27 the cal bench holds code 12, which is the phases bench's code above, and at fs_27 it holds code 5, one under the phases bench's, whose phases are longer. The supply current idd_ua is the mean over the whole frames after 300 ns, from one rise of phi12 to the last. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
 
 Cheaper benches, shown before and after:
 
@@ -183,7 +183,7 @@ Every other bench starts the ring from an initial state with VDD already up, so 
 | sf_n40 | 3.787 | 3.788 | +0.00 | 6 | 5.737 | 5.740 | +0.05 | 8 | 1 |
 | fs_125 | 4.320 | 8.565 | +98.25 | 2 | 6.864 | 6.860 | -0.06 | 4 | 0 |
 
-The ring starts from the ramp at every corner and code, but at code 0 of ff_125 and fs_125 it still runs three edges at 2 us. In a longer run at fs_125 and code 0 (8 us, made by hand on the bench's deck) the three edges merge into one at about 2.3 us. In the ramp run at tt_27 and code 0, made while writing the bench, the ring also started in the three-edge mode and fell back to one edge at about 2.0 us. The row is unmet and stands in signoff/pending. The ring needs mode suppression in the design. A weak inverting path from node k - 3 to node k, which agrees with the one-edge mode and opposes the three-edge one, or seven stages instead of nine, which leaves 2.3 stages between three edges, are the candidates, and each changes the ring's frequency, duty cycle and sizing, so they belong with the redesign for the supply current.
+The ring starts from the ramp at every corner and code, but at code 0 of ff_125 and fs_125 it still runs three edges at 2 us. In a longer run at fs_125 and code 0 (8 us, the bench's deck with a later stop, run outside the repository) the three edges merge into one at about 2.3 us. In a ramp run at tt_27 and code 0 from an earlier draft of the bench deck, the ring also started in the three-edge mode and fell back to one edge at about 2.0 us. The row is unmet and stands in signoff/pending. The ring needs mode suppression in the design. A weak inverting path from node k - 3 to node k, which agrees with the one-edge mode and opposes the three-edge one, or seven stages instead of nine, which leaves 2.3 stages between three edges, are the candidates, and each changes the ring's frequency, duty cycle and sizing, so they belong with the redesign for the supply current.
 
 ## Supply current
 
@@ -207,7 +207,7 @@ The phases bench takes the clock's current with RST released, the divider runnin
 | fs_27 | 6 | 99.3 |
 | fs_125 | 10 | 111.6 |
 
-The row is missed by a factor of two to three at every corner. At tt_27 and code 12 a run with RST held, made by hand on the phases bench's circuit, drew 87.4 uA against 94.2 uA with RST released, so the divider, the phases and their loads take 6.8 uA. The bias takes about 68 uA of it (the reference and the two mirrors at code 12, scaled from the operating point at code 0 above), and the ring with its clock buffer about 19 uA. The current must come from a reference of a few microamperes, diodes that carry a fraction of the starver current, and load capacitors resized for the lower current. Two attempts were made on copies of the design, with the sizer and the schematic, and neither was taken:
+The row is missed by a factor of two to three at every corner. At tt_27 and code 12 a scratch run of the phases bench's circuit with RST held, outside the repository, drew 87.4 uA against 94.2 uA with RST released, so the divider, the phases and their loads take 6.8 uA. The bias takes about 68 uA of it (the reference and the two mirrors at code 12, scaled from the operating point at code 0 above), and the ring with its clock buffer about 19 uA. The current must come from a reference of a few microamperes, diodes that carry a fraction of the starver current, and load capacitors resized for the lower current. Two attempts were made on copies of the design, with the sizer and the schematic, and neither was taken:
 
 1. A reference of 0.42/2 um (5.7 uA at tt_27), the leg ratio 0.6, and starvers of 6/2 and 2/2 um. The sizer settled at a load of 1.06 um, but the schematic ran 1.6 to 1.7 times faster than the model (tt_27, code 0: 6.33 MHz against 3.86 MHz predicted). The kit's pMOS of 0.42 um carries 40 % more current per width than the tables, which are wide devices (ngspice against the tables at l = 2 um: +40 % at 0.42 um, +15 % at 1 um, +6 % at 2 um, +1.6 % at 4 um), and the model's node capacitance is too large by about 20 fF, which does not matter on 215 fF nodes and does at 60 fF.
 2. A reference of six 4/2 um pMOS in series, each with its body at its source, 7.05 uA in the model against 7.29 uA in ngspice at tt_27 (the model solves the stack device by device), pull-up and pull-down diodes a quarter of the starver width, and the leg ratio 0.3. The sizer settled at 61 base units and a load of 5.51 um, the prediction error grew to -16 to -19 % (inside the 25 % of the check), and the current at code 16 with RST released came to 38.9 uA at tt_27 and 50.6 uA at ff_125 (with RST held at code 12, 42.3 uA at ff_125). The row would still be missed at the hot fast corners.
@@ -221,6 +221,6 @@ Before the FSM existed, `tclsh tools/time_clock.tcl sky130 tt_27 128` ran the cl
 ## Not done yet
 
 - Mode suppression for start-up and the redesign for the supply current (sections above), with the model's node capacitance mended first.
-- The freq bench still takes each code's frequency from its first period after the ring's initial state, whose scatter is up to 0.52 % against steps of 1.1 to 2.3 %, and trim_monotonic asks only for a rising frequency. Two cheaper ways to measure periods after the first were tried by hand at tt_27 and missed the 40 s a corner: stepping the code on the fly at pauses on CLK's edges (112 s of CPU for 32 codes, since every pause restarts the time step), and a fixed schedule of windows needs about 25 us of transient for one settling and one measured period a code (by estimate, about 37 s at tt_27 and 58 s at ff_n40 from the freq bench's present rate). step_min_pct and the scatter are not printed yet.
+- The freq bench still takes each code's frequency from its first period after the ring's initial state, whose scatter is up to 0.52 % against steps of 1.1 to 2.3 %, and trim_monotonic asks only for a rising frequency. Two cheaper ways to measure periods after the first were tried in scratch decks at tt_27 and missed the 40 s a corner: stepping the code on the fly at pauses on CLK's edges (112 s of CPU for 32 codes, since every pause restarts the time step), and a fixed schedule of windows needs about 25 us of transient for one settling and one measured period a code (by estimate, about 37 s at tt_27 and 58 s at ff_n40 from the freq bench's present rate). step_min_pct and the scatter are not printed yet.
 - The layout, its sign-off after extraction and the views.
 - The clock generator on SG13G2, and the crossings study of the clock.
