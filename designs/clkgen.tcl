@@ -2,7 +2,7 @@
 # four-phase generator, one design source for every kit
 #
 # The ring's pull-up and pull-down starvers mirror one trimmed current. A pMOS
-# with its gate at VSS sets the reference into an nMOS diode; the always-on
+# stack with its gates at VSS sets the reference into an nMOS diode; the always-on
 # base leg and five binary legs mirror it into the pMOS diode of the pull-up
 # starvers, and a second mirror feeds the nMOS diode of the pull-down
 # starvers. tools/size_clkgen.tcl sizes the base leg and the load capacitors
@@ -45,34 +45,46 @@ set ::design::clkgen::calibration {
 
 # Widths and lengths in um, wiring in fF a ring node. Nine stages rather
 # than five make the ring's edges steeper, which halves the duty-cycle error
-# that the CLK buffer's threshold adds at the skewed corners. reference is
-# the pMOS with its gate at VSS. Its diode,
-# the base leg and the binary legs are arrays of one unit device, so that
-# their ratios hold at every corner whatever the kit does to narrow devices;
-# the sizer sets the base count from the spread, and the diode count is the
-# base count over base_ratio. Each bit has one switch, its width scaled with
-# the bit. Every starver has the width of its diode, so the pull-up and
-# pull-down currents are the trimmed current. The load capacitors are an
-# nMOS to VSS and a pMOS to VDD of equal size on every ring node; the sizer
-# finds their width inside load range. delay is the inverter of the
-# non-overlap chains (chain inverters each), and driver the last inverter of
-# every output.
+# that the CLK buffer's threshold adds at the skewed corners.
 #
-# allowance widens the span beyond the nine table corners on each side. The
-# tables hold no sf or fs, and in the schematic sweep fs_n40 runs code 0 at
-# 6.5 % above ff_n40 and sf_n40 runs code 31 at 3.5 % under ss_n40; the
-# model also predicts 4 to 10 % slow against the schematic, which has no
-# wiring, so the fast side carries that too.
+# The clock must draw less than 40 uA, so the bias runs at a few uA.
+# reference is a stack of count pMOS with their gates at VSS, each with its
+# body at its source, about 3 uA at tt_27; a single device long enough for
+# that would be off the tables. Its diode, the base leg and the binary legs
+# are arrays of one unit device, so that their ratios hold at every corner
+# whatever the kit does to narrow devices. The sizer sets the base count from
+# the spread, and the diode count is the base count over base_ratio. Each bit
+# has one switch, its width scaled with the bit. The starver diodes are
+# diode_ratio times narrower than the starvers, so they carry a third of the
+# ring's current. Smaller starvers and diodes would start the bias faster
+# after a supply ramp, whose gates the legs charge with about 1 uA.
+#
+# feed is a small starved inverter into every node from the node span stages
+# back. It agrees with the one-edge mode and opposes the mode with three
+# travelling edges, which otherwise kept running at ff_125 and fs_125. sense
+# is the first inverter of the CLK buffer: the ring's nodes spend about 48 %
+# of the period high at every corner, and a low threshold gives that back.
+#
+# The load capacitors are an nMOS to VSS and a pMOS to VDD of equal size on
+# every ring node, and the sizer finds their width inside load range. delay
+# is the inverter of the non-overlap chains (chain inverters each), and
+# driver the last inverter of every output.
+#
+# allowance widens the span beyond the nine table corners on each side,
+# because the tables hold no sf or fs and the model runs slow against the
+# schematic, which has no wiring.
 dict set ::design::clkgen::kits sky130 {
     stages      9
     inner       {wn 2 wp 4 l 0.15}
-    reference   {w 4 l 2}
+    reference   {w 2 l 2 count 6}
     trim        {unit_w 0.42 unit_l 2 base_ratio 0.3 switch_w 0.42 switch_l 0.15}
-    starve      {wn 10 wp 30 l 2}
+    starve      {wn 3 wp 6 l 2 diode_ratio 3}
+    feed        {span 3 wn 0.42 wp 0.84 starve_wn 0.5 starve_wp 1}
     load        {l 2 range {0.5 40}}
     wiring_ff   5
     allowance   {fast 1.14 slow 1.04}
     logic       {wn 0.42 wp 0.84 l 0.15}
+    sense       {wn 0.84 wp 0.42 l 0.15}
     delay       {wn 0.42 wp 0.42 l 2 chain 2}
     driver      {wn 1.68 wp 3.36 l 0.15}
     phase_load_ff 200
@@ -126,7 +138,7 @@ proc ::design::clkgen::sizes {kit folder} {
 # quarter cannot start before that output has risen. RST clears the divider
 # and holds every phase low while CLK runs on.
 set ::design::clkgen::gates {
-    {inv   logic  ringb  {ring}}
+    {inv   sense  ringb  {ring}}
     {inv   logic  ck     {ringb}}
     {inv   logic  ckb    {ck}}
     {inv   driver CLK    {ckb}}

@@ -47,7 +47,14 @@ proc ::nantic::clkgen::ring_lines {kit sizes} {
     lappend lines "* reference and trim legs"
     set unit_w [dict get $trim unit_w]
     set unit_l [dict get $trim unit_l]
-    lappend lines [nantic::kit::device_line $kit p xref nref VSS VDD VDD [dict get $reference w] [dict get $reference l]]
+    set count [dict get $reference count]
+    set source VDD
+    for {set device 0} {$device < $count} {incr device} {
+        set drain [expr {$device == $count - 1 ? "nref" : "ref$device"}]
+        lappend lines [nantic::kit::device_line $kit p xref$device $drain VSS $source $source \
+            [dict get $reference w] [dict get $reference l]]
+        set source $drain
+    }
     lappend lines [nantic::kit::device_line $kit n xrefd nref nref VSS VSS $unit_w $unit_l 1 [dict get $sizes reference_units]]
     lappend lines [nantic::kit::device_line $kit n xbase pbias nref VSS VSS $unit_w $unit_l 1 [dict get $sizes base_units]]
     for {set bit 0} {$bit < [dict get $sizes bits]} {incr bit} {
@@ -57,9 +64,12 @@ proc ::nantic::clkgen::ring_lines {kit sizes} {
     }
 
     lappend lines "* starver diodes"
-    lappend lines [nantic::kit::device_line $kit p xpd pbias pbias VDD VDD [dict get $starve wp] [dict get $starve l]]
-    lappend lines [nantic::kit::device_line $kit p xpm nbias pbias VDD VDD [dict get $starve wp] [dict get $starve l]]
-    lappend lines [nantic::kit::device_line $kit n xnd nbias nbias VSS VSS [dict get $starve wn] [dict get $starve l]]
+    set ratio [dict get $starve diode_ratio]
+    set diode_p [expr {[dict get $starve wp] / double($ratio)}]
+    set diode_n [expr {[dict get $starve wn] / double($ratio)}]
+    lappend lines [nantic::kit::device_line $kit p xpd pbias pbias VDD VDD $diode_p [dict get $starve l]]
+    lappend lines [nantic::kit::device_line $kit p xpm nbias pbias VDD VDD $diode_p [dict get $starve l]]
+    lappend lines [nantic::kit::device_line $kit n xnd nbias nbias VSS VSS $diode_n [dict get $starve l]]
 
     lappend lines "* ring stages"
     for {set k 0} {$k < $stages} {incr k} {
@@ -72,6 +82,24 @@ proc ::nantic::clkgen::ring_lines {kit sizes} {
                 sn$k n s${k}n nbias VSS VSS [dict get $starve wn] [dict get $starve l] \
                 cn$k n VSS $out VSS VSS [dict get $sizes load_w] [dict get $load l] \
                 cp$k p VDD $out VDD VDD [dict get $sizes load_w] [dict get $load l]] {
+            lappend lines [nantic::kit::device_line $kit $type x$name $d $g $s $b $w $l]
+        }
+    }
+
+    lappend lines "* feed inverters, each from the node span stages back"
+    set feed [dict get $sizes feed]
+    set span [dict get $feed span]
+    if {$span < 3 || $span % 2 == 0 || $span >= $stages} {
+        error "clkgen on $kit: the feed needs an odd span from 3 to under the stage count, got $span"
+    }
+    for {set k 0} {$k < $stages} {incr k} {
+        set in [node $stages [expr {$k + $stages - $span}]]
+        set out [node $stages $k]
+        foreach {name type d g s b w l} [list \
+                fsp$k p f${k}p pbias VDD VDD [dict get $feed starve_wp] [dict get $starve l] \
+                fip$k p $out $in f${k}p VDD [dict get $feed wp] [dict get $inner l] \
+                fin$k n $out $in f${k}n VSS [dict get $feed wn] [dict get $inner l] \
+                fsn$k n f${k}n nbias VSS VSS [dict get $feed starve_wn] [dict get $starve l]] {
             lappend lines [nantic::kit::device_line $kit $type x$name $d $g $s $b $w $l]
         }
     }

@@ -18,6 +18,9 @@ namespace eval ::nantic::ring {
     variable step_limit 20000
     variable inner_grids
     array set inner_grids {}
+    variable search_steps 30
+    variable references
+    array set references {}
 }
 
 proc ::nantic::ring::look {kit type corner column l vgs vds} {
@@ -35,28 +38,97 @@ proc ::nantic::ring::vdd {kit} {
 }
 
 # Excess currents of the three diode nodes, each falling with its voltage
-proc ::nantic::ring::reference_excess {kit corner design v} {
-    set vdd [vdd $kit]
-    set reference [dict get $design reference]
+# Drop across the reference stack carrying CURRENT: each pMOS has its gate
+# at VSS and its body at its source, so it sees the voltage left above it.
+# A device that cannot carry the current at all gives an infinite drop.
+proc ::nantic::ring::stack_drop {kit corner reference vdd current} {
+    variable search_steps
+    set w [dict get $reference w]
+    set l [dict get $reference l]
+    set source $vdd
+    set drop 0.0
+    for {set device 0} {$device < [dict get $reference count]} {incr device} {
+        if {[current $kit p $corner $w $l $source $source] < $current} {
+            return Inf
+        }
+        set low 0.0
+        set high $source
+        for {set step 0} {$step < $search_steps} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[current $kit p $corner $w $l $source $middle] < $current} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set vsd [expr {($low + $high) / 2.0}]
+        set drop [expr {$drop + $vsd}]
+        set source [expr {$source - $vsd}]
+    }
+    return $drop
+}
+
+# Voltage of the reference diode at CURRENT
+proc ::nantic::ring::diode_voltage {kit corner design current} {
+    variable search_steps
     set trim [dict get $design trim]
     set diode [expr {[dict get $design reference_units] * [dict get $trim unit_w]}]
-    return [expr {[current $kit p $corner [dict get $reference w] [dict get $reference l] $vdd [expr {$vdd - $v}]]
-        - [current $kit n $corner $diode [dict get $trim unit_l] $v $v]}]
+    set low 0.0
+    set high [vdd $kit]
+    for {set step 0} {$step < $search_steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[current $kit n $corner $diode [dict get $trim unit_l] $middle $middle] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Current of the reference stack into its diode, where the stack's drop and
+# the diode's voltage share VDD; the code does not enter, so each corner
+# and reference is solved once
+proc ::nantic::ring::reference {kit corner design} {
+    variable references
+    variable search_steps
+    set reference [dict get $design reference]
+    set key [list $kit $corner $reference [dict get $design reference_units] [dict get $design trim]]
+    if {[info exists references($key)]} {
+        return $references($key)
+    }
+    set vdd [vdd $kit]
+    set low 0.0
+    set high [current $kit p $corner [dict get $reference w] [dict get $reference l] $vdd $vdd]
+    for {set step 0} {$step < $search_steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set left [expr {$vdd - [stack_drop $kit $corner $reference $vdd $middle]}]
+        if {$left > [diode_voltage $kit $corner $design $middle]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set i_ref [expr {($low + $high) / 2.0}]
+    set references($key) [dict create vref [diode_voltage $kit $corner $design $i_ref] i_ref $i_ref]
+    return $references($key)
 }
 
 proc ::nantic::ring::legs_excess {kit corner design width vref v} {
     set vdd [vdd $kit]
     set l [dict get $design trim unit_l]
     set starve [dict get $design starve]
+    set diode [expr {[dict get $starve wp] / double([dict get $starve diode_ratio])}]
     return [expr {[current $kit n $corner $width $l $vref [expr {$vdd - $v}]]
-        - [current $kit p $corner [dict get $starve wp] [dict get $starve l] $v $v]}]
+        - [current $kit p $corner $diode [dict get $starve l] $v $v]}]
 }
 
 proc ::nantic::ring::mirror_excess {kit corner design vp v} {
     set vdd [vdd $kit]
     set starve [dict get $design starve]
-    return [expr {[current $kit p $corner [dict get $starve wp] [dict get $starve l] $vp [expr {$vdd - $v}]]
-        - [current $kit n $corner [dict get $starve wn] [dict get $starve l] $v $v]}]
+    set ratio [dict get $starve diode_ratio]
+    return [expr {[current $kit p $corner [expr {[dict get $starve wp] / double($ratio)}] [dict get $starve l] $vp [expr {$vdd - $v}]]
+        - [current $kit n $corner [expr {[dict get $starve wn] / double($ratio)}] [dict get $starve l] $v $v]}]
 }
 
 # Trim width of a code: the units of the base leg and of the legs of the set bits
@@ -73,14 +145,13 @@ proc ::nantic::ring::bias {kit corner design code} {
     set vdd [vdd $kit]
     set low 0.05
     set high [expr {$vdd - 0.05}]
-    set vref [nantic::sizer::bisect [list ::nantic::ring::reference_excess $kit $corner $design] $low $high "the reference diode at $corner"]
+    set reference [reference $kit $corner $design]
+    set vref [dict get $reference vref]
     set width [leg_width $design $code]
     set vp [nantic::sizer::bisect [list ::nantic::ring::legs_excess $kit $corner $design $width $vref] $low $high "the pull-up diode at $corner"]
     set vn [nantic::sizer::bisect [list ::nantic::ring::mirror_excess $kit $corner $design $vp] $low $high "the pull-down diode at $corner"]
-    set trim [dict get $design trim]
-    set diode [expr {[dict get $design reference_units] * [dict get $trim unit_w]}]
     return [dict create vref $vref vp $vp vn $vn \
-        i_ref [current $kit n $corner $diode [dict get $trim unit_l] $vref $vref] \
+        i_ref [dict get $reference i_ref] \
         i_trim [current $kit p $corner [dict get $design starve wp] [dict get $design starve l] $vp $vp]]
 }
 
@@ -109,7 +180,26 @@ proc ::nantic::ring::node_capacitance {kit corner design v rising} {
         set c [expr {$c + $wn * 1e-6 * [look $kit n $corner cdd_w $l $vdd $v]
             + $wp * 1e-6 * [look $kit p $corner cdd_w $l 0 [expr {$vdd - $v}]]}]
     }
+    if {[dict exists $design feed]} {
+        set c [expr {$c + [feed_capacitance $kit $corner $design $v $rising]}]
+    }
     return [expr {$c + [dict get $design wiring_ff] * 1e-15}]
+}
+
+# The feed inverter that this node drives, three stages on, and the one that
+# drives this node. Its gates see the same bias as those of the next stage.
+proc ::nantic::ring::feed_capacitance {kit corner design v rising} {
+    set vdd [vdd $kit]
+    set feed [dict get $design feed]
+    set l [dict get $design inner l]
+    set wn [dict get $feed wn]
+    set wp [dict get $feed wp]
+    if {$rising} {
+        return [expr {$wn * 1e-6 * ([look $kit n $corner cgg_w $l $v $vdd] + [look $kit n $corner cdd_w $l 0 $v])
+            + $wp * 1e-6 * ([look $kit p $corner cgg_w $l [expr {$vdd - $v}] 0] + [look $kit p $corner cdd_w $l $vdd [expr {$vdd - $v}]])}]
+    }
+    return [expr {$wn * 1e-6 * ([look $kit n $corner cgg_w $l $v 0] + [look $kit n $corner cdd_w $l $vdd $v])
+        + $wp * 1e-6 * ([look $kit p $corner cgg_w $l [expr {$vdd - $v}] $vdd] + [look $kit p $corner cdd_w $l 0 [expr {$vdd - $v}]])}]
 }
 
 # Device currents on the voltage grid of the ring model
@@ -123,9 +213,14 @@ proc ::nantic::ring::grid_points {kit} {
 }
 
 proc ::nantic::ring::inner_grid {kit corner design} {
+    set inner [dict get $design inner]
+    return [inverter_grid $kit $corner [dict get $inner wn] [dict get $inner wp] [dict get $inner l]]
+}
+
+proc ::nantic::ring::inverter_grid {kit corner wn wp l} {
     variable inner_grids
     variable volt_step
-    set inner [dict get $design inner]
+    set inner [dict create wn $wn wp $wp l $l]
     set key [list $kit $corner $inner]
     if {[info exists inner_grids($key)]} {
         return $inner_grids($key)
@@ -168,6 +263,13 @@ proc ::nantic::ring::code_grid {kit corner design bias} {
             dict lappend grid starve_n [current $kit n $corner [dict get $starve wn] $l [dict get $bias vn] $v]
             dict lappend grid starve_p [current $kit p $corner [dict get $starve wp] $l [dict get $bias vp] $v]
         }
+        if {[dict exists $design feed]} {
+            set feed [dict get $design feed]
+            dict lappend grid feed_starve_n [expr {$index == 0 ? 0.0
+                : [current $kit n $corner [dict get $feed starve_wn] $l [dict get $bias vn] $v]}]
+            dict lappend grid feed_starve_p [expr {$index == 0 ? 0.0
+                : [current $kit p $corner [dict get $feed starve_wp] $l [dict get $bias vp] $v]}]
+        }
         dict lappend grid rising [node_capacitance $kit $corner $design $v 1]
         dict lappend grid falling [node_capacitance $kit $corner $design $v 0]
     }
@@ -176,43 +278,58 @@ proc ::nantic::ring::code_grid {kit corner design bias} {
 
 # Slope of every ring node, in V/s. A stage pulls up through its inner pMOS
 # and its starver in series, and down likewise; the smaller current of each
-# pair is taken as the current of the series pair. The interpolation is
+# pair is taken as the current of the series pair. feed is empty, or the
+# span, inner grids and starver grids of a second starved inverter that
+# drives each node from the node span stages back. The interpolation is
 # written out here because this runs a few thousand times a prediction.
-proc ::nantic::ring::slopes {vdd points step inner_n inner_p starve_n starve_p rising falling voltages} {
+proc ::nantic::ring::slopes {vdd points step inner_n inner_p starve_n starve_p rising falling feed voltages} {
     set stages [llength $voltages]
-    set row [expr {$points + 1}]
     set top [expr {$points - 1e-9}]
+    if {[llength $feed]} {
+        lassign $feed span feed_n feed_p feed_starve_n feed_starve_p
+    }
     set result {}
-    set input [lindex $voltages end]
-    foreach output $voltages {
+    for {set k 0} {$k < $stages} {incr k} {
+        set output [lindex $voltages $k]
         set x [expr {min(max($output / $step, 0.0), $top)}]
         set i [expr {int($x)}]
         set f [expr {$x - $i}]
         set xb [expr {min(max(($vdd - $output) / $step, 0.0), $top)}]
         set ib [expr {int($xb)}]
         set fb [expr {$xb - $ib}]
-        set y [expr {min(max($input / $step, 0.0), $top)}]
-        set j [expr {int($y)}]
-        set g [expr {$y - $j}]
-        set yb [expr {min(max(($vdd - $input) / $step, 0.0), $top)}]
-        set jb [expr {int($yb)}]
-        set gb [expr {$yb - $jb}]
-
-        set up_starve [expr {[lindex $starve_p $ib] + $fb * ([lindex $starve_p $ib+1] - [lindex $starve_p $ib])}]
-        set down_starve [expr {[lindex $starve_n $i] + $f * ([lindex $starve_n $i+1] - [lindex $starve_n $i])}]
-        set base [expr {$jb * $row + $ib}]
-        set up_inner [expr {(1 - $gb) * (1 - $fb) * [lindex $inner_p $base] + $gb * (1 - $fb) * [lindex $inner_p $base+$row]
-            + (1 - $gb) * $fb * [lindex $inner_p $base+1] + $gb * $fb * [lindex $inner_p [expr {$base + $row + 1}]]}]
-        set base [expr {$j * $row + $i}]
-        set down_inner [expr {(1 - $g) * (1 - $f) * [lindex $inner_n $base] + $g * (1 - $f) * [lindex $inner_n $base+$row]
-            + (1 - $g) * $f * [lindex $inner_n $base+1] + $g * $f * [lindex $inner_n [expr {$base + $row + 1}]]}]
-        set net [expr {min($up_starve, $up_inner) - min($down_starve, $down_inner)}]
+        set net [drive $vdd $points $step $inner_n $inner_p $starve_n $starve_p $i $f $ib $fb \
+            [lindex $voltages [expr {($k + $stages - 1) % $stages}]]]
+        if {[llength $feed]} {
+            set net [expr {$net + [drive $vdd $points $step $feed_n $feed_p $feed_starve_n $feed_starve_p $i $f $ib $fb \
+                [lindex $voltages [expr {($k + $stages - $span) % $stages}]]]}]
+        }
         set c [expr {$net > 0 ? $rising : $falling}]
         set capacitance [expr {[lindex $c $i] + $f * ([lindex $c $i+1] - [lindex $c $i])}]
         lappend result [expr {$net / $capacitance}]
-        set input $output
     }
     return $result
+}
+
+# Net current of one starved inverter into its output, in A, from the
+# output's grid position (i, f from VSS and ib, fb from VDD) and its input
+proc ::nantic::ring::drive {vdd points step inner_n inner_p starve_n starve_p i f ib fb input} {
+    set row [expr {$points + 1}]
+    set top [expr {$points - 1e-9}]
+    set y [expr {min(max($input / $step, 0.0), $top)}]
+    set j [expr {int($y)}]
+    set g [expr {$y - $j}]
+    set yb [expr {min(max(($vdd - $input) / $step, 0.0), $top)}]
+    set jb [expr {int($yb)}]
+    set gb [expr {$yb - $jb}]
+    set up_starve [expr {[lindex $starve_p $ib] + $fb * ([lindex $starve_p $ib+1] - [lindex $starve_p $ib])}]
+    set down_starve [expr {[lindex $starve_n $i] + $f * ([lindex $starve_n $i+1] - [lindex $starve_n $i])}]
+    set base [expr {$jb * $row + $ib}]
+    set up_inner [expr {(1 - $gb) * (1 - $fb) * [lindex $inner_p $base] + $gb * (1 - $fb) * [lindex $inner_p $base+$row]
+        + (1 - $gb) * $fb * [lindex $inner_p $base+1] + $gb * $fb * [lindex $inner_p [expr {$base + $row + 1}]]}]
+    set base [expr {$j * $row + $i}]
+    set down_inner [expr {(1 - $g) * (1 - $f) * [lindex $inner_n $base] + $g * (1 - $f) * [lindex $inner_n $base+$row]
+        + (1 - $g) * $f * [lindex $inner_n $base+1] + $g * $f * [lindex $inner_n [expr {$base + $row + 1}]]}]
+    return [expr {min($up_starve, $up_inner) - min($down_starve, $down_inner)}]
 }
 
 # Stage delays of the ring, in s: the nodes are integrated in time (Heun's
@@ -225,8 +342,15 @@ proc ::nantic::ring::stage_delays {kit corner design code} {
     set stages [dict get $design stages]
     set inner [inner_grid $kit $corner $design]
     set grid [code_grid $kit $corner $design [bias $kit $corner $design $code]]
+    set feed {}
+    if {[dict exists $design feed]} {
+        set choice [dict get $design feed]
+        set grids [inverter_grid $kit $corner [dict get $choice wn] [dict get $choice wp] [dict get $design inner l]]
+        set feed [list [dict get $choice span] [dict get $grids n] [dict get $grids p] \
+            [dict get $grid feed_starve_n] [dict get $grid feed_starve_p]]
+    }
     set model [list $vdd [grid_points $kit] $volt_step [dict get $inner n] [dict get $inner p] \
-        [dict get $grid starve_n] [dict get $grid starve_p] [dict get $grid rising] [dict get $grid falling]]
+        [dict get $grid starve_n] [dict get $grid starve_p] [dict get $grid rising] [dict get $grid falling] $feed]
 
     return [integrate $model $stages "at $corner, code $code"]
 }

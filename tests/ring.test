@@ -37,7 +37,7 @@ proc ideal_model {} {
             lappend inner [expr {$gate > $points / 2 && $drain > 0 ? 1e-3 : 0.0}]
         }
     }
-    return [list 1.8 $points 0.025 $inner $inner $starve $starve $capacitance $capacitance]
+    return [list 1.8 $points 0.025 $inner $inner $starve $starve $capacitance $capacitance {}]
 }
 
 test ring-ideal-1 {an ideal five-stage ring runs at 1 / (10 x 0.9 us) within 3 %} -body {
@@ -65,6 +65,49 @@ test ring-slopes-1 {a node pulled up by its starver slews at I / C} -body {
     set slopes [nantic::ring::slopes {*}[ideal_model] {0.3 0 0 0 0}]
     format %.4g [lindex $slopes 0]
 } -result 1e+06
+
+# A feed of half the starver current from three stages back, by hand: with
+# node 0 at 0.3 V, its main input (node 4) low pulls it up at 1 uA / 1 pF.
+# The feed input (node 2) low pulls up too, 1.5 V/us in all, and high pulls
+# down against the main stage, 0.5 V/us.
+proc feed_model {} {
+    set model [ideal_model]
+    set half [lmap current [lindex $model 5] {expr {$current / 2}}]
+    lset model 9 [list 3 [lindex $model 3] [lindex $model 4] $half $half]
+    return $model
+}
+
+test ring-feed-1 {a feed that agrees with the stage adds its current} -body {
+    format %.4g [lindex [nantic::ring::slopes {*}[feed_model] {0.3 0 0 0 0}] 0]
+} -result 1.5e+06
+
+test ring-feed-2 {a feed that opposes the stage takes its current off} -body {
+    format %.4g [lindex [nantic::ring::slopes {*}[feed_model] {0.3 0 1.8 0 0}] 0]
+} -result 5e+05
+
+test ring-feed-3 {an ideal ring with the feed runs faster than without} -body {
+    lassign [nantic::ring::integrate [ideal_model] 9 ideal] rise fall
+    lassign [nantic::ring::integrate [feed_model] 9 ideal] feed_rise feed_fall
+    expr {$feed_rise + $feed_fall < 0.9 * ($rise + $fall)}
+} -result 1
+
+# Reference stack: one device must give what the single pMOS into its diode
+# gives when solved directly, and six in series must give less
+test ring-reference-1 {a stack of one pMOS carries the current where it meets the diode's} -body {
+    set one [dict replace $design reference {w 2 l 2 count 1}]
+    set solved [nantic::ring::reference sky130 tt_27 $one]
+    set vref [dict get $solved vref]
+    set diode [expr {[dict get $one reference_units] * [dict get $one trim unit_w]}]
+    set pmos [nantic::ring::current sky130 p tt_27 2 2 1.8 [expr {1.8 - $vref}]]
+    set nmos [nantic::ring::current sky130 n tt_27 $diode 2 $vref $vref]
+    list [expr {abs($pmos / [dict get $solved i_ref] - 1) < 0.01}] [expr {abs($nmos / [dict get $solved i_ref] - 1) < 0.01}]
+} -result {1 1}
+
+test ring-reference-2 {six in series carry less than one} -body {
+    set one [dict get [nantic::ring::reference sky130 tt_27 [dict replace $design reference {w 2 l 2 count 1}]] i_ref]
+    set six [dict get [nantic::ring::reference sky130 tt_27 [dict replace $design reference {w 2 l 2 count 6}]] i_ref]
+    expr {$six < $one / 2}
+} -result 1
 
 # Trim legs
 test ring-legs-1 {a code adds one unit a code to the base} -body {

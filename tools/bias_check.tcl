@@ -4,7 +4,9 @@
 # Prints the diode voltages and the reference and trimmed currents that the
 # ring model solves from the gm/ID tables beside those of an operating point
 # of the emitted netlist in FOLDER (build/KIT by default), with RST held, and
-# exits 1 when a current is more than 25 % off.
+# exits 1 when a current is more than 25 % off. The reference current is that
+# of the top device of the stack, and the trimmed current is the pull-up
+# diode's times diode_ratio.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -36,18 +38,21 @@ if {[catch {
         {*}[nantic::clock::circuit $includes $vdd $code [dict get $design phase_load_ff] 1]]
     set control [list "op" \
         "print v(xdut.nref) v(xdut.pbias) v(xdut.nbias)" \
-        "print @m.xdut.xref.m$pmos\[id\] @m.xdut.xpd.m$pmos\[id\]"]
+        "print @m.xdut.xref0.m$pmos\[id\] @m.xdut.xpd.m$pmos\[id\]"]
     set work [file join $folder bias_check $corner-$code]
     set output [nantic::bench::run $work bias [nantic::bench::deck "clkgen bias at code $code" $lines $control]]
     set simulated [dict create]
     foreach {key pattern} [list vref {v\(xdut\.nref\)} pbias {v\(xdut\.pbias\)} vn {v\(xdut\.nbias\)} \
-            i_ref "@m\\.xdut\\.xref\\.m$pmos\\\[id\\\]" i_trim "@m\\.xdut\\.xpd\\.m$pmos\\\[id\\\]"] {
+            i_ref "@m\\.xdut\\.xref0\\.m$pmos\\\[id\\\]" i_trim "@m\\.xdut\\.xpd\\.m$pmos\\\[id\\\]"] {
         if {![regexp -line "^$pattern = (\\S+)\\s*$" $output -> value] || ![nantic::bench::number $value]} {
             error "no value of $key in the operating point: see $work"
         }
         dict set simulated $key [expr {abs($value)}]
     }
     dict set simulated vp [expr {$vdd - [dict get $simulated pbias]}]
+
+    # the pull-up diode is diode_ratio times narrower than a starver
+    dict set simulated i_trim [expr {[dict get $simulated i_trim] * [dict get $design starve diode_ratio]}]
 
     set failed 0
     puts [format "%-8s %12s %12s %8s" quantity model ngspice error]
