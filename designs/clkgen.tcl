@@ -77,12 +77,12 @@ dict set ::design::clkgen::kits sky130 {
     stages      9
     inner       {wn 2 wp 4 l 0.15}
     reference   {w 2 l 2 count 6}
-    trim        {unit_w 0.42 unit_l 2 base_ratio 0.3 switch_w 0.42 switch_l 0.15}
-    starve      {wn 3 wp 6 l 2 diode_ratio 3}
+    trim        {unit_w 0.42 unit_l 2 base_ratio 0.9 switch_w 0.42 switch_l 0.15}
+    starve      {wn 3 wp 6 l 2 diode_ratio 1}
     feed        {span 3 wn 0.42 wp 0.84 starve_wn 0.5 starve_wp 1}
     load        {l 2 range {0.5 40}}
     wiring_ff   5
-    allowance   {fast 1.14 slow 1.04}
+    allowance   {fast 1.28 slow 1.04}
     logic       {wn 0.42 wp 0.84 l 0.15}
     sense       {wn 0.84 wp 0.42 l 0.15}
     delay       {wn 0.42 wp 0.42 l 2 chain 2}
