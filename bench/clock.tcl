@@ -23,34 +23,29 @@ proc choices {limits} {
     return $choices
 }
 
-proc all_codes {choices} {
-    set codes {}
-    for {set code 0} {$code < (1 << [dict get $choices bits])} {incr code} {
-        lappend codes $code
-    }
-    return $codes
-}
-
-# Frequency of every code at this corner, from one run
+# Frequency and scatter of every code at this corner, from one run
 proc swept {choices} {
     set includes [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
     puts "corner [setting SIGNOFF_CORNER]"
-    set codes [all_codes $choices]
-    set frequencies [nantic::clock::sweep [setting SIGNOFF_DIR] sweep $includes [setting SIGNOFF_VDD] \
-        $codes [dict get $choices phase_load_ff]]
-    foreach code $codes f $frequencies {
-        puts [format "code %d: %.5g MHz" $code $f]
+    set walk [nantic::clock::walk [setting SIGNOFF_DIR] walk $includes [setting SIGNOFF_VDD] \
+        [dict get $choices stages] [dict get $choices phase_load_ff] [dict get $choices ring_mhz]]
+    set code 0
+    foreach f [dict get $walk frequencies] scatter [dict get $walk scatters] {
+        puts [format "code %d: %.6g MHz, scatter %.2g %%" $code $f $scatter]
+        incr code
     }
-    return $frequencies
+    return $walk
 }
 
 proc freq {limits {predictions ""}} {
     set choices [choices $limits]
-    set frequencies [swept $choices]
+    set walk [swept $choices]
+    set frequencies [dict get $walk frequencies]
     set target [dict get $choices ring_mhz]
-    set figures [nantic::freqs::figures $frequencies $target]
+    set figures [nantic::freqs::figures $frequencies $target [dict get $walk scatters]]
     foreach name {f_low_mhz f_high_mhz low_margin_pct high_margin_pct code_nearest err_nearest_pct
-            step_bottom_pct step_top_pct step_max_pct step_max_code monotonic} {
+            step_bottom_pct step_top_pct step_max_pct step_max_code step_min_pct step_min_code
+            scatter_pct scatter_code monotonic} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
     if {$predictions ne ""} {

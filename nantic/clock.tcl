@@ -4,13 +4,21 @@
 namespace eval ::nantic::clock {
     variable reset_ns 20
 
-    # Code sweep: each code runs from the ring's initial condition with the
-    # divider held in reset, and the period is the mean between the rising
-    # edges of CLK. The first period differs from the later ones by less than
-    # their own scatter (0.3 %), so a run ends after two rising edges.
+    # Listed codes, each from the ring's initial condition with the divider
+    # held in reset, timed from the first period of CLK. The prediction check
+    # and the trials of the phase run use it, where 0.5 % does not matter.
     variable sweep_stop_ns 500
     variable sweep_step_ns 1
     variable least_edges 2
+
+    # Walk over every code in one run: a counter clocked by CLK holds each
+    # code for walk_periods periods, the first to settle and the last
+    # measured. CLK's edges are too steep for the 1 ns step (its periods
+    # scatter by 0.5 %), so the period is the mean of the ring's own laps
+    # that end in the later half of the measured period.
+    variable walk_periods 2
+    variable walk_timeout 2
+    variable walk_data walk.data
 
     # The nearest code and the one above it are measured over periods after
     # the first, for the phase lengths at the code above
@@ -60,8 +68,8 @@ proc ::nantic::clock::check_code {bits code} {
     }
 }
 
-# Supply, trim bits, reset (held, or released after reset_ns), the clock
-# generator and the loads of its phases
+# Supply, trim bits (left to the caller when CODE is empty), reset (held, or
+# released after reset_ns), the clock generator and the loads of its phases
 proc ::nantic::clock::circuit {includes vdd code load_ff {held 0}} {
     variable reset_ns
     if {![nantic::bench::number $vdd] || $vdd <= 0} {
@@ -71,13 +79,15 @@ proc ::nantic::clock::circuit {includes vdd code load_ff {held 0}} {
         error "clock: the phase load must be a positive number of fF, got '$load_ff'"
     }
     set bits [trim_bits $includes]
-    check_code $bits $code
+    if {$code ne ""} {
+        check_code $bits $code
+    }
     set lines {}
     foreach path $includes {
         lappend lines ".include \"[file normalize $path]\""
     }
     lappend lines "vdd VDD 0 dc $vdd" "vss VSS 0 dc 0"
-    for {set bit 0} {$bit < $bits} {incr bit} {
+    for {set bit 0} {$code ne "" && $bit < $bits} {incr bit} {
         lappend lines "vtrim$bit TRIM$bit 0 dc [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
     }
     if {$held} {
@@ -173,6 +183,187 @@ proc ::nantic::clock::sweep {folder name includes vdd codes load_ff} {
         lappend result $f
     }
     return $result
+}
+
+# One run over every code, RST held. The code counts rising edges of CLK
+# from the second one on, so that code 0 also settles for a whole period
+# after the ring's start. The run pauses once the counter has passed the top
+# code, or ends at walk_timeout times its length at NOMINAL_MHZ.
+proc ::nantic::clock::walk_deck {includes vdd stages load_ff nominal_mhz} {
+    variable sweep_step_ns
+    variable walk_periods
+    variable walk_timeout
+    variable walk_data
+    if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
+        error "clock: a ring needs an odd stage count of 3 or more, got '$stages'"
+    }
+    if {![nantic::bench::number $nominal_mhz] || $nominal_mhz <= 0} {
+        error "clock: the nominal frequency must be a positive number of MHz, got '$nominal_mhz'"
+    }
+    # The counter's prescaler divides by a power of two
+    set prescale 0
+    while {(1 << $prescale) < $walk_periods} {
+        incr prescale
+    }
+    if {$prescale < 1 || (1 << $prescale) != $walk_periods} {
+        error "clock: walk_periods must be a power of two of at least 2 (a settling period and a measured one), got '$walk_periods'"
+    }
+    set bits [trim_bits $includes]
+    set half [expr {$vdd / 2.0}]
+    set lines [circuit $includes $vdd "" $load_ff 1]
+
+    # The XSPICE bridges cut trtol to 1; 7 is the value of the other benches
+    lappend lines ".options xtrtol=7" \
+        ".model to_digital adc_bridge(in_low=$half in_high=$half)" \
+        "adigital \[VDD CLK\] \[d_high d_clk\] to_digital" \
+        ".model latch d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)" \
+        ".model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)"
+
+    # Counting starts at the first falling edge after the first rising one
+    lappend lines "afirst d_high d_clk null null d_first d_first_b latch" \
+        "aclk_b d_clk d_clk_b invert" \
+        "aarmed d_first d_clk_b null null d_armed d_armed_b latch" \
+        "agate \[d_clk d_armed\] d_count gate"
+
+    # Ripple counter: prescaler, trim bits, then the bit that ends the walk.
+    # The delays of 1 ps keep the ripple's passing codes out of the ring.
+    set clock d_count
+    set stage_count [expr {$prescale + $bits + 1}]
+    for {set index 0} {$index < $stage_count} {incr index} {
+        lappend lines "acount$index d_high $clock null null d_q$index d_q${index}_b toggle"
+        set clock d_q${index}_b
+    }
+    set outputs {}
+    set ports {}
+    for {set bit 0} {$bit <= $bits} {incr bit} {
+        lappend outputs d_q[expr {$prescale + $bit}]
+        lappend ports [expr {$bit < $bits ? "TRIM$bit" : "WALKED"}]
+    }
+    lappend lines ".model to_analog dac_bridge(out_low=0 out_high=$vdd t_rise=1n t_fall=1n)" \
+        "aanalog \[[join $outputs]\] \[[join $ports]\] to_analog"
+
+    set codes [expr {1 << $bits}]
+    set stop_us [expr {$walk_timeout * ($walk_periods * $codes + 2) / double($nominal_mhz)}]
+    set vectors [list v(CLK)]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend vectors v(TRIM$bit)
+    }
+    for {set k 0} {$k < $stages} {incr k} {
+        lappend vectors v(xdut.[nantic::clkgen::node $stages $k])
+    }
+    # Saving only these vectors takes 8 % off the CPU time of the long run
+    set control [list "set wr_vecnames" "set wr_singlescale" \
+        "save [join $vectors] v(WALKED)" \
+        "stop when v(WALKED) > $half" \
+        [format "tran %gn %.6gu" $sweep_step_ns $stop_us] \
+        "wrdata $walk_data [join $vectors]"]
+    return [nantic::bench::deck "clkgen frequency of every trim code, one run" $lines $control]
+}
+
+# Code set by the trim levels at sample INDEX
+proc ::nantic::clock::level_code {trims index half} {
+    set code 0
+    set bit 0
+    foreach levels $trims {
+        if {[lindex $levels $index] > $half} {
+            incr code [expr {1 << $bit}]
+        }
+        incr bit
+    }
+    return $code
+}
+
+# Frequency (MHz) and scatter (%) of every code of a walk. TRIMS holds the
+# level of each trim bit and RINGS that of each ring node, over TIMES. A lap
+# is the time from one crossing of a ring node to its next crossing in the
+# same direction; the laps of a code are those that end in the later half
+# of its measured period, so each starts at least half a period after the
+# code changed. The scatter of a code is the largest relative difference
+# between two of its laps.
+proc ::nantic::clock::walk_figures {times clk trims rings vdd} {
+    variable walk_periods
+    set count [llength $times]
+    foreach values [list $clk {*}$trims {*}$rings] {
+        if {[llength $values] != $count} {
+            error "clock: the walk's waveform has $count times and a signal of [llength $values] values"
+        }
+    }
+    if {[llength $trims] < 1 || [llength $rings] < 3} {
+        error "clock: the walk needs the trim levels and at least three ring nodes, got [llength $trims] and [llength $rings]"
+    }
+    set half [expr {$vdd / 2.0}]
+    set codes [expr {1 << [llength $trims]}]
+    set start [lindex $times 0]
+    set edges [nantic::phases::rise_times $times $clk $half $start]
+    set needed [expr {$walk_periods * $codes + 1}]
+    if {[llength $edges] < $needed} {
+        error "clock: CLK rises [llength $edges] times in the walk, $needed are needed for $codes codes, so the ring is stopped or too slow"
+    }
+    set crossings {}
+    foreach values $rings {
+        lappend crossings [nantic::phases::rise_times $times $values $half $start] \
+            [nantic::phases::rise_times $times [lmap value $values {expr {$vdd - $value}}] $half $start]
+    }
+
+    set frequencies {}
+    set scatters {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set end [lindex $edges [expr {$walk_periods * ($code + 1)}]]
+        set begin [lindex $edges [expr {$walk_periods * ($code + 1) - 1}]]
+        set middle [expr {($begin + $end) / 2.0}]
+        set laps {}
+        set first Inf
+        foreach list $crossings {
+            foreach from [lrange $list 0 end-1] to [lrange $list 1 end] {
+                if {$to > $middle && $to <= $end} {
+                    lappend laps [expr {$to - $from}]
+                    set first [expr {min($first, $from)}]
+                }
+            }
+        }
+        if {[llength $laps] < 2} {
+            error "clock: code $code has [llength $laps] ring laps in its measured period, at least 2 are needed"
+        }
+
+        # The counter must hold the code over every lap
+        foreach time [list $first $end] {
+            set held [level_code $trims [lsearch -sorted -real -bisect $times $time] $half]
+            if {$held != $code} {
+                error "clock: the trim levels give code $held, not $code, in the measured period of code $code"
+            }
+        }
+        set period [expr {[tcl::mathop::+ {*}$laps] / double([llength $laps])}]
+        lappend frequencies [expr {1e-6 / $period}]
+        lappend scatters [expr {100.0 * ([tcl::mathfunc::max {*}$laps] - [tcl::mathfunc::min {*}$laps]) / $period}]
+    }
+    return [dict create frequencies $frequencies scatters $scatters]
+}
+
+# Frequency and scatter of every code from one run. The waveform is deleted
+# before the run, so that an earlier run's data cannot pass for this one's.
+proc ::nantic::clock::walk {folder name includes vdd stages load_ff nominal_mhz} {
+    variable walk_data
+    set deck [walk_deck $includes $vdd $stages $load_ff $nominal_mhz]
+    set path [file join $folder $walk_data]
+    file delete $path
+    nantic::bench::run $folder $name $deck
+    if {![file isfile $path]} {
+        error "clock: ngspice wrote no $path"
+    }
+    set bits [trim_bits $includes]
+    set names [list time v(clk)]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend names v(trim$bit)
+    }
+    for {set k 0} {$k < $stages} {incr k} {
+        lappend names v(xdut.[nantic::clkgen::node $stages $k])
+    }
+    set waveform [nantic::settle::read_waveform $path $names]
+    set trims [lmap name [lrange $names 2 [expr {$bits + 1}]] {dict get $waveform $name}]
+    set rings [lmap name [lrange $names [expr {$bits + 2}] end] {dict get $waveform $name}]
+    return [walk_figures [dict get $waveform time] [dict get $waveform v(clk)] $trims $rings $vdd]
 }
 
 # Trim bits of the vector code, set by alter inside the control script

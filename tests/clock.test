@@ -70,6 +70,97 @@ test clock-frequency-5 {unequal lists are refused} -body {
     nantic::clock::frequency {0 1e-9 2e-9} {0 0} 1.8
 } -returnCodes error -match glob -result {*3 times and 2 values*}
 
+# A walk over the four codes of two trim bits, sampled every 0.5 ns. The
+# ring's phase runs at each code's period, three nodes a third of a period
+# apart, and CLK rises at every whole phase. The counter holds code 0 up to
+# the third rise and each later code for two periods. SETTLE stretches the
+# period over the first 40 % of each settling period and TAIL over the later
+# half of each measured period.
+proc walk_wave {periods {settle 1} {tail 1} {bits 2}} {
+    set times {}
+    set clk {}
+    set trims [lrepeat $bits {}]
+    set rings {{} {} {}}
+    set phase 0.25
+    set time 0.0
+    set last [expr {2 * [llength $periods] + 1.2}]
+    while {$phase < $last} {
+        set code [expr {$phase < 3 ? 0 : int(floor(($phase - 1) / 2.0))}]
+        set code [expr {min($code, [llength $periods] - 1)}]
+        lappend times [expr {$time * 1e-9}]
+        lappend clk [expr {sin(2 * acos(-1) * $phase) >= 0 ? 1.8 : 0.0}]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lset trims $bit [list {*}[lindex $trims $bit] [expr {(($code >> $bit) & 1) ? 1.8 : 0.0}]]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset rings $k [list {*}[lindex $rings $k] [expr {0.9 * (1 + sin(2 * acos(-1) * ($phase - $k / 3.0)))}]]
+        }
+        set period [lindex $periods $code]
+        set within [expr {$phase - (2 * $code + 1)}]
+        if {$within >= 0 && $within < 0.4} {
+            set period [expr {$period * $settle}]
+        } elseif {$within >= 1.5 && $within < 2} {
+            set period [expr {$period * $tail}]
+        }
+        set phase [expr {$phase + 0.5 / $period}]
+        set time [expr {$time + 0.5}]
+    }
+    return [list $times $clk $trims $rings]
+}
+
+proc walked {wave} {
+    lassign $wave times clk trims rings
+    nantic::clock::walk_figures $times $clk $trims $rings 1.8
+}
+
+proc rounded_walk {figures} {
+    list [lmap f [dict get $figures frequencies] {format %.5f $f}] \
+        [lmap s [dict get $figures scatters] {format %.3f $s}]
+}
+
+test clock-walk-1 {each code's frequency from its measured period, with no scatter} -body {
+    rounded_walk [walked [walk_wave {200 190 180 170}]]
+} -result {{5.00000 5.26316 5.55556 5.88235} {0.000 0.000 0.000 0.000}}
+
+test clock-walk-2 {a slow start of each settling period is left out} -body {
+    rounded_walk [walked [walk_wave {200 190 180 170} 1.01]]
+} -result {{5.00000 5.26316 5.55556 5.88235} {0.000 0.000 0.000 0.000}}
+
+# A lap that ends in the tail runs slow by 0.2 % of its share in it, and the
+# six crossings of a period end laps a sixth apart, so three laps in the
+# later half give 0.067 % and two give 0.033 %
+test clock-walk-3 {a slow tail of the measured period shows as scatter} -body {
+    lindex [rounded_walk [walked [walk_wave {200 190 180 170} 1 1.002]]] 1
+} -result {0.067 0.033 0.067 0.033}
+
+test clock-walk-4 {a walk cut short is a stopped or slow ring} -body {
+    lassign [walk_wave {200 190 180 170}] times clk trims rings
+    set cut [expr {[llength $times] - 300}]
+    nantic::clock::walk_figures [lrange $times 0 $cut] [lrange $clk 0 $cut] \
+        [lmap t $trims {lrange $t 0 $cut}] [lmap r $rings {lrange $r 0 $cut}] 1.8
+} -returnCodes error -match glob -result {clock: CLK rises 8 times in the walk, 9 are needed for 4 codes*}
+
+test clock-walk-5 {a counter that does not step fails} -body {
+    lassign [walk_wave {200 190 180 170}] times clk trims rings
+    set stuck [lmap t $trims {lmap value $t {expr 0.0}}]
+    nantic::clock::walk_figures $times $clk $stuck $rings 1.8
+} -returnCodes error -result {clock: the trim levels give code 0, not 1, in the measured period of code 1}
+
+test clock-walk-6 {flat ring nodes give no laps} -body {
+    lassign [walk_wave {200 190 180 170}] times clk trims rings
+    set flat [lmap r $rings {lmap value $r {expr 0.0}}]
+    nantic::clock::walk_figures $times $clk $trims $flat 1.8
+} -returnCodes error -result {clock: code 0 has 0 ring laps in its measured period, at least 2 are needed}
+
+test clock-walk-7 {unequal lists and too few signals are refused} -body {
+    lassign [walk_wave {200 190 180 170}] times clk trims rings
+    list [catch {nantic::clock::walk_figures $times [lrange $clk 1 end] $trims $rings 1.8} message] \
+        [string match {*a signal of * values} $message] \
+        [catch {nantic::clock::walk_figures $times $clk $trims [lrange $rings 0 1] 1.8} message] \
+        [string match {*at least three ring nodes*} $message] \
+        [catch {nantic::clock::walk_figures $times $clk {} $rings 1.8}]
+} -result {1 1 1 1 1}
+
 test clock-read-1 {a CLK file with other columns is refused} -body {
     set path [file join $work clk.data]
     set handle [open $path w]
@@ -96,6 +187,24 @@ test clock-deck-2 {repeated or out-of-range codes and a missing netlist are refu
         [catch {nantic::clock::sweep_deck [list $netlist] 1.8 {} 200}] \
         [catch {nantic::clock::sweep_deck [list /nonexistent/clkgen.spice] 1.8 {0} 200}]
 } -result {1 1 1 1}
+
+test clock-walk-deck-1 {the walk counts CLK into the trim bits with RST held and no trim sources} -body {
+    set deck [nantic::clock::walk_deck [list $netlist] 1.8 9 200 5.12]
+    list [regexp -all -line {^acount\d+ d_high } $deck] [regexp {acount0 d_high d_count } $deck] \
+        [regexp {aanalog \[d_q1 d_q2 d_q3 d_q4 d_q5 d_q6\] \[TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 WALKED\] to_analog} $deck] \
+        [regexp {agate \[d_clk d_armed\] d_count gate} $deck] [regexp -line {^vtrim} $deck] \
+        [regexp {vrst RST 0 dc 1.8} $deck] [regexp {\nsave v\(CLK\) v\(TRIM0\) .* v\(xdut.r8\) v\(WALKED\)\nstop when v\(WALKED\) > 0.9\ntran 1n 25.7812u\n} $deck] \
+        [regexp {wrdata walk.data v\(CLK\) v\(TRIM0\) v\(TRIM1\) v\(TRIM2\) v\(TRIM3\) v\(TRIM4\) v\(xdut.r0\) .* v\(xdut.r8\)\n} $deck] \
+        [regexp {xtrtol=7} $deck]
+} -result {7 1 1 1 0 1 1 1 1}
+
+test clock-walk-deck-2 {a bad stage count or frequency and a missing netlist are refused} -body {
+    list [catch {nantic::clock::walk_deck [list $netlist] 1.8 8 200 5.12} message] [string match {*odd stage count*} $message] \
+        [catch {nantic::clock::walk_deck [list $netlist] 1.8 nine 200 5.12}] \
+        [catch {nantic::clock::walk_deck [list $netlist] 1.8 9 200 0}] \
+        [catch {nantic::clock::walk_deck [list $netlist] 1.8 9 200 fast}] \
+        [catch {nantic::clock::walk_deck [list /nonexistent/clkgen.spice] 1.8 9 200 5.12}]
+} -result {1 1 1 1 1 1}
 
 test clock-deck-3 {the phase run releases the reset and refuses a bad target} -body {
     set deck [nantic::clock::phase_deck [list $netlist] 1.8 200 5.12]
@@ -168,6 +277,13 @@ test clock-trim-6 {six bits sweep codes up to 63 and search from bit 32} -body {
         [regexp {let bit = 32\n} $deck] [regexp {min\(code \+ 1, 63\)} $deck] [regexp -all {alter vtrim5 } $deck]
 } -result {12 1 1 1 5}
 
+test clock-trim-9 {six bits walk 64 codes with a seventh counter bit that ends the walk} -body {
+    set deck [nantic::clock::walk_deck [list $wide_netlist] 1.8 7 200 5.12]
+    list [regexp -all -line {^acount\d+ d_high } $deck] \
+        [regexp {\[d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7\] \[TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 WALKED\]} $deck] \
+        [regexp {v\(TRIM5\) v\(xdut.r0\)} $deck] [regexp {v\(xdut.r6\)\n} $deck] [regexp {xdut.r7} $deck]
+} -result {8 1 1 1 0}
+
 test clock-trim-7 {a netlist with no clkgen, two of them or other ports is refused} -body {
     set header [write_file [file join $work header.spice] "* corner\n.temp 27\n"]
     set gap [write_file [file join $work gap.spice] \
@@ -238,6 +354,62 @@ test clock-stale-2 {a sweep reads the data of its own run over an earlier one} -
 } -cleanup {
     restore_run
 } -result 5.00000
+
+# A walk's data file from a synthetic walk of two trim bits
+proc walk_data {periods} {
+    lassign [walk_wave $periods] times clk trims rings
+    set text "time v(clk) v(trim0) v(trim1) v(xdut.r0) v(xdut.r1) v(xdut.r2)\n"
+    foreach t $times c $clk a [lindex $trims 0] b [lindex $trims 1] r0 [lindex $rings 0] r1 [lindex $rings 1] r2 [lindex $rings 2] {
+        append text "$t $c $a $b $r0 $r1 $r2\n"
+    }
+    return $text
+}
+set narrow_netlist [write_file [file join $work clkgen_2.spice] \
+    ".subckt clkgen TRIM0 TRIM1 RST CLK PHI12 PHI34 PHI1 PHI2 PHI3 PHI4 VDD VSS\n.ends clkgen\n"]
+
+test clock-stale-4 {a walk in which ngspice writes nothing fails, with an earlier walk.data left} -setup {
+    set folder [file join $work stale_walk]
+    file mkdir $folder
+    write_file [file join $folder walk.data] [walk_data {200 190 180 170}]
+    stub_run "" {}
+} -body {
+    nantic::clock::walk $folder walk [list $narrow_netlist] 1.8 3 200 5.12
+} -cleanup {
+    restore_run
+} -returnCodes error -match glob -result {*ngspice wrote no *walk.data}
+
+test clock-stale-5 {a walk reads the data of its own run over an earlier one} -setup {
+    set folder [file join $work fresh_walk]
+    file mkdir $folder
+    write_file [file join $folder walk.data] [walk_data {250 240 230 220}]
+    stub_run "" [dict create walk.data [walk_data {200 190 180 170}]]
+} -body {
+    lmap f [dict get [nantic::clock::walk $folder walk [list $narrow_netlist] 1.8 3 200 5.12] frequencies] {format %.5f $f}
+} -cleanup {
+    restore_run
+} -result {5.00000 5.26316 5.55556 5.88235}
+
+test clock-stale-6 {a walk whose file lacks a ring node fails} -setup {
+    set folder [file join $work short_walk]
+    file mkdir $folder
+    stub_run "" [dict create walk.data [walk_data {200 190 180 170}]]
+} -body {
+    nantic::clock::walk $folder walk [list $narrow_netlist] 1.8 5 200 5.12
+} -cleanup {
+    restore_run
+} -returnCodes error -match glob -result {*has the columns*}
+
+test clock-stale-7 {a walk whose file holds a garbled line fails} -setup {
+    set folder [file join $work garbled_walk]
+    file mkdir $folder
+    set lines [split [walk_data {200 190 180 170}] \n]
+    lset lines 500 "1.2e-07 0.0 0.0 0.0 abc 0.9 0.9"
+    stub_run "" [dict create walk.data [join $lines \n]]
+} -body {
+    nantic::clock::walk $folder walk [list $narrow_netlist] 1.8 3 200 5.12
+} -cleanup {
+    restore_run
+} -returnCodes error -match glob -result {*line 501 * holds 'abc', not a finite number}
 
 test clock-stale-3 {a phase run in which ngspice writes nothing fails, with an earlier phases.data left} -setup {
     set folder [file join $work stale_phases]

@@ -32,7 +32,7 @@ proc read_text {path} {
 proc swept {path} {
     set frequencies {}
     foreach line [split [read_text $path] \n] {
-        if {[regexp {^code (\d+): (\S+) MHz$} $line -> code f]} {
+        if {[regexp {^code (\d+): (\S+) MHz(, scatter \S+ %)?$} $line -> code f]} {
             if {$code != [llength $frequencies]} {
                 error "$path gives code $code where code [llength $frequencies] is due"
             }
