@@ -101,7 +101,7 @@ This is our table of the design review of the amplifier and clock design, with e
    * - 10
      - The calibration transient at 180 s a corner, run again by the swapped-sense fault, and the amplifier benches at their first cost (about 95 CPU-minutes a sign-off) would take CI far past its budget once four configurations run. The rows at 0 C and 75 C ran each process three times at the same temperature (18 runs, 6 distinct).
      - high
-     - The amplifier benches were made cheaper with the same figures: the KLU solver, the trim sources set by ``alter`` without a reset, and the eight-code sweep measuring its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement, with the low end checked at 1 and 10 Hz. The rows at 0 C and 75 C run at one corner per process. The clock benches have budgets of their own and hold them on the schematic: freq runs the 32 codes in one ngspice run to the second rising edge of CLK (27.4 s at tt_27, 41.0 s at ff_n40 against 60 s), and phases finds the code by successive approximation instead of a sweep (19.6 s and 24.9 s against 30 s). The calibration counts a 256 MHz reference over 2 to 8 ring periods a decision instead of ring cycles in long windows, so its search ends within 10 us, and the cal transient takes 29.4 s at tt_27 and 43.7 s at ff_n40 against 60 s. The FSM fault fails our own row cal_freq_tt, held at tt_27, so it costs one transient.
+     - The amplifier benches were made cheaper with the same figures: the KLU solver, the trim sources set by ``alter`` without a reset, and the eight-code sweep measuring its crossing in a band from 1 MHz to 1 GHz on the same frequency points as the full measurement, with the low end checked at 1 and 10 Hz. The rows at 0 C and 75 C run at one corner per process. The clock benches have budgets of their own: freq walks the 32 codes in one continuous ngspice run, stepped by a counter clocked by CLK (37.3 to 37.6 s at tt_27 and 63.4 to 76.1 s at ff_n40 against 40 s, in a session where the earlier bench, which ran each code to the second rising edge of CLK, took 45.4 to 52.5 s and 76.1 to 79.1 s, so ff_n40 is over its budget as measured), and phases finds the code by successive approximation instead of a sweep (19.6 s and 24.9 s against 30 s). The calibration counts a 256 MHz reference over 2 to 8 ring periods a decision instead of ring cycles in long windows, so its search ends within 10 us, and the cal transient takes 29.4 s at tt_27 and 43.7 s at ff_n40 against 60 s. The FSM fault fails our own row cal_freq_tt, held at tt_27, so it costs one transient.
      - The before and after table of bench CPU times and figures in doc/invamp.md, section "Bench cost", and doc/clkgen.md, sections "Benches" and "The calibration transient"; the CI time and CPU time that .ci/run prints; ``corners`` of the two rows in signoff/invamp_sky130.toml and of cal_freq_tt in signoff/clkgen_sky130.toml.
    * - 11
      - A row that stays unmet cannot carry a fault, out_of_reach sits on a locked row that the project cannot edit, and a stretch miss can stand neither in signoff/pending (a row on no locked key fails the lock check) nor anywhere else that CI prints.

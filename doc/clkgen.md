@@ -96,17 +96,75 @@ Our own rows cal_freq_tt and phase_gap_tt hold the binding limits at tt_27 alone
 
 | bench | what it does | figures | CPU a corner |
 |---|---|---|---|
-| freq | the 32 codes in one ngspice run, RST held, each from the ring's initial condition to the second rising edge of CLK | code N: f, f_low_mhz, f_high_mhz, low_margin_pct, high_margin_pct, code_nearest, err_nearest_pct, step_bottom_pct, step_top_pct, step_max_pct, monotonic, and at a table corner code_nearest_pred and f_pred_err_pct | 27.4 s at tt_27, 41.0 s at ff_n40 (budget 40 s) |
+| freq | every code in one ngspice run with RST held, stepped by a counter clocked by CLK every two periods (one to settle, one measured); the period of a code is the mean of the ring's laps that end in the later half of its measured period | code N: f and scatter, f_low_mhz, f_high_mhz, low_margin_pct, high_margin_pct, code_nearest, err_nearest_pct, step_bottom_pct, step_top_pct, step_max_pct, step_max_code, step_min_pct, step_min_code, scatter_pct, scatter_code, monotonic, and at a table corner code_nearest_pred and f_pred_err_pct | 37.3 to 37.6 s at tt_27, 63.4 to 76.1 s at ff_n40 in a slow session where the previous bench took 45.4 to 52.5 s and 76.1 to 79.1 s (budget 40 s) |
 | cal | the FSM's search through d_cosim with RST held, then 4 periods after the hold with RST released, 1 ns step | freq_err_pct, final_code, windows, held, held_us, f_mhz, tail_periods | 29.4 s at tt_27, 43.7 s at ff_n40 (budget 60 s, extracted) |
 | phases | successive approximation for the code nearest 5.12 MHz (five trial codes, then the nearer of the last two and the code above, each over 3 periods after the first), then 1,150 ns with RST released and a 0.1 ns step, measured from 300 ns on (nantic/phases.tcl) | gap_min_ns and every gap, cover_ok, cover_short_ns, phase_short_ns, order_ok, frame_ok, frame_error_pct, phi1_ns to phi4_ns, the same at the code above (phi1_above_ns to phi4_above_ns, phase_short_above_ns), duty_pct, period_ns, frame_ns, idd_ua, trim_code, f_mhz, above_code, above_mhz | 36.5 to 40.2 s at tt_27, 46.1 s at ff_n40 (budget 30 s) |
 | startup | at codes 0 and 31: 1 us from a state forced into one edge, 2.9 us from a state forced into three edges, and a VDD ramp of 1 us with nothing forced, RST held | f_one_mhz_C, f_three_mhz_C (after 2 us), three_err_pct_C, ramp_edges_C, start_ok | 126 s for the four corners, about 31.5 s a corner (budget 20 s) |
 
-The CPU times of freq and phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit 9e23606. Those of the phases bench after its change and of the start-up bench are the user time of `signoff sim` on the working tree that became e2ad5fa, when the machine's CPU time varied by a third from run to run: the phases bench before its change took 31.6 to 41.7 s at tt_27 the same way. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. The order and the frame fold in the same way. Every complete phi12 pulse must hold exactly one phi1 followed by exactly one phi2, and every phi34 pulse one phi3 followed by one phi4, else gap_min_ns is minus the length of the worst such half (at least 1 ns), and the frame must be twice the mean CLK period within 1 %, else gap_min_ns is minus the frame's error in ns. The phases are also judged at the code above the bench's own, because the calibration can hold it when its count leaves it one step high. They are computed rather than simulated, as the measured phase less the period's change T (1 - f / f_above), shared between the two halves of CLK by the measured duty cycle (phi1 and phi3 sit in the high half), and a phase under 88 ns there folds into gap_min_ns too. The phases bench's code and the cal bench's held code agree at 13 of 15 corners in the run below. At tt_27 the cal bench holds code 12, which is the phases bench's code above, and at fs_27 it holds code 5, one under the phases bench's, whose phases are longer. The supply current idd_ua is the mean over the whole frames after 300 ns, from one rise of phi12 to the last. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
+The CPU times of freq are the user time of `signoff sim signoff/clkgen_sky130.toml freq --corner CORNER --schematic` at commit 4da1953, one at a time (section "Frequency of every code"). Those of phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit 9e23606. Those of the phases bench after its change and of the start-up bench are the user time of `signoff sim` on the working tree that became e2ad5fa, when the machine's CPU time varied by a third from run to run: the phases bench before its change took 31.6 to 41.7 s at tt_27 the same way. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. The order and the frame fold in the same way. Every complete phi12 pulse must hold exactly one phi1 followed by exactly one phi2, and every phi34 pulse one phi3 followed by one phi4, else gap_min_ns is minus the length of the worst such half (at least 1 ns), and the frame must be twice the mean CLK period within 1 %, else gap_min_ns is minus the frame's error in ns. The phases are also judged at the code above the bench's own, because the calibration can hold it when its count leaves it one step high. They are computed rather than simulated, as the measured phase less the period's change T (1 - f / f_above), shared between the two halves of CLK by the measured duty cycle (phi1 and phi3 sit in the high half), and a phase under 88 ns there folds into gap_min_ns too. The phases bench's code and the cal bench's held code agree at 13 of 15 corners in the run below. At tt_27 the cal bench holds code 12, which is the phases bench's code above, and at fs_27 it holds code 5, one under the phases bench's, whose phases are longer. The supply current idd_ua is the mean over the whole frames after 300 ns, from one rise of phi12 to the last. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
 
 Cheaper benches, shown before and after:
 
-- freq: the first version ran each code for 700 ns and took the mean period from the second rising edge on. Ending at the second edge (500 ns) gives the same 32 frequencies at ff_n40 within 0.52 % (mean 0.17 %), which is the scatter of one period against the next in the longer run (up to 0.5 %), and cut the CPU time from 56.2 s to 38.4 s. A 2 ns step instead of 1 ns moved code 19 by 1.07 % and was not taken.
+- freq: the first version ran each code for 700 ns and took the mean period from the second rising edge on. Ending at the second edge (500 ns) gave the same 32 frequencies at ff_n40 within 0.52 % (mean 0.17 %) and cut the CPU time from 56.2 s to 38.4 s, but left each code with the first period of CLK, whose error is the scatter described in section "Frequency of every code". The walk over every code in one run replaced those 32 runs. Its frequencies agree with the 500 ns version within 0.36 % at tt_27 and 0.29 % at ff_n40, which is that version's own error against the long runs, and its CPU time is given in that section. A 2 ns step instead of 1 ns moved code 19 of the 500 ns version by 1.07 %, and lengthens the ring's period by 0.35 to 0.78 %, so the walk keeps 1 ns. Two other ways of stepping the code in one run were tried earlier in scratch decks at tt_27 and not taken: pauses on CLK's edges to alter the code (112 s of CPU for 32 codes, since every pause restarts the time step), and a fixed schedule of windows (about 25 us of transient, by estimate 37 s at tt_27 and 58 s at ff_n40).
 - phases: against a 0.05 ns step, the 0.1 ns step gives every gap within 0.9 % and every phase within 0.5 % at tt_27. With a 0.5 ns step the flip-flop toggled twice on one edge in the simulation and the cover failed, and 0.2 ns moved one gap by 2 %.
+
+## Frequency of every code
+
+The freq bench walks through every trim code in one transient with RST held (the walk). A ripple counter of XSPICE toggle flip-flops, clocked by CLK through an adc_bridge, drives TRIM0 to TRIM4 through a dac_bridge. It starts counting at the second rising edge of CLK, and its lowest stage divides by two, so every code is held for two periods of CLK. The first lets the bias and the ring settle after the change, and the second is measured. One more stage above the trim bits rises after code 31, and the run pauses there (`stop when`), so the transient lasts as long as the ring needs at that corner, about 12 us at tt_27. A ring that is stopped or far too slow runs into a time-out of twice the walk's length at 5.12 MHz, and the bench then fails because CLK has too few rising edges. The deck sets xtrtol=7, as the cal bench does, and saves only the vectors it writes, which takes 8 % off the CPU time at tt_27.
+
+The period is not taken from CLK. CLK switches within one 1 ns step, so its crossing is interpolated between two samples on either side of the edge and lands near the middle of the step, and a period of CLK is off by up to 1 ns in 150 to 270 ns. The ring nodes swing over several steps, so we time the ring by their crossings at VDD/2. A lap is the time from one crossing of a ring node to its next crossing in the same direction, which is one period of the ring. The period of a code is the mean of the laps that end in the later half of its measured period, about nine of the eighteen a period, so that every lap starts at least half a period after the code changed. The scatter of a code is the largest relative difference between two of those laps, and scatter_pct is the largest scatter over the codes (scatter_code is that code). step_min_pct is the smallest step between neighbouring codes, negative for a falling step, and step_min_code is the lower code of that pair. monotonic is 1 when step_min_pct exceeds twice scatter_pct, because two neighbouring codes whose errors lie on opposite sides can each move the step between them by the scatter.
+
+The figures below come from scratch decks outside the repository, on the netlist of commit c2aa9d7: the 500 ns freq bench's own deck with longer runs and every ring node written. At tt_27 each of codes 0, 10 and 31 ran for 4 us:
+
+| code | CLK, periods after the first: spread | ring node r0, periods after the first: spread | first period of r0 against the later ones |
+|---|---|---|---|
+| 0 | 0.68 % | 0.005 % | -0.44 % |
+| 10 | 0.39 % | 0.005 % | -0.46 % |
+| 31 | 0.81 % | 0.015 % | -0.48 % |
+
+The spread is the difference between the longest and shortest period over the mean. The first period of r0 starts from its initial condition, and the 500 ns bench took its frequency from the first period of CLK, which carries both errors. The step was checked on codes 0 and 31 at tt_27 over 2 us against a 0.1 ns step: the ring's mean period is 0.12 and 0.16 % longer with 1 ns and 0.35 and 0.78 % longer with 2 ns, and a 4 ns step scatters the laps by 0.3 to 0.8 %.
+
+For the long runs, all 32 codes ran for 1,300 ns each with the bench's 1 ns step at tt_27 and at ff_n40, and the reference period of a code is the mean of every lap after the first at all nine nodes (63 to 126 laps a code, spread within a code at most 0.030 % at tt_27 and 0.070 % at ff_n40). Against them:
+
+| corner | bench | worst error | mean error | smallest step | scatter_pct |
+|---|---|---|---|---|---|
+| tt_27 | 500 ns runs from the initial condition, at c2aa9d7 | 0.36 % | 0.12 % | 1.05 % (codes 30 to 31) | not measured |
+| tt_27 | walk, at 4da1953 | 0.066 % (code 16) | 0.008 % | 1.14 % (codes 30 to 31) | 0.036 % (code 16) |
+| ff_n40 | 500 ns runs from the initial condition, at c2aa9d7 | 0.28 % | 0.10 % | 0.77 % (codes 30 to 31) | not measured |
+| ff_n40 | walk, at 4da1953 | 0.056 % (code 16) | 0.007 % | 1.15 % (codes 30 to 31) | 0.031 % (code 16) |
+
+The 500 ns bench read the step from code 30 to 31 at ff_n40 as 0.77 %, where the long run gives 1.15 %. The walk's scatter stays under a tenth of the smallest step, where a quarter was asked. Its largest scatter and error are at code 16, where every trim bit switches: the laps after that change still drift by about 0.03 % in the later half of the measured period, and the frequency lands 0.06 % above the long run's. A lap that starts right after a change is off by up to 0.2 %, so the laps of the first half are left out.
+
+The CPU time was measured before and after in one session, as the user time of `signoff sim signoff/clkgen_sky130.toml freq --corner CORNER --schematic`, one run at a time and alternating between the 500 ns bench (bench/clock.tcl, nantic/clock.tcl and nantic/freqs.tcl checked out from c2aa9d7) and the walk (4da1953):
+
+| corner | 500 ns bench, two runs | walk, two runs |
+|---|---|---|
+| tt_27 | 45.4 s, 52.5 s | 37.6 s, 37.3 s |
+| ff_n40 | 76.1 s, 79.1 s | 63.4 s, 76.1 s |
+
+The machine ran far slower in this session than when the 500 ns bench took 27.4 s at tt_27 and 41.0 s at ff_n40 (commit f7de7e9), and the times of one deck varied by a fifth from run to run, so only the pairs compare. The count of work does not depend on the machine. At tt_27 the walk takes 12,685 time points and 49,582 Newton iterations against 16,575 and 64,530 for the 32 runs of the 500 ns bench (ngspice's `rusage`), 23 % fewer, and at ff_n40 12,974 and 79,273 against 17,738 and 102,121, 22 % fewer iterations. The time an iteration takes varied with the machine's state more than between the two decks. The 40 s budget a corner is not met at ff_n40 in this session. Scaled by the pairs above from the 41.0 s of the 500 ns bench, the walk would take about 34 to 39 s there, which is an estimate and was not measured.
+
+The walk at all 15 corners, from `signoff sim signoff/clkgen_sky130.toml freq --corner CORNER --schematic` at commit 4da1953, one corner at a time:
+
+| corner | code 0 (MHz) | code 31 (MHz) | step_min_pct (lower code) | scatter_pct (code) | monotonic |
+|---|---|---|---|---|---|
+| tt_27 | 4.240 | 6.592 | 1.14 (30) | 0.036 (16) | 1 |
+| ss_n40 | 3.968 | 5.928 | 1.04 (30) | 0.033 (16) | 1 |
+| ss_27 | 4.106 | 6.274 | 1.08 (30) | 0.034 (16) | 1 |
+| ss_125 | 3.989 | 6.269 | 1.18 (30) | 0.048 (16) | 1 |
+| tt_n40 | 4.278 | 6.496 | 1.08 (30) | 0.031 (16) | 1 |
+| tt_125 | 4.005 | 6.361 | 1.22 (30) | 0.048 (16) | 1 |
+| ff_n40 | 4.498 | 6.960 | 1.15 (30) | 0.031 (16) | 1 |
+| ff_27 | 4.311 | 6.792 | 1.19 (30) | 0.042 (16) | 1 |
+| ff_125 | 3.986 | 6.380 | 1.25 (30) | 0.042 (16) | 1 |
+| sf_n40 | 3.784 | 5.735 | 1.08 (30) | 0.026 (28) | 1 |
+| sf_27 | 3.835 | 5.956 | 1.14 (30) | 0.034 (16) | 1 |
+| sf_125 | 3.700 | 5.872 | 1.21 (29) | 0.053 (16) | 1 |
+| fs_n40 | 4.793 | 7.288 | 1.09 (29) | 0.041 (26) | 1 |
+| fs_27 | 4.657 | 7.246 | 1.15 (28) | 0.045 (16) | 1 |
+| fs_125 | 4.319 | 6.864 | 1.23 (30) | 0.046 (16) | 1 |
+
+trim_monotonic holds at every corner. The smallest step is 1.04 % (ss_n40, codes 30 to 31) and the largest scatter 0.053 % (sf_125, code 16), and at every corner the smallest step is more than eleven times twice the scatter. The smallest step lies between codes 28 and 31 at every corner, as the trim's equal steps in hertz make it, and the largest scatter is at code 16 at 13 of the 15 corners.
 
 ## Corners on the schematic
 
@@ -130,7 +188,7 @@ The calibration table is from `signoff run signoff/clkgen_sky130.toml` on the wo
 | fs_27 | 4.669 | 7.258 | 9.7 | 41.8 | 6 | none | +0.79 | 1.89 |  |
 | fs_125 | 4.314 | 6.866 | 18.7 | 34.1 | 10 | none | +0.16 | 1.88 |  |
 
-"under" is how far 5.12 MHz lies above code 0 and "over" how far code 31 lies above 5.12 MHz; our own rows span_under and span_over ask for 3 % each, and trim_monotonic for a frequency that rises with every code, which it does at every corner. The nearest code misses 5.12 MHz by 0.79 % at most.
+"under" is how far 5.12 MHz lies above code 0 and "over" how far code 31 lies above 5.12 MHz; our own rows span_under and span_over ask for 3 % each, and trim_monotonic for a frequency that rises with every code. The table comes from the 500 ns version of the freq bench. The walk that replaced it moves these frequencies by at most 0.36 % (section "Frequency of every code", which also gives its steps and scatter at all 15 corners). The nearest code misses 5.12 MHz by 0.79 % at most.
 
 | corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | shortest at the code above (ns) | duty (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -221,6 +279,6 @@ Before the FSM existed, `tclsh tools/time_clock.tcl sky130 tt_27 128` ran the cl
 ## Not done yet
 
 - Mode suppression for start-up and the redesign for the supply current (sections above), with the model's node capacitance mended first.
-- The freq bench still takes each code's frequency from its first period after the ring's initial state, whose scatter is up to 0.52 % against steps of 1.1 to 2.3 %, and trim_monotonic asks only for a rising frequency. Two cheaper ways to measure periods after the first were tried in scratch decks at tt_27 and missed the 40 s a corner: stepping the code on the fly at pauses on CLK's edges (112 s of CPU for 32 codes, since every pause restarts the time step), and a fixed schedule of windows needs about 25 us of transient for one settling and one measured period a code (by estimate, about 37 s at tt_27 and 58 s at ff_n40 from the freq bench's present rate). step_min_pct and the scatter are not printed yet.
+- The freq bench's 40 s a corner at ff_n40, missed as measured in a slow session (63.4 and 76.1 s, section "Frequency of every code"). It needs a timing with the machine in its usual state, or a cheaper walk.
 - The layout, its sign-off after extraction and the views.
 - The clock generator on SG13G2, and the crossings study of the clock.
