@@ -14,7 +14,7 @@ namespace eval ::nantic::clock {
     # Walk over every code in one run: a counter clocked by CLK holds each
     # code for walk_periods periods, the first to settle and the last
     # measured. CLK's edges are too steep for the 1 ns step (its periods
-    # scatter by 0.5 %), so the period is the mean of the ring's own laps
+    # scatter by up to 0.8 %), so the period is the mean of the ring's own laps
     # that end in the later half of the measured period.
     variable walk_periods 2
     variable walk_timeout 2
