@@ -55,15 +55,26 @@ set ::design::clkgen::calibration {
 # whatever the kit does to narrow devices. The sizer sets the base count from
 # the spread, and the diode count is the base count over base_ratio. Each bit
 # has one switch, its width scaled with the bit. The starver diodes are
-# diode_ratio times narrower than the starvers, so they carry a third of the
-# ring's current. Smaller starvers and diodes would start the bias faster
-# after a supply ramp, whose gates the legs charge with about 1 uA.
+# diode_ratio times narrower than the starvers. After a supply ramp the legs
+# charge the pull-up starvers' gates (about 1.2 pF) and the pull-down mirror
+# those of the pull-down starvers, so the bias current sets how soon the
+# ring starts. With a base ratio of 0.3 and diodes a third of the starvers,
+# the first edge at ss_n40 and code 0 came 0.69 us after a 1 us ramp, and
+# the start-up bench asks for two edges within 0.6 us. A base ratio of 0.9
+# and diodes as wide as the starvers bring the edge to about 0.3 us, for
+# about 4 uA more bias (scratch ramp runs on the schematic, doc/clkgen.md).
 #
 # feed is a small starved inverter into every node from the node span stages
 # back. It agrees with the one-edge mode and opposes the mode with three
-# travelling edges, which otherwise kept running at ff_125 and fs_125. sense
-# is the first inverter of the CLK buffer: the ring's nodes spend about 48 %
-# of the period high at every corner, and a low threshold gives that back.
+# travelling edges, which otherwise kept running at ff_125 and fs_125.
+#
+# The first inverter of the CLK buffer is a logic inverter. Its threshold
+# moves with the kit's skew and sets CLK's duty cycle on the ring's slow
+# edges: 49.0 % at fs_125 to 51.2 % at sf_n40. A low-threshold inverter
+# (0.84/0.15 um nMOS, 0.42/0.15 um pMOS), chosen while the ring's nodes ran
+# at about 48 %, gave 50.7 to 52.3 % with this bias and left phi2 at the code
+# above under 88 ns at the three sf corners (phases runs on the schematic,
+# doc/clkgen.md).
 #
 # The load capacitors are an nMOS to VSS and a pMOS to VDD of equal size on
 # every ring node, and the sizer finds their width inside load range. delay
@@ -84,7 +95,6 @@ dict set ::design::clkgen::kits sky130 {
     wiring_ff   5
     allowance   {fast 1.28 slow 1.04}
     logic       {wn 0.42 wp 0.84 l 0.15}
-    sense       {wn 0.84 wp 0.42 l 0.15}
     delay       {wn 0.42 wp 0.42 l 2 chain 2}
     driver      {wn 1.68 wp 3.36 l 0.15}
     phase_load_ff 200
@@ -138,7 +148,7 @@ proc ::design::clkgen::sizes {kit folder} {
 # quarter cannot start before that output has risen. RST clears the divider
 # and holds every phase low while CLK runs on.
 set ::design::clkgen::gates {
-    {inv   sense  ringb  {ring}}
+    {inv   logic  ringb  {ring}}
     {inv   logic  ck     {ringb}}
     {inv   logic  ckb    {ck}}
     {inv   driver CLK    {ckb}}

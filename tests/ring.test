@@ -19,6 +19,11 @@ file delete -force $work
 file mkdir $work
 
 set design [dict merge [::design::clkgen::choices sky130] {base_units 60 reference_units 200 load_w 8}]
+# The unit and sizing cases below were worked by hand for a base ratio of
+# 0.3 and allowances of 1.14 and 1.04, so they hold these whatever the design
+# source chooses
+dict set design trim base_ratio 0.3
+dict set design allowance {fast 1.14 slow 1.04}
 
 # Ideal ring on the model grid: every starver carries 1 uA at any drain
 # voltage, every node holds 1 pF, and an inner device conducts 1 mA once its
