@@ -137,32 +137,32 @@ This is our table of the design review of the amplifier and clock design, with e
      - A divider that toggles on the falling edge puts phi2 before phi1 inside phi12, and one that skips a toggle leaves phi12 high for three half periods with two phi1 pulses in it, with every gap, cover and length unchanged.
      - high
      - The phases bench checks that every phi12 pulse holds exactly one phi1 then one phi2 (phi3 then phi4 in phi34) and that the frame is twice the CLK period within 1 %, and folds a failure into gap_min_ns as a negative value (nantic/phases.tcl). Two planted faults, the divider clocked from the inverted clock and the phi12 latch fed from p34 instead of its delay chain, fail our row phase_gap_tt at tt_27.
-     - tests/phases.test (phi1 and phi2 swapped, phi3 and phi4 swapped, a frame of one and of one and a half CLK periods, the skipped toggle, 0.99 % and 1.01 % frame errors, two faults of unequal size in both orders); the [[fault]] entries divider_falling_edge (order_ok 0, gap_min_ns -193.35 ns) and phi12_latch_undelayed (0.31 ns); the phases bench at 15 corners, where order and frame hold everywhere (frame error at most 0.031 %).
+     - tests/phases.test (phi1 and phi2 swapped, phi3 and phi4 swapped, a frame of one and of one and a half CLK periods, the skipped toggle, 0.99 % and 1.01 % frame errors, two faults of unequal size in both orders); the [[fault]] entries divider_falling_edge (order_ok 0, gap_min_ns -190.62 ns) and phi12_latch_undelayed (0.32 ns), caught in the sign-off run on the working tree that became commit 3ac384b, where the phases bench finds order and frame held at 15 corners.
    * - 16
      - The 88 ns phase is judged at the code nearest 5.12 MHz, but the calibration can hold the code above.
      - medium
      - The phases bench also judges the code above its own, computed from the measured phases, the duty cycle and the frequencies of both codes over three periods after the first, and folds a phase under 88 ns there into gap_min_ns. The frame of the settle bench is derived from ring_mhz in designs/clkgen.tcl, and the 88 ns phase has its one home in nantic/settle.tcl.
-     - tests/clock.test (the period's change shared by the duty cycle, a phase 0.005 ns under 88 ns at the code above in the first and the last place, the top code); the phases bench at 15 corners (shortest phase at the code above 88.90 ns at fs_125); one simulated run of the code above, ``tclsh tools/phases_at_code.tcl`` at fs_125 and code 11, within 0.13 ns of the computed phases (doc/clkgen.md).
+     - tests/clock.test (the period's change shared by the duty cycle, a phase 0.005 ns under 88 ns at the code above in the first and the last place, the top code); the phases bench at 15 corners in the sign-off run on the working tree that became commit 3ac384b (shortest phase at the code above 89.08 ns at sf_n40); one simulated run of the code above, ``tclsh tools/phases_at_code.tcl`` at sf_n40 and code 15 on the same design, whose phases the computed ones fall short of by 0.07 to 0.12 ns (doc/clkgen.md, section "Corners on the schematic").
    * - 17
      - Every clock bench starts from an initial condition with VDD up, so a ring that cannot start, or that keeps three travelling edges, is never seen.
      - high
      - A start-up bench at codes 0 and 31: a VDD ramp of 1 us with nothing forced, and a state with three travelling edges forced through switches, which must run within 1 % of the one-edge frequency from 2 us on. Our own row start_ok at ss_n40, ff_125, sf_n40 and fs_125.
-     - tests/startup.test (a ring that keeps three edges at three times the frequency fails, 0.98 % and 1.02 % off on either side). The bench finds the ring still in three edges at 2 us at code 0 of ff_125 and fs_125, so start_ok is unmet and stands in signoff/pending; the mode suppression in the design is not done (doc/clkgen.md, section "Start-up").
+     - tests/startup.test (a ring that keeps three edges at three times the frequency fails, 0.98 % and 1.02 % off on either side); tests/ring.test (the feed term against a hand calculation). On the design at commit c2aa9d7 the bench found the ring still in three edges at 2 us at code 0 of ff_125 and fs_125. The design now has a feed inverter into every ring node from three stages back and a bias that starts within 0.6 us of the ramp, and the sign-off run on the working tree that became commit 3ac384b meets start_ok at all four corners, with the three-edge state back within 0.09 % by 2 us (doc/clkgen.md, section "Start-up").
    * - 18
      - Each code's frequency comes from the first two CLK edges and scatters by up to 0.52 %, while the smallest step is about 1.1 %, so opposite errors on neighbouring codes can hide a falling step.
      - medium
-     - Not done. Stepping the code on the fly at pauses on CLK's edges took 112 s of CPU at tt_27, and a fixed schedule of windows needs about 25 us of transient, both over the 40 s a corner.
-     - None yet; listed in doc/clkgen.md, section "Not done yet".
+     - The freq bench walks every code in one run, stepped by a counter clocked by CLK every two periods, and takes each code's period from the ring's laps in the later half of its measured period. It prints step_min_pct and scatter_pct, and trim_monotonic asks every step above twice the scatter.
+     - tests/freqs.test (the least step first and last, a falling step, the largest scatter first and last, a step just above, at and just under twice the scatter, garbled and missing inputs) and tests/clock.test (laps from synthetic ring nodes, a slow start and a slow tail of a code, a walk cut short, a counter that does not step); the walk against long runs of every code at tt_27 and ff_n40 on the design at commit 4da1953, within 0.066 %; the sign-off run on the working tree that became commit 3ac384b, smallest step 1.22 % and largest scatter 0.281 % (doc/clkgen.md, section "Frequency of every code"). The freq bench's CPU time is over its 40 s at ff_n40 (same section).
    * - 19
      - The clock draws about 88 uA at tt_27, more than the amplifier's 60 uA limit.
      - high
-     - Our own row supply_current of at most 40 uA at every corner, taken by the phases bench with RST released and the loads on, over whole frames. Two attempts at a low-current bias (a narrow reference, and a stacked reference with diodes a quarter of the starver width) were simulated and not taken.
-     - tests/clock.test (the mean over whole frames, part frames left out, less than a frame refused); the phases bench at 15 corners: 83.3 uA (sf_n40) to 116.3 uA (ff_125), so the row is unmet and stands in signoff/pending with the two attempts (doc/clkgen.md, section "Supply current").
+     - Our own row supply_current of at most 40 uA at every corner, taken by the phases bench with RST released and the loads on, over whole frames. After two attempts that were simulated and not taken, the third took the reference to a stack of six 2/2 um pMOS (3.8 uA at tt_27), the starvers to 6/2 and 3/2 um and the ring's loads to 2.29 um, resized by the tool.
+     - tests/clock.test (the mean over whole frames, part frames left out, less than a frame refused); tests/ring.test (the stacked reference against a hand calculation); the sign-off run on the working tree that became commit 3ac384b: 25.1 uA (ss_n40) to 39.8 uA (ff_125), met at every corner with 0.4 % to spare at ff_125, against 83.3 to 116.3 uA at commit c2aa9d7 (doc/clkgen.md, section "Supply current").
    * - 20
      - At the bench limits each amplifier configuration costs about 29 CPU-minutes and each clock configuration about 42, over the 120 of the budget for four, and a calibration that counts ring cycles for 40 us windows costs 227 s of CPU per 128 us on the schematic.
      - high
      - The FSM counts a 256 MHz reference over 2 to 8 ring periods a decision (reciprocal counting), so a search takes 44 ring periods, and the cal transient runs the search with the divider held and measures 4 periods after the hold. The phases and the current at the held code are not taken from the cal transient yet.
-     - Bench times in doc/clkgen.md, sections "Benches" and "The calibration transient": 29.4 s at tt_27 and 43.7 s at ff_n40 on the schematic. The CI time and CPU time in the README. The extracted netlist is not timed yet.
+     - Bench times in doc/clkgen.md, sections "Benches" and "The calibration transient": the cal bench took 29.4 s at tt_27 and 43.7 s at ff_n40 on the schematic of commit 9e23606, and 59.9 s and 84.3 s on the design of commit 3ac384b in a slower session, where freq (70.4 s at ff_n40), phases (66.4 to 75.6 s) and startup (49 to 50 s) are over their budgets too. The CI time and CPU time in the README; the clock configuration is over its 30 CPU-minutes. The extracted netlist is not timed yet.
    * - 21
      - Every Monte Carlo sample is re-trimmed, so a Pelgrom check on its sigma cannot catch a factor of 2.
      - medium

@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider, four-phase generator and calibration FSM), is built on SKY130 as a schematic. `signoff run signoff/clkgen_sky130.toml` meets the frequency, calibration and phase rows on the schematic at 15 corners, and misses the stretch row phase_gap_wide at every corner. Our own start-up row misses at ff_125 and fs_125, where the ring still runs three edges at 2 us, and our own supply current row misses at every corner (83 to 116 uA against 40 uA). These rows and the layout, which is not built yet, stand in signoff/pending, and the run ends in SIGNOFF OPEN (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider, four-phase generator and calibration FSM), is built on SKY130 as a schematic. On the working tree that became commit 3ac384b, `signoff run signoff/clkgen_sky130.toml` meets every row of the specification and every one of our own rows on the schematic at 15 corners (frequency span, monotonic trim, calibration, phase gaps, start-up, and a supply current of at most 40 uA, 39.8 uA at ff_125), and misses the stretch rows phase_gap_wide at every corner and cal_freq_fine at ff_n40. Every row stands in signoff/pending until the layout is built, so the run ends in SIGNOFF OPEN (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
@@ -10,7 +10,7 @@ The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff r
     make test     # the tcltest suite, the table and prediction checks, then the sign-off of every block
     make -j8 char # rebuild the 36 gm/ID tables in tests/cases/char
 
-`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about a minute from a clean tree, most of it sizing the ring of the clock generator. `.ci/run` on a clean clone at commit bb13f3d took 1,620 s on this 8-core machine and 149 CPU-minutes (146.8 user and 2.6 system), with the three sign-offs running side by side. That is inside the 30-minute budget and over the 120 CPU-minutes, and the same run at 2a0762f took 1,806 s and 165 CPU-minutes. The same run at 6fac84a, with the sign-offs one after another, took 2,298 s and 182 CPU-minutes. The machine ran slower for these runs than at 7ac12dd, where CI took 932 s and 63.7 CPU-minutes: the phases bench that then took 19.6 s at tt_27 took 31.6 to 41.7 s here, unchanged. The clock generator's calibration at 15 corners, its start-up bench and its four faults add to it, so the benches must get cheaper before more configurations come. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, `make clock-prediction`, the same for the ring's frequency, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
+`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about four minutes from a clean tree, most of it sizing the ring of the clock generator (3.0 and 3.7 minutes in two runs of tools/size_clkgen.tcl on this design). `.ci/run` on a clean clone at commit bb13f3d took 1,620 s on this 8-core machine and 149 CPU-minutes (146.8 user and 2.6 system), with the three sign-offs running side by side. That is inside the 30-minute budget and over the 120 CPU-minutes, and the same run at 2a0762f took 1,806 s and 165 CPU-minutes. The same run at 6fac84a, with the sign-offs one after another, took 2,298 s and 182 CPU-minutes. The machine ran slower for these runs than at 7ac12dd, where CI took 932 s and 63.7 CPU-minutes: the phases bench that then took 19.6 s at tt_27 took 31.6 to 41.7 s here, unchanged. The clock generator's calibration at 15 corners, its start-up bench and its four faults add to it, so the benches must get cheaper before more configurations come. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists, `make clock-prediction`, the same for the ring's frequency, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
 
 Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
 

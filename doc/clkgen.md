@@ -16,43 +16,47 @@ The clock generator feeds the modulator's integrators. A current-starved ring os
 
 ## The ring and its trim
 
-The ring has nine stages. Each stage is an inverter (2/0.15 um nMOS, 4/0.15 um pMOS) between a pull-up starver and a pull-down starver (30/2 um and 10/2 um), and each ring node carries an nMOS capacitor to VSS and a pMOS capacitor to VDD of equal size, so that both edges see the same capacitance. We chose nine stages rather than five because the quarters of the frame are cut at both edges of CLK, so the duty cycle of the ring goes straight into the phase lengths. With five stages the slow node edges let the threshold of the CLK buffer pull the duty cycle far enough at fs_27 to leave phi1 under the 88 ns phase of the settle bench, in a run made while choosing the stage count that was not kept. Nine stages make the edges nearly twice as steep, and the duty cycle stays between 48.7 and 51.1 % at all 15 corners.
+The ring has nine stages. Each stage is an inverter (2/0.15 um nMOS, 4/0.15 um pMOS) between a pull-up starver and a pull-down starver (6/2 um and 3/2 um), and each ring node carries an nMOS capacitor to VSS and a pMOS capacitor to VDD of equal size, so that both edges see the same capacitance. We chose nine stages rather than five because the quarters of the frame are cut at both edges of CLK, so the duty cycle of the ring goes straight into the phase lengths. With five stages the slow node edges let the threshold of the CLK buffer pull the duty cycle far enough at fs_27 to leave phi1 under the 88 ns phase of the settle bench, in a run made while choosing the stage count that was not kept. Nine stages make the edges nearly twice as steep. The first inverter of the CLK buffer is a logic inverter, and CLK's duty cycle stays between 49.05 % (fs_125) and 51.23 % (sf_n40) at the 15 corners of the sign-off run below.
 
-The starvers mirror one trimmed current. A pMOS with its gate at VSS (4/2 um) is the reference, well above threshold so that its current moves little over the corners, and it feeds an nMOS diode. The always-on base leg and the five binary legs mirror that diode into the pMOS diode of the pull-up starvers, and a second mirror feeds the nMOS diode of the pull-down starvers. Each starver has the width of its diode, so the pull-up and pull-down currents are the same trimmed current. Code c adds c units to the base, so the frequency steps are nearly equal in hertz and the largest relative step sits at code 0.
+Every ring node also takes a feed: a small starved inverter (0.42/0.15 um nMOS and 0.84/0.15 um pMOS, starvers 0.5/2 and 1/2 um on the starver bias) from the node three stages back. Three stages of an inverting ring invert, so the feed pushes each node the way the one-edge mode drives it. In the mode with three travelling edges a node three stages back has moved one third of a period on, and the feed opposes that mode. Without the feed, the start-up bench found the ring still running three edges at 2 us at code 0 of ff_125 and fs_125. tests/ring.test checks the ring model's feed term against a hand calculation.
+
+The starvers mirror one trimmed current. The reference is a stack of six 2/2 um pMOS in series, each with its gate at VSS and its body at its source, and it feeds an nMOS diode with about 3.8 uA at tt_27. A single device long enough for that current would be off the tables. The always-on base leg and the five binary legs mirror that diode into the pMOS diode of the pull-up starvers, and a second mirror feeds the nMOS diode of the pull-down starvers. Each starver diode has the width of its starvers, so the pull-up and pull-down currents are the same trimmed current, and the base leg carries 0.9 of the reference. Code c adds c units to the base, so the frequency steps are nearly equal in hertz and the largest relative step sits at code 0.
+
+The bias current sets how soon the ring starts after a supply ramp, because the legs charge the gates of the pull-up starvers (about 1.2 pF) and the pull-down mirror those of the pull-down starvers. With the base leg at 0.3 of the reference and diodes a third of the starver width, the bias took about 4 uA less, and in a ramp run at ss_n40 and code 0 the pull-up gates came down 0.4 us and the pull-down gates up 0.3 us after the end of the 1 us ramp, with the first edge of CLK at 0.69 us, where the start-up bench asks for two edges within 0.6 us. With the ratios of the design the two edges come at 0.31 and 0.56 us (scratch ramp runs of the emitted netlist with the bias nodes written, outside the repository). Capacitors from the pull-down gates to VDD and from the pull-up gates to VSS, tried on the lower-current bias in the same way, held the bias nodes near their working points through the ramp, but the ring then grew from its symmetric state for another 0.3 us and gave one edge by 1.6 us at ss_n40, so we kept the larger bias and no capacitors.
 
 The diode, the base leg and the legs are arrays of one unit device (0.42/2 um, with m in the netlist). The kit's narrow devices do not scale with width: an nMOS of 0.42 um carries 8 % less current per width than a wide one at ss_n40 and 4 % more at tt_27, so a 0.42 um LSB leg beside a wide base leg gave a trim span of 1.16 at ss_n40 and 1.30 at ff_125 where 1.24 was asked. With one unit device everywhere the ratios are whole numbers at every corner. Each bit has one nMOS switch at the source of its legs, 0.42 um wide times the bit's weight, so that every leg drops the same few mV. By our estimate a 0.42 um switch would drop about 12 mV under the MSB legs, which costs a leg in weak inversion about 30 % of its current.
 
 | sized by the tool | value |
 |---|---|
-| base leg | 58 units |
-| reference diode | 193 units (base over the ratio 0.3 of designs/clkgen.tcl) |
-| load capacitors | 7.86/2 um, nMOS and pMOS on every node |
-| predicted spread of code 0 over the nine corners | 1.1755 |
-| trim span | 1.533 |
+| base leg | 44 units |
+| reference diode | 49 units (base over the ratio 0.9 of designs/clkgen.tcl) |
+| load capacitors | 2.29/2 um, nMOS and pMOS on every node |
+| predicted spread of code 0 over the nine corners | 1.1575 |
+| trim span | 1.695 |
 
-`tclsh tools/bias_check.tcl sky130 tt_27 0` compares the ring model's bias chain with an ngspice operating point of the emitted netlist. At tt_27 and code 0 the reference carries 39.47 uA and the trimmed current is 11.85 uA in ngspice, against 38.85 and 11.69 uA in the model (-1.6 % and -1.4 %), and at ss_n40 and code 31 the trimmed current is 16.28 uA in the model against 15.73 uA (+3.5 %). With the pull-down mirror the bias takes about 63 uA at tt_27, and the whole clock draws 93.4 uA with the divider running (section "Supply current"), more than the amplifier's 60 uA.
+`tclsh tools/bias_check.tcl sky130 CORNER CODE` compares the ring model's bias chain with an ngspice operating point of the emitted netlist. At tt_27 and code 0 the reference carries 3.797 uA and the trimmed current is 3.434 uA in ngspice, against 3.525 and 3.180 uA in the model (-7.2 % and -7.4 %). At ss_n40 and code 31 the trimmed current is 4.876 uA in the model against 4.970 uA (-1.9 %), and at ff_125 and code 31 6.099 uA against 6.706 uA (-9.0 %). The model's reference is 7.0 to 7.7 % low at all three. With the reference, the legs and the pull-down mirror the bias takes about 10.7 uA at tt_27 and code 0, and the whole clock draws 28.5 uA at tt_27 with the divider running (section "Supply current").
 
 ## Sizing
 
 The sizer solves the bias chain node by node with the gm/ID tables: the reference into its diode, the legs into the pull-up diode, the mirror into the pull-down diode. For the ring it integrates the node voltages in time. Each stage pulls up through its inner pMOS and its starver in series and down likewise, taking the smaller current of each series pair, and each node has the capacitance C(V) of its load capacitors, the gates of the next stage, the drains of its own stage and 5 fF of wiring, all from the tables. The stage delays of the last period give the frequency: a period is one rising and one falling delay for every stage. tests/ring.test checks the integration on an ideal ring of 1 uA starvers and 1 pF nodes, which must run at 1 / (10 x 0.9 us).
 
-The trim is sized for span. The base count makes the span the nine-corner spread of code 0 times 1.1, times an allowance on each side, and the load width then centres the span on 5.12 MHz in log frequency with the allowances set aside. Two things lie outside the nine table corners. The tables hold no sf or fs, and in the schematic sweep fs_n40 runs code 0 at 6.5 % above ff_n40 while sf_n40 runs code 31 at 3.5 % under ss_n40. The model also runs 4 to 10 % slow against the schematic (table below), which has no wiring yet. So designs/clkgen.tcl gives the fast side an allowance of 1.14 and the slow side 1.04. With 1.1 alone, the first sizing left code 0 of ff_n40 at 5.24 MHz and of fs_n40 at 5.58 MHz, above the target, so those corners had no code under it.
+The trim is sized for span. The base count makes the span the nine-corner spread of code 0 times 1.1, times an allowance on each side, and the load width then centres the span on 5.12 MHz in log frequency with the allowances set aside. Two things lie outside the nine table corners. The tables hold no sf or fs, and in the sign-off run below fs_n40 runs code 0 at 3.2 % above ff_n40 while sf_n40 runs code 31 at 1.4 % under ss_n40. The model also runs slow against the schematic, which has no wiring yet: 10.6 to 21.0 % at the nine table corners (table below). So designs/clkgen.tcl gives the fast side an allowance of 1.28 and the slow side 1.04. With the fast allowance at 1.19 the sizer gave 54 base units and a load of 2.08 um, and code 0 of fs_n40 ran at 5.330 MHz, over 5.12 MHz, in `signoff sim signoff/clkgen_sky130.toml freq --corner fs_n40 --schematic` on that sizing.
 
-The prediction check, `make clock-prediction` (tools/ring_prediction.tcl), simulates at each table corner the code that the sizer predicts nearest 5.12 MHz and holds the predicted frequency within 25 % of ngspice. At the commit below:
+The prediction check, `make clock-prediction` (tools/ring_prediction.tcl), simulates at each table corner the code that the sizer predicts nearest 5.12 MHz and holds the predicted frequency within 25 % of ngspice. On the design of the sign-off run below (`tclsh tools/ring_prediction.tcl sky130` on the same netlist):
 
 | corner | code | predicted (MHz) | simulated (MHz) | error |
 |---|---|---|---|---|
-| tt_n40 | 14 | 5.137 | 5.283 | -2.8 % |
-| tt_27 | 17 | 5.104 | 5.536 | -7.8 % |
-| tt_125 | 23 | 5.148 | 5.736 | -10.2 % |
-| ff_n40 | 12 | 5.136 | 5.459 | -5.9 % |
-| ff_27 | 16 | 5.101 | 5.595 | -8.8 % |
-| ff_125 | 23 | 5.142 | 5.754 | -10.6 % |
-| ss_n40 | 17 | 5.102 | 5.047 | +1.1 % |
-| ss_27 | 19 | 5.130 | 5.447 | -5.8 % |
-| ss_125 | 23 | 5.124 | 5.676 | -9.7 % |
+| tt_n40 | 17 | 5.103 | 6.051 | -15.7 % |
+| tt_27 | 20 | 5.142 | 6.228 | -17.4 % |
+| tt_125 | 23 | 5.087 | 6.321 | -19.5 % |
+| ff_n40 | 15 | 5.075 | 6.349 | -20.1 % |
+| ff_27 | 19 | 5.094 | 6.450 | -21.0 % |
+| ff_125 | 21 | 5.116 | 6.302 | -18.8 % |
+| ss_n40 | 20 | 5.145 | 5.756 | -10.6 % |
+| ss_27 | 21 | 5.126 | 5.944 | -13.8 % |
+| ss_125 | 24 | 5.119 | 6.206 | -17.5 % |
 
-The bias currents agree with the ngspice operating point within 3.5 % (tools/bias_check.tcl, above), so most of the error sits in the ring's edges. The sizer stops with an error when its rounds have not settled, that is when the base leg still moves or the margins are out of balance while the centring still moves the load, and tools/size_clkgen.tcl exits 1 when code 0 of any corner runs above 5.12 MHz or code 31 under it. We tried the internal nodes between starver and inner device as states of their own (their charge helps the next edge), and inner devices of the table's 5 um width; neither made the errors smaller. The planted fault tests/faults/ring_stage_count_half.patch counts half the stages in the period; the sizer then sizes the ring for twice the frequency it predicts, and the check fails at all nine corners with errors of +83 to +113 % (the [[fault]] entry of signoff/clkgen_sky130.toml).
+Every error is inside the check's 25 %, but the margin is 4 % at ff_27. The design before this bias, with starvers of 30/2 and 10/2 um on 215 fF nodes, had errors of +1.1 to -10.6 %. The bias chain is 2 to 9 % low (tools/bias_check.tcl, above), and the rest sits in the ring's edges on the smaller nodes: an earlier attempt (section "Supply current") found the model's node capacitance about 20 fF too large, which matters more on the 80 fF nodes of this design. Mending the node capacitance would let the fast allowance shrink and the trim step with it. The sizer stops with an error when its rounds have not settled, that is when the base leg still moves or the margins are out of balance while the centring still moves the load, and tools/size_clkgen.tcl exits 1 when code 0 of any corner runs above 5.12 MHz or code 31 under it. We tried the internal nodes between starver and inner device as states of their own (their charge helps the next edge), and inner devices of the table's 5 um width, on the earlier design; neither made the errors smaller. The planted fault tests/faults/ring_stage_count_half.patch counts half the stages in the period; the sizer then sizes the ring for twice the frequency it predicts, and the check fails at all nine corners, with errors of +62.4 to +87.7 % in the sign-off run below (the [[fault]] entry of signoff/clkgen_sky130.toml).
 
 ## Divider and phase generator
 
@@ -79,29 +83,29 @@ In the cal bench the FSM runs inside ngspice through d_cosim, as a Verilator mod
 
 Two things of ngspice 45 set the deck. The XSPICE bridges cut the transient's trtol to 1, so the deck sets xtrtol=7, the value of every other clock bench, which gives the same frequency after the hold within 0.02 % at tt_27 in 27 % less CPU time. And the first pause of a run with XSPICE devices is reported as "Too many iterations without convergence" (a pause at a time gives the same line). The run resumes from there, and its frequency after the hold agrees with a run without the pause within 0.04 % at tt_27.
 
-The planted fault tests/faults/cal_fsm_sense_swapped.patch keeps a trial bit when the ring runs faster than the target. Our own row cal_freq_tt holds the 5 % limit at tt_27 alone, so that the fault costs one calibration transient. Under the fault the search runs to code 31, 28.7 % over 5.12 MHz.
+The planted fault tests/faults/cal_fsm_sense_swapped.patch keeps a trial bit when the ring runs faster than the target. Our own row cal_freq_tt holds the 5 % limit at tt_27 alone, so that the fault costs one calibration transient. Under the fault the search runs to code 31, 42.4 % over 5.12 MHz in the sign-off run of section "Corners on the schematic".
 
 ## Planted faults
 
 | fault | planted in | must fail | seen |
 |---|---|---|---|
-| ring_stage_count_half | the ring model (nantic/ring.tcl) | `make clock-prediction` | errors of +83 to +113 % at the nine table corners |
-| cal_fsm_sense_swapped | the FSM (rtl/cal_fsm.v) | cal_freq_tt | code 31, +28.7 % at tt_27 |
-| divider_falling_edge | the divider's clock in designs/clkgen.tcl, from ckb | phase_gap_tt | order_ok 0, gap_min_ns -193.35 ns at tt_27 (-190.43 ns in the sign-off run) |
-| phi12_latch_undelayed | the phi12 latch in designs/clkgen.tcl, fed from p34 | phase_gap_tt | gap of phi12 and phi34 0.31 ns at tt_27 |
+| ring_stage_count_half | the ring model (nantic/ring.tcl) | `make clock-prediction` | errors of +62.4 to +87.7 % at the nine table corners |
+| cal_fsm_sense_swapped | the FSM (rtl/cal_fsm.v) | cal_freq_tt | +42.4 % at tt_27 |
+| divider_falling_edge | the divider's clock in designs/clkgen.tcl, from ckb | phase_gap_tt | order_ok 0, gap_min_ns -190.62 ns at tt_27 |
+| phi12_latch_undelayed | the phi12 latch in designs/clkgen.tcl, fed from p34 | phase_gap_tt | gap_min_ns 0.32 ns at tt_27 |
 
-Our own rows cal_freq_tt and phase_gap_tt hold the binding limits at tt_27 alone, so that each fault costs one run of its bench. The divider and latch faults change no size, so their build emits the netlist again from the sizes already made, instead of running the sizer. The figures in the last column come from `signoff sim` at tt_27 on patched copies of the working tree before the fault entries were written, and the sign-off run below caught all four.
+Our own rows cal_freq_tt and phase_gap_tt hold the binding limits at tt_27 alone, so that each fault costs one run of its bench. The divider and latch faults change no size, so their build emits the netlist again from the sizes already made, instead of running the sizer. The figures in the last column come from the sign-off run on the working tree that became commit 3ac384b, which caught all four.
 
 ## Benches
 
 | bench | what it does | figures | CPU a corner |
 |---|---|---|---|
-| freq | every code in one ngspice run with RST held, stepped by a counter clocked by CLK every two periods (one to settle, one measured); the period of a code is the mean of the ring's laps that end in the later half of its measured period | code N: f and scatter, f_low_mhz, f_high_mhz, low_margin_pct, high_margin_pct, code_nearest, err_nearest_pct, step_bottom_pct, step_top_pct, step_max_pct, step_max_code, step_min_pct, step_min_code, scatter_pct, scatter_code, monotonic, and at a table corner code_nearest_pred and f_pred_err_pct | 37.3 to 37.6 s at tt_27, 63.4 to 76.1 s at ff_n40 in a slow session where the previous bench took 45.4 to 52.5 s and 76.1 to 79.1 s (budget 40 s) |
-| cal | the FSM's search through d_cosim with RST held, then 4 periods after the hold with RST released, 1 ns step | freq_err_pct, final_code, windows, held, held_us, f_mhz, tail_periods | 29.4 s at tt_27, 43.7 s at ff_n40 (budget 60 s, extracted) |
-| phases | successive approximation for the code nearest 5.12 MHz (five trial codes, then the nearer of the last two and the code above, each over 3 periods after the first), then 1,150 ns with RST released and a 0.1 ns step, measured from 300 ns on (nantic/phases.tcl) | gap_min_ns and every gap, cover_ok, cover_short_ns, phase_short_ns, order_ok, frame_ok, frame_error_pct, phi1_ns to phi4_ns, the same at the code above (phi1_above_ns to phi4_above_ns, phase_short_above_ns), duty_pct, period_ns, frame_ns, idd_ua, trim_code, f_mhz, above_code, above_mhz | 36.5 to 40.2 s at tt_27, 46.1 s at ff_n40 (budget 30 s) |
-| startup | at codes 0 and 31: 1 us from a state forced into one edge, 2.9 us from a state forced into three edges, and a VDD ramp of 1 us with nothing forced, RST held | f_one_mhz_C, f_three_mhz_C (after 2 us), three_err_pct_C, ramp_edges_C, start_ok | 126 s for the four corners, about 31.5 s a corner (budget 20 s) |
+| freq | every code in one ngspice run with RST held, stepped by a counter clocked by CLK every two periods (one to settle, one measured); the period of a code is the mean of the ring's laps that end in the later half of its measured period | code N: f and scatter, f_low_mhz, f_high_mhz, low_margin_pct, high_margin_pct, code_nearest, err_nearest_pct, step_bottom_pct, step_top_pct, step_max_pct, step_max_code, step_min_pct, step_min_code, scatter_pct, scatter_code, monotonic, and at a table corner code_nearest_pred and f_pred_err_pct | 45.0 s at tt_27, 70.4 s at ff_n40 (budget 40 s) |
+| cal | the FSM's search through d_cosim with RST held, then 4 periods after the hold with RST released, 1 ns step | freq_err_pct, final_code, windows, held, held_us, f_mhz, tail_periods | 59.9 s at tt_27, 84.3 s at ff_n40 (budget 60 s, extracted) |
+| phases | successive approximation for the code nearest 5.12 MHz (five trial codes, then the nearer of the last two and the code above, each over 3 periods after the first), then 1,150 ns with RST released and a 0.1 ns step, measured from 300 ns on (nantic/phases.tcl) | gap_min_ns and every gap, cover_ok, cover_short_ns, phase_short_ns, order_ok, frame_ok, frame_error_pct, phi1_ns to phi4_ns, the same at the code above (phi1_above_ns to phi4_above_ns, phase_short_above_ns), duty_pct, period_ns, frame_ns, idd_ua, trim_code, f_mhz, above_code, above_mhz | 66.4 s at tt_27, 75.6 s at ff_n40 (budget 30 s) |
+| startup | at codes 0 and 31: 1 us from a state forced into one edge, 2.9 us from a state forced into three edges, and a VDD ramp of 1 us with nothing forced, RST held | f_one_mhz_C, f_three_mhz_C (after 2 us), three_err_pct_C, ramp_edges_C, start_ok | 50.1 s at ss_n40, 49.0 s at ff_125 (budget 20 s) |
 
-The CPU times of freq are the user time of `signoff sim signoff/clkgen_sky130.toml freq --corner CORNER --schematic` at commit 4da1953, one at a time (section "Frequency of every code"). Those of phases are `/usr/bin/time` of `tclsh bench/clock.tcl` on the schematic at commit f7de7e9, one at a time, and those of cal the user time of `signoff sim signoff/clkgen_sky130.toml cal --corner CORNER --schematic`, one at a time, on the working tree that became commit 9e23606. Those of the phases bench after its change and of the start-up bench are the user time of `signoff sim` on the working tree that became e2ad5fa, when the machine's CPU time varied by a third from run to run: the phases bench before its change took 31.6 to 41.7 s at tt_27 the same way. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. The order and the frame fold in the same way. Every complete phi12 pulse must hold exactly one phi1 followed by exactly one phi2, and every phi34 pulse one phi3 followed by one phi4, else gap_min_ns is minus the length of the worst such half (at least 1 ns), and the frame must be twice the mean CLK period within 1 %, else gap_min_ns is minus the frame's error in ns. The phases are also judged at the code above the bench's own, because the calibration can hold it when its count leaves it one step high. They are computed rather than simulated, as the measured phase less the period's change T (1 - f / f_above), shared between the two halves of CLK by the measured duty cycle (phi1 and phi3 sit in the high half), and a phase under 88 ns there folds into gap_min_ns too. The phases bench's code and the cal bench's held code agree at 13 of 15 corners in the run below. At tt_27 the cal bench holds code 12, which is the phases bench's code above, and at fs_27 it holds code 5, one under the phases bench's, whose phases are longer. The supply current idd_ua is the mean over the whole frames after 300 ns, from one rise of phi12 to the last. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
+The CPU times of all four benches are the user time of `signoff sim signoff/clkgen_sky130.toml BENCH --corner CORNER --schematic` on the design of commit 3ac384b, one at a time, with one sign-off fault run beside them on the 8 cores for the first six. On the design at commit c2aa9d7 the phases bench took 36.5 to 40.2 s at tt_27 and the start-up bench about 31.5 s a corner, and the walk 37.3 to 37.6 s at tt_27 and 63.4 to 76.1 s at ff_n40 on the design at 4da1953. The cal bench took 59.9 s at tt_27 and 84.3 s at ff_n40 on this design in the same session. In that session the phases bench on the design of commit c2aa9d7 (its netlist and benches checked out outside the repository) took 54.9 s at tt_27, against 66.4 s for this design, which has 36 more devices in the ring (the feed inverters): this design costs about 1.2 times as much there, and the rest of the rise is the machine, which ran about 1.4 times slower than when those 36.5 to 40.2 s were measured. The others were not paired in this way. freq, phases, startup and cal are over their budgets as measured today. gap_min_ns is the least of the six gaps of phi1 to phi4 and the gap of phi12 and phi34. When a cover fails or a phase is shorter than the 88 ns of the settle bench, it is the negative of the larger shortfall instead, so the binding 1 ns row fails on either fault. The order and the frame fold in the same way. Every complete phi12 pulse must hold exactly one phi1 followed by exactly one phi2, and every phi34 pulse one phi3 followed by one phi4, else gap_min_ns is minus the length of the worst such half (at least 1 ns), and the frame must be twice the mean CLK period within 1 %, else gap_min_ns is minus the frame's error in ns. The phases are also judged at the code above the bench's own, because the calibration can hold it when its count leaves it one step high. They are computed rather than simulated, as the measured phase less the period's change T (1 - f / f_above), shared between the two halves of CLK by the measured duty cycle (phi1 and phi3 sit in the high half), and a phase under 88 ns there folds into gap_min_ns too. The phases bench's code and the cal bench's held code agree at 13 of 15 corners in the run below. At tt_27 the cal bench holds code 12, which is the phases bench's code above, and at fs_27 it holds code 5, one under the phases bench's, whose phases are longer. The supply current idd_ua is the mean over the whole frames after 300 ns, from one rise of phi12 to the last. tests/phases.test checks the measure on synthetic waveforms (overlaps of phi12 and phi34 in both orders, a failed cover at each end, a short phase at each end of the list, cases 0.01 ns past each limit, and missing, garbled and too short waveforms).
 
 Cheaper benches, shown before and after:
 
@@ -144,91 +148,91 @@ The CPU time was measured before and after in one session, as the user time of `
 
 The machine ran far slower in this session than when the 500 ns bench took 27.4 s at tt_27 and 41.0 s at ff_n40 (commit f7de7e9), and the times of one deck varied by a fifth from run to run, so only the pairs compare. The count of work does not depend on the machine. At tt_27 the walk takes 12,685 time points and 49,582 Newton iterations against 16,575 and 64,530 for the 32 runs of the 500 ns bench (ngspice's `rusage`), 23 % fewer, and at ff_n40 12,974 and 79,273 against 17,738 and 102,121, 22 % fewer iterations. The time an iteration takes varied with the machine's state more than between the two decks. The 40 s budget a corner is not met at ff_n40 in this session. Scaled by the pairs above from the 41.0 s of the 500 ns bench, the walk would take about 34 to 39 s there, which is an estimate and was not measured.
 
-The walk at all 15 corners, from `signoff sim signoff/clkgen_sky130.toml freq --corner CORNER --schematic` at commit 4da1953, one corner at a time:
+The walk at all 15 corners, from the sign-off run on the working tree that became commit 3ac384b (section "Corners on the schematic"):
 
 | corner | code 0 (MHz) | code 31 (MHz) | step_min_pct (lower code) | scatter_pct (code) | monotonic |
 |---|---|---|---|---|---|
-| tt_27 | 4.240 | 6.592 | 1.14 (30) | 0.036 (16) | 1 |
-| ss_n40 | 3.968 | 5.928 | 1.04 (30) | 0.033 (16) | 1 |
-| ss_27 | 4.106 | 6.274 | 1.08 (30) | 0.034 (16) | 1 |
-| ss_125 | 3.989 | 6.269 | 1.18 (30) | 0.048 (16) | 1 |
-| tt_n40 | 4.278 | 6.496 | 1.08 (30) | 0.031 (16) | 1 |
-| tt_125 | 4.005 | 6.361 | 1.22 (30) | 0.048 (16) | 1 |
-| ff_n40 | 4.498 | 6.960 | 1.15 (30) | 0.031 (16) | 1 |
-| ff_27 | 4.311 | 6.792 | 1.19 (30) | 0.042 (16) | 1 |
-| ff_125 | 3.986 | 6.380 | 1.25 (30) | 0.042 (16) | 1 |
-| sf_n40 | 3.784 | 5.735 | 1.08 (30) | 0.026 (28) | 1 |
-| sf_27 | 3.835 | 5.956 | 1.14 (30) | 0.034 (16) | 1 |
-| sf_125 | 3.700 | 5.872 | 1.21 (29) | 0.053 (16) | 1 |
-| fs_n40 | 4.793 | 7.288 | 1.09 (29) | 0.041 (26) | 1 |
-| fs_27 | 4.657 | 7.246 | 1.15 (28) | 0.045 (16) | 1 |
-| fs_125 | 4.319 | 6.864 | 1.23 (30) | 0.046 (16) | 1 |
+| tt_27 | 4.274 | 7.292 | 1.32 (28) | 0.207 (16) | 1 |
+| ss_n40 | 4.059 | 6.681 | 1.22 (30) | 0.173 (16) | 1 |
+| ss_27 | 4.060 | 6.849 | 1.28 (28) | 0.203 (16) | 1 |
+| ss_125 | 3.961 | 6.859 | 1.33 (24) | 0.245 (16) | 1 |
+| tt_n40 | 4.411 | 7.366 | 1.27 (28) | 0.182 (16) | 1 |
+| tt_125 | 4.075 | 7.109 | 1.36 (24) | 0.233 (16) | 1 |
+| ff_n40 | 4.751 | 8.014 | 1.27 (30) | 0.148 (16) | 1 |
+| ff_27 | 4.469 | 7.687 | 1.35 (30) | 0.203 (16) | 1 |
+| ff_125 | 4.181 | 7.328 | 1.38 (24) | 0.281 (16) | 1 |
+| sf_n40 | 3.957 | 6.588 | 1.26 (28) | 0.157 (16) | 1 |
+| sf_27 | 3.901 | 6.637 | 1.31 (24) | 0.185 (16) | 1 |
+| sf_125 | 3.786 | 6.589 | 1.34 (24) | 0.215 (16) | 1 |
+| fs_n40 | 4.904 | 8.194 | 1.25 (30) | 0.184 (16) | 1 |
+| fs_27 | 4.669 | 7.977 | 1.30 (24) | 0.217 (16) | 1 |
+| fs_125 | 4.381 | 7.652 | 1.36 (24) | 0.246 (16) | 1 |
 
-trim_monotonic holds at every corner. The smallest step is 1.04 % (ss_n40, codes 30 to 31) and the largest scatter 0.053 % (sf_125, code 16), and at every corner the smallest step is more than eleven times twice the scatter. The smallest step lies between codes 28 and 31 at every corner, as the trim's equal steps in hertz make it, and the largest scatter is at code 16 at 13 of the 15 corners.
+trim_monotonic holds at every corner. The smallest step is 1.22 % (ss_n40, codes 30 to 31) and the largest scatter 0.281 % (ff_125, code 16), so at every corner the smallest step is at least 2.4 times the bound of twice the scatter, and the scatter stays under a quarter of the smallest step (0.281 % against 0.345 % at ff_125, the closest). The largest scatter is at code 16 at every corner, where every trim bit switches. It is five times what it was on the design at commit 4da1953 (0.053 % at most), where the walk was first run: our reading, which no run has tested, is that the bias of this design settles more slowly after a change of code, since its diodes are as wide as the starvers. The long-run comparison of the walk above was made on that earlier design and has not been repeated on this one.
 
 ## Corners on the schematic
 
-The calibration table is from `signoff run signoff/clkgen_sky130.toml` on the working tree that became commit 9e23606, and the other tables from the same command on the working tree that became commit e2ad5fa. That run caught all four planted faults and ended in SIGNOFF FAIL, because its start-up runs forced into one edge were too short for three rising edges at the slow corners and our two new rows were not in signoff/pending yet. Both are mended, and the start-up table comes from `signoff sim signoff/clkgen_sky130.toml startup --schematic` after the mend. The frequency, calibration and phase rows are met on the schematic at all 15 corners. The freq table is the same to the last digit as that of the run at commit f7de7e9, and the cal table the same as at 9e23606. The phase table differs at tt_27, where the bench's longer trials now pick code 11, and in f (MHz), which is now measured over three periods after the first. Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
+The tables in this section and in sections "Start-up" and "Supply current" are from `signoff run signoff/clkgen_sky130.toml` on the working tree that became commit 3ac384b. That run caught all four planted faults and ended in SIGNOFF FAIL only because signoff/pending still held the two schematic rows of start_ok and supply_current, under which nothing failed any more; they are removed. Every row of the specification and every one of our own rows is met on the schematic at its corners, and the stretch rows phase_gap_wide and cal_freq_fine are missed (below). Tables by `tclsh tools/clock_table.tcl`, which also writes every code at every corner, predicted and simulated, to doc/clkgen_sky130_freq.tsv.
 
 | corner | code 0 (MHz) | code 31 (MHz) | under (%) | over (%) | nearest code | predicted nearest | error (%) | largest step (%) | prediction error at nearest (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 4.254 | 6.591 | 20.3 | 28.7 | 12 | 17 | +0.63 | 2.10 | -7.7 |
-| ss_n40 | 3.971 | 5.922 | 28.9 | 15.7 | 18 | 17 | +0.12 | 1.95 | 0.8 |
-| ss_27 | 4.102 | 6.269 | 24.8 | 22.4 | 14 | 19 | -0.50 | 2.28 | -6.1 |
-| ss_125 | 3.986 | 6.274 | 28.5 | 22.5 | 15 | 23 | -0.59 | 2.09 | -9.8 |
-| tt_n40 | 4.285 | 6.493 | 19.5 | 26.8 | 12 | 14 | +0.43 | 1.81 | -2.9 |
-| tt_125 | 4.001 | 6.365 | 28.0 | 24.3 | 15 | 23 | +0.34 | 2.16 | -10.4 |
-| ff_n40 | 4.502 | 6.940 | 13.7 | 35.5 | 8 | 12 | +0.31 | 1.88 | -5.9 |
-| ff_27 | 4.311 | 6.800 | 18.8 | 32.8 | 10 | 16 | -0.24 | 2.05 | -8.7 |
-| ff_125 | 3.997 | 6.380 | 28.1 | 24.6 | 15 | 23 | +0.32 | 2.08 | -10.5 |
-| sf_n40 | 3.781 | 5.738 | 35.4 | 12.1 | 21 | none | -0.16 | 1.92 |  |
-| sf_27 | 3.826 | 5.971 | 33.8 | 16.6 | 19 | none | +0.47 | 2.14 |  |
-| sf_125 | 3.693 | 5.883 | 38.6 | 14.9 | 20 | none | -0.42 | 2.09 |  |
-| fs_n40 | 4.799 | 7.272 | 6.7 | 42.0 | 4 | none | +0.09 | 1.83 |  |
-| fs_27 | 4.669 | 7.258 | 9.7 | 41.8 | 6 | none | +0.79 | 1.89 |  |
-| fs_125 | 4.314 | 6.866 | 18.7 | 34.1 | 10 | none | +0.16 | 1.88 |  |
+| tt_27 | 4.274 | 7.292 | 19.8 | 42.4 | 9 | 20 | +0.66 | 2.28 | -18.0 |
+| ss_n40 | 4.059 | 6.681 | 26.2 | 30.5 | 12 | 20 | -0.50 | 2.14 | -11.7 |
+| ss_27 | 4.060 | 6.849 | 26.1 | 33.8 | 12 | 21 | +0.64 | 2.24 | -14.8 |
+| ss_125 | 3.961 | 6.859 | 29.2 | 34.0 | 12 | 24 | -0.71 | 2.34 | -17.9 |
+| tt_n40 | 4.411 | 7.366 | 16.1 | 43.9 | 7 | 17 | -0.64 | 2.19 | -16.3 |
+| tt_125 | 4.075 | 7.109 | 25.6 | 38.8 | 11 | 23 | +0.44 | 2.36 | -19.5 |
+| ff_n40 | 4.751 | 8.014 | 7.8 | 56.5 | 3 | 15 | -1.02 | 2.23 | -20.7 |
+| ff_27 | 4.469 | 7.687 | 14.6 | 50.1 | 6 | 19 | -0.60 | 2.30 | -21.3 |
+| ff_125 | 4.181 | 7.328 | 22.4 | 43.1 | 9 | 21 | -0.74 | 2.37 | -18.6 |
+| sf_n40 | 3.957 | 6.588 | 29.4 | 28.7 | 14 | none | +0.76 | 2.18 |  |
+| sf_27 | 3.901 | 6.637 | 31.2 | 29.6 | 14 | none | +0.42 | 2.27 |  |
+| sf_125 | 3.786 | 6.589 | 35.2 | 28.7 | 15 | none | +0.27 | 2.35 |  |
+| fs_n40 | 4.904 | 8.194 | 4.4 | 60.0 | 2 | none | +0.00 | 2.20 |  |
+| fs_27 | 4.669 | 7.977 | 9.7 | 55.8 | 4 | none | -0.41 | 2.29 |  |
+| fs_125 | 4.381 | 7.652 | 16.9 | 49.5 | 7 | none | -0.18 | 2.37 |  |
 
-"under" is how far 5.12 MHz lies above code 0 and "over" how far code 31 lies above 5.12 MHz; our own rows span_under and span_over ask for 3 % each, and trim_monotonic for a frequency that rises with every code. The table comes from the 500 ns version of the freq bench. The walk that replaced it moves these frequencies by at most 0.36 % (section "Frequency of every code", which also gives its steps and scatter at all 15 corners). The nearest code misses 5.12 MHz by 0.79 % at most.
+"under" is how far 5.12 MHz lies above code 0 and "over" how far code 31 lies above 5.12 MHz; our own rows span_under and span_over ask for 3 % each, and trim_monotonic for every step above twice the scatter (section "Frequency of every code"). The least margin is 4.4 % under at fs_n40 and 28.7 % over at sf_n40: the span sits high, because the fast allowance covers the model's error and the slow side then has room to spare. The nearest code misses 5.12 MHz by 1.02 % at most (ff_n40), half of a step of about 2.2 %.
 
 | corner | code | f (MHz) | gap_min_ns | cover | phi1-phi2 (ns) | phi2-phi3 (ns) | phi4-phi1 (ns) | phi12-phi34 (ns) | shortest phase (ns) | shortest at the code above (ns) | duty (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 11 | 5.080 | 3.41 | 1 | 3.59 | 4.29 | 4.18 | 3.41 | 93.68 | 92.18 | 49.76 |
-| ss_n40 | 18 | 5.122 | 3.53 | 1 | 3.79 | 4.65 | 4.49 | 3.53 | 92.98 | 91.92 | 49.97 |
-| ss_27 | 14 | 5.096 | 3.95 | 1 | 4.20 | 5.07 | 4.90 | 3.95 | 92.21 | 90.81 | 49.57 |
-| ss_125 | 15 | 5.096 | 4.35 | 1 | 4.59 | 5.44 | 5.31 | 4.35 | 91.36 | 90.13 | 49.27 |
-| tt_n40 | 12 | 5.143 | 3.09 | 1 | 3.35 | 4.07 | 3.94 | 3.09 | 93.15 | 91.86 | 50.10 |
-| tt_125 | 15 | 5.137 | 3.66 | 1 | 3.84 | 4.55 | 4.46 | 3.66 | 91.83 | 90.33 | 49.58 |
-| ff_n40 | 8 | 5.138 | 2.77 | 1 | 2.95 | 3.52 | 3.44 | 2.77 | 93.87 | 92.46 | 50.13 |
-| ff_27 | 10 | 5.109 | 3.00 | 1 | 3.13 | 3.74 | 3.66 | 3.00 | 94.05 | 92.48 | 49.94 |
-| ff_125 | 15 | 5.129 | 3.17 | 1 | 3.31 | 3.92 | 3.87 | 3.17 | 92.98 | 91.52 | 49.85 |
-| sf_n40 | 21 | 5.108 | 3.44 | 1 | 3.70 | 4.41 | 4.23 | 3.44 | 91.44 | 90.15 | 51.13 |
-| sf_27 | 19 | 5.145 | 3.72 | 1 | 3.92 | 4.58 | 4.47 | 3.72 | 91.71 | 90.57 | 50.80 |
-| sf_125 | 20 | 5.093 | 3.92 | 1 | 4.11 | 4.80 | 4.70 | 3.92 | 92.81 | 91.39 | 50.52 |
-| fs_n40 | 4 | 5.122 | 2.84 | 1 | 3.06 | 3.81 | 3.64 | 2.84 | 92.00 | 90.47 | 49.12 |
-| fs_27 | 6 | 5.159 | 3.15 | 1 | 3.33 | 4.10 | 3.98 | 3.15 | 90.54 | 88.99 | 48.82 |
-| fs_125 | 10 | 5.131 | 3.43 | 1 | 3.63 | 4.34 | 4.26 | 3.43 | 90.32 | 88.90 | 48.67 |
+| tt_27 | 9 | 5.160 | 3.40 | 1 | 3.60 | 4.27 | 4.23 | 3.40 | 92.83 | 91.26 | 50.00 |
+| ss_n40 | 12 | 5.092 | 3.54 | 1 | 3.79 | 4.69 | 4.49 | 3.54 | 93.78 | 92.18 | 50.19 |
+| ss_27 | 12 | 5.145 | 3.97 | 1 | 4.20 | 5.07 | 4.91 | 3.97 | 91.71 | 89.95 | 49.83 |
+| ss_125 | 12 | 5.078 | 4.35 | 1 | 4.59 | 5.41 | 5.31 | 4.35 | 92.21 | 90.46 | 49.55 |
+| tt_n40 | 7 | 5.089 | 3.10 | 1 | 3.34 | 4.02 | 3.92 | 3.10 | 94.17 | 92.37 | 50.27 |
+| tt_125 | 11 | 5.143 | 3.66 | 1 | 3.84 | 4.51 | 4.43 | 3.66 | 92.47 | 90.73 | 49.84 |
+| ff_n40 | 3 | 5.071 | 2.76 | 1 | 2.95 | 3.47 | 3.38 | 2.76 | 94.85 | 92.79 | 50.35 |
+| ff_27 | 6 | 5.088 | 2.96 | 1 | 3.13 | 3.75 | 3.62 | 2.96 | 94.63 | 92.74 | 50.20 |
+| ff_125 | 9 | 5.082 | 3.17 | 1 | 3.31 | 3.89 | 3.82 | 3.17 | 94.66 | 92.73 | 50.18 |
+| sf_n40 | 14 | 5.151 | 3.46 | 1 | 3.70 | 4.36 | 4.23 | 3.46 | 90.67 | 89.08 | 51.23 |
+| sf_27 | 14 | 5.145 | 3.73 | 1 | 3.92 | 4.62 | 4.47 | 3.73 | 91.46 | 89.89 | 50.90 |
+| sf_125 | 15 | 5.135 | 3.92 | 1 | 4.11 | 4.80 | 4.65 | 3.92 | 91.81 | 90.17 | 50.70 |
+| fs_n40 | 2 | 5.117 | 2.83 | 1 | 3.04 | 3.76 | 3.70 | 2.83 | 92.75 | 90.69 | 49.40 |
+| fs_27 | 4 | 5.098 | 3.15 | 1 | 3.33 | 4.09 | 3.95 | 3.15 | 92.46 | 90.50 | 49.18 |
+| fs_125 | 7 | 5.115 | 3.44 | 1 | 3.63 | 4.37 | 4.30 | 3.44 | 91.60 | 89.81 | 49.05 |
 
-The calibration holds the nearest code at 14 of the 15 corners. At fs_27 codes 5 and 6 miss 5.12 MHz by -0.83 % and +0.79 %, closer than the count's resolution of 0.25 %, and the FSM holds code 5. The worst error after the hold is -0.83 % there, inside the binding 5 % of cal_freq and the 1 % of the stretch row cal_freq_fine at every corner. The frequency after the hold is measured with RST released and the freq bench's with RST held, so the two simulations of the held code agree within 0.17 %.
+The binding row phase_gap (at least 1 ns) holds with 2.76 ns at ff_n40. The shortest phase at the bench's own code is 90.67 ns (sf_n40) and at the code above 89.08 ns (sf_n40), against the 88 ns of the settle bench. The phases at the code above are computed, not simulated. `tclsh tools/phases_at_code.tcl sky130 HEADER build/sky130/clkgen.spice 15 FOLDER`, with the header of the run's sf_n40 phases bench, simulates code 15 there: phi1 to phi4 of 93.34, 89.15, 93.20 and 89.20 ns, against 93.26, 89.08, 93.13 and 89.08 ns computed, so the computed phases are 0.07 to 0.12 ns short. The stretch row phase_gap_wide (5 ns) is missed at every corner: a quarter is 97.66 ns, so wider gaps would take the shortest phase toward 88 ns, and we kept the phase length. The phi2-phi3 and phi4-phi1 gaps exceed phi1-phi2 because the divider and the phi12 latch add their delays there. On this bias a low-threshold first inverter of the CLK buffer (0.84/0.15 um nMOS, 0.42/0.15 um pMOS), which the ring's nodes at about 48 % needed on the earlier bias, gave 50.7 to 52.3 % and phi2 at the code above 87.05 to 87.33 ns at the three sf corners, and inverters of 0.5 and 1 um length, which draw 1.4 to 1.6 uA less at ff_125, moved the duty cycle up by 1.9 to 2.5 % (`signoff sim ... phases` on copies of the design, outside the repository).
 
 | corner | held code | nearest code (freq) | f after hold (MHz) | error (%) | freq bench at held code (MHz) | difference (%) | windows | held at (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 12 | 12 | 5.1560 | +0.70 | 5.1525 | +0.07 | 6 | 9.75 |
-| ss_n40 | 18 | 18 | 5.1205 | +0.01 | 5.1261 | -0.11 | 6 | 9.56 |
-| ss_27 | 14 | 14 | 5.0992 | -0.41 | 5.0945 | +0.09 | 6 | 9.85 |
-| ss_125 | 15 | 15 | 5.0927 | -0.53 | 5.0899 | +0.05 | 6 | 9.95 |
-| tt_n40 | 12 | 12 | 5.1486 | +0.56 | 5.1422 | +0.12 | 6 | 9.75 |
-| tt_125 | 15 | 15 | 5.1349 | +0.29 | 5.1376 | -0.05 | 6 | 9.93 |
-| ff_n40 | 8 | 8 | 5.1347 | +0.29 | 5.1356 | -0.02 | 6 | 9.80 |
-| ff_27 | 10 | 10 | 5.1069 | -0.25 | 5.1078 | -0.02 | 6 | 9.60 |
-| ff_125 | 15 | 15 | 5.1354 | +0.30 | 5.1365 | -0.02 | 6 | 9.94 |
-| sf_n40 | 21 | 21 | 5.1130 | -0.14 | 5.1119 | +0.02 | 6 | 9.68 |
-| sf_27 | 19 | 19 | 5.1351 | +0.29 | 5.1439 | -0.17 | 6 | 9.64 |
-| sf_125 | 20 | 20 | 5.0969 | -0.45 | 5.0987 | -0.04 | 6 | 9.63 |
-| fs_n40 | 4 | 4 | 5.1230 | +0.06 | 5.1244 | -0.03 | 6 | 9.41 |
-| fs_27 | 5 | 6 | 5.0774 | -0.83 | 5.0763 | +0.02 | 6 | 9.57 |
-| fs_125 | 10 | 10 | 5.1369 | +0.33 | 5.1284 | +0.17 | 6 | 9.61 |
+| tt_27 | 9 | 9 | 5.1532 | +0.65 | 5.1537 | -0.01 | 6 | 9.46 |
+| ss_n40 | 12 | 12 | 5.0892 | -0.60 | 5.0945 | -0.10 | 6 | 9.68 |
+| ss_27 | 12 | 12 | 5.1516 | +0.62 | 5.1529 | -0.02 | 6 | 9.78 |
+| ss_125 | 12 | 12 | 5.0768 | -0.84 | 5.0836 | -0.13 | 6 | 9.70 |
+| tt_n40 | 7 | 7 | 5.0873 | -0.64 | 5.0873 | -0.00 | 6 | 9.74 |
+| tt_125 | 11 | 11 | 5.1447 | +0.48 | 5.1423 | +0.05 | 6 | 9.69 |
+| ff_n40 | 3 | 3 | 5.0686 | -1.00 | 5.0680 | +0.01 | 6 | 9.48 |
+| ff_27 | 6 | 6 | 5.0902 | -0.58 | 5.0892 | +0.02 | 6 | 9.62 |
+| ff_125 | 9 | 9 | 5.0853 | -0.68 | 5.0822 | +0.06 | 6 | 9.51 |
+| sf_n40 | 14 | 14 | 5.1534 | +0.65 | 5.1587 | -0.10 | 6 | 9.82 |
+| sf_27 | 14 | 14 | 5.1382 | +0.35 | 5.1413 | -0.06 | 6 | 9.86 |
+| sf_125 | 15 | 15 | 5.1336 | +0.27 | 5.1337 | -0.00 | 6 | 9.99 |
+| fs_n40 | 2 | 2 | 5.1205 | +0.01 | 5.1202 | +0.01 | 6 | 9.27 |
+| fs_27 | 4 | 4 | 5.0980 | -0.43 | 5.0990 | -0.02 | 6 | 9.37 |
+| fs_125 | 7 | 7 | 5.1133 | -0.13 | 5.1108 | +0.05 | 6 | 9.70 |
 
-The binding row phase_gap (at least 1 ns) holds with 2.77 ns at ff_n40. The stretch row phase_gap_wide (5 ns) is missed at every corner: a quarter is 97.66 ns, so wider gaps would take the shortest phase, 90.32 ns at fs_125 and 88.90 ns at the code above there, toward the 88 ns of the settle bench, and we kept the phase length. The phi2-phi3 and phi4-phi1 gaps exceed phi1-phi2 because the divider and the phi12 latch add their delays there.
+The calibration holds the nearest code at all 15 corners. The worst error after the hold is -1.00 % at ff_n40, inside the binding 5 % of cal_freq; the stretch row cal_freq_fine (1 %) misses there by 0.003 %, since the step of 2.2 % leaves the nearest code up to half a step away. The frequency after the hold is measured with RST released and the freq bench's with RST held, so the two simulations of the held code agree within 0.13 %.
 
 ## Start-up
 
@@ -236,49 +240,51 @@ Every other bench starts the ring from an initial state with VDD already up, so 
 
 | corner | code 0: one edge (MHz) | after 2 us (MHz) | error (%) | ramp edges | code 31: one edge (MHz) | after 2 us (MHz) | error (%) | ramp edges | start_ok |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_n40 | 3.968 | 3.967 | -0.01 | 6 | 5.933 | 5.929 | -0.07 | 10 | 1 |
-| ff_125 | 3.988 | 12.017 | +201.30 | 2 | 6.378 | 6.382 | +0.05 | 4 | 0 |
-| sf_n40 | 3.787 | 3.788 | +0.00 | 6 | 5.737 | 5.740 | +0.05 | 8 | 1 |
-| fs_125 | 4.320 | 8.565 | +98.25 | 2 | 6.864 | 6.860 | -0.06 | 4 | 0 |
+| ss_n40 | 4.056 | 4.060 | +0.09 | 3 | 6.679 | 6.682 | +0.04 | 4 | 1 |
+| ff_125 | 4.177 | 4.178 | +0.02 | 2 | 7.328 | 7.327 | -0.02 | 4 | 1 |
+| sf_n40 | 3.958 | 3.955 | -0.06 | 2 | 6.588 | 6.591 | +0.05 | 3 | 1 |
+| fs_125 | 4.379 | 4.381 | +0.04 | 2 | 7.658 | 7.652 | -0.08 | 5 | 1 |
 
-The ring starts from the ramp at every corner and code, but at code 0 of ff_125 and fs_125 it still runs three edges at 2 us. In a longer run at fs_125 and code 0 (8 us, the bench's deck with a later stop, run outside the repository) the three edges merge into one at about 2.3 us. In a ramp run at tt_27 and code 0 from an earlier draft of the bench deck, the ring also started in the three-edge mode and fell back to one edge at about 2.0 us. The row is unmet and stands in signoff/pending. The ring needs mode suppression in the design. A weak inverting path from node k - 3 to node k, which agrees with the one-edge mode and opposes the three-edge one, or seven stages instead of nine, which leaves 2.3 stages between three edges, are the candidates, and each changes the ring's frequency, duty cycle and sizing, so they belong with the redesign for the supply current.
+The ring starts from the ramp and falls back from three edges to one at every corner and code, so start_ok is met. The three-edge state is back at the one-edge frequency within 0.09 % by 2 us. Before the feed inverters (section "The ring and its trim") it still ran three edges at 2 us at code 0 of ff_125 and fs_125, at 12.0 and 8.6 MHz against 4.0 and 4.3 MHz, on the design at commit c2aa9d7. At code 0 of ff_125, sf_n40 and fs_125 the ramp gives exactly the two edges that the bench asks for; the first comes 0.31 us after the ramp at ss_n40 (section "The ring and its trim"), and the margin is about one period of the ring at code 0. Feed starvers of 12, 20 and 33 % of the ring's starver width all took the three-edge state away in scratch runs on an earlier sizing, outside the repository, and the design keeps about 17 % (1/2 and 0.5/2 um against 6/2 and 3/2 um), which adds little to every node's capacitance.
 
 ## Supply current
 
-The phases bench takes the clock's current with RST released, the divider running and the six 200 fF phase loads on, as the mean over whole frames at its code. Our own row asks for at most 40 uA at every corner, less than the amplifier's 60 uA.
+The phases bench takes the clock's current with RST released, the divider running and the six 200 fF phase loads on, as the mean over whole frames at its code. Our own row asks for at most 40 uA at every corner, less than the amplifier's 60 uA. The whole modulator of the thesis takes 141 uW (*The Fully Differential Sigma Delta Modulator for Biomedical Audio Front-End Circuit*, table 4-3, section 4.6).
 
 | corner | code | idd_ua (uA) |
 |---|---|---|
-| tt_27 | 11 | 93.4 |
-| ss_n40 | 18 | 85.6 |
-| ss_27 | 14 | 89.6 |
-| ss_125 | 15 | 99.2 |
-| tt_n40 | 12 | 88.4 |
-| tt_125 | 15 | 105.7 |
-| ff_n40 | 8 | 92.3 |
-| ff_27 | 10 | 99.3 |
-| ff_125 | 15 | 116.3 |
-| sf_n40 | 21 | 83.3 |
-| sf_27 | 19 | 89.3 |
-| sf_125 | 20 | 100.3 |
-| fs_n40 | 4 | 93.4 |
-| fs_27 | 6 | 99.3 |
-| fs_125 | 10 | 111.6 |
+| tt_27 | 9 | 28.5 |
+| ss_n40 | 12 | 25.1 |
+| ss_27 | 12 | 27.1 |
+| ss_125 | 12 | 30.5 |
+| tt_n40 | 7 | 25.9 |
+| tt_125 | 11 | 33.5 |
+| ff_n40 | 3 | 27.2 |
+| ff_27 | 6 | 30.2 |
+| ff_125 | 9 | 39.8 |
+| sf_n40 | 14 | 25.6 |
+| sf_27 | 14 | 27.8 |
+| sf_125 | 15 | 32.2 |
+| fs_n40 | 2 | 26.8 |
+| fs_27 | 4 | 28.9 |
+| fs_125 | 7 | 35.5 |
 
-The row is missed by a factor of two to three at every corner. At tt_27 and code 12 a scratch run of the phases bench's circuit with RST held, outside the repository, drew 87.4 uA against 94.2 uA with RST released, so the divider, the phases and their loads take 6.8 uA. The bias takes about 68 uA of it (the reference and the two mirrors at code 12, scaled from the operating point at code 0 above), and the ring with its clock buffer about 19 uA. The current must come from a reference of a few microamperes, diodes that carry a fraction of the starver current, and load capacitors resized for the lower current. Two attempts were made on copies of the design, with the sizer and the schematic, and neither was taken:
+The row is met at every corner, with the least margin at ff_125: 39.8 uA, 0.4 % under the limit. The current grows by 9.6 uA from ff_27 to ff_125: the calibration holds a higher code hot (9 against 6), the reference grows from 3.8 to 4.2 uA, and the trimmed current of the two mirrors with it. At tt_27 and code 0 the bias takes about 10.7 uA (section "The ring and its trim"). On the design at commit c2aa9d7 the clock drew 83.3 to 116.3 uA. The third attempt, this design, took the reference down to a stack of six 2/2 um pMOS (3.8 uA at tt_27 in ngspice), the starvers to 6/2 and 3/2 um and the load capacitors to 2.29 um. The earlier two attempts were made on copies of the design, with the sizer and the schematic, and not taken:
 
 1. A reference of 0.42/2 um (5.7 uA at tt_27), the leg ratio 0.6, and starvers of 6/2 and 2/2 um. The sizer settled at a load of 1.06 um, but the schematic ran 1.6 to 1.7 times faster than the model (tt_27, code 0: 6.33 MHz against 3.86 MHz predicted). The kit's pMOS of 0.42 um carries 40 % more current per width than the tables, which are wide devices (ngspice against the tables at l = 2 um: +40 % at 0.42 um, +15 % at 1 um, +6 % at 2 um, +1.6 % at 4 um), and the model's node capacitance is too large by about 20 fF, which does not matter on 215 fF nodes and does at 60 fF.
 2. A reference of six 4/2 um pMOS in series, each with its body at its source, 7.05 uA in the model against 7.29 uA in ngspice at tt_27 (the model solves the stack device by device), pull-up and pull-down diodes a quarter of the starver width, and the leg ratio 0.3. The sizer settled at 61 base units and a load of 5.51 um, the prediction error grew to -16 to -19 % (inside the 25 % of the check), and the current at code 16 with RST released came to 38.9 uA at tt_27 and 50.6 uA at ff_125 (with RST held at code 12, 42.3 uA at ff_125). The row would still be missed at the hot fast corners.
 
-A third attempt has to lower the starver current further, where the model's capacitance error takes the prediction past its 25 %, so the model's node capacitance must be mended first. Until then the row stands in signoff/pending with these figures.
+A variant of this design with the base leg at 0.3 of the reference and diodes a third of the starver width drew 28.3 uA at fs_125 against 35.5 uA here, but it did not start in time after the ramp (section "The ring and its trim"). Extraction adds wiring to every ring node, and the margin of 0.4 % at ff_125 will not hold it; the layout's sign-off must take the current down, for example with a smaller reference once the model's node capacitance is mended.
 
 ## The calibration transient
 
-Before the FSM existed, `tclsh tools/time_clock.tcl sky130 tt_27 128` ran the clock generator for 128 us at code 16 on the schematic with the divider and phases working: 227.4 s of CPU, about 1.8 s a microsecond, so a calibration that counted ring cycles in 40 us windows would have cost four times the 60 s budget. With reciprocal counting the search ends after 9.4 to 10.0 us at the 15 corners, and the whole transient with its tail takes 29.4 s of CPU at tt_27 and 43.7 s at ff_n40 on the schematic. ff_n40 is the slowest corner here, as it is for the freq bench. The extracted netlist has not been timed, since the layout does not exist yet.
+Before the FSM existed, `tclsh tools/time_clock.tcl sky130 tt_27 128` ran the clock generator for 128 us at code 16 on the schematic with the divider and phases working: 227.4 s of CPU, about 1.8 s a microsecond, so a calibration that counted ring cycles in 40 us windows would have cost four times the 60 s budget. With reciprocal counting the search ends after 9.3 to 10.0 us at the 15 corners (sign-off run at 3ac384b), and the whole transient with its tail took 29.4 s of CPU at tt_27 and 43.7 s at ff_n40 on the schematic of commit 9e23606, and 59.9 s and 84.3 s on this design in a slower session (section "Benches"). ff_n40 is the slowest corner here, as it is for the freq bench. The extracted netlist has not been timed, since the layout does not exist yet.
 
 ## Not done yet
 
-- Mode suppression for start-up and the redesign for the supply current (sections above), with the model's node capacitance mended first.
-- The freq bench's 40 s a corner at ff_n40, missed as measured in a slow session (63.4 and 76.1 s, section "Frequency of every code"). It needs a timing with the machine in its usual state, or a cheaper walk.
+- The supply current's margin: 0.4 % at ff_125 on the schematic (section "Supply current"), which extraction will take.
+- The model's node capacitance, which leaves the ring model 10.6 to 21.0 % slow against the schematic and makes the fast allowance and with it the trim step large (section "Sizing").
+- The bench CPU budgets: freq at ff_n40, phases and startup are over theirs (section "Benches").
+- The long-run comparison of the walk on this design, whose scatter at code 16 is five times that of the design where the walk was checked (section "Frequency of every code").
 - The layout, its sign-off after extraction and the views.
 - The clock generator on SG13G2, and the crossings study of the clock.
