@@ -13,9 +13,13 @@ proc setting {name} {
 }
 
 # Specification rows and design choices of the limits file's kit
+# The sizes in build/ must have been made for the load and capacitors that
+# the design source holds now, else the bench stops.
 proc design {limits} {
+    global root
     set rows [nantic::spec::limits $limits]
     set kit [nantic::spec::kit $limits]
+    ::design::invamp::sizes $kit [file join $root build [dict get [nantic::kit::get $kit] build]]
     return [dict create rows $rows kit $kit choices [::design::invamp::choices $kit]]
 }
 

@@ -125,5 +125,18 @@ proc ::design::invamp::sizes {kit folder} {
     if {[dict get $sized kit] ne $kit} {
         error "invamp on $kit: $path holds sizes for [dict get $sized kit]"
     }
+    # The sizer sized the trim for one load and one pair of capacitors, and a
+    # netlist emitted or benched after they changed would be judged at another
+    variable integrator
+    foreach key [dict keys $integrator] {
+        if {![dict exists $sized $key]} {
+            error "invamp on $kit: $path has no $key (make size)"
+        }
+        set was [dict get $sized $key]
+        set now [dict get $choices $key]
+        if {![string is double -strict $was] || $was != $now} {
+            error "invamp on $kit: $path was sized for $key $was, but designs/invamp.tcl holds $now (make size)"
+        }
+    }
     return [dict merge $sized [dict filter $choices key logic load_pf wiring_ff disabled_gates]]
 }

@@ -15,7 +15,7 @@ A slice is a group of fingers that share one enable pair. The base slice is alwa
 
 ## Sizes
 
-The sizer (doc/sizer.md) chooses the sizes from the gm/ID tables and the specification, and `make size` writes them into build/sky130/invamp_sizes.dict. designs/invamp.tcl holds the choices it searches and the fixed sizes. The emitter (nantic/emit.tcl) writes the netlist from the sized design and the Magic generator (layout/invamp.tcl with layout/decoder.tcl) draws the layout from the same dict of drawn sizes.
+The sizer (doc/sizer.md) chooses the sizes from the gm/ID tables and the specification, and `make size` writes them into build/sky130/invamp_sizes.dict, together with the load, Cs and Cf of designs/invamp.tcl that it sized the trim for. designs/invamp.tcl holds the choices it searches and the fixed sizes. When the design source holds another load or capacitor than the sizes, the emitter, the layout generator and every bench of bench/run.tcl stop with a message that names the entry and asks for `make size` (tests/invamp_sizes.test). The emitter (nantic/emit.tcl) writes the netlist from the sized design and the Magic generator (layout/invamp.tcl with layout/decoder.tcl) draws the layout from the same dict of drawn sizes.
 
 | device | kit device | W per finger (um) | L (um) |
 |---|---|---|---|
