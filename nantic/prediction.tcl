@@ -129,3 +129,122 @@ proc ::nantic::prediction::simulate {kit corner netlist code folder} {
     set output [nantic::char::simulate $kit $folder op_$corner [deck $kit $corner $netlist $code]]
     return [nantic::bench::parse $output {idd_ua gm_input_us c_device_pf}]
 }
+
+# Error band of the sizer on a kit: the largest error of the predicted ugf
+# and supply current against the simulation over the table corners, in
+# percent. ERRORS is corner -> {ugf_pct E idd_pct E}, each error predicted
+# over simulated less one. Returns {ugf_pct B ugf_corner C idd_pct B
+# idd_corner C}; the first corner wins a tie.
+namespace eval ::nantic::prediction {
+    variable band_quantities {ugf_pct idd_pct}
+}
+
+proc ::nantic::prediction::band {errors} {
+    variable band_quantities
+    if {[catch {dict size $errors} count] || $count == 0} {
+        error "prediction: no errors to make a band of"
+    }
+    set band [dict create]
+    foreach quantity $band_quantities {
+        set worst -1
+        dict for {corner values} $errors {
+            if {[catch {dict exists $values $quantity} present] || !$present} {
+                error "prediction: the errors of $corner have no $quantity"
+            }
+            set value [dict get $values $quantity]
+            if {![nantic::bench::number $value]} {
+                error "prediction: the $quantity error of $corner is not a number: '$value'"
+            }
+            if {abs($value) > $worst} {
+                set worst [expr {abs($value)}]
+                dict set band $quantity $worst
+                dict set band [string map {_pct _corner} $quantity] $corner
+            }
+        }
+    }
+    return $band
+}
+
+# Band of KIT from the band file: {ugf_pct B idd_pct B}
+proc ::nantic::prediction::read_band {path kit} {
+    variable band_quantities
+    if {![file isfile $path]} {
+        error "prediction: the error band file $path does not exist"
+    }
+    set handle [open $path]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    set lines [lsearch -all -inline -not -glob $lines #*]
+    set expected [concat kit $band_quantities]
+    if {[split [lindex $lines 0] \t] ne $expected} {
+        error "prediction: $path has the columns '[lindex $lines 0]', not '$expected'"
+    }
+    set found ""
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $expected]} {
+            error "prediction: garbled line in $path: '$line'"
+        }
+        if {[lindex $fields 0] ne $kit} {
+            continue
+        }
+        if {$found ne ""} {
+            error "prediction: $path holds two bands for $kit"
+        }
+        set found [dict create]
+        foreach quantity $band_quantities value [lrange $fields 1 end] {
+            if {![nantic::bench::number $value] || $value < 0} {
+                error "prediction: the $quantity band of $kit in $path is not a number of 0 or more: '$value'"
+            }
+            dict set found $quantity $value
+        }
+    }
+    if {$found eq ""} {
+        error "prediction: $path holds no band for $kit"
+    }
+    return $found
+}
+
+# Text of the band file with the band of KIT set, the other kits kept
+proc ::nantic::prediction::band_text {path kit band header} {
+    variable band_quantities
+    set kept {}
+    if {[file isfile $path]} {
+        set handle [open $path]
+        set lines [split [string trim [::read $handle]] \n]
+        close $handle
+        foreach line [lrange [lsearch -all -inline -not -glob $lines #*] 1 end] {
+            if {[lindex [split $line \t] 0] ne $kit} {
+                lappend kept $line
+            }
+        }
+    }
+    lappend kept [join [concat $kit [lmap quantity $band_quantities {format %.2f [dict get $band $quantity]}]] \t]
+    return [join [concat [list $header [join [concat kit $band_quantities] \t]] [lsort $kept]] \n]\n
+}
+
+# Rows at risk: every margin of MARGINS (corner -> {ugf M current M}, in
+# natural log as nantic::trim::pick gives them, ugf none where the loop gain
+# never crosses) smaller than the band of its quantity, which can turn it
+# into a miss. Returns a list of {corner row margin_pct band_pct} in the
+# order of the corners.
+proc ::nantic::prediction::at_risk {margins band} {
+    set risky {}
+    dict for {corner values} $margins {
+        foreach row {ugf current} quantity {ugf_pct idd_pct} {
+            set margin [dict get $values $row]
+            set limit [dict get $band $quantity]
+            if {$margin eq "none"} {
+                lappend risky [list $corner $row none $limit]
+                continue
+            }
+            if {![nantic::bench::number $margin]} {
+                error "prediction: the $row margin of $corner is not a number: '$margin'"
+            }
+            if {$margin < log(1 + $limit / 100.0)} {
+                lappend risky [list $corner $row [expr {100.0 * (exp($margin) - 1)}] $limit]
+            }
+        }
+    }
+    return $risky
+}

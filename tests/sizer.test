@@ -265,6 +265,40 @@ test sizer-spec-4 {a negative margin between corners is marked} -body {
     regexp -line {^  NEGATIVE MARGIN between corners: -\S+} $report
 } -result 1
 
+# The sizer's error band on the kit, recorded by the prediction check: the
+# report marks a row at risk exactly when its margin lies inside the band
+proc risks_expected {report band} {
+    set expected {}
+    foreach {- corner ugf current} [regexp -all -inline -line \
+            {^  (\w+)\s+code \d+  ugf margin ([-+.0-9]+)  current margin ([-+.0-9]+)} $report] {
+        if {$ugf < log(1 + [dict get $band ugf_pct] / 100.0)} {
+            lappend expected "$corner ugf"
+        }
+        if {$current < log(1 + [dict get $band idd_pct] / 100.0)} {
+            lappend expected "$corner current"
+        }
+    }
+    return [lsort $expected]
+}
+proc risks_found {report} {
+    set found {}
+    foreach {- corner row} [regexp -all -inline -line {^  AT RISK: (\w+)\s+(\w+) margin} $report] {
+        lappend found "$corner $row"
+    }
+    return [lsort $found]
+}
+
+test sizer-spec-8 {at a specification of our own the rows inside the error band are marked at risk, and no others} -body {
+    set band [nantic::prediction::read_band [file join $root designs invamp_band.tsv] sky130]
+    set expected [risks_expected $own_report $band]
+    list [expr {[llength $expected] > 0}] [expr {$expected eq [risks_found $own_report]}]
+} -result {1 1}
+
+test sizer-spec-9 {the design's own sizing marks the same way} -body {
+    set band [nantic::prediction::read_band [file join $root designs invamp_band.tsv] sky130]
+    expr {[risks_expected $design_report $band] eq [risks_found $design_report]}
+} -result 1
+
 test sizer-spec-5 {emitting from a folder without sizes fails} -body {
     exec tclsh [file join $tools emit.tcl] sky130 [file join $work empty]
 } -returnCodes error -match glob -result {*is not sized in *empty*}

@@ -94,6 +94,22 @@ dict for {corner choice} [dict get $score corners] {
     puts [format "  %-7s code %d  ugf margin %+.3f  current margin %+.3f%s" $corner [dict get $choice code] \
         [dict get $margins ugf] [dict get $margins current] $flag]
 }
+# Rows whose predicted margin is smaller than the sizer's error band on the
+# kit, which the prediction check measures, may miss in the simulation
+set band_path [file join $root designs invamp_band.tsv]
+if {[catch {nantic::prediction::read_band $band_path $kit} band]} {
+    puts "  UNJUDGED: $band, so no margin is judged against the sizer's error band"
+} else {
+    set margins [dict create]
+    dict for {corner choice} [dict get $score corners] {
+        dict set margins $corner [dict get $choice margins [dict get $choice code]]
+    }
+    foreach risk [nantic::prediction::at_risk $margins $band] {
+        lassign $risk corner row margin limit
+        puts [format "  AT RISK: %-7s %s margin %s, inside the sizer's error band of %.2f %% on %s" $corner $row \
+            [expr {$margin eq "none" ? "none (no crossing)" : [format "%+.2f %%" $margin]}] $limit $kit]
+    }
+}
 if {[dict get $score between] < 0} {
     puts [format "  NEGATIVE MARGIN between corners: %.3f, a step of the ladder is wider than the narrowest window %.2f" \
         [dict get $score between] [dict get $score narrowest]]

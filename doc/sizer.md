@@ -146,6 +146,38 @@ The device capacitance agrees within 5.1 % because the prediction and the operat
 
 The prediction is high at every corner, by up to 9.6 % at ss_n40, and it picks one code lower than the simulation at four corners (tt_27, tt_125, ss_27, ff_27), where the simulated figures sit near the middle of a window between two codes. The prediction sizes the ladder, and the simulation picks the code.
 
+### Error band
+
+The prediction check also simulates the unity-gain frequency of the picked code with the loop-gain bench of the ac bench on the schematic, so that the sizer's two rows, ugf and current, each have an error against a simulation at every table corner. The largest error of each over the nine corners is the sizer's error band on the kit. `tclsh tools/prediction.tcl KIT --band` writes it into designs/invamp_band.tsv, and `make prediction` fails when a measured error exceeds the recorded band. tools/size.tcl reads the band and prints every corner whose predicted ugf or current margin lies inside it as AT RISK, because the simulation can then miss that row; a kit without a recorded band is reported as UNJUDGED. From the two runs of `tclsh tools/prediction.tcl KIT --band` that wrote designs/invamp_band.tsv, on the netlists that `make` emits at commit d404f94:
+
+| kit | corner | code | ugf pred / sim (MHz) |
+|---|---|---|---|
+| sky130 | tt_n40 | 7 | 42.76 / 40.94 (+4.4 %) |
+| sky130 | tt_27 | 3 | 39.84 / 38.59 (+3.2 %) |
+| sky130 | tt_125 | 0 | 29.78 / 29.3 (+1.6 %) |
+| sky130 | ff_n40 | 7 | 57.16 / 56.35 (+1.4 %) |
+| sky130 | ff_27 | 2 | 39.26 / 38.8 (+1.2 %) |
+| sky130 | ff_125 | 0 | 32.41 / 33.01 (-1.8 %) |
+| sky130 | ss_n40 | 7 | 31.2 / 28.86 (+8.1 %) |
+| sky130 | ss_27 | 4 | 44.18 / 41.76 (+5.8 %) |
+| sky130 | ss_125 | 1 | 35.71 / 34.38 (+3.8 %) |
+| ihp-sg13g2 | tt_n40 | 1 | 36.75 / 36.1 (+1.8 %) |
+| ihp-sg13g2 | tt_27 | 1 | 30.2 / 30.08 (+0.4 %) |
+| ihp-sg13g2 | tt_125 | 2 | 29.7 / 30.08 (-1.2 %) |
+| ihp-sg13g2 | ff_n40 | 0 | 32.92 / 32.88 (+0.1 %) |
+| ihp-sg13g2 | ff_27 | 0 | 26.73 / 27.03 (-1.1 %) |
+| ihp-sg13g2 | ff_125 | 1 | 27.47 / 28.33 (-3.0 %) |
+| ihp-sg13g2 | ss_n40 | 2 | 37.81 / 36.38 (+3.9 %) |
+| ihp-sg13g2 | ss_27 | 2 | 31.54 / 30.89 (+2.1 %) |
+| ihp-sg13g2 | ss_125 | 3 | 30.5 / 30.42 (+0.3 %) |
+
+| kit | ugf band | current band |
+|---|---|---|
+| sky130 | 8.14 % (ss_n40) | 11.51 % (ss_n40) |
+| ihp-sg13g2 | 3.92 % (ss_n40) | 11.95 % (ss_n40) |
+
+With these bands the sizer marks no row at risk for the SKY130 specification, and on SG13G2 the current rows of tt_125, ff_n40, ff_125 and ss_125 (margins of +1.49, +9.94, +0.24 and +9.05 % against the band of 11.95 %). At the low-power specification of tests/cases/sizer/low_power.limits.toml on SKY130 it marks the current row of ff_125 (+2.02 %). The band takes the largest error whatever its sign, and the current is over-predicted at most corners, so a current row marked at risk may hold with room in the simulation: the mark says that the prediction alone cannot promise it. The ugf errors on the schematic are smaller than the GBW errors of the ac bench on the extracted netlist above, which carry the wiring. tests/prediction.test checks the band (the largest error in both orders of two corners, whatever its sign), the band file (a kit of its own line, a missing file or kit, a garbled or negative band, two lines for a kit, another kit's line kept on writing) and the risk (a margin just inside and just outside each band, in both orders of two corners, a negative margin and a loop gain without a crossing), and tests/sizer.test that the sizer's report marks exactly the rows whose printed margin lies inside the band, at the design's specification and at one of our own.
+
 ## One code per die
 
 `tclsh tools/one_code_study.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` takes the eight-code sweeps of a sign-off run (the table below is from the run at commit d7b6616) and picks one code for all three temperatures of each process corner, as if the die were trimmed once. It fails on SKY130 at every process, as expected, because at a fixed width the current rises 7.9- to 11.5-fold from -40 C to 125 C (the sizing sweep in doc/invamp.md).
