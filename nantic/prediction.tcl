@@ -8,15 +8,20 @@ namespace eval ::nantic::prediction {
     variable columns {corner code picked ugf_mhz idd_ua gain_db c_node_pf c_device_pf gm_us gm_input_us}
 }
 
+# Lines of a tab-separated file without its comment lines
+proc ::nantic::prediction::data_lines {path} {
+    set handle [open $path]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    return [lsearch -all -inline -not -glob $lines #*]
+}
+
 # Predicted figures of every code at every corner: corner -> code -> dict
 proc ::nantic::prediction::read {path} {
     if {![file isfile $path]} {
         error "prediction: $path does not exist"
     }
-    set handle [open $path]
-    set lines [split [string trim [::read $handle]] \n]
-    close $handle
-    set lines [lsearch -all -inline -not -glob $lines #*]
+    set lines [data_lines $path]
     set columns [split [lindex $lines 0] \t]
     set expected $::nantic::prediction::columns
     if {$columns ne $expected} {
@@ -171,10 +176,7 @@ proc ::nantic::prediction::read_band {path kit} {
     if {![file isfile $path]} {
         error "prediction: the error band file $path does not exist"
     }
-    set handle [open $path]
-    set lines [split [string trim [::read $handle]] \n]
-    close $handle
-    set lines [lsearch -all -inline -not -glob $lines #*]
+    set lines [data_lines $path]
     set expected [concat kit $band_quantities]
     if {[split [lindex $lines 0] \t] ne $expected} {
         error "prediction: $path has the columns '[lindex $lines 0]', not '$expected'"
@@ -210,10 +212,7 @@ proc ::nantic::prediction::band_text {path kit band header} {
     variable band_quantities
     set kept {}
     if {[file isfile $path]} {
-        set handle [open $path]
-        set lines [split [string trim [::read $handle]] \n]
-        close $handle
-        foreach line [lrange [lsearch -all -inline -not -glob $lines #*] 1 end] {
+        foreach line [lrange [data_lines $path] 1 end] {
             if {[lindex [split $line \t] 0] ne $kit} {
                 lappend kept $line
             }
