@@ -9,7 +9,7 @@ LAYOUT_SOURCES := layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/dr
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 CLKGEN_SOURCES := designs/clkgen.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: all size netlist layout layout-png views prediction clock clock-prediction fsm test unit signoff datasheet crossings mc clean
+.PHONY: print-signoff-configs all size netlist layout layout-png views prediction clock clock-prediction fsm test unit signoff datasheet crossings mc clean
 
 all: size netlist layout views clock fsm
 
@@ -33,11 +33,14 @@ build/sg13g2/invamp_sizes.dict: $(SOURCES) tools/size.tcl $(TABLES)
 	tclsh tools/size.tcl ihp-sg13g2 build/sg13g2 > build/sg13g2/size.log 2>&1 || { cat build/sg13g2/size.log; exit 1; }
 	cat build/sg13g2/size.log
 
-build/sky130/invamp.spice: $(SOURCES) build/sky130/invamp_sizes.dict
+# The netlist is removed again when its decoder does not give the thermometer enables
+build/sky130/invamp.spice: $(SOURCES) build/sky130/invamp_sizes.dict tools/decoder_check.tcl
 	tclsh tools/emit.tcl sky130 build/sky130
+	tclsh tools/decoder_check.tcl sky130 build/sky130 || { rm -f $@; exit 1; }
 
-build/sg13g2/invamp.spice: $(SOURCES) build/sg13g2/invamp_sizes.dict
+build/sg13g2/invamp.spice: $(SOURCES) build/sg13g2/invamp_sizes.dict tools/decoder_check.tcl
 	tclsh tools/emit.tcl ihp-sg13g2 build/sg13g2
+	tclsh tools/decoder_check.tcl ihp-sg13g2 build/sg13g2 || { rm -f $@; exit 1; }
 
 # Clock generator, SKY130 only so far. The sizer writes its sizes before the
 # table of every corner, which its children read, so a failed table removes them.
@@ -98,6 +101,9 @@ clock-prediction: clock
 # The three sign-offs run side by side, each into a log of its own, which
 # keeps the cores busy while one of them runs its faults one after another
 SIGNOFF_CONFIGS := invamp_sky130 invamp_sg13g2 clkgen_sky130
+
+print-signoff-configs:
+	@echo $(SIGNOFF_CONFIGS)
 
 signoff: all
 	@mkdir -p build
