@@ -12,6 +12,17 @@ CHAR_CHECK_TABLES := sky130/nfet_01v8_tt_27 sg13g2/sg13_lv_nmos_tt_27
 CHAR_TABLES := $(foreach build,sky130 sg13g2,$(foreach device,$(CHAR_DEVICES_$(build)),\
 	$(foreach corner,$(CHAR_CORNERS),$(CHAR_TABLE_DIR)/$(build)/$(device)_$(corner).tsv)))
 
+# The amplifier's nMOS at its finger width, read from the design source
+CHAR_FINGER_DEVICE_sky130 := nfet_01v8
+CHAR_FINGER_DEVICE_sg13g2 := sg13_lv_nmos
+finger_width = $(shell echo 'source designs/invamp.tcl; puts [dict get [::design::invamp::choices $(1)] finger wn]' | tclsh)
+CHAR_FINGER_sky130 := $(call finger_width,sky130)
+CHAR_FINGER_sg13g2 := $(call finger_width,ihp-sg13g2)
+$(foreach build,sky130 sg13g2,$(if $(CHAR_FINGER_$(build)),,$(error designs/invamp.tcl gives no finger width for $(build))))
+
+CHAR_TABLES += $(foreach build,sky130 sg13g2,$(foreach corner,$(CHAR_CORNERS),\
+	$(CHAR_TABLE_DIR)/$(build)/$(CHAR_FINGER_DEVICE_$(build))_w$(CHAR_FINGER_$(build))_$(corner).tsv))
+
 # Included ahead of the first rule of the Makefile, so keep its default goal
 CHAR_SAVED_GOAL := $(.DEFAULT_GOAL)
 
@@ -29,6 +40,15 @@ endef
 
 $(foreach build,sky130 sg13g2,$(foreach device,$(CHAR_DEVICES_$(build)),\
 	$(foreach corner,$(CHAR_CORNERS),$(eval $(call CHAR_RULE,$(build),$(device),$(corner))))))
+
+# Build folder, device, corner, width
+define CHAR_FINGER_RULE
+$(CHAR_TABLE_DIR)/$(1)/$(2)_w$(4)_$(3).tsv:
+	tclsh tools/char.tcl $(CHAR_KIT_$(1)) $(2) $(3) $$@ build/char/$(1)/$(2)_w$(4)_$(3) $(4)
+endef
+
+$(foreach build,sky130 sg13g2,$(foreach corner,$(CHAR_CORNERS),\
+	$(eval $(call CHAR_FINGER_RULE,$(build),$(CHAR_FINGER_DEVICE_$(build)),$(corner),$(CHAR_FINGER_$(build))))))
 
 CHAR_CHECKS := $(foreach table,$(CHAR_CHECK_TABLES),char-check-$(subst /,-,$(table)))
 

@@ -138,9 +138,19 @@ proc ::nantic::char::grid {kit} {
     return [dict create l $lengths vgs $vgs sweep $sweep vds $vds vsb $vsb_values vdd $vdd]
 }
 
-# Deck
-proc ::nantic::char::instance_line {kit device} {
+# Width of a table in um: the reference width unless one is given
+proc ::nantic::char::width {given} {
     variable width_um
+    if {$given eq ""} {
+        return $width_um
+    }
+    nantic::kit::positive width $given
+    return $given
+}
+
+# Deck
+proc ::nantic::char::instance_line {kit device {width_um ""}} {
+    set width_um [width $width_um]
     set record [nantic::kit::get $kit]
     set width [nantic::kit::size $record $width_um]
     if {[dict get $record length_unit] eq "si"} {
@@ -156,7 +166,7 @@ proc ::nantic::char::sum {device group} {
     return [join [lmap name [dict get $device $group] {string cat $prefix \[ $name \]}] " + "]
 }
 
-proc ::nantic::char::circuit {kit device process temperature length} {
+proc ::nantic::char::circuit {kit device process temperature length {width_um ""}} {
     set record [nantic::kit::get $kit]
     return [list \
         [nantic::kit::lib_line $kit $process] \
@@ -168,7 +178,7 @@ proc ::nantic::char::circuit {kit device process temperature length} {
         "vgo g gs dc 0" \
         "vs s 0 dc 0" \
         "vb b 0 dc 0" \
-        [instance_line $kit $device]]
+        [instance_line $kit $device $width_um]]
 }
 
 # Small-signal values of the tables.
@@ -192,7 +202,7 @@ proc ::nantic::char::op_lines {device} {
         "let cdd_sum = [sum $device drain]"]
 }
 
-proc ::nantic::char::deck {kit name corner data} {
+proc ::nantic::char::deck {kit name corner data {width_um ""}} {
     variable step
     set device [device $kit $name]
     lassign [parse_corner $corner] process temperature
@@ -245,7 +255,7 @@ proc ::nantic::char::deck {kit name corner data} {
             }
         }
     }
-    set lines [circuit $kit $device $process $temperature [lindex [dict get $grid l] 0]]
+    set lines [circuit $kit $device $process $temperature [lindex [dict get $grid l] 0] $width_um]
     return [join [list "* gm/ID characterisation of $name, kit $kit, corner $corner" \
         {*}$lines .control {*}$control .endc .end] \n]\n
 }
@@ -264,23 +274,23 @@ proc ::nantic::char::default_folder {kit name corner} {
     return [file join $root build char $build ${name}_$corner]
 }
 
-proc ::nantic::char::run {kit name corner {folder ""}} {
+proc ::nantic::char::run {kit name corner {folder ""} {width_um ""}} {
     if {$folder eq ""} {
         set folder [default_folder $kit $name $corner]
     }
     set data [file join [file normalize $folder] char.data]
     file delete $data
-    set text [deck $kit $name $corner $data]
+    set text [deck $kit $name $corner $data $width_um]
     simulate $kit $folder char $text
     if {![file isfile $data]} {
         error "char: ngspice wrote no data file $data"
     }
-    return [rows $kit $name $data]
+    return [rows $kit $name $data $width_um]
 }
 
 # Rows from the data file, in the order of the deck
-proc ::nantic::char::rows {kit name data} {
-    variable width_um
+proc ::nantic::char::rows {kit name data {width_um ""}} {
+    set width_um [width $width_um]
     set device [device $kit $name]
     set grid [grid $kit]
     set sign [expr {[dict get $device type] eq "n" ? 1 : -1}]
@@ -360,8 +370,8 @@ proc ::nantic::char::number {value} {
     return $text
 }
 
-proc ::nantic::char::header {kit name corner} {
-    variable width_um
+proc ::nantic::char::header {kit name corner {width_um ""}} {
+    set width_um [width $width_um]
     variable columns
     variable units
     lassign [parse_corner $corner] process temperature
@@ -380,9 +390,9 @@ proc ::nantic::char::header {kit name corner} {
         "# units\t[join $units \t]"]
 }
 
-proc ::nantic::char::write {kit name corner rows path} {
+proc ::nantic::char::write {kit name corner rows path {width_um ""}} {
     variable limit_bytes
-    set lines [header $kit $name $corner]
+    set lines [header $kit $name $corner $width_um]
     foreach row $rows {
         lappend lines [join [lmap value $row {number $value}] \t]
     }
@@ -400,13 +410,13 @@ proc ::nantic::char::write {kit name corner rows path} {
     return $path
 }
 
-proc ::nantic::char::table {kit name corner path {folder ""}} {
-    set rows [run $kit $name $corner $folder]
-    return [write $kit $name $corner $rows $path]
+proc ::nantic::char::table {kit name corner path {folder ""} {width_um ""}} {
+    set rows [run $kit $name $corner $folder $width_um]
+    return [write $kit $name $corner $rows $path $width_um]
 }
 
 # One operating point with an AC check, for comparison with a table
-proc ::nantic::char::point {kit name corner length vgs vds vsb folder} {
+proc ::nantic::char::point {kit name corner length vgs vds vsb folder {width_um ""}} {
     variable frequency
     set device [device $kit $name]
     lassign [parse_corner $corner] process temperature
@@ -437,12 +447,11 @@ proc ::nantic::char::point {kit name corner length vgs vds vsb folder} {
         "let cdd = -imag(i(vd))/(2*pi*$frequency)" \
         "print gds cdd"]
     set text [join [list "* operating point of $name, kit $kit, corner $corner" \
-        {*}[circuit $kit $device $process $temperature $length] \
+        {*}[circuit $kit $device $process $temperature $length $width_um] \
         .control {*}$control .endc .end] \n]\n
     set output [simulate $kit $folder point $text]
     set values [nantic::bench::parse $output {id gm cgg gds cdd}]
-    variable width_um
-    set width_m [expr {$width_um * 1e-6}]
+    set width_m [expr {[width $width_um] * 1e-6}]
     dict with values {}
     return [dict create id_w [expr {$id / $width_m}] gm_id [expr {$gm / $id}] \
         gm_ro [expr {$gm / $gds}] cgg_w [expr {$cgg / $width_m}] cdd_w [expr {$cdd / $width_m}]]

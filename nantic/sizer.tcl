@@ -13,19 +13,33 @@ namespace eval ::nantic::sizer {
     variable tables [dict create]
 }
 
-# Table of one device type at one corner, read once
-proc ::nantic::sizer::table {kit type corner} {
+# Table of one device type at one corner and width (the reference width when
+# empty), read once
+proc ::nantic::sizer::table {kit type corner {width ""}} {
     variable tables
-    if {![dict exists $tables $kit $type $corner]} {
+    if {![dict exists $tables $kit $type $corner $width]} {
         set name ""
         foreach device [nantic::char::devices $kit] {
             if {[dict get [nantic::char::device $kit $device] type] eq $type} {
                 set name $device
             }
         }
-        dict set tables $kit $type $corner [nantic::table::read [nantic::table::path $kit $name $corner]]
+        dict set tables $kit $type $corner $width \
+            [nantic::table::read [nantic::table::path $kit $name $corner $width] $width]
     }
-    return [dict get $tables $kit $type $corner]
+    return [dict get $tables $kit $type $corner $width]
+}
+
+# Table width of the amplifier's devices. The nMOS finger is narrow (1.7 um on
+# SKY130, 1 um on SG13G2), where the kits give 11 to 26 % less current per
+# width than at the reference width, most at ss_n40, so its tables are made at
+# the finger's own width. The pMOS fingers lie within 20 % of the reference
+# width, where the current per width differs by 3 % at most.
+proc ::nantic::sizer::table_width {sizes type} {
+    if {$type eq "n"} {
+        return [dict get $sizes input wn]
+    }
+    return ""
 }
 
 proc ::nantic::sizer::look {table column l vgs vds vsb} {
@@ -89,8 +103,8 @@ proc ::nantic::sizer::branch_current {table sizes type vnode} {
 # nMOS current minus pMOS current, rising with the trip voltage
 proc ::nantic::sizer::imbalance {kit corner sizes vtrip} {
     set vdd [dict get $sizes vdd]
-    set n [branch_current [table $kit n $corner] $sizes n $vtrip]
-    set p [branch_current [table $kit p $corner] $sizes p [expr {$vdd - $vtrip}]]
+    set n [branch_current [table $kit n $corner [table_width $sizes n]] $sizes n $vtrip]
+    set p [branch_current [table $kit p $corner [table_width $sizes p]] $sizes p [expr {$vdd - $vtrip}]]
     return [expr {$p - $n}]
 }
 
@@ -131,7 +145,7 @@ proc ::nantic::sizer::finger {kit corner sizes} {
     set capacitance 0.0
     set off 0.0
     foreach type {n p} vnode [list $vtrip [expr {$vdd - $vtrip}]] width [list [dict get $input wn] [dict get $input wp]] {
-        set table [table $kit $type $corner]
+        set table [table $kit $type $corner [table_width $sizes $type]]
         set length [dict get $input l_$type]
         set vdrop [drop $table $sizes $type $vnode]
         if {$vdrop >= $::nantic::sizer::drop_limit - 1e-9} {
@@ -236,20 +250,96 @@ proc ::nantic::sizer::ladder {bottom top bend} {
     return $ladder
 }
 
-# Smallest margin of the best code at every corner, and the guarantee for a die
-# between corners: a window as narrow as the narrowest one seen still holds a
-# code with margin ln(window / step) / 2 around every step.
-proc ::nantic::sizer::score {fingers sizes ladder limits} {
+# Temperatures between the table corners at which an own row of the sign-off
+# configuration holds the ugf or the current (at = {temp = [0, 75]})
+proc ::nantic::sizer::mid_temperatures {config} {
+    set temperatures {}
+    dict for {name row} [nantic::spec::limits $config] {
+        if {[dict get $row figure] ni {ac.ugf_mhz ac.idd_ua} || ![dict exists $row at]} {
+            continue
+        }
+        if {![regexp {temp\s*=\s*\[([^\]]*)\]} [dict get $row at] -> listed]} {
+            continue
+        }
+        foreach temperature [split $listed ,] {
+            set temperature [string trim $temperature]
+            if {![string is double -strict $temperature]} {
+                error "sizer: row $name of $config has a temperature that is not a number: '$temperature'"
+            }
+            lappend temperatures $temperature
+        }
+    }
+    return [lsort -real -unique $temperatures]
+}
+
+# Finger between two table corners of one process, at FRACTION of the way from
+# COLD to HOT: currents and transconductances in log, the rest linear
+proc ::nantic::sizer::between_fingers {cold hot fraction} {
+    set finger [dict create]
+    foreach key {current gm_effective} {
+        dict set finger $key [expr {exp((1 - $fraction) * log([dict get $cold $key]) + $fraction * log([dict get $hot $key]))}]
+    }
+    foreach key {c_on c_off gain_db} {
+        dict set finger $key [expr {(1 - $fraction) * [dict get $cold $key] + $fraction * [dict get $hot $key]}]
+    }
+    foreach type {n p} {
+        dict set finger $type gm [expr {exp((1 - $fraction) * log([dict get $cold $type gm]) \
+            + $fraction * log([dict get $hot $type gm]))}]
+    }
+    return $finger
+}
+
+# Fingers at the mid temperatures of every process, named like corners (ff_75)
+proc ::nantic::sizer::mid_fingers {fingers temperatures} {
+    set table_temperatures [lsort -real $::nantic::char::temperatures]
+    set mids [dict create]
+    foreach temperature $temperatures {
+        set cold ""
+        foreach candidate $table_temperatures {
+            if {$candidate <= $temperature} {
+                set cold $candidate
+            }
+        }
+        set hot ""
+        foreach candidate [lreverse $table_temperatures] {
+            if {$candidate >= $temperature} {
+                set hot $candidate
+            }
+        }
+        if {$cold eq "" || $hot eq ""} {
+            error "sizer: $temperature C lies outside the tables' temperatures [join $table_temperatures {, }] C"
+        }
+        if {$cold == $hot} {
+            continue
+        }
+        set fraction [expr {double($temperature - $cold) / ($hot - $cold)}]
+        foreach process $::nantic::char::processes {
+            set name [nantic::char::corner_name $process [expr {round($temperature)}]]
+            dict set mids $name [between_fingers [dict get $fingers [nantic::char::corner_name $process $cold]] \
+                [dict get $fingers [nantic::char::corner_name $process $hot]] $fraction]
+        }
+    }
+    return $mids
+}
+
+# Smallest margin of the best code at every corner and mid-temperature point,
+# and the guarantee for a die between corners: a window as narrow as the
+# narrowest one seen at a table corner still holds a code with margin
+# ln(window / step) / 2 around every step.
+proc ::nantic::sizer::score {fingers sizes ladder limits {mids {}}} {
     set worst Inf
     set corners [dict create]
     set narrowest Inf
     set met 0
-    dict for {corner finger} $fingers {
+    dict for {corner finger} [dict merge $fingers $mids] {
         set choice [nantic::trim::pick [code_results $finger $sizes $ladder] \
             -ugf_min [dict get $limits ugf_min] -idd_max [dict get $limits idd_max]]
         dict set corners $corner $choice
         set worst [expr {min($worst, [dict get $choice smallest])}]
         incr met [dict get $choice meets]
+        if {[dict exists $mids $corner]} {
+            continue
+        }
 
         # window in fingers, from the figures of the whole array enabled
         set all [code_figures $finger $sizes [lindex $ladder end] [lindex $ladder end]]
@@ -336,7 +426,7 @@ proc ::nantic::sizer::candidate {kit design length_n length_p ratio degeneration
 # no candidate meets it, and then the most corners met wins (rank). The best
 # design is returned even when its margins are negative, so that a weak design
 # reaches sign-off and fails there in plain view.
-proc ::nantic::sizer::size {kit design limits {report stdout}} {
+proc ::nantic::sizer::size {kit design limits {report stdout} {temperatures {}}} {
     set corners [nantic::char::corners]
     set search [dict get $design search]
 
@@ -364,6 +454,7 @@ proc ::nantic::sizer::size {kit design limits {report stdout}} {
                     set gain [expr {min($gain, [dict get $finger gain_db])}]
                 }
                 set gain_ok [expr {$gain >= [dict get $limits gain_min]}]
+                set mids [mid_fingers $fingers $temperatures]
 
                 foreach bottom [dict get $search bottom] {
                     foreach top [dict get $search top] {
@@ -372,7 +463,7 @@ proc ::nantic::sizer::size {kit design limits {report stdout}} {
                             if {$ladder eq ""} {
                                 continue
                             }
-                            set score [score $fingers $sizes $ladder $limits]
+                            set score [score $fingers $sizes $ladder $limits $mids]
                             set key [rank $gain_ok $score $top]
                             if {$best eq "" || [better $key [dict get $best key]]} {
                                 set best [dict create key $key sizes $sizes ladder $ladder \

@@ -9,16 +9,21 @@ namespace eval ::nantic::table {
     variable halvings 16
 }
 
-# Location of a committed table
-proc ::nantic::table::path {kit device corner} {
+# Location of a committed table. A table at a width other than the reference
+# carries the width in its name (nfet_01v8_w1.7_tt_27.tsv).
+proc ::nantic::table::path {kit device corner {width_um ""}} {
     set build [dict get [nantic::kit::get $kit] build]
     nantic::char::device $kit $device
     nantic::char::parse_corner $corner
-    return [file join [file dirname $::nantic::root] tests cases char $build ${device}_$corner.tsv]
+    set name $device
+    if {$width_um ne "" && [nantic::char::width $width_um] != [nantic::char::width ""]} {
+        set name ${device}_w$width_um
+    }
+    return [file join [file dirname $::nantic::root] tests cases char $build ${name}_$corner.tsv]
 }
 
 # Reading
-proc ::nantic::table::read {path} {
+proc ::nantic::table::read {path {width_um ""}} {
     set limit $::nantic::char::limit_bytes
     if {![file exists $path]} {
         error "table: $path does not exist"
@@ -61,7 +66,7 @@ proc ::nantic::table::read {path} {
         }
         dict set header $key $value
     }
-    set record [check_header $path $header]
+    set record [check_header $path $header $width_um]
     set rows [lrange $lines $first end]
     if {[llength $rows] == 0} {
         error "table: $path has a header but no rows"
@@ -70,7 +75,7 @@ proc ::nantic::table::read {path} {
 }
 
 # Header keys, compared with what nantic/char.tcl writes for the same table
-proc ::nantic::table::check_header {path header} {
+proc ::nantic::table::check_header {path header {width_um ""}} {
     foreach key {kit device corner} {
         if {![dict exists $header $key]} {
             error "table: $path has no header key '$key'"
@@ -80,7 +85,7 @@ proc ::nantic::table::check_header {path header} {
     set device [dict get $header device]
     set corner [dict get $header corner]
     set expected [dict create]
-    foreach line [nantic::char::header $kit $device $corner] {
+    foreach line [nantic::char::header $kit $device $corner $width_um] {
         if {[regexp {^# ([a-z_]+)\t(.*)$} $line -> key value]} {
             dict set expected $key $value
         }

@@ -37,9 +37,10 @@ if {[catch {
     }
     set design [::design::invamp::choices $kit]
     set limits [nantic::sizer::limits $limits_path]
+    set temperatures [nantic::sizer::mid_temperatures [file join $root signoff invamp_$build.toml]]
     file mkdir $folder
     set search_log [open [file join $folder invamp_search.log] w]
-    set best [nantic::sizer::size $kit $design $limits $search_log]
+    set best [nantic::sizer::size $kit $design $limits $search_log $temperatures]
     close $search_log
 } message]} {
     puts stderr "sizing failed: $message"
@@ -85,7 +86,7 @@ write_file [file join $folder invamp_pred.tsv] [join $lines \n]\n
 puts [format "%s for %s: input L %.3g um (nMOS) and %.3g um (pMOS), Wn %.3g um, Wp %.3g um, degeneration L %.3g um, fingers %s (slices %s)" \
     $kit $limits_path [dict get $sizes input l_n] [dict get $sizes input l_p] [dict get $sizes input wn] [dict get $sizes input wp] \
     [dict get $sizes degeneration l] $ladder $slices]
-puts [format "least predicted gain %.1f dB, narrowest window %.2f, corners met %d of %d, smallest margin at a corner %.3f, between corners %.3f" \
+puts [format "least predicted gain %.1f dB, narrowest window %.2f, corners and mid-temperature points met %d of %d, smallest margin at one of them %.3f, between corners %.3f" \
     [dict get $best gain_db] [dict get $score narrowest] [dict get $score met] [dict size [dict get $score corners]] \
     [dict get $score corners_smallest] [dict get $score between]]
 dict for {corner choice} [dict get $score corners] {
