@@ -125,9 +125,18 @@ proc ::invamp_layout::draw {kit folder} {
     set yp1 [expr {$yp0 + $p_strip}]
     set y_enb_pc [expr {$yp1 + 0.45}]
     set y_en_pc [expr {$yn0 - 0.45}]
+
+    # decoder at the left, between the track bundles, drawn once to learn its
+    # size and then erased. Over narrow strips the enable tracks clear its top.
+    set decoder [::invamp_layout::decoder $drawn 0 0]
+    paint::area -1000 -1000 1000 1000
+    magic::erase
+    set decoder_x [expr {-2.3 - [dict get $decoder width]}]
+    set decoder_y [expr {$yn0 - 0.5}]
+    set y_enb0 [expr {max($yp1 + 0.9, $decoder_y + [dict get $decoder height] + 0.4)}]
     set tracks 8
     for {set k 0} {$k < $tracks} {incr k} {
-        lappend y_enb [expr {$yp1 + 0.9 + $k * $track_pitch}]
+        lappend y_enb [expr {$y_enb0 + $k * $track_pitch}]
         lappend y_en [expr {$yn0 - 0.9 - $k * $track_pitch}]
     }
     set y_vdd [expr {[lindex $y_enb end] + 0.75}]
@@ -137,13 +146,6 @@ proc ::invamp_layout::draw {kit folder} {
     set x_right [expr {$x_last + 1.2}]
     set x_right2 [expr {$x_right + 0.8}]
 
-    # decoder at the left, between the track bundles
-    # drawn once to learn its width, then erased
-    set decoder [::invamp_layout::decoder $drawn 0 0]
-    paint::area -1000 -1000 1000 1000
-    magic::erase
-    set decoder_x [expr {-2.3 - [dict get $decoder width]}]
-    set decoder_y [expr {$yn0 - 0.5}]
     set decoder [::invamp_layout::decoder $drawn $decoder_x $decoder_y]
     set x_left [expr {$decoder_x - 0.5}]
 
@@ -189,10 +191,13 @@ proc ::invamp_layout::draw {kit folder} {
         dict set gate_x $finger [list [dict get $gates p] [dict get $gates n] $slice]
     }
 
-    # contact columns: even ones are supply, odd ones are OUT
-    set out_bus_y [expr {$yp0 + 1.0}]
-    set vdd_bus_y [expr {$yp1 - 1.0}]
-    set vss_bus_y [expr {$yn0 + 0.5}]
+    # contact columns: even ones are supply, odd ones are OUT. The OUT and VDD
+    # buses move towards the middle of a narrow p strip to keep their spacing,
+    # and the VSS bus to the middle of a narrow n strip, away from the input bus.
+    set inset [expr {min(1.0, $p_strip / 2.0 - 0.37)}]
+    set out_bus_y [expr {$yp0 + $inset}]
+    set vdd_bus_y [expr {$yp1 - $inset}]
+    set vss_bus_y [expr {$yn0 + min(0.5, $n_strip / 2.0)}]
     for {set column 0} {$column <= $fingers} {incr column} {
         set x [expr {$column * $pitch}]
         if {$column % 2 == 0} {

@@ -38,15 +38,15 @@ test sizer-gain-2 {swapping the branches gives the same gain} -body {
 } -result 1
 
 test sizer-point-1 {the tool's operating point is the hand-worked one} -body {
-    list [near [dict get $finger vtrip] 0.71682 0.001] [near [dict get $finger current] 5.1969e-6 0.001] \
-        [near [dict get $finger n drop] 2.3258e-3 0.01] [near [dict get $finger p drop] 4.0576e-3 0.01]
+    list [near [dict get $finger vtrip] 0.72334 0.001] [near [dict get $finger current] 4.8148e-6 0.001] \
+        [near [dict get $finger n drop] 2.2323e-3 0.01] [near [dict get $finger p drop] 3.7592e-3 0.01]
 } -result {1 1 1 1}
 
 test sizer-point-2 {the tool's gain, Gm and GBW at four fingers agree with the hand calculation} -body {
     set figures [nantic::sizer::code_figures $finger $sizes 4 15]
-    list [near [dict get $finger av] -121.14 0.002] [near [dict get $finger gm_effective] 135.22e-6 0.002] \
-        [near [dict get $figures c_node] 3.2219e-12 0.001] [near [dict get $figures ugf_mhz] 26.72 0.002] \
-        [near [nantic::sizer::swing $finger 1.8] 1.7919 0.001]
+    list [near [dict get $finger av] -122.29 0.002] [near [dict get $finger gm_effective] 126.84e-6 0.002] \
+        [near [dict get $figures c_node] 3.2239e-12 0.001] [near [dict get $figures ugf_mhz] 25.05 0.002] \
+        [near [nantic::sizer::swing $finger 1.8] 1.7925 0.001]
 } -result {1 1 1 1 1}
 
 test sizer-point-3 {branch currents balance at the trip point} -body {
@@ -253,7 +253,7 @@ test sizer-spec-2 {every code the sizer picks for its own specification meets it
 test sizer-spec-3 {the report marks negative margins, edges and the unpredicted phase margin} -body {
     list [string match "*warning: * sits on an edge of its search range*" $design_report] \
         [string match "*predicts no phase margin*" $design_report] \
-        [string match "*corners met 9 of 9*" $design_report]
+        [string match "*corners and mid-temperature points met 15 of 15*" $design_report]
 } -result {1 1 1}
 
 test sizer-spec-4 {a negative margin between corners is marked} -body {

@@ -6,6 +6,8 @@ The sizer turns the gm/ID tables and the specification into the sizes and the tr
 
 A finger is solved as the auto-zeroed inverter sees it: IN equals OUT, the nMOS and pMOS branch currents are equal, and each input device carries its degeneration drop at its source, with the body effect. For a trial trip voltage the nMOS drop is found by bisection on the current balance of Mn (VGS = VDS = trip voltage minus drop, VSB = drop) against Mbn (VGS = VDD, VDS = drop), and the pMOS drop likewise from VDD. An outer bisection on the trip voltage then balances the two branch currents. All lookups are in the tables of the corner, interpolated in VGS on ln(id_w).
 
+The amplifier's nMOS is read from tables made at the finger's own width (1.7 um on SKY130, 1 um on SG13G2), and its pMOS from the 5 um tables. The kits give a narrow nMOS much less current per width than a 5 um one, through their width bins and narrow-width terms: at VGS = VDS = 0.7 V and L = 0.5 um the SKY130 nMOS at 1.7 um carries 17 % less at tt_27 and 26 % less at ss_n40, and the SG13G2 nMOS at 1 um and L = 2 um 11 % and 19 % less at 0.6 V. The pMOS fingers (4.25 to 5.1 um on SKY130, 3 um on SG13G2) lie 2 to 6 % above the 5 um tables. With the 5 um tables for both devices the sizer over-predicted the current at every corner, by up to 11.5 % on SKY130 and 12.0 % on SG13G2, both at ss_n40 (the tables under Prediction check). The finger tables are named with their width (nfet_01v8_w1.7_tt_27.tsv), and char.mk makes them at the width that designs/invamp.tcl gives, so a new finger width gets its own tables. The clock generator's ring model still reads the 5 um tables.
+
 The degeneration devices sit in deep triode with drops of 0.4 to 11 mV, mostly below the 5 mV row where gm_id and gm_ro are undefined, so their resistance is taken from the slope of id_w in VDS over 1 mV on either side. A disabled finger carries only the leakage of its closed degeneration device, so its input device sits in weak inversion with its source floating close to the node. The sizer solves that floating source the same way and takes the finger's gate and drain capacitance there. The tables stop at VSB = 0.2 V, so the body bias of that device is held at 0.2 V.
 
 ## Equations
@@ -14,27 +16,27 @@ With gm, ro and Rs of each branch from the tables, the branch output resistances
 
 ### A reference point
 
-SKY130 at tt_27, one finger with input L = 0.5 um, Wn = 1.7 um, Wp = 4.25 um and degeneration L = 0.15 um. The sizer finds the trip point at 0.71682 V with 5.1969 uA in each branch, an nMOS drop of 2.33 mV and a pMOS drop of 4.06 mV. The tables give at that point:
+SKY130 at tt_27, one finger with input L = 0.5 um, Wn = 1.7 um, Wp = 4.25 um and degeneration L = 0.15 um. The sizer finds the trip point at 0.72334 V with 4.8148 uA in each branch, an nMOS drop of 2.23 mV and a pMOS drop of 3.76 mV. The tables give at that point:
 
 | branch | gm (uS) | ro (MOhm) | Rs (Ohm) |
 |---|---|---|---|
-| n | 76.838 | 1.4756 | 447.54 |
-| p | 64.025 | 2.064 | 780.9 |
+| n | 71.242 | 1.6054 | 463.64 |
+| p | 60.660 | 2.1971 | 780.77 |
 
-From these values, gmn ron = 113.38 and gmp rop = 132.15, so
+From these values, gmn ron = 114.37 and gmp rop = 133.28, so
 
-    RON = 1.4756 M + 447.54 (1 + 113.38)  = 1.52679 MOhm
-    ROP = 2.064 M  + 780.9  (1 + 132.15)  = 2.16798 MOhm
-    Avn = -113.38 x 2.16798 M / (51.19 k + 1.4756 M + 2.16798 M) = -66.53
-    Avp = -132.15 x 1.52679 M / (103.98 k + 2.064 M + 1.52679 M) = -54.61
-    Av  = -121.14 (41.67 dB),  Rout = 1.52679 M || 2.16798 M = 895.88 kOhm
-    Gm  = 121.14 / 895.88 k = 135.22 uS
+    RON = 1.6054 M + 463.64 (1 + 114.37) = 1.65889 MOhm
+    ROP = 2.1971 M + 780.77 (1 + 133.28) = 2.30194 MOhm
+    Avn = -114.37 x 2.30194 M / (53.49 k + 1.6054 M + 2.30194 M) = -66.47
+    Avp = -133.28 x 1.65889 M / (104.84 k + 2.1971 M + 1.65889 M) = -55.82
+    Av  = -122.29 (41.75 dB),  Rout = 1.65889 M || 2.30194 M = 964.11 kOhm
+    Gm  = 122.29 / 964.11 k = 126.84 uS
 
-With four fingers enabled of fifteen, the node holds 3 pF + 60 fF + 4 x 17.866 fF + 11 x 8.217 fF = 3.2219 pF, so GBW = 4 x 135.22 uS / (2 pi x 3.2219 pF) = 26.72 MHz. The swing is 2 (0.9 - 0.0041) = 1.792 V. tests/sizer.test holds the tool to every one of these numbers within 0.2 %.
+With four fingers enabled of fifteen, the node holds 3 pF + 60 fF + 4 x 17.854 fF + 11 x 8.409 fF = 3.2239 pF, so GBW = 4 x 126.84 uS / (2 pi x 3.2239 pF) = 25.05 MHz. The swing is 2 (0.9 - 0.0038) = 1.792 V. tests/sizer.test holds the tool to every one of these numbers within 0.2 %.
 
 ## Trim ladder
 
-For every candidate the sizer predicts all eight codes at all nine corners and scores a ladder by the trim procedure of the ac bench on the predicted results. At each corner it takes the best code's smallest margin, and the ladder's score is the least of these over the corners. Candidates are ranked first by the gain row, then by the number of corners whose best code meets both the ugf and the current row, and only then by the score, so that a corner out of reach does not pull the others down with it. A die between two corners is covered by a second term: the narrowest window seen at any corner must hold a code around every step, which leaves a margin of ln(window / step) / 2, and the score is the smaller of the two. Ladders run from a base of 2 to 5 fingers to a top of 12 to 22, with the steps following t^bend between the ends so that a bend above 1 makes them finer at the bottom, where the hot corners have their narrow windows. Input length, pMOS ratio and degeneration length are searched jointly, only at tabulated lengths, because the tables are too coarse in L between them. A candidate whose predicted gain misses the gain row only wins when no candidate meets it. When no ladder reaches a positive margin, the sizer still writes its best design, prints the negative margins with their corners (and a negative margin between corners) as NEGATIVE MARGIN and exits normally, so that the weak design fails in sign-off in plain view. The report also warns when a chosen value sits on the least or greatest value of its search range in designs/invamp.tcl, where a wider range might do better, and it says that the phase margin is not predicted; only the ac bench measures it.
+For every candidate the sizer predicts all eight codes at all nine corners and scores a ladder by the trim procedure of the ac bench on the predicted results. At each corner it takes the best code's smallest margin, and the ladder's score is the least of these over the corners. Candidates are ranked first by the gain row, then by the number of corners whose best code meets both the ugf and the current row, and only then by the score, so that a corner out of reach does not pull the others down with it. A die between two corners is covered by a second term: the narrowest window seen at any corner must hold a code around every step, which leaves a margin of ln(window / step) / 2, and the score is the smaller of the two. Ladders run from a base of 2 to 5 fingers to a top of 12 to 22, with the steps following t^bend between the ends so that a bend above 1 makes them finer at the bottom, where the hot corners have their narrow windows. The sign-off also holds the ugf and current rows at 0 C and 75 C (the own rows ugf_mid_temperature and supply_current_mid_temperature), where the tables have no corner. The sizer scores the ladder at these points too: for every process it puts a finger between the two table temperatures around each of them, with the currents and transconductances interpolated in their logarithm and the capacitances and gain linearly, and picks a code there as at a corner. The temperatures come from the rows of signoff/invamp_KIT.toml, and the report lists these points after the corners (tt_0 to ss_75). Input length, pMOS ratio and degeneration length are searched jointly, only at tabulated lengths, because the tables are too coarse in L between them. A candidate whose predicted gain misses the gain row only wins when no candidate meets it. When no ladder reaches a positive margin, the sizer still writes its best design, prints the negative margins with their corners (and a negative margin between corners) as NEGATIVE MARGIN and exits normally, so that the weak design fails in sign-off in plain view. The report also warns when a chosen value sits on the least or greatest value of its search range in designs/invamp.tcl, where a wider range might do better, and it says that the phase margin is not predicted; only the ac bench measures it.
 
 tests/sizer.test sizes SKY130 for a specification of its own (tests/cases/sizer/low_power.limits.toml, 18 MHz and 40 uA) into one folder and for the design's specification into another. The two ladders differ (3 to 12 fingers against 3 to 15), every code the sizer picks for the low-power specification meets it, and each emitted netlist holds as many fingers as its own ladder.
 
