@@ -21,7 +21,7 @@ netlist: build/sky130/invamp.spice build/sg13g2/invamp.spice
 
 layout: build/sky130/invamp.gds build/sg13g2/invamp.gds
 
-TABLES := $(CHAR_TABLES)
+TABLES := $(CHAR_TABLES) $(FINGER_TABLES)
 
 build/sky130/invamp_sizes.dict: $(SOURCES) tools/size.tcl $(TABLES)
 	mkdir -p build/sky130

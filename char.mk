@@ -20,8 +20,8 @@ CHAR_FINGER_sky130 := $(call finger_width,sky130)
 CHAR_FINGER_sg13g2 := $(call finger_width,ihp-sg13g2)
 $(foreach build,sky130 sg13g2,$(if $(CHAR_FINGER_$(build)),,$(error designs/invamp.tcl gives no finger width for $(build))))
 
-CHAR_TABLES += $(foreach build,sky130 sg13g2,$(foreach corner,$(CHAR_CORNERS),\
-	$(CHAR_TABLE_DIR)/$(build)/$(CHAR_FINGER_DEVICE_$(build))_w$(CHAR_FINGER_$(build))_$(corner).tsv))
+FINGER_TABLES := $(foreach build,sky130 sg13g2,$(foreach corner,$(CHAR_CORNERS),\
+	build/$(build)/tables/$(CHAR_FINGER_DEVICE_$(build))_w$(CHAR_FINGER_$(build))_$(corner).tsv))
 
 # Included ahead of the first rule of the Makefile, so keep its default goal
 CHAR_SAVED_GOAL := $(.DEFAULT_GOAL)
@@ -41,9 +41,11 @@ endef
 $(foreach build,sky130 sg13g2,$(foreach device,$(CHAR_DEVICES_$(build)),\
 	$(foreach corner,$(CHAR_CORNERS),$(eval $(call CHAR_RULE,$(build),$(device),$(corner))))))
 
-# Build folder, device, corner, width
+# Build folder, device, corner, width. These follow the design, so they are
+# made with it and not committed, which keeps the committed tables inside their
+# size cap.
 define CHAR_FINGER_RULE
-$(CHAR_TABLE_DIR)/$(1)/$(2)_w$(4)_$(3).tsv:
+build/$(1)/tables/$(2)_w$(4)_$(3).tsv: nantic/char.tcl nantic/kit.tcl
 	tclsh tools/char.tcl $(CHAR_KIT_$(1)) $(2) $(3) $$@ build/char/$(1)/$(2)_w$(4)_$(3) $(4)
 endef
 

@@ -9,17 +9,18 @@ namespace eval ::nantic::table {
     variable halvings 16
 }
 
-# Location of a committed table. A table at a width other than the reference
-# carries the width in its name (nfet_01v8_w1.7_tt_27.tsv).
+# Location of a table. The tables at the reference width are committed; a
+# table at another width follows the design and is made into the build folder,
+# with the width in its name (build/sky130/tables/nfet_01v8_w1.7_tt_27.tsv).
 proc ::nantic::table::path {kit device corner {width_um ""}} {
     set build [dict get [nantic::kit::get $kit] build]
     nantic::char::device $kit $device
     nantic::char::parse_corner $corner
-    set name $device
+    set root [file dirname $::nantic::root]
     if {$width_um ne "" && [nantic::char::width $width_um] != [nantic::char::width ""]} {
-        set name ${device}_w$width_um
+        return [file join $root build $build tables ${device}_w${width_um}_$corner.tsv]
     }
-    return [file join [file dirname $::nantic::root] tests cases char $build ${name}_$corner.tsv]
+    return [file join $root tests cases char $build ${device}_$corner.tsv]
 }
 
 # Reading
