@@ -9,7 +9,7 @@ LAYOUT_SOURCES := layout/invamp.tcl layout/decoder.tcl layout/paint.tcl tools/dr
 SOURCES := designs/invamp.tcl $(wildcard nantic/*.tcl)
 CLKGEN_SOURCES := designs/clkgen.tcl $(wildcard nantic/*.tcl)
 
-.PHONY: print-signoff-configs all size netlist layout layout-png views prediction clock clock-prediction fsm test unit signoff datasheet crossings mc clean
+.PHONY: print-signoff-configs all size netlist layout layout-png views prediction clock clock-prediction fsm test unit signoff datasheet crossings mc pelgrom clean
 
 all: size netlist layout views clock fsm
 
@@ -117,8 +117,9 @@ signoff: all
 
 test: unit char-check prediction clock-prediction signoff
 
-# Needs gnuplot, a finished sign-off run in build/signoff/invamp_BUILD and
-# make mc for that build; make datasheet DATASHEET_BUILD=sg13g2 writes SG13G2's
+# Needs gnuplot, a finished sign-off run in build/signoff/invamp_BUILD, and
+# make mc and make pelgrom for that build; make datasheet DATASHEET_BUILD=sg13g2
+# writes SG13G2's
 DATASHEET_BUILD ?= sky130
 DATASHEET_KIT := $(if $(filter sg13g2,$(DATASHEET_BUILD)),ihp-sg13g2,$(DATASHEET_BUILD))
 
@@ -140,6 +141,20 @@ mc: all
 	tclsh tools/mc.tcl run signoff/invamp_$(MC_BUILD).toml signoff/invamp_$(MC_BUILD).limits.toml $(MC_DIR) "$(MC_CORNERS)" 10 50 $(CORES)
 	tclsh tools/mc.tcl report signoff/invamp_$(MC_BUILD).limits.toml $(MC_DIR) "$(MC_CORNERS)" doc \
 		"make mc$(if $(filter-out sky130,$(MC_BUILD)), MC_BUILD=$(MC_BUILD)) at commit $$(git rev-parse --short HEAD)"
+
+# Pelgrom check on the samples of make mc at one corner: the spread of the
+# current and the ugf at a fixed code against the estimate from the kit's
+# mismatch; gates nothing. make pelgrom PELGROM_BUILD=sg13g2 checks SG13G2's,
+# whose make mc must then include tt_27 (MC_CORNERS=tt_27), and PELGROM_CODE
+# fixes the code where the samples split evenly.
+PELGROM_BUILD ?= sky130
+PELGROM_KIT := $(if $(filter sg13g2,$(PELGROM_BUILD)),ihp-sg13g2,$(PELGROM_BUILD))
+PELGROM_CORNER ?= tt_27
+PELGROM_CODE ?=
+PELGROM_RUN ?= make mc$(if $(filter-out sky130,$(PELGROM_BUILD)), MC_BUILD=$(PELGROM_BUILD)) at commit $$(git rev-parse --short HEAD)
+
+pelgrom:
+	tclsh tools/pelgrom.tcl $(PELGROM_KIT) build/mc/$(PELGROM_BUILD) $(PELGROM_CORNER) "$(PELGROM_RUN)" $(PELGROM_CODE)
 
 # Crossings study on the netlist of a finished sign-off run (extracted, or the
 # schematic where there is no layout yet); gates nothing.

@@ -15,6 +15,12 @@ proc ::nantic::kit::pdk_root {} {
     return /opt/pdk
 }
 
+# The mismatch entry tells nantic/mismatch.tcl where the kit keeps its device
+# mismatch: the .lib section of the library that switches it on (MC_MM_SWITCH
+# and mismatch_factor on SKY130), the files of its constants (sw_mm_vth0_* on
+# SKY130, sg13g2_lv_*_mm on SG13G2) and the file of the device subcircuits.
+# vt names the instance parameter that carries the threshold draw, and beta
+# the parameters that scale beta, with their powers.
 proc ::nantic::kit::get {name} {
     set root [pdk_root]
     switch -exact -- $name {
@@ -32,6 +38,12 @@ proc ::nantic::kit::get {name} {
                 sections {tt tt ss ss ff ff} \
                 spiceinit "" \
                 env {} \
+                mismatch [dict create \
+                    section tt_mm \
+                    parameters [list [file join $root sky130A libs.tech combined continuous models_global.spice] \
+                        [file join $root sky130A libs.tech combined continuous parameters_fet_tt.spice]] \
+                    models [file join $root sky130A libs.tech combined continuous models_fet.spice] \
+                    vt delvto beta {w 1 l -1}] \
                 build sky130]
         }
         ihp-sg13g2 {
@@ -48,6 +60,11 @@ proc ::nantic::kit::get {name} {
                 sections {tt mos_tt ss mos_ss ff mos_ff} \
                 spiceinit [file join $root ihp-sg13g2 libs.tech ngspice .spiceinit] \
                 env [dict create PDK ihp-sg13g2 PDK_ROOT $root] \
+                mismatch [dict create \
+                    section mos_tt_mismatch \
+                    parameters [list [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_moslv_mismatch.lib]] \
+                    models [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_moslv_mod_mismatch.lib] \
+                    vt delvto beta {w 1 l -1 factuo 1}] \
                 build sg13g2]
         }
         default {
