@@ -196,5 +196,17 @@ test datasheet-sweep-1 {the sweep reader keeps a code without a crossing} -body 
     dict get [sweep [run_folder sweep_read $sweeps] tt_27] 0
 } -result {none 30}
 
+test datasheet-pelgrom-1 {the Pelgrom check is taken from the mc folder, and a missing one fails} -body {
+    set folder [file join $::work pelgrom]
+    file mkdir $folder
+    set missing [list [catch {pelgrom $folder sky130} message] $message]
+    set handle [open [file join $folder pelgrom.md] w]
+    puts $handle "### Pelgrom check at tt_27\n\nBoth ratios lie within 0.67 to 1.5.\n"
+    close $handle
+    list {*}$missing [pelgrom $folder sky130]
+} -match glob -result {1 {datasheet: */pelgrom/pelgrom.md does not exist (make pelgrom PELGROM_BUILD=sky130)} {### Pelgrom check at tt_27
+
+Both ratios lie within 0.67 to 1.5.}}
+
 file delete -force $work
 cleanupTests

@@ -2,7 +2,8 @@
 # tclsh tools/datasheet.tcl KIT RUN_FOLDER RUN_NAME OUTPUT.md
 #
 # Writes the datasheet with every row at every corner and its margin, the
-# summary of make mc (build/mc/BUILD/summary.md), the open items of
+# summary of make mc (build/mc/BUILD/summary.md) with the Pelgrom check of
+# make pelgrom (build/mc/BUILD/pelgrom.md), the open items of
 # signoff/pending and the missed stretch rows, and plots (made with
 # gnuplot into the datasheet's folder) of the unity-gain frequency and the
 # current against corner and code, and of the Monte Carlo histogram.
@@ -148,6 +149,15 @@ proc prediction_table {limits predictions} {
     return [join $lines \n]
 }
 
+# Pelgrom check that make pelgrom wrote beside the samples of make mc
+proc pelgrom {folder build} {
+    set path [file join $folder pelgrom.md]
+    if {![file isfile $path]} {
+        error "datasheet: $path does not exist (make pelgrom PELGROM_BUILD=$build)"
+    }
+    return [string trim [read_text $path]]
+}
+
 proc gnuplot {script} {
     if {[auto_execok gnuplot] eq ""} {
         error "datasheet: gnuplot is not installed (apt-get install gnuplot-nox)"
@@ -214,6 +224,7 @@ plot '[file join $data mc.dat]' using (bin(\$1)):(1.0) smooth frequency with box
     set own [file join $root signoff invamp_$build.toml]
     set middle [corner_table $folder $own {ugf_mid_temperature supply_current_mid_temperature} "*_27 temp=*"]
     set monte_carlo [read_text [file join $root build mc $build summary.md]]
+    set pelgrom [pelgrom [file join $root build mc $build] $build]
     set pending [lsearch -all -inline -glob [split [read_text [file join $root signoff pending]] \n] invamp_$build:*]
     set open [concat [lmap row $pending {format "- %s" $row}] \
         [lmap line [stretch_misses $folder $limits $extra] {format "- %s" $line}]]
@@ -248,6 +259,8 @@ $middle
 ## Monte Carlo, 500 samples at the tightest corners
 
 $monte_carlo
+
+$pelgrom
 
 ## Against code
 
