@@ -216,7 +216,7 @@ test pelgrom-check-1 {a spread near the estimate passes and writes its text} -bo
     set folder [copy_case spread]
     lassign [check sky130 $folder tt_27 "a test run"] text outside
     list $outside [file exists [file join $folder pelgrom.md]] \
-        [regexp {Chosen codes: code 3: 1, code 4: 4\.} $text] [regexp {so the check passes} $text]
+        [regexp {Chosen codes: code 3: 1, code 4: 4\.} $text] [regexp {and the check passes} $text]
 } -cleanup {
     set root $project_root
 } -result {{} 1 1 1}
@@ -225,7 +225,7 @@ test pelgrom-check-2 {three times the spread fails on both figures} -body {
     set root [file join $work project]
     set folder [copy_case wide]
     lassign [check sky130 $folder tt_27 "a test run"] text outside
-    list $outside [regexp {so the check fails} $text]
+    list $outside [regexp {and the check fails} $text]
 } -cleanup {
     set root $project_root
 } -result {{idd ugf} 1}

@@ -22,7 +22,7 @@ proc report {corner code samples measured estimate ratios outside command run} {
     lassign [nantic::mismatch::statistics [nantic::mismatch::values $samples ugf]] chosen_mean chosen_sigma
 
     set lines [list "### Pelgrom check at $corner" "" \
-        "At a fixed trim code the spread of the current and of the unity-gain frequency comes only from the mismatch of the fingers that are on, so we compare it there with a hand estimate from the kit's own mismatch figures. The figures come from $command on $run, $count samples at $corner, each read at code $code of its eight-code sweep." "" \
+        "At a fixed trim code the spread of the current and of the unity-gain frequency comes only from the mismatch of the fingers that are on, and we compare it there with a hand estimate from the kit's own mismatch figures. The figures come from $command on $run, $count samples at $corner, each read at code $code of its eight-code sweep." "" \
         "| figure | mean | sigma/mean | estimate | measured / estimate |" "|---|---|---|---|---|"]
     foreach figure {idd ugf} unit {uA MHz} {
         lappend lines [format "| %s at code %d | %.4g %s | %s | %s | %.2f |" $figure $code \
@@ -32,7 +32,7 @@ proc report {corner code samples measured estimate ratios outside command run} {
     lappend lines [format "| ugf at the chosen code | %.4g MHz | %s | | |" $chosen_mean [percent [expr {$chosen_sigma / $chosen_mean}]]]
     lappend lines "" "Chosen codes: $split." ""
     set verdict [expr {[llength $outside] ? "The ratio of [join $outside { and }] lies outside" : "Both ratios lie within"}]
-    lappend lines [format "%s %.2f to %.2g, so the check %s. A misread factor of 2 in the kit's mismatch would move a ratio past the bound, while %d samples give sigma within about %.0f %%." \
+    lappend lines [format "%s %.2f to %.2g and the check %s. A misread factor of 2 in the kit's mismatch would move a ratio past the bound, while %d samples give sigma within about %.0f %%." \
         $verdict [expr {1.0 / $bound}] $bound [expr {[llength $outside] ? "fails" : "passes"}] $count \
         [expr {100.0 / sqrt(2.0 * ($count - 1))}]] ""
 
@@ -60,7 +60,7 @@ proc report {corner code samples measured estimate ratios outside command run} {
         lappend lines "| $label | [join $cells { | }] |"
     }
     lappend lines "" \
-        "With a and b the gm/ID of the nMOS and pMOS divided by 1 + gm Rs, the current moves by dI/I = (-a b (dVTn + dVTp) + b dBn + a dBp) / (a + b), where each shift is the average over the fingers that are on, so its sigma falls with the square root of their number. VT mismatch gives [format %.0f [expr {100 * [dict get $estimate vt_share]}]] % of the variance of the current. The unity-gain frequency follows the sum of the degenerated transconductances, and each gm goes as ID to the power k along VGS, so its sigma/mean is about k times that of the current, and the beta shifts pass with 1 - k besides. A degeneration switch moves the source of its input device by gm Rs times its own VT shift and by I Rs times its beta shift, which we add to the VT of that input device." "" \
+        "With a and b the gm/ID of the nMOS and pMOS divided by 1 + gm Rs, the current moves by dI/I = (-a b (dVTn + dVTp) + b dBn + a dBp) / (a + b), where each shift is the average over the fingers that are on and its sigma falls with the square root of their number. VT mismatch gives [format %.0f [expr {100 * [dict get $estimate vt_share]}]] % of the variance of the current. The unity-gain frequency follows the sum of the degenerated transconductances, and each gm goes as ID to the power k along VGS, so its sigma/mean is about k times that of the current, and the beta shifts pass with 1 - k besides. A degeneration switch moves the source of its input device by gm Rs times its own VT shift and by I Rs times its beta shift, which we add to the VT of that input device." "" \
         "The device figures are the kit's mismatch expressions evaluated at these sizes, one draw for every device, from [join [lmap name [lsort -unique [dict get $estimate names]] {format "`%s`" $name}] {, }]."
     return [join $lines \n]
 }

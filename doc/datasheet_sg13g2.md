@@ -134,6 +134,35 @@ The worst sample is 20011 (ugf 30.11 MHz, 57.37 uA, 33.32 dB, 90.38 deg at code 
 
 ![ugf at tt_125](sg13g2_mc_tt_125_ugf.png) ![current at tt_125](sg13g2_mc_tt_125_idd.png) ![codes at tt_125](sg13g2_mc_tt_125_code.png)
 
+### Pelgrom check at tt_27
+
+At a fixed trim code the spread of the current and of the unity-gain frequency comes only from the mismatch of the fingers that are on, and we compare it there with a hand estimate from the kit's own mismatch figures. The figures come from tclsh tools/pelgrom.tcl ihp-sg13g2 build/mc/sg13g2 tt_27 on tools/mc.tcl run (2 chunks of 50) at commit bf95c2a, 100 samples at tt_27, each read at code 1 of its eight-code sweep.
+
+| figure | mean | sigma/mean | estimate | measured / estimate |
+|---|---|---|---|---|
+| idd at code 1 | 46.63 uA | 0.533 % | 0.533 % | 1.00 |
+| ugf at code 1 | 29.86 MHz | 0.315 % | 0.308 % | 1.02 |
+| ugf at the chosen code | 29.86 MHz | 0.315 % | | |
+
+Chosen codes: code 1: 100.
+
+Both ratios lie within 0.67 to 1.5 and the check passes. A misread factor of 2 in the kit's mismatch would move a ratio past the bound, while 100 samples give sigma within about 7 %.
+
+The estimate takes the 4 fingers of code 1 together at the trip point, with the operating point from the gm/ID tables at tt_27.
+
+| | nMOS | pMOS |
+|---|---|---|
+| W / L (um) | 1.0 / 2 | 3.0 / 0.5 |
+| sigma VT of one device (mV) | 2.76 | 1.8 |
+| sigma beta/beta of one device | 0.543 % | 0.5 % |
+| sigma VT from its switch (mV) | 0.191 | 0.14 |
+| gm/ID (1/V) | 5.17 | 8.18 |
+| gm Rs | 0.04 | 0.069 |
+| exponent k of gm in ID | 0.52 | 0.55 |
+
+With a and b the gm/ID of the nMOS and pMOS divided by 1 + gm Rs, the current moves by dI/I = (-a b (dVTn + dVTp) + b dBn + a dBp) / (a + b), where each shift is the average over the fingers that are on and its sigma falls with the square root of their number. VT mismatch gives 87 % of the variance of the current. The unity-gain frequency follows the sum of the degenerated transconductances, and each gm goes as ID to the power k along VGS, so its sigma/mean is about k times that of the current, and the beta shifts pass with 1 - k besides. A degeneration switch moves the source of its input device by gm Rs times its own VT shift and by I Rs times its beta shift, which we add to the VT of that input device.
+
+The device figures are the kit's mismatch expressions evaluated at these sizes, one draw for every device, from `sg13g2_lv_nmos_delvto_mm`, `sg13g2_lv_nmos_dl_mm`, `sg13g2_lv_nmos_dw_mm`, `sg13g2_lv_nmos_factuo_mm`, `sg13g2_lv_pmos_delvto_mm`, `sg13g2_lv_pmos_dl_mm`, `sg13g2_lv_pmos_dw_mm`, `sg13g2_lv_pmos_factuo_mm`.
 
 ## Against code
 

@@ -134,6 +134,35 @@ The worst sample is 20016 (ugf 38.51 MHz, 51.81 uA, 39.17 dB, 90.04 deg at code 
 
 ![ugf at tt_125](sky130_mc_tt_125_ugf.png) ![current at tt_125](sky130_mc_tt_125_idd.png) ![codes at tt_125](sky130_mc_tt_125_code.png)
 
+### Pelgrom check at tt_27
+
+At a fixed trim code the spread of the current and of the unity-gain frequency comes only from the mismatch of the fingers that are on, and we compare it there with a hand estimate from the kit's own mismatch figures. The figures come from tclsh tools/pelgrom.tcl sky130 build/mc/sky130 tt_27 on tools/mc.tcl run (2 chunks of 50) at commit bf95c2a, 100 samples at tt_27, each read at code 4 of its eight-code sweep.
+
+| figure | mean | sigma/mean | estimate | measured / estimate |
+|---|---|---|---|---|
+| idd at code 4 | 38.96 uA | 1.46 % | 1.43 % | 1.02 |
+| ugf at code 4 | 49.85 MHz | 0.961 % | 0.966 % | 0.99 |
+| ugf at the chosen code | 49.22 MHz | 5.12 % | | |
+
+Chosen codes: code 3: 5, code 4: 95.
+
+Both ratios lie within 0.67 to 1.5 and the check passes. A misread factor of 2 in the kit's mismatch would move a ratio past the bound, while 100 samples give sigma within about 7 %.
+
+The estimate takes the 8 fingers of code 4 together at the trip point, with the operating point from the gm/ID tables at tt_27.
+
+| | nMOS | pMOS |
+|---|---|---|
+| W / L (um) | 1.7 / 0.5 | 4.25 / 0.5 |
+| sigma VT of one device (mV) | 4.82 | 4.02 |
+| sigma beta/beta of one device | 0 % | 0 % |
+| sigma VT from its switch (mV) | 0.0129 | 0.0182 |
+| gm/ID (1/V) | 14.8 | 12.3 |
+| gm Rs | 0.034 | 0.05 |
+| exponent k of gm in ID | 0.71 | 0.70 |
+
+With a and b the gm/ID of the nMOS and pMOS divided by 1 + gm Rs, the current moves by dI/I = (-a b (dVTn + dVTp) + b dBn + a dBp) / (a + b), where each shift is the average over the fingers that are on and its sigma falls with the square root of their number. VT mismatch gives 100 % of the variance of the current. The unity-gain frequency follows the sum of the degenerated transconductances, and each gm goes as ID to the power k along VGS, so its sigma/mean is about k times that of the current, and the beta shifts pass with 1 - k besides. A degeneration switch moves the source of its input device by gm Rs times its own VT shift and by I Rs times its beta shift, which we add to the VT of that input device.
+
+The device figures are the kit's mismatch expressions evaluated at these sizes, one draw for every device, from `mc_mm_switch`, `mismatch_factor`, `sw_mm_vth0_sky130_fd_pr__nfet_01v8`, `sw_mm_vth0_sky130_fd_pr__pfet_01v8`.
 
 ## Against code
 
