@@ -40,15 +40,18 @@ dict set ::design::invamp::kits sky130 {
     switches    {length 0.15 diffusion 0.4 plain {8 16} output {32 64}}
     disabled_gates connected
 }
-# The SG13G2 search is narrowed around the design that the wide search of the
-# second attempt (doc/sizer.md) chose, so that make stays quick. Its switches
-# are a quarter of SKY130's width: at 125 C the leakage of the wider ones
-# discharged the virtual ground during the held phase, and the output drifted
-# by 0.18 % of the step (doc/invamp_sg13g2.md).
+# The SG13G2 finger is 0.6 um, the least whose quarter is still legal, so
+# that the ladder steps by a sixth near its bottom: the window at ff 75 C is
+# only 1.25 wide, and with 1 um fingers it held no whole finger (doc/sizer.md,
+# Records). The lengths are searched around the design of the wide search of
+# the second attempt, so that make stays quick. Its switches are a quarter of
+# SKY130's width: at 125 C the leakage of the wider ones discharged the virtual
+# ground during the held phase, and the output drifted by 0.18 % of the step
+# (doc/invamp_sg13g2.md).
 dict set ::design::invamp::kits ihp-sg13g2 {
-    finger      {wn 1.0}
-    search      {l_n {1 2} l_p {0.13 0.5 0.7} ratio {2 3 4} degeneration {0.13}
-                 bottom {2 3 4 5} top {12 15 18 22} bend {1 1.3 1.6 2}}
+    finger      {wn 0.6}
+    search      {l_n {1 2} l_p {0.13 0.5 0.7} ratio {3 4 5 6} degeneration {0.13}
+                 bottom {4 5 6 7 8} top {15 18 20 22 25} bend {1 1.3 1.6 2}}
     logic       {l 0.13 wn 0.3 wp 0.6}
     wiring_ff   60
     capacitor_corner {low 0.9 high 1.1}

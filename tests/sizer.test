@@ -215,9 +215,13 @@ proc sized {folder} {
     regsub -all -line {^#.*$} [read_text [file join $folder invamp_sizes.dict]] ""
 }
 
+# The specification of our own is judged against a band of its own, the one
+# that the prediction check measured before the finger tables, so that some of
+# its rows lie inside it whatever the design's band is now
 set own_limits [file join $here cases sizer low_power.limits.toml]
+set own_band [file join $here cases sizer wide_band.tsv]
 lassign [size_into design] design_folder design_report
-lassign [size_into low_power $own_limits] own_folder own_report
+lassign [size_into low_power $own_limits $own_band] own_folder own_report
 
 test sizer-spec-1 {the ladder follows the specification and the netlist follows the ladder} -body {
     set design_ladder [dict get [sized $design_folder] ladder]
@@ -289,7 +293,7 @@ proc risks_found {report} {
 }
 
 test sizer-spec-8 {at a specification of our own the rows inside the error band are marked at risk, and no others} -body {
-    set band [nantic::prediction::read_band [file join $root designs invamp_band.tsv] sky130]
+    set band [nantic::prediction::read_band $own_band sky130]
     set expected [risks_expected $own_report $band]
     list [expr {[llength $expected] > 0}] [expr {$expected eq [risks_found $own_report]}]
 } -result {1 1}

@@ -1,6 +1,7 @@
-# Sizes the amplifier of one kit: tclsh tools/size.tcl KIT FOLDER ?LIMITS?
+# Sizes the amplifier of one kit: tclsh tools/size.tcl KIT FOLDER ?LIMITS? ?BAND?
 #
-# LIMITS defaults to the kit's limits file in signoff/. Writes
+# LIMITS defaults to the kit's limits file in signoff/ and BAND to
+# designs/invamp_band.tsv. Writes
 # FOLDER/invamp_sizes.dict, which the emitter reads from the same folder,
 # FOLDER/invamp_pred.tsv with the predicted figures of every code at every
 # corner and FOLDER/invamp_search.log with every candidate of the search.
@@ -12,11 +13,11 @@ lappend auto_path $root
 package require nantic
 source [file join $root designs invamp.tcl]
 
-if {[llength $argv] ni {2 3}} {
-    puts stderr "usage: tclsh tools/size.tcl KIT FOLDER ?LIMITS?"
+if {[llength $argv] ni {2 3 4}} {
+    puts stderr "usage: tclsh tools/size.tcl KIT FOLDER ?LIMITS? ?BAND?"
     exit 2
 }
-lassign $argv kit folder limits_path
+lassign $argv kit folder limits_path band_path
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -97,7 +98,9 @@ dict for {corner choice} [dict get $score corners] {
 }
 # Rows whose predicted margin is smaller than the sizer's error band on the
 # kit, which the prediction check measures, may miss in the simulation
-set band_path [file join $root designs invamp_band.tsv]
+if {$band_path eq ""} {
+    set band_path [file join $root designs invamp_band.tsv]
+}
 if {[catch {nantic::prediction::read_band $band_path $kit} band]} {
     puts "  UNJUDGED: $band, so no margin is judged against the sizer's error band"
 } else {

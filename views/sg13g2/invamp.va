@@ -25,14 +25,14 @@ module invamp(IN, OUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
             code = code + 4;
 
         case (code)
-            0: begin vtrip = 6.160946e-01; idd = 3.508112e-05; gm = 4.500391e-04; rout = 1.136908e+05; cin = 1.395500e-13; cout = 1.483330e-14; cio = 2.502113e-14; end
-            1: begin vtrip = 6.160944e-01; idd = 4.677443e-05; gm = 6.000521e-04; rout = 8.526831e+04; cin = 1.604235e-13; cout = 1.480936e-14; cio = 2.513456e-14; end
-            2: begin vtrip = 6.160942e-01; idd = 5.846782e-05; gm = 7.500652e-04; rout = 6.821475e+04; cin = 1.812971e-13; cout = 1.478542e-14; cio = 2.524798e-14; end
-            3: begin vtrip = 6.160941e-01; idd = 7.016118e-05; gm = 9.000782e-04; rout = 5.684568e+04; cin = 2.021707e-13; cout = 1.476149e-14; cio = 2.536141e-14; end
-            4: begin vtrip = 6.160941e-01; idd = 8.185463e-05; gm = 1.050091e-03; rout = 4.872490e+04; cin = 2.230443e-13; cout = 1.473755e-14; cio = 2.547484e-14; end
-            5: begin vtrip = 6.160940e-01; idd = 9.354799e-05; gm = 1.200104e-03; rout = 4.263431e+04; cin = 2.439178e-13; cout = 1.471362e-14; cio = 2.558826e-14; end
-            6: begin vtrip = 6.160939e-01; idd = 1.169348e-04; gm = 1.500130e-03; rout = 3.410747e+04; cin = 2.856650e-13; cout = 1.466577e-14; cio = 2.581512e-14; end
-            7: begin vtrip = 6.160939e-01; idd = 1.403216e-04; gm = 1.800156e-03; rout = 2.842291e+04; cin = 3.274121e-13; cout = 1.461794e-14; cio = 2.604197e-14; end
+            0: begin vtrip = 6.392154e-01; idd = 3.907810e-05; gm = 5.184335e-04; rout = 1.034026e+05; cin = 1.390477e-13; cout = 1.400396e-14; cio = 2.329781e-14; end
+            1: begin vtrip = 6.392152e-01; idd = 4.689346e-05; gm = 6.221203e-04; rout = 8.616891e+04; cin = 1.531540e-13; cout = 1.398643e-14; cio = 2.338560e-14; end
+            2: begin vtrip = 6.392151e-01; idd = 5.470890e-05; gm = 7.258071e-04; rout = 7.385911e+04; cin = 1.672604e-13; cout = 1.396889e-14; cio = 2.347339e-14; end
+            3: begin vtrip = 6.392150e-01; idd = 6.252430e-05; gm = 8.294939e-04; rout = 6.462676e+04; cin = 1.813667e-13; cout = 1.395135e-14; cio = 2.356118e-14; end
+            4: begin vtrip = 6.392149e-01; idd = 7.033980e-05; gm = 9.331807e-04; rout = 5.744603e+04; cin = 1.954731e-13; cout = 1.393382e-14; cio = 2.364897e-14; end
+            5: begin vtrip = 6.392148e-01; idd = 8.597065e-05; gm = 1.140554e-03; rout = 4.700132e+04; cin = 2.236858e-13; cout = 1.389876e-14; cio = 2.382455e-14; end
+            6: begin vtrip = 6.392147e-01; idd = 1.016016e-04; gm = 1.347928e-03; rout = 3.977036e+04; cin = 2.518985e-13; cout = 1.386370e-14; cio = 2.400013e-14; end
+            7: begin vtrip = 6.392147e-01; idd = 1.172325e-04; gm = 1.555302e-03; rout = 3.446766e+04; cin = 2.801112e-13; cout = 1.382864e-14; cio = 2.417571e-14; end
         endcase
 
         I(OUT, VSS) <+ gm * (V(IN, VSS) - vtrip) + (V(OUT, VSS) - vtrip) / rout;

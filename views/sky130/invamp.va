@@ -25,14 +25,14 @@ module invamp(IN, OUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
             code = code + 4;
 
         case (code)
-            0: begin vtrip = 7.244611e-01; idd = 1.471149e-05; gm = 3.813401e-04; rout = 3.240313e+05; cin = 1.035295e-13; cout = 1.304015e-14; cio = 1.082298e-14; end
-            1: begin vtrip = 7.244610e-01; idd = 1.961428e-05; gm = 5.084532e-04; rout = 2.430242e+05; cin = 1.136366e-13; cout = 1.305821e-14; cio = 1.079185e-14; end
-            2: begin vtrip = 7.244610e-01; idd = 2.451734e-05; gm = 6.355663e-04; rout = 1.944197e+05; cin = 1.237437e-13; cout = 1.307627e-14; cio = 1.076072e-14; end
-            3: begin vtrip = 7.244609e-01; idd = 2.942029e-05; gm = 7.626794e-04; rout = 1.620166e+05; cin = 1.338508e-13; cout = 1.309433e-14; cio = 1.072960e-14; end
-            4: begin vtrip = 7.244609e-01; idd = 3.922663e-05; gm = 1.016906e-03; rout = 1.215127e+05; cin = 1.540650e-13; cout = 1.313046e-14; cio = 1.066734e-14; end
-            5: begin vtrip = 7.244608e-01; idd = 4.412956e-05; gm = 1.144019e-03; rout = 1.080113e+05; cin = 1.641721e-13; cout = 1.314852e-14; cio = 1.063622e-14; end
-            6: begin vtrip = 7.244608e-01; idd = 5.883886e-05; gm = 1.525358e-03; rout = 8.100856e+04; cin = 1.944934e-13; cout = 1.320270e-14; cio = 1.054284e-14; end
-            7: begin vtrip = 7.244608e-01; idd = 7.354839e-05; gm = 1.906697e-03; rout = 6.480689e+04; cin = 2.248147e-13; cout = 1.325689e-14; cio = 1.044946e-14; end
+            0: begin vtrip = 7.299686e-01; idd = 1.589813e-05; gm = 4.135079e-04; rout = 3.015001e+05; cin = 1.179611e-13; cout = 1.488097e-14; cio = 1.173847e-14; end
+            1: begin vtrip = 7.299685e-01; idd = 2.119647e-05; gm = 5.513437e-04; rout = 2.261257e+05; cin = 1.293531e-13; cout = 1.490112e-14; cio = 1.170359e-14; end
+            2: begin vtrip = 7.299685e-01; idd = 2.649509e-05; gm = 6.891794e-04; rout = 1.809008e+05; cin = 1.407452e-13; cout = 1.492127e-14; cio = 1.166872e-14; end
+            3: begin vtrip = 7.299684e-01; idd = 3.179359e-05; gm = 8.270152e-04; rout = 1.507509e+05; cin = 1.521372e-13; cout = 1.494142e-14; cio = 1.163384e-14; end
+            4: begin vtrip = 7.299684e-01; idd = 4.239102e-05; gm = 1.102687e-03; rout = 1.130633e+05; cin = 1.749213e-13; cout = 1.498172e-14; cio = 1.156409e-14; end
+            5: begin vtrip = 7.299683e-01; idd = 4.768950e-05; gm = 1.240522e-03; rout = 1.005008e+05; cin = 1.863134e-13; cout = 1.500187e-14; cio = 1.152922e-14; end
+            6: begin vtrip = 7.299683e-01; idd = 6.358546e-05; gm = 1.654030e-03; rout = 7.537564e+04; cin = 2.204896e-13; cout = 1.506232e-14; cio = 1.142459e-14; end
+            7: begin vtrip = 7.299683e-01; idd = 7.948164e-05; gm = 2.067537e-03; rout = 6.030054e+04; cin = 2.546657e-13; cout = 1.512278e-14; cio = 1.131997e-14; end
         endcase
 
         I(OUT, VSS) <+ gm * (V(IN, VSS) - vtrip) + (V(OUT, VSS) - vtrip) / rout;
