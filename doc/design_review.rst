@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our table of the design review of the amplifier and clock design, with each failing case, what we changed and the test or run that shows it. A second table holds four more cases that we found on a second reading of the design, a third the cases of the review of the next steps, after the SKY130 amplifier was signed off, and a fourth those of the review of the clock generator before its layout.
+This is our table of the design review of the amplifier and clock design, with each failing case, what we changed and the test or run that shows it. A second table holds four more cases that we found on a second reading of the design, a third the cases of the review of the next steps, after the SKY130 amplifier was signed off, a fourth those of the review of the clock generator before its layout, and a fifth the defects of the amplifier found after its SG13G2 sign-off.
 
 .. list-table:: Design review
    :header-rows: 1
@@ -164,13 +164,53 @@ This is our table of the design review of the amplifier and clock design, with e
      - The FSM counts a 256 MHz reference over 2 to 8 ring periods a decision (reciprocal counting), so a search takes 44 ring periods, and the cal transient runs the search with the divider held and measures 4 periods after the hold. The phases and the current at the held code are not taken from the cal transient yet.
      - Bench times in doc/clkgen.md, sections "Benches" and "The calibration transient": the cal bench took 29.4 s at tt_27 and 43.7 s at ff_n40 on the schematic of commit 9e23606, and 59.9 s and 84.3 s on the design of commit 3ac384b in a slower session, where freq (70.4 s at ff_n40), phases (66.4 to 75.6 s) and startup (49 to 50 s) are over their budgets too. The CI time and CPU time in the README; the clock configuration is over its 30 CPU-minutes. The extracted netlist is not timed yet.
    * - 21
-     - Every Monte Carlo sample is re-trimmed, so a Pelgrom check on its sigma cannot catch a factor of 2.
+     - Every Monte Carlo sample is re-trimmed, and at SKY130 tt_27 a few samples pick code 3, about 10 MHz under code 4, which alone makes most of the ugf sigma, so a Pelgrom check on that sigma cannot catch a factor of 2, and the 25-fold difference between the kits is mostly this split.
      - medium
-     - Not taken up in this step, which is the clock generator's.
-     - None yet.
+     - tools/pelgrom.tcl (``make pelgrom``) reads each sample's eight-code sweep, takes sigma over mean of ugf and current at the code that most samples chose, prints the split of chosen codes beside it, and compares both with a hand estimate from the kit's own mismatch expressions (nantic/mismatch.tcl) at the operating point of the sizer. It fails outside 0.67 to 1.5 of the estimate.
+     - tests/pelgrom.test (ratios just inside and outside both bounds, the code pick with unequal counts in both orders, a missing code line, a garbled line, no samples, a missing log, single-device sigma VT and the current's sigma against hand calculations); ``make pelgrom`` on 100 samples at tt_27 of each kit at commit bf95c2a: SKY130 current 1.46 % against 1.43 %, ugf 0.961 % against 0.966 % at code 4 (95 samples at code 4, 5 at code 3), SG13G2 current 0.533 % against 0.533 %, ugf 0.315 % against 0.308 % at code 1 (all 100); the section "Pelgrom check at tt_27" of both datasheets.
    * - 22
      - The ring sizer returns after five rounds whether it converged or not, its driver exits 0 on a negative predicted margin, and the sweeps and the prediction check read data files left by an earlier run when ngspice writes nothing.
      - medium
      - An unsettled sizing is an error that says what still moves, a load that the centring leaves on its grid step counts as settled, tools/size_clkgen.tcl exits 1 on a negative margin (and make removes the sizes it wrote), and the freq sweep, the phase run, the start-up runs, the cal transient and tools/time_clock.tcl delete their data files before ngspice runs.
      - tests/ring.test (one round too few, a tolerance that a moving load never meets, a load that stays, margins just inside and past 0.1 %, a negative margin just past zero at either end in both orders); tests/clock.test (a stale code_0.data or phases.data with a run that writes nothing fails).
+
+.. list-table:: The amplifier after its SG13G2 sign-off
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - On SG13G2 the current at ff 75 C missed by 0.5 % after extraction (60.28 uA at code 1), because the window between the ugf and current rows there (3.2 to 4.0 fingers of 1 um) held no whole finger.
+     - high
+     - The sizer scores the ladder at 0 C and 75 C too, between the table temperatures of every process, reading the temperatures from the own rows of the sign-off configuration. The SG13G2 finger is 0.6 um (its quarter is the least legal width), with the search scaled to it, so that the ladder of 5 to 15 fingers steps by a sixth near its bottom. The layout generator moves its buses and enable tracks clear of the narrower strips.
+     - tests/finger_tables.test (the temperatures of the own rows, a garbled one refused, the interpolation against a hand calculation, points outside the tables refused); the records in doc/sizer.md, section "Records"; ``signoff run signoff/invamp_sg13g2.toml`` at commit 810e996: every row met after extraction at 15 corners and at 0 C and 75 C (most current 59.19 uA at ff_125, 55.05 uA at ff 0 C), and the row left signoff/pending.
+   * - 24
+     - At a specification it was never run at, the sizer predicted margins under 4 % at corners where the simulation then missed the row, and printed no warning.
+     - high
+     - The prediction check simulates the ugf and current of the picked code at every table corner, records the largest error per kit in designs/invamp_band.tsv and fails when a later run exceeds it, and the sizer prints every row whose margin lies inside the band as AT RISK.
+     - tests/prediction.test (margins just inside and outside each band in both orders of two corners, the band file refused when missing or garbled); tests/sizer.test (the report marks exactly the rows inside the band, at the design's specification and at one of our own); ``make prediction`` in CI.
+   * - 25
+     - The current was over-predicted at every corner, most at the cold ones (+11.5 % at SKY130 ss_n40, +12.0 % at SG13G2 ss_n40).
+     - medium
+     - The cause was the nMOS tables, made at 5 um, while the fingers are 1.7 um (SKY130) and 1 um (SG13G2), where the kits give 11 to 26 % less current per width. The amplifier's nMOS is read from tables made at the finger's own width, built with the design into build/KIT/tables.
+     - The prediction tables before and after in doc/sizer.md, section "Prediction check": the current within 2.1 % at every corner of both kits, and the GBW error on the extracted SKY130 netlist at most 1.1 % (from 9.6 %), with the predicted code the chosen one at all nine corners; tests/finger_tables.test (the width in the path and the header, a table of another width refused, less current per width at 1.7 um, most at ss_n40); tests/sizer.test (the reference point of doc/sizer.md on the finger tables).
+   * - 26
+     - A netlist sized for one load and benched after the load was changed in the design source was judged at the wrong load without a word.
+     - medium
+     - The sizes record load_pf, sampling_pf and feedback_pf, and the sizes reader, through which the emitter, the layout and every bench of bench/run.tcl read the sizes, stops with a message naming the entry when the design source differs.
+     - tests/invamp_sizes.test (six cases; five of them fail before the repair).
+   * - 27
+     - No test read the decoder as logic, and on SG13G2 two trim slices of equal size could swap their enables without changing any simulated figure.
+     - medium
+     - tools/decoder_check.tcl evaluates the decoder of the emitted netlist at switch level for codes 0 to 7 and requires every finger's enables to follow the thermometer code. ``make netlist`` runs it on both kits and removes a netlist that fails.
+     - tests/decoder.test (an inverter chain, enables that follow one bit, a node driven to both rails, an undriven enable, a garbled line, a missing subcircuit, an unknown model, a finger count that differs from the sizes, both kits' emitted netlists, and the planted patch tests/faults/decoder_enables_swapped.patch, which swaps the outputs of the gates of enb3 and enb4 and fails at code 3 on both kits).
+   * - 28
+     - .ci/run printed the SIGNOFF line of only one configuration at its end.
+     - low
+     - .ci/run prints the verdict of every configuration of ``make signoff`` from its own log, and fails when a log has none.
+     - The end of every CI log since commit bf95c2a.
 

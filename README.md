@@ -2,7 +2,7 @@
 
 Nantic is a gm/ID and equation sizing tool written in Tcl. We use it to design the amplifier and the clock of an inverter-amplifier switched-capacitor delta-sigma modulator for audio-band biomedical front ends (20 kHz band, 2.56 MHz sampling). One Tcl design source writes the netlists, testbenches and Magic layouts for SKY130 at 1.8 V and for IHP SG13G2 at 1.2 V.
 
-The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, and on clean clones in CI since d7b6616). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF OPEN (commit 311e36c): DRC, LVS, extraction, the views and the faults pass and every row of the specification holds at every corner after extraction, but our own current row at ff 75 C misses by 0.5 % and is in signoff/pending. The second block, the clock generator (a trimmed ring oscillator with its divider, four-phase generator and calibration FSM), is built on SKY130 as a schematic. On the working tree that became commit 3ac384b, `signoff run signoff/clkgen_sky130.toml` meets every row of the specification and every one of our own rows on the schematic at 15 corners (frequency span, monotonic trim, calibration, phase gaps, start-up, and a supply current of at most 40 uA, 39.8 uA at ff_125), and misses the stretch rows phase_gap_wide at every corner and cal_freq_fine at ff_n40. Every row stands in signoff/pending until the layout is built, so the run ends in SIGNOFF OPEN (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
+The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff run signoff/invamp_sky130.toml` ends in SIGNOFF PASS (at commit 2828232, on clean clones in CI since d7b6616, and at commit 810e996 for the design re-sized on gm/ID tables made at the nMOS finger's own width). On SG13G2 the same generator draws its layout, and `signoff run signoff/invamp_sg13g2.toml` ends in SIGNOFF PASS at commit 810e996: DRC, LVS, extraction, the views and the faults pass, and every row of the specification and our own ugf and current rows at 0 C and 75 C hold at every corner after extraction, with 0.6 um nMOS fingers whose finer trim steps hold the narrow window at ff 75 C. The second block, the clock generator (a trimmed ring oscillator with its divider, four-phase generator and calibration FSM), is built on SKY130 as a schematic. On the working tree that became commit 3ac384b, `signoff run signoff/clkgen_sky130.toml` meets every row of the specification and every one of our own rows on the schematic at 15 corners (frequency span, monotonic trim, calibration, phase gaps, start-up, and a supply current of at most 40 uA, 39.8 uA at ff_125), and misses the stretch rows phase_gap_wide at every corner and cal_freq_fine at ff_n40. Every row stands in signoff/pending until the layout is built, so the run ends in SIGNOFF OPEN (doc/clkgen.md). doc/invamp.md and doc/invamp_sg13g2.md describe the two amplifiers, doc/datasheet_sky130.md and doc/datasheet_sg13g2.md give their figures at every corner, doc/thesis.md compares the amplifier with the one of the thesis it follows, and doc/design_review.rst lists the review cases and what covers them.
 
 ## Setting up
 
@@ -10,7 +10,7 @@ The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff r
     make test     # the tcltest suite, the table and prediction checks, then the sign-off of every block
     make -j8 char # rebuild the 36 gm/ID tables in tests/cases/char
 
-`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. On 8 cores `make -j8` takes about four minutes from a clean tree, most of it sizing the ring of the clock generator (3.0 and 3.7 minutes in two runs of tools/size_clkgen.tcl on this design). `.ci/run` on a clean clone at commit f51dd17 took 2,593 s on this 8-core machine and 219 CPU-minutes (215.5 user and 3.5 system), with the three sign-offs running side by side. That is over both budgets, 30 minutes and 120 CPU-minutes. The wall times of the sign-off groups were: invamp_sky130 spec 1,280 s and faults 421 s, invamp_sg13g2 spec 870 s and faults 212 s, clkgen_sky130 spec 1,282 s and faults 559 s. CI does not print CPU time per configuration; by the bench times of doc/clkgen.md, section "Benches", the clock configuration takes about 60 CPU-minutes with its faults (our estimate, not measured), against the 30 of the plan, and its phases, start-up, freq and cal benches are each over their budgets a corner. The same run took 2,204 s and 205.6 CPU-minutes at c2aa9d7, and 1,620 s and 149 CPU-minutes at bb13f3d, when the machine ran about 1.4 times faster. The benches must get cheaper before more configurations come. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists and its ugf and current errors within the error band recorded in designs/invamp_band.tsv (doc/sizer.md), `make clock-prediction`, the same for the ring's frequency, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time and the CPU time.
+`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. Besides the 36 committed tables at 5 um, `make` builds tables of the amplifier's nMOS at its finger width into build/KIT/tables (18 tables, about 2 CPU-minutes), because the kits give a narrow nMOS much less current per width (doc/sizer.md). On 8 cores `make -j8` takes about four minutes from a clean tree, most of it sizing the ring of the clock generator (3.0 and 3.7 minutes in two runs of tools/size_clkgen.tcl on this design). `.ci/run` on a clean clone at commit f51dd17 took 2,593 s on this 8-core machine and 219 CPU-minutes (215.5 user and 3.5 system), with the three sign-offs running side by side. That is over both budgets, 30 minutes and 120 CPU-minutes. The wall times of the sign-off groups were: invamp_sky130 spec 1,280 s and faults 421 s, invamp_sg13g2 spec 870 s and faults 212 s, clkgen_sky130 spec 1,282 s and faults 559 s. CI does not print CPU time per configuration; by the bench times of doc/clkgen.md, section "Benches", the clock configuration takes about 60 CPU-minutes with its faults (our estimate, not measured), against the 30 of the plan, and its phases, start-up, freq and cal benches are each over their budgets a corner. The same run took 2,204 s and 205.6 CPU-minutes at c2aa9d7, and 1,620 s and 149 CPU-minutes at bb13f3d, when the machine ran about 1.4 times faster. The benches must get cheaper before more configurations come. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists and its ugf and current errors within the error band recorded in designs/invamp_band.tsv (doc/sizer.md), `make clock-prediction`, the same for the ring's frequency, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time, the CPU time and the verdict of every sign-off configuration. `make netlist` also evaluates the trim decoder of each emitted netlist at switch level (tools/decoder_check.tcl) and removes a netlist whose enables do not follow the thermometer code.
 
 Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make pelgrom` then reads the samples at tt_27 at the code most of them chose, and compares the spread of the current and the ugf there with a hand estimate from the kit's own mismatch parameters (`make pelgrom PELGROM_BUILD=sg13g2` for SG13G2, whose make mc must then include tt_27). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
 

@@ -19,8 +19,8 @@ The sizer (doc/sizer.md) chooses the sizes from the gm/ID tables and the specifi
 
 | device | kit device | W per finger (um) | L (um) |
 |---|---|---|---|
-| Mbp | pfet_01v8 | 4.25 | 0.15 |
-| Mp | pfet_01v8 | 4.25 | 0.5 |
+| Mbp | pfet_01v8 | 5.1 | 0.15 |
+| Mp | pfet_01v8 | 5.1 | 0.5 |
 | Mn | nfet_01v8 | 1.7 | 0.5 |
 | Mbn | nfet_01v8 | 1.7 | 0.15 |
 | decoder nMOS | nfet_01v8 | 0.42 | 0.15 |
@@ -31,7 +31,7 @@ The sizer (doc/sizer.md) chooses the sizes from the gm/ID tables and the specifi
 | fingers enabled | 3 | 4 | 5 | 6 | 8 | 9 | 12 | 15 |
 | step to the next code | 1.33 | 1.25 | 1.20 | 1.33 | 1.13 | 1.33 | 1.25 | |
 
-The input nMOS finger is 1.7 um wide so that the quarter-width fault still lands on a model bin of nfet_01v8 (0.42 um is the narrowest). Narrower fingers would make that fault crash ngspice rather than fail a row.
+The pMOS is three times as wide as the nMOS. Until commit 810e996 it was 2.5 times (4.25 um), when the sizer read the narrow nMOS from 5 um tables and so saw it stronger than it is (doc/sizer.md). The input nMOS finger is 1.7 um wide so that the quarter-width fault still lands on a model bin of nfet_01v8 (0.42 um is the narrowest). Narrower fingers would make that fault crash ngspice rather than fail a row.
 
 ### First-cut sweep
 
@@ -53,7 +53,7 @@ The hot corners bind. Their windows are 1.7 to 1.9 wide and sit between 3.7 and 
 
 ## Layout
 
-The layout is 54.5 um by 18.0 um. The fingers stand in one row, with the pMOS strip above the nMOS strip and the input gate poly running through both, and neighbouring fingers are mirrored so that they share their supply and output contacts. The sizer orders the fingers along the row: the pairs of every slice stand mirrored about the centre, and the one odd finger of each odd slice sits in the middle block, the largest slices nearest the centre. The base slice is then exactly on the centre of the row, slices 6 and 7 within a third of a finger pitch, slice 4 exactly, and the single-finger slices 1, 2, 3 and 5 two or three finger pitches (2.6 to 3.9 um) away from it.
+The layout is 54.5 um by 18.8 um. The fingers stand in one row, with the pMOS strip above the nMOS strip and the input gate poly running through both, and neighbouring fingers are mirrored so that they share their supply and output contacts. The sizer orders the fingers along the row: the pairs of every slice stand mirrored about the centre, and the one odd finger of each odd slice sits in the middle block, the largest slices nearest the centre. The base slice is then exactly on the centre of the row, slices 6 and 7 within a third of a finger pitch, slice 4 exactly, and the single-finger slices 1, 2, 3 and 5 two or three finger pitches (2.6 to 3.9 um) away from it.
 
 Where the two devices of a strip differ in width, the wider one keeps its full width for 0.25 um past its gate (poly.7), and the gap between the series gates grows from 0.25 to 0.33 um so that the step also keeps its distance from the narrower gate. The signed-off design has equal widths in each strip, so only the quarter-width fault draws such a step.
 
@@ -65,50 +65,50 @@ OUT is a metal2 bus fed by a metal1 strap down every output contact column, IN i
 
 ## Sign-off
 
-The figures below come from `signoff run signoff/invamp_sky130.toml` at commit e1a4f09, which ended in SIGNOFF PASS after 271 s on 8 cores and 24 CPU-minutes. DRC (Magic's full rules and the kit's KLayout deck), LVS (116 devices and 7 ports), extraction with wire resistance (215 fF and 2,642 resistors of wiring), the LEF abstract and the rebuilt views passed, and the three planted faults were caught. Every row is judged on the extracted netlist, at the nine corners of the limits file and at the kit's skewed corners sf and fs at -40, 27 and 125 C, which our configuration adds. The tables were printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` on that run's folder, and the code is the one that the ac bench chose by simulating all eight codes at the corner. A margin is the distance to the limit as a share of the limit. The nine locked corners gave the same figures and codes as the run at commit 2828232.
+The figures below come from `signoff run signoff/invamp_sky130.toml` at commit 810e996, the design re-sized on the finger tables, which ended in SIGNOFF PASS. DRC (Magic's full rules and the kit's KLayout deck), LVS (123 devices and 7 ports), extraction with wire resistance (333 fF and 2,977 resistors of wiring), the LEF abstract and the rebuilt views passed, and the three planted faults were caught. Every row is judged on the extracted netlist, at the nine corners of the limits file and at the kit's skewed corners sf and fs at -40, 27 and 125 C, which our configuration adds. The tables were printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sky130 signoff/invamp_sky130.limits.toml` on that run's folder, and the code is the one that the ac bench chose by simulating all eight codes at the corner. A margin is the distance to the limit as a share of the limit.
 
 | corner | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 4 | 41.84 | +39.5 % | 49.8 | +94.5 % | 89.61 | +49.3 % | 38.88 | +35.2 % |
-| ss_n40 | 7 | 43.5 | +45.0 % | 28.48 | +11.2 % | 89.15 | +48.6 % | 13.48 | +77.5 % |
-| ss_27 | 5 | 42.39 | +41.3 % | 45.78 | +78.8 % | 89.53 | +49.2 % | 33.5 | +44.2 % |
-| ss_125 | 1 | 39.86 | +32.9 % | 33.48 | +30.8 % | 90.05 | +50.1 % | 41.78 | +30.4 % |
-| tt_n40 | 7 | 43.15 | +43.8 % | 40.08 | +56.6 % | 89.07 | +48.5 % | 19.94 | +66.8 % |
-| tt_125 | 1 | 39.27 | +30.9 % | 37.83 | +47.8 % | 90.04 | +50.1 % | 50.13 | +16.4 % |
-| ff_n40 | 7 | 42.71 | +42.4 % | 54.78 | +114.0 % | 88.99 | +48.3 % | 28.95 | +51.8 % |
-| ff_27 | 3 | 41.26 | +37.5 % | 45.04 | +75.9 % | 89.8 | +49.7 % | 37.5 | +37.5 % |
-| ff_125 | 0 | 38.66 | +28.9 % | 32.08 | +25.3 % | 90.21 | +50.3 % | 45.62 | +24.0 % |
-| sf_n40 | 7 | 43.1 | +43.7 % | 34.83 | +36.1 % | 89.12 | +48.5 % | 16.9 | +71.8 % |
-| sf_27 | 4 | 41.86 | +39.5 % | 46.3 | +80.9 % | 89.63 | +49.4 % | 34.97 | +41.7 % |
-| sf_125 | 1 | 39.29 | +31.0 % | 36.49 | +42.5 % | 90.07 | +50.1 % | 46.88 | +21.9 % |
-| fs_n40 | 7 | 43.17 | +43.9 % | 45.73 | +78.6 % | 89.03 | +48.4 % | 23.38 | +61.0 % |
-| fs_27 | 3 | 41.81 | +39.4 % | 40.19 | +57.0 % | 89.79 | +49.7 % | 32.25 | +46.2 % |
-| fs_125 | 0 | 39.2 | +30.7 % | 29.49 | +15.2 % | 90.17 | +50.3 % | 40.56 | +32.4 % |
+| tt_27 | 3 | 41.92 | +39.7 % | 40.47 | +58.1 % | 89.72 | +49.5 % | 31.51 | +47.5 % |
+| ss_n40 | 7 | 43.57 | +45.2 % | 29.97 | +17.1 % | 89 | +48.3 % | 14.32 | +76.1 % |
+| ss_27 | 4 | 42.47 | +41.6 % | 43.94 | +71.6 % | 89.52 | +49.2 % | 32.2 | +46.3 % |
+| ss_125 | 1 | 39.92 | +33.1 % | 36.29 | +41.7 % | 89.97 | +50.0 % | 45.56 | +24.1 % |
+| tt_n40 | 7 | 43.24 | +44.1 % | 42.26 | +65.1 % | 88.91 | +48.2 % | 21.17 | +64.7 % |
+| tt_125 | 0 | 39.31 | +31.0 % | 30.88 | +20.6 % | 90.07 | +50.1 % | 41.07 | +31.6 % |
+| ff_n40 | 7 | 42.81 | +42.7 % | 57.91 | +126.2 % | 88.8 | +48.0 % | 30.75 | +48.8 % |
+| ff_27 | 2 | 41.33 | +37.8 % | 40.69 | +58.9 % | 89.82 | +49.7 % | 33.84 | +43.6 % |
+| ff_125 | 0 | 38.7 | +29.0 % | 34.75 | +35.8 % | 90.11 | +50.2 % | 49.62 | +17.3 % |
+| sf_n40 | 7 | 43.18 | +43.9 % | 36.84 | +43.9 % | 88.96 | +48.3 % | 18.02 | +70.0 % |
+| sf_27 | 4 | 41.93 | +39.8 % | 49.88 | +94.8 % | 89.51 | +49.2 % | 37.89 | +36.8 % |
+| sf_125 | 1 | 39.34 | +31.1 % | 39.57 | +54.6 % | 89.99 | +50.0 % | 51.22 | +14.6 % |
+| fs_n40 | 7 | 43.27 | +44.2 % | 48.09 | +87.9 % | 88.85 | +48.1 % | 24.71 | +58.8 % |
+| fs_27 | 3 | 41.89 | +39.6 % | 43.19 | +68.7 % | 89.7 | +49.5 % | 34.75 | +42.1 % |
+| fs_125 | 0 | 39.25 | +30.8 % | 31.91 | +24.6 % | 90.07 | +50.1 % | 44.04 | +26.6 % |
 
-The rows that the trim steers are closest at the ends of the ladder: ss_n40 keeps 11.2 % in ugf at the top code, tt_125 keeps 16.4 % in current and ff_125 24.0 %. The phase margin stays near 90 degrees, because the 3 pF load sets the only pole below the unity-gain frequency. The sizer's predicted GBW lies 1.0 to 9.6 % above the simulated one at the nine tabulated corners (doc/sizer.md), within the 15 % of the gbw_prediction stretch row.
+The rows that the trim steers are closest at the ends of the ladder: ss_n40 keeps 17.1 % in ugf at the top code, ff_125 keeps 17.3 % in current at code 0 and tt_125 20.6 % in ugf. The phase margin stays near 90 degrees, because the 3 pF load sets the only pole below the unity-gain frequency. The sizer's predicted GBW lies within 0.03 to 1.1 % of the simulated one at the nine tabulated corners and it predicts the chosen code at all nine (doc/sizer.md), against 1.0 to 9.6 % and four codes one too low with the 5 um tables. The design before the finger tables (Wp = 4.25 um, sign-off at commit e1a4f09) met every row too, with 11.2 % of ugf at ss_n40 and 16.4 % of current at tt_125.
 
-At the skewed corners the least margins are 15.2 % in ugf at fs_125 (code 0) and 21.9 % in current at sf_125 (code 1), both wider than the binding margins of the locked corners, so the ladder needed no change there. The tables hold no sf or fs corner, so the ac bench prints no prediction there and the sign-off notes gbw_prediction as not measured at those six corners. The ladder is placed on the nine tabulated corners and judged at the skewed ones by this run. It holds because at every code the ugf and the current of sf and fs lie between those of ss and ff at the same temperature, in the sweeps of that run (at 125 C and code 0: ss 25.2 MHz and 31.4 uA, sf 27.5 MHz and 35.2 uA, fs 29.5 MHz and 40.6 uA, ff 32.1 MHz and 45.6 uA). The window of a skewed corner then lies inside the span that the locked corners already need.
+At the skewed corners the least margins are 24.6 % in ugf at fs_125 (code 0) and 14.6 % in current at sf_125 (code 1). The tables hold no sf or fs corner, so the ac bench prints no prediction there and the sign-off notes gbw_prediction as not measured at those six corners. The ladder is placed on the nine tabulated corners and judged at the skewed ones by this run. It holds because at every code the ugf and the current of sf and fs lie between those of ss and ff at the same temperature, so the window of a skewed corner lies inside the span that the locked corners already need.
 
-Dies between the simulated temperatures are covered by two rows of our own configuration, which run the ac bench at 0 C and 75 C at one corner of every process, because the corners of a process differ only in temperature there (`tclsh tools/corner_table.tcl -where "*temp=*" build/signoff/invamp_sky130 signoff/invamp_sky130.toml ugf_mid_temperature supply_current_mid_temperature`).
+Dies between the simulated temperatures are covered by two rows of our own configuration, which run the ac bench at 0 C and 75 C at one corner of every process, because the corners of a process differ only in temperature there (`tclsh tools/corner_table.tcl -where "*temp=*" build/signoff/invamp_sky130 signoff/invamp_sky130.toml ugf_mid_temperature supply_current_mid_temperature`). The sizer scores these points too (doc/sizer.md).
 
 | corner | code | ac.ugf_mhz (MHz) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|
-| tt_27 temp=0 | 5 | 44.04 | +72.0 % | 28.69 | +52.2 % |
-| tt_27 temp=75 | 2 | 40.68 | +58.9 % | 41.96 | +30.1 % |
-| ss_27 temp=0 | 6 | 45.58 | +78.1 % | 28.07 | +53.2 % |
-| ss_27 temp=75 | 3 | 41.81 | +63.3 % | 40.59 | +32.3 % |
-| ff_27 temp=0 | 4 | 49.01 | +91.4 % | 34.15 | +43.1 % |
-| ff_27 temp=75 | 1 | 37.53 | +46.6 % | 41.28 | +31.2 % |
-| sf_27 temp=0 | 6 | 52.84 | +106.4 % | 33.68 | +43.9 % |
-| sf_27 temp=75 | 2 | 38.71 | +51.2 % | 38.68 | +35.5 % |
-| fs_27 temp=0 | 5 | 48.02 | +87.6 % | 32.34 | +46.1 % |
-| fs_27 temp=75 | 1 | 34.17 | +33.5 % | 36.34 | +39.4 % |
+| tt_27 temp=0 | 5 | 47.12 | +84.0 % | 30.83 | +48.6 % |
+| tt_27 temp=75 | 1 | 35.32 | +38.0 % | 36.51 | +39.1 % |
+| ss_27 temp=0 | 6 | 48.67 | +90.1 % | 30.16 | +49.7 % |
+| ss_27 temp=75 | 2 | 37.89 | +48.0 % | 36.84 | +38.6 % |
+| ff_27 temp=0 | 4 | 52.52 | +105.1 % | 36.71 | +38.8 % |
+| ff_27 temp=75 | 1 | 40.59 | +58.6 % | 44.86 | +25.2 % |
+| sf_27 temp=0 | 5 | 42.98 | +67.9 % | 27.27 | +54.6 % |
+| sf_27 temp=75 | 2 | 41.91 | +63.7 % | 42.16 | +29.7 % |
+| fs_27 temp=0 | 4 | 45.82 | +79.0 % | 30.82 | +48.6 % |
+| fs_27 temp=75 | 1 | 36.9 | +44.1 % | 39.39 | +34.3 % |
 
-The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its own eight-code search. Every sample met every ac row at its chosen code (38 chose code 4 and 2 chose code 3), and the unity-gain frequency ranged from 38.43 to 50.56 MHz. A sample whose chosen code missed the gain, phase margin or current row would print ugf_mhz = 0 and fail mc_ugf. `make mc` runs 500 samples at each of the tightest corners; doc/datasheet_sky130.md gives its figures.
+The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its own eight-code search. Every sample met every ac row at its chosen code (all 40 chose code 3), and the unity-gain frequency ranged from 39.44 to 41.63 MHz. A sample whose chosen code missed the gain, phase margin or current row would print ugf_mhz = 0 and fail mc_ugf. `make mc` runs 500 samples at each of the tightest corners; doc/datasheet_sky130.md gives its figures.
 
 | fault | planted in | caught by |
 |---|---|---|
-| input nMOS at a quarter of its width | nantic/emit.tcl, after the sizes are read, so netlist and layout both get it | spec:ugf, 13.04 MHz at ss_n40 at code 7 |
+| input nMOS at a quarter of its width | nantic/emit.tcl, after the sizes are read, so netlist and layout both get it | spec:ugf, 13.59 MHz at ss_n40 at code 7 (commit 810e996) |
 | OUT shorted to IN by a metal2 strap | layout/invamp.tcl | lvs, the ports IN and OUT are shorted |
 | every id_w value multiplied by 1e6 on reading | nantic/table.tcl | the sizer's prediction check (`make prediction`) |
 

@@ -1,21 +1,21 @@
 # Amplifier on SG13G2
 
-The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/invamp.md), from the same design source, the same emitter and the same Magic generator, on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. `signoff run signoff/invamp_sg13g2.toml` checks its layout with the kit's KLayout DRC deck, matches it in LVS, extracts it with resistance and capacitance and runs every bench on the extracted netlist. It ends in SIGNOFF OPEN, because our own current row at ff 75 C misses by 0.5 % and stands in signoff/pending (doc/sizer.md records the attempts). Every row of the specification is met at all 15 corners.
+The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/invamp.md), from the same design source, the same emitter and the same Magic generator, on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. `signoff run signoff/invamp_sg13g2.toml` checks its layout with the kit's KLayout DRC deck, matches it in LVS, extracts it with resistance and capacitance and runs every bench on the extracted netlist. Every row of the specification is met at all 15 corners, and our own ugf and current rows at 0 C and 75 C are met too.
 
 | device | kit device | W per finger (um) | L (um) |
 |---|---|---|---|
-| Mbp | sg13_lv_pmos | 3 | 0.13 |
-| Mp | sg13_lv_pmos | 3 | 0.5 |
-| Mn | sg13_lv_nmos | 1 | 2 |
-| Mbn | sg13_lv_nmos | 1 | 0.13 |
+| Mbp | sg13_lv_pmos | 2.4 | 0.13 |
+| Mp | sg13_lv_pmos | 2.4 | 0.5 |
+| Mn | sg13_lv_nmos | 0.6 | 2 |
+| Mbn | sg13_lv_nmos | 0.6 | 0.13 |
 | decoder nMOS | sg13_lv_nmos | 0.3 | 0.13 |
 | decoder pMOS | sg13_lv_pmos | 0.6 | 0.13 |
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| fingers enabled | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 |
+| fingers enabled | 5 | 6 | 7 | 8 | 9 | 11 | 13 | 15 |
 
-The nMOS input is long (2 um) for gain and the pMOS input short (0.5 um) for less gate capacitance on the node.
+The nMOS input is long (2 um) for gain and the pMOS input short (0.5 um) for less gate capacitance on the node. The nMOS finger is 0.6 um, the least width whose quarter is still legal for the planted fault, so that the ladder steps by a fifth and a sixth near its bottom. The window between the ugf and current rows at ff 75 C is only about 1.25 wide, and the first design, with 1 um fingers and the ladder 3, 4, 5, 6, 7, 8, 10, 12, had no whole finger in it there (60.28 uA at code 1 after extraction, 0.5 % over). doc/sizer.md, section "Records", has the attempts.
 
 ## Layout
 
@@ -32,57 +32,59 @@ Each strip places its degeneration gate next to the supply contact and its input
 
 ![SG13G2 layout](sg13g2_layout.png)
 
-The picture shows the decoder at the left and the twelve fingers at the right, with the pMOS strip in its n-well at the top, and the enable tracks above and below. `make layout-png` draws it, and doc/sky130_layout.png for SKY130, with tools/layout_png.py in KLayout.
+The picture shows the decoder at the left and the fingers at the right, with the pMOS strip in its n-well at the top, and the enable tracks above and below. `make layout-png` draws it, and doc/sky130_layout.png for SKY130, with tools/layout_png.py in KLayout.
 
 | | SKY130 | SG13G2 |
 |---|---|---|
-| size (um) | 54.47 by 17.95 | 68.59 by 16.02 |
-| area (um2) | 979.9 | 1,098.8 |
-| devices in LVS | 116 | 104 |
-| wiring after extraction | 215 fF, 2,642 resistors | 319.4 fF, 511 resistors |
+| size (um) | 54.47 by 18.84 | 76.93 by 15.77 |
+| area (um2) | 1,026.2 | 1,213.2 |
+| devices in LVS | 123 | 123 |
+| wiring after extraction | 333.4 fF, 2,977 resistors | 638.1 fF, 567 resistors |
 
-The SG13G2 block is wider because its twelve fingers carry 2 um input gates, and lower because its widest strip (3 um of pMOS) is narrower than SKY130's. Magic's own DRC of the generator and the kit's KLayout deck in sign-off find no violation. Antenna and density rules are not run. The SKY130 layout that the same generator draws is unchanged by the kit table: its .mag and LEF were compared before and after, and only Magic's time stamp differs.
+These are the layouts of commit 810e996 (SKY130 with its 5.1 um pMOS, SG13G2 with its 0.6 um nMOS fingers), from the GDS and from the LVS and extraction of the sign-off runs at that commit; the wiring is the sum of the extracted capacitors. The SG13G2 block is wider because its fifteen fingers carry 2 um input gates, and lower because its widest strip (2.4 um of pMOS) is narrower than SKY130's. The picture is of the 1 um design, with twelve fingers. Magic's own DRC of the generator and the kit's KLayout deck in sign-off find no violation. Antenna and density rules are not run. The SKY130 layout that the same generator draws is unchanged by the kit table: its .mag and LEF were compared before and after, and only Magic's time stamp differs.
 
 ## Rows after extraction
 
-`signoff run signoff/invamp_sg13g2.toml` at commit 311e36c ended in SIGNOFF OPEN after 3 min 0 s on 8 cores and 18 CPU-minutes, with our own current row at ff 75 C as its only open item. DRC, LVS (104 devices and 7 ports), extraction, the LEF abstract, the three rebuilt views and both planted faults passed, and every row was judged on the extracted netlist at the nine corners of the limits file and the kit's sf and fs corners at -40, 27 and 125 C. doc/datasheet_sg13g2.md holds every table of that run. The ac rows, printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sg13g2 signoff/invamp_sg13g2.limits.toml`:
+`signoff run signoff/invamp_sg13g2.toml` at commit 810e996 ended in SIGNOFF PASS, with 668 s for the rows and 161 s for the faults while the SKY130 sign-off ran beside it on the same 8 cores. DRC, LVS (123 devices and 7 ports), extraction, the LEF abstract, the three rebuilt views and both planted faults passed, and every row was judged on the extracted netlist at the nine corners of the limits file and the kit's sf and fs corners at -40, 27 and 125 C. The ac rows, printed by `tclsh tools/corner_table.tcl build/signoff/invamp_sg13g2 signoff/invamp_sg13g2.limits.toml`:
 
 | corner | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1 | 34.18 | +13.9 % | 29.87 | +16.7 % | 90.42 | +50.7 % | 46.63 | +22.3 % |
-| ss_n40 | 2 | 35.16 | +17.2 % | 36.14 | +41.2 % | 90.16 | +50.3 % | 42.04 | +29.9 % |
-| ss_27 | 2 | 34.85 | +16.2 % | 30.71 | +19.9 % | 90.22 | +50.4 % | 41.73 | +30.4 % |
-| ss_125 | 3 | 34.12 | +13.7 % | 30.26 | +18.2 % | 90.17 | +50.3 % | 51.67 | +13.9 % |
-| tt_n40 | 1 | 34.5 | +15.0 % | 35.82 | +39.9 % | 90.35 | +50.6 % | 49.19 | +18.0 % |
-| tt_125 | 2 | 33.35 | +11.2 % | 29.9 | +16.8 % | 90.38 | +50.6 % | 56.74 | +5.4 % |
-| ff_n40 | 0 | 33.79 | +12.6 % | 32.64 | +27.5 % | 90.59 | +51.0 % | 51.71 | +13.8 % |
-| ff_27 | 0 | 33.44 | +11.5 % | 26.86 | +4.9 % | 90.65 | +51.1 % | 47.3 | +21.2 % |
-| ff_125 | 1 | 32.44 | +8.1 % | 28.16 | +10.0 % | 90.7 | +51.2 % | 58.62 | +2.3 % |
-| sf_n40 | 1 | 34.47 | +14.9 % | 35.93 | +40.3 % | 90.36 | +50.6 % | 49.2 | +18.0 % |
-| sf_27 | 1 | 34.15 | +13.8 % | 30.05 | +17.4 % | 90.42 | +50.7 % | 46.74 | +22.1 % |
-| sf_125 | 2 | 33.29 | +11.0 % | 30.18 | +17.9 % | 90.39 | +50.7 % | 56.94 | +5.1 % |
-| fs_n40 | 1 | 34.5 | +15.0 % | 35.87 | +40.1 % | 90.35 | +50.6 % | 49.33 | +17.8 % |
-| fs_27 | 1 | 34.18 | +13.9 % | 29.79 | +16.4 % | 90.41 | +50.7 % | 46.62 | +22.3 % |
-| fs_125 | 2 | 33.35 | +11.2 % | 29.72 | +16.1 % | 90.37 | +50.6 % | 56.61 | +5.7 % |
+| tt_27 | 1 | 34.58 | +15.3 % | 31 | +21.1 % | 90.36 | +50.6 % | 46.79 | +22.0 % |
+| ss_n40 | 3 | 35.69 | +19.0 % | 39.23 | +53.2 % | 90.04 | +50.1 % | 43.93 | +26.8 % |
+| ss_27 | 3 | 35.36 | +17.9 % | 33.52 | +30.9 % | 90.1 | +50.2 % | 43.94 | +26.8 % |
+| ss_125 | 4 | 34.57 | +15.2 % | 31.18 | +21.8 % | 90.12 | +50.2 % | 51.14 | +14.8 % |
+| tt_n40 | 1 | 34.91 | +16.4 % | 37.01 | +44.6 % | 90.3 | +50.5 % | 49.2 | +18.0 % |
+| tt_125 | 2 | 33.7 | +12.3 % | 29.07 | +13.6 % | 90.38 | +50.6 % | 53.02 | +11.6 % |
+| ff_n40 | 0 | 34.11 | +13.7 % | 37.63 | +47.0 % | 90.48 | +50.8 % | 58.22 | +3.0 % |
+| ff_27 | 0 | 33.74 | +12.5 % | 31.09 | +21.4 % | 90.55 | +50.9 % | 53.29 | +11.2 % |
+| ff_125 | 1 | 32.67 | +8.9 % | 29.45 | +15.0 % | 90.65 | +51.1 % | 59.19 | +1.3 % |
+| sf_n40 | 1 | 34.88 | +16.3 % | 36.94 | +44.3 % | 90.3 | +50.5 % | 48.73 | +18.8 % |
+| sf_27 | 1 | 34.55 | +15.2 % | 31.05 | +21.3 % | 90.37 | +50.6 % | 46.5 | +22.5 % |
+| sf_125 | 2 | 33.62 | +12.1 % | 29.22 | +14.1 % | 90.4 | +50.7 % | 52.84 | +11.9 % |
+| fs_n40 | 0 | 34.92 | +16.4 % | 31.18 | +21.8 % | 90.41 | +50.7 % | 41.52 | +30.8 % |
+| fs_27 | 1 | 34.59 | +15.3 % | 31.05 | +21.3 % | 90.36 | +50.6 % | 47.17 | +21.4 % |
+| fs_125 | 2 | 33.71 | +12.4 % | 29 | +13.3 % | 90.38 | +50.6 % | 53.27 | +11.2 % |
 
-Every ac row holds at all 15 corners, at the same codes as on the schematic. Extraction lowers the ugf by 0.5 to 0.8 % (ff_27 from 27.03 to 26.86 MHz) and the current by up to 0.3 %, because the 319 fF of wiring is spread over many nets and adds little beside the 3 pF load at OUT. The closest margins are the current at ff_125 (+2.3 %) and the ugf at ff_27 (+4.9 %). The 40 mismatch samples of mc_ugf at tt_27 all met every ac row at their chosen code, the least at 29.63 MHz. The sizer's predicted GBW lay within 4.7 % of the extracted simulation at the nine tabulated corners, and it predicted the chosen code at all nine.
+Every ac row holds at all 15 corners. The closest margins are the current at ff_125 (+1.3 %) and at ff_n40 (+3.0 %), and the ugf at fs_125 (+13.3 %). The 40 mismatch samples of mc_ugf at tt_27 all met every ac row at their chosen code, the least at 30.69 MHz. The sizer's predicted GBW lay 3.4 to 4.7 % under the extracted simulation at the nine tabulated corners (4.2 to 5.4 % under the schematic in the prediction check), and it predicted the chosen code at all nine.
 
 At 0 C and 75 C, one corner per process (signoff/invamp_sg13g2.toml), after extraction:
 
 | corner | code | ac.ugf_mhz (MHz) | margin | ac.idd_ua (uA) | margin |
 |---|---|---|---|---|---|
-| tt_27 temp=0 | 1 | 32.05 | +25.2 % | 47.48 | +20.9 % |
-| tt_27 temp=75 | 2 | 33.13 | +29.4 % | 57.12 | +4.8 % |
-| ss_27 temp=0 | 2 | 32.69 | +27.7 % | 41.72 | +30.5 % |
-| ss_27 temp=75 | 3 | 33.13 | +29.4 % | 50.59 | +15.7 % |
-| ff_27 temp=0 | 0 | 28.97 | +13.2 % | 48.84 | +18.6 % |
-| ff_27 temp=75 | 1 | 31.43 | +22.8 % | 60.28 | -0.5 % |
-| sf_27 temp=0 | 1 | 32.21 | +25.8 % | 47.56 | +20.7 % |
-| sf_27 temp=75 | 1 | 26.88 | +5.0 % | 45.84 | +23.6 % |
-| fs_27 temp=0 | 1 | 32.01 | +25.0 % | 47.51 | +20.8 % |
-| fs_27 temp=75 | 2 | 32.99 | +28.9 % | 57.03 | +4.9 % |
+| tt_27 temp=0 | 1 | 33.2 | +29.7 % | 47.6 | +20.7 % |
+| tt_27 temp=75 | 2 | 32.19 | +25.7 % | 53.46 | +10.9 % |
+| ss_27 temp=0 | 3 | 35.61 | +39.1 % | 43.82 | +27.0 % |
+| ss_27 temp=75 | 4 | 34.07 | +33.1 % | 50.04 | +16.6 % |
+| ff_27 temp=0 | 0 | 33.48 | +30.8 % | 55.05 | +8.3 % |
+| ff_27 temp=75 | 0 | 27.54 | +7.6 % | 50.9 | +15.2 % |
+| sf_27 temp=0 | 1 | 33.21 | +29.7 % | 47.26 | +21.2 % |
+| sf_27 temp=75 | 2 | 32.3 | +26.2 % | 53.2 | +11.3 % |
+| fs_27 temp=0 | 1 | 33.31 | +30.1 % | 48.06 | +19.9 % |
+| fs_27 temp=75 | 2 | 32.17 | +25.7 % | 53.79 | +10.4 % |
 
-At ff 75 C the current misses by 0.5 % (0.8 % on the schematic). There code 0 gives about 24 MHz and code 1 draws 60.28 uA, so the window between the two rows lies between 3.2 and 4.0 enabled fingers and holds no whole finger. The ladder's steps (4 to 3 fingers is 1.33) are wider than the narrowest window (about 1.03 in the sizer's prediction at ff_125), which the sizer reports as a negative margin between corners. A finer finger would give the ladder finer steps, but a 0.6 um finger did not give the sizer finer steps either (doc/sizer.md). At tt 75 C the extracted netlist needs code 2 where the schematic took code 1 (26.85 MHz there).
+At ff 75 C code 0 (5 fingers of 0.6 um, 3.0 um of nMOS) gives 27.54 MHz at 50.9 uA, and code 1 (3.6 um) would draw 61.06 uA, so the row that the 1 um design missed by 0.5 % now holds with 7.6 % of ugf and 15.2 % of current to spare. The most current at these points is 55.05 uA at ff 0 C.
+
+With the 1 um design (ladder 3 to 12 fingers) the same run at commit 311e36c ended in SIGNOFF OPEN: every row of the specification held, with a least ugf of 26.86 MHz at ff_27 and a most current of 58.62 uA at ff_125, but at ff 75 C code 0 gave about 24 MHz and code 1 drew 60.28 uA.
 
 CPU time of one bench at ff_125 on the extracted netlist, at commit 22d1ce0 (with the wide switches), from `signoff sim signoff/invamp_sg13g2.toml BENCH --corner ff_125 -j 1` less the 1.8 s of extraction: ac 5.3 s (17.6 s for the corner and its two mid-temperature runs), psrr 4.5 s, settle 33.7 s (28.4 s with the narrow switches at commit 311e36c) and one mc sample 4.9 s (11.6 s for two), inside the budgets of the SKY130 benches (10, 20, 60 and 10 s).
 
@@ -100,27 +102,27 @@ The spread is about 25 times smaller than on SKY130 (ugf sigma 2.09 MHz at tt_27
 
 ## Settling and supply rejection
 
-The settle bench uses the integrator of SKY130 with SG13G2 transmission gates, 0.13 um long and a quarter of SKY130's width (2 and 4 um, 8 and 16 um at the output), whose ad and as the model computes. After extraction, at commit 311e36c (doc/datasheet_sg13g2.md):
+The settle bench uses the integrator of SKY130 with SG13G2 transmission gates, 0.13 um long and a quarter of SKY130's width (2 and 4 um, 8 and 16 um at the output), whose ad and as the model computes. After extraction, in the sign-off run at commit 810e996:
 
 | corner | code | settle.t_settle_ns (ns) | margin | psrr.psrr_1k_db (dB) | margin |
 |---|---|---|---|---|---|
-| tt_27 | 1 | 47.6 | +68.3 % | 4.148 | -89.6 % |
-| ss_n40 | 2 | 53.36 | +64.4 % | 4.419 | -89.0 % |
-| ss_27 | 2 | 50.25 | +66.5 % | 4.187 | -89.5 % |
-| ss_125 | 3 | 48.56 | +67.6 % | 3.801 | -90.5 % |
-| tt_n40 | 1 | 43.69 | +70.9 % | 4.423 | -88.9 % |
-| tt_125 | 2 | 50.11 | +66.6 % | 3.733 | -90.7 % |
-| ff_n40 | 0 | 45.23 | +69.8 % | 4.365 | -89.1 % |
-| ff_27 | 0 | 58.36 | +61.1 % | 4.061 | -89.8 % |
-| ff_125 | 1 | 53.23 | +64.5 % | 3.63 | -90.9 % |
-| sf_n40 | 1 | 43.25 | +71.2 % | 4.35 | -89.1 % |
-| sf_27 | 1 | 48.42 | +67.7 % | 4.08 | -89.8 % |
-| sf_125 | 2 | 48.75 | +67.5 % | 3.67 | -90.8 % |
-| fs_n40 | 1 | 44.06 | +70.6 % | 4.47 | -88.8 % |
-| fs_27 | 1 | 49.32 | +67.1 % | 4.197 | -89.5 % |
-| fs_125 | 2 | 51.94 | +65.4 % | 3.782 | -90.5 % |
+| tt_27 | 1 | 45.94 | +69.4 % | 3.672 | -90.8 % |
+| ss_n40 | 3 | 49.43 | +67.0 % | 3.911 | -90.2 % |
+| ss_27 | 3 | 46.15 | +69.2 % | 3.729 | -90.7 % |
+| ss_125 | 4 | 47.39 | +68.4 % | 3.398 | -91.5 % |
+| tt_n40 | 1 | 42.18 | +71.9 % | 3.894 | -90.3 % |
+| tt_125 | 2 | 51.27 | +65.8 % | 3.316 | -91.7 % |
+| ff_n40 | 0 | 38.98 | +74.0 % | 3.822 | -90.4 % |
+| ff_27 | 0 | 50.53 | +66.3 % | 3.574 | -91.1 % |
+| ff_125 | 1 | 50.71 | +66.2 % | 3.205 | -92.0 % |
+| sf_n40 | 1 | 42.04 | +72.0 % | 3.828 | -90.4 % |
+| sf_27 | 1 | 47.37 | +68.4 % | 3.611 | -91.0 % |
+| sf_125 | 2 | 50.27 | +66.5 % | 3.261 | -91.8 % |
+| fs_n40 | 0 | 50.3 | +66.5 % | 3.937 | -90.2 % |
+| fs_27 | 1 | 47.07 | +68.6 % | 3.716 | -90.7 % |
+| fs_125 | 2 | 53 | +64.7 % | 3.359 | -91.6 % |
 
-Every corner settles in 43 to 58 ns against the 150 ns row. The closest is ff_27 at code 0, the smallest enabled width.
+Every corner settles in 39 to 53 ns against the 150 ns row (43 to 58 ns with the 1 um design at commit 311e36c). The drift study below was made on the 1 um design.
 
 ### The drift at 125 C
 
@@ -138,11 +140,11 @@ Then 0 V sources in series with every switch terminal on IN and OUT, in the extr
 
 A quarter of the width brought tt_125 from 227.9 to 50.1 ns in a `signoff sim` of the settle bench, and the full sign-off then met the row at every corner. The narrower switches add on-resistance, but the settling at the cold corners did not suffer (ss_n40 53.4 ns, against 35.0 ns with the wide switches). At 27 C a smaller fall was also seen with the wide switches (263 uV at tt_27 on the schematic), and there it came from the disabled fingers: the third attempt of doc/sizer.md, which switches the gates of disabled slices off IN, brought err_nominal_ppm at tt_27 from 1,054 to 7.9. With the narrow switches tt_27 settles in 47.6 ns without that attempt.
 
-The supply rejection is 3.6 to 4.5 dB against the 40 dB stretch row, lower than on SKY130, as expected of a plain inverter on a 1.2 V supply.
+The supply rejection is 3.2 to 3.9 dB against the 40 dB stretch row (3.6 to 4.5 dB with the 1 um design), lower than on SKY130, as expected of a plain inverter on a 1.2 V supply.
 
 ## Crossings
 
-`make -j8 crossings CROSSINGS_BUILD=sg13g2` at commit 8c56268 ran the crossings study on the extracted netlist of the sign-off run at commit 311e36c, with the MIM capacitor corner of SG13G2 (0.9 and 1.1 from its cornerCAP.lib) and the supply 10 % down and up at the cold and hot corners, the code held from nominal supply:
+`make -j8 crossings CROSSINGS_BUILD=sg13g2` at commit 8c56268 ran the crossings study on the extracted netlist of the sign-off run at commit 311e36c, the 1 um design, and it was not run again on the 0.6 um design, with the MIM capacitor corner of SG13G2 (0.9 and 1.1 from its cornerCAP.lib) and the supply 10 % down and up at the cold and hot corners, the code held from nominal supply:
 
 | condition | code | ac.gain_db (dB) | margin | ac.ugf_mhz (MHz) | margin | ac.pm_deg (deg) | margin | ac.idd_ua (uA) | margin | settle.t_settle_ns (ns) | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -174,4 +176,4 @@ The capacitor crossing that matters, fast transistors against high capacitors, m
 | input nMOS at a quarter of its width | nantic/emit.tcl, so netlist and layout both get it | the prediction check, devices outside 25 % |
 | OUT shorted to IN by a wire2 (Metal3) strap | layout/invamp.tcl, the same patch as on SKY130 | lvs, the ports IN and OUT are shorted |
 
-The input nMOS at a quarter of its width is no fault that a row can see on SG13G2. In the fault run the trim search recovered it at every corner, with a least ugf of 28.99 MHz and a least gain of 33.2 dB, both better than the sized design, because the node loses three quarters of the nMOS gate capacitance. Its [[fault]] entry therefore runs the sizer's prediction check on the SG13G2 netlist, which finds the emitted devices outside 25 % of the sizes it predicted for, and the sign-off counts that as caught.
+The input nMOS at a quarter of its width is no fault that a row can see on SG13G2. In the fault run of the 1 um design (commit 311e36c) the trim search recovered it at every corner, with a least ugf of 28.99 MHz and a least gain of 33.2 dB, both better than the sized design, because the node loses three quarters of the nMOS gate capacitance. Its [[fault]] entry therefore runs the sizer's prediction check on the SG13G2 netlist, which finds the emitted devices outside 25 % of the sizes it predicted for, and the sign-off counts that as caught. On the 0.6 um design the quarter is 0.15 um, the least legal width, and the prediction check catches it the same way (sign-off at commit 810e996).

@@ -42,19 +42,22 @@ tests/sizer.test sizes SKY130 for a specification of its own (tests/cases/sizer/
 
 ## Sized designs
 
-`make size` at commit c4836bb chose, for SKY130, input L = 0.5 um, Wn = 1.7 um and Wp = 4.25 um per finger (a pMOS ratio of 2.5), degeneration L = 0.15 um and the ladder 3, 4, 5, 6, 8, 9, 12, 15 fingers (slices of 3, 1, 1, 1, 2, 1, 3 and 3 fingers). Its least predicted gain is 38.5 dB, the smallest predicted margin at a corner is 0.151 (tt_125, ugf) and the margin for a die between corners is 0.095, set by the narrowest window of 1.61 against the step of 12 to 9 fingers. The input nMOS finger stays at 1.7 um so that a quarter of it is still a legal width for the planted fault.
+`make size` at commit 810e996 chose, for SKY130, input L = 0.5 um, Wn = 1.7 um and Wp = 5.1 um per finger (a pMOS ratio of 3), degeneration L = 0.15 um and the ladder 3, 4, 5, 6, 8, 9, 12, 15 fingers (slices of 3, 1, 1, 1, 2, 1, 3 and 3 fingers). Its least predicted gain is 38.5 dB, the smallest predicted margin at a corner or mid-temperature point is 0.153 (ss_n40, ugf) and the margin for a die between corners is 0.094, set by the narrowest window of 1.61 against the step of 12 to 9 fingers. Before the finger tables (commit c4836bb) it chose a pMOS ratio of 2.5 (Wp = 4.25 um) with the same ladder: with the narrow nMOS read at its own width, the nMOS branch is weaker, and the wider pMOS brings the trip point back towards mid-supply. The input nMOS finger stays at 1.7 um so that a quarter of it is still a legal width for the planted fault.
 
-On SG13G2 the design is the one of the second attempt below: input L = 2 um for the nMOS and 0.5 um for the pMOS, Wn = 1 um, Wp = 3 um, degeneration L = 0.13 um and the ladder 3, 4, 5, 6, 7, 8, 10, 12 fingers. `make size` at commit 6c0ab9c predicts all nine corners met, with a least gain of 32.1 dB and margins of only 0.002 in current at ff_125 and 0.015 at tt_125. The margin between corners is -0.131, because the narrowest window (1.03 at ff_125) is narrower than every step of the ladder. The search in designs/invamp.tcl is narrowed around that design (input L 1 and 2 um for the nMOS, 0.13 to 0.7 um for the pMOS, ratios 2 to 4), which keeps `make` at about 40 s and chooses the same design.
+On SG13G2 the design is the one of the fourth attempt below: input L = 2 um for the nMOS and 0.5 um for the pMOS, Wn = 0.6 um, Wp = 2.4 um, degeneration L = 0.13 um and the ladder 5, 6, 7, 8, 9, 11, 13, 15 fingers (slices of 5, 1, 1, 1, 1, 2, 2 and 2). `make size` at commit 810e996 predicts all nine corners and all six mid-temperature points met, with a least gain of 32.3 dB and a smallest margin of 0.031 (current at ff_125). The margin between corners is still -0.058, because the narrowest window at a table corner (1.09 at ff_125) is narrower than the ladder's steps, but the windows at the points that the sign-off judges each hold a code. The search in designs/invamp.tcl is narrowed around that design (input L 1 and 2 um for the nMOS, 0.13 to 0.7 um for the pMOS, ratios 3 to 6, a base of 4 to 8 fingers and a top of 15 to 25), which keeps `make size` at about 2 minutes.
 
-## SG13G2: three attempts
+## SG13G2 attempts
 
-The SG13G2 rows are the hardest of the amplifier. The supply is 1.2 V and the hot fast corner leaves a narrow window between the ugf and current rows. Three attempts were made. The first was judged on the predictions of the sizer, the second and third were simulated on the schematic netlist at every corner of signoff/invamp_sg13g2.toml (the nine locked corners and sf and fs at -40, 27 and 125 C).
+The SG13G2 rows are the hardest of the amplifier. The supply is 1.2 V and the hot fast corner leaves a narrow window between the ugf and current rows. Six attempts were made. The first, fourth and fifth were judged on the predictions of the sizer, the second and third were simulated on the schematic netlist at every corner of signoff/invamp_sg13g2.toml (the nine locked corners and sf and fs at -40, 27 and 125 C), and the sixth was signed off after extraction.
 
 | attempt | what changed | least ugf | most current | settling at 125 C | outcome |
 |---|---|---|---|---|---|
 | 1 (commit 44aa016) | joint search of input L (0.5, 1, 2 um, equal for both devices), pMOS ratio 2 to 4 and degeneration L | predicted -5.4 % at ff_125 | predicted -4.6 % over at ff_125 | not simulated | no candidate meets gain, ugf and current at ff_125 |
 | 2 (commit 6c0ab9c) | tables with L = 0.7 um, unequal nMOS and pMOS input lengths, pMOS ratios from 1 to 4 | 27.03 MHz at ff_27 (+5.6 %) | 58.78 uA at ff_125 (+2.0 %) | 228 to 232 ns | every ac and mc row met at 15 corners; settling missed at 125 C; the current at ff 75 C misses by 0.8 % |
 | 3 (schematic only) | gates of a disabled trim slice switched off IN and pulled to their rails (42 more devices) | 27.30 MHz at ff_27 (+6.6 %) | 58.74 uA at ff_125 (+2.1 %) | 175 to 378 ns | 1 % more ugf margin, settling worse at 125 C; not adopted |
+| 4 (sizer only) | 0.6 um nMOS fingers with the search of attempt 2 | not recorded | predicted margin +1.0 % at ff_125 | not simulated | same step widths as before, not simulated |
+| 5 (sizer only) | points at 0 C and 75 C in the sizer, 1 um fingers, finger tables | predicted margin +1.9 % at ff 75 C | predicted 6.1 % over at ff_125 | not simulated | 14 of 15 points; 1 um fingers cannot hold ff 75 C |
+| 6 (commit 810e996) | 0.6 um fingers, search scaled to them, with the points at 0 C and 75 C | 29.00 MHz at fs_125 (+13.3 %) after extraction | 59.19 uA at ff_125 (+1.4 %) after extraction | 39 to 53 ns | every row met after extraction at 15 corners and at 0 C and 75 C; adopted |
 
 ### Attempt 1: joint search at ff_125
 
@@ -97,19 +100,22 @@ The node carries the gate capacitance of every finger, enabled or not. In this a
 
 ### Records
 
-These are the three records in a short form.
+These are the records of the SG13G2 design in a short form. The first three aimed at the rows at the nine corners, the last three at the current row at ff 75 C (supply_current_mid_temperature), which the first design missed after extraction.
 
 1. Joint search of input L, pMOS ratio and degeneration on the 36 first tables (commit 44aa016): no point meets gain, ugf and current at ff_125; Gm/I 8.3 to 9.1 S/A against the 8.9 to 12 S/A that the node needs; best window 1.02 with 27.7 dB of gain.
 2. Wider search with L = 0.7 um, unequal input lengths and pMOS ratios from 1 (commit 6c0ab9c): every ac row met on the schematic at 15 corners (least ugf 27.03 MHz, most current 58.78 uA); settling at 125 C 228 to 232 ns against 150 ns; current at ff 75 C 60.47 uA against 60 uA.
 3. Gates of disabled slices switched off IN (schematic, on top of 2): least ugf 27.30 MHz, settling at 125 C 175 to 378 ns; not adopted.
+4. Design 2 with a 0.6 um nMOS finger and the search of design 2 (bottom 2 to 5, top 12 to 22 fingers), on the 5 um tables (commit 6c0ab9c, on a copy): the sizer chose 4 to 12 fingers (Wp 2.4 um), with a smallest margin at a corner of 0.010 (current at ff_125) and -0.060 between corners. The bottom of the search kept the base at 2.4 um of nMOS, so the steps stayed as wide as before. Not simulated.
+5. The sizer with its points at 0 C and 75 C and 1 um fingers, on the finger tables (commit 810e996 less the SG13G2 finger change, sizer only): the best design meets 14 of the 15 points, with the current at ff_125 predicted 6.1 % over. With 1 um fingers the windows at ff_125 (1.06) and at ff 75 C hold no whole finger, so no ladder of such fingers meets both.
+6. The same sizer with 0.6 um fingers and a search scaled to them (base 4 to 8, top 15 to 25 fingers, ratios 3 to 6), commit 810e996: the ladder 5 to 15 fingers. `signoff run signoff/invamp_sg13g2.toml` at that commit ended in SIGNOFF PASS, with every row of the specification and both mid-temperature rows met after extraction, 55.05 uA as the most current at 0 C and 75 C (ff 0 C) and 27.54 MHz at ff 75 C (doc/invamp_sg13g2.md). A run of the same design on a copy before the commit had given the same rows. Adopted, so the row left signoff/pending.
 
-After the layout, the extracted netlist of design 2 (doc/invamp_sg13g2.md) keeps every ac row met, with a least ugf of 26.86 MHz at ff_27 and a most current of 58.62 uA at ff_125. The settling miss at 125 C (226.9 to 228.7 ns) turned out to be the leakage of the integrator's switches, not of the amplifier, and switches a quarter as wide meet the row at every corner (43 to 58 ns, doc/invamp_sg13g2.md). The current at ff 75 C (60.28 uA) still misses.
+After the layout, the extracted netlist of design 2 (doc/invamp_sg13g2.md at commit 311e36c) kept every ac row met, with a least ugf of 26.86 MHz at ff_27 and a most current of 58.62 uA at ff_125. The settling miss at 125 C (226.9 to 228.7 ns) turned out to be the leakage of the integrator's switches, not of the amplifier, and switches a quarter as wide meet the row at every corner. The current at ff 75 C was 60.28 uA at code 1, and code 0 gave about 24 MHz, a window between 3.2 and 4.0 fingers of 1 um.
 
-A narrower finger would give the ladder finer steps for the ff 75 C window. With the nMOS finger at 0.6 um (its quarter, 0.15 um, is still the least legal width) `make size` on a copy chose 4 to 12 fingers again (Wp 2.4 um), with a smallest margin at a corner of 0.010 (current at ff_125) and -0.060 between corners. The ladder's steps stay as wide as before, so this was not simulated and not adopted.
+The layout generator needed two changes for the 0.6 um finger, whose strips are narrower than the buses above them allowed: the OUT and VDD buses move towards the middle of a narrow pMOS strip, the VSS bus to the middle of a narrow nMOS strip, and the enable tracks above the array clear the top of the decoder. Both SKY130 and the 1 um SG13G2 design drew the same .mag files before and after these changes.
 
 ## Prediction check
 
-`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the device capacitance on the node with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The load and the wiring allowance are left out on both sides, because they are the same number there: with 3.06 pF of them beside 0.17 to 0.31 pF of devices, a device capacitance at half or twice its value would move the whole node by less than 10 % and pass. The planted fault id_w_times_million multiplies every id_w value by 1e6 on reading, and the check fails on it, and on SG13G2 the check also catches the quarter-width input nMOS, which no row of the specification can (attempt 2 below). `make prediction` printed the SKY130 rows at commit c4836bb and again at 6c0ab9c, and the SG13G2 rows, for the design of attempt 2, at commit 6c0ab9c:
+`make prediction` runs `tclsh tools/prediction.tcl KIT` for both kits. At every corner it simulates the code that the sizer picked on the emitted netlist at its trip point (IN tied to OUT) and compares the predicted gm of the input devices, the supply current and the device capacitance on the node with the ngspice operating point, which must agree within 25 %. The operating point sums the same capacitances as the tables (cgg and cdd with their overlaps and junctions) over every input device, enabled or not. The load and the wiring allowance are left out on both sides, because they are the same number there: with 3.06 pF of them beside 0.17 to 0.31 pF of devices, a device capacitance at half or twice its value would move the whole node by less than 10 % and pass. The planted fault id_w_times_million multiplies every id_w value by 1e6 on reading, and the check fails on it, and on SG13G2 the check also catches the quarter-width input nMOS, which no row of the specification can (attempt 2 below). With the 5 um tables for both devices, `make prediction` printed the SKY130 rows at commit c4836bb and again at 6c0ab9c, and the SG13G2 rows, for the design of attempt 2, at commit 6c0ab9c. `tclsh tools/prediction.tcl KIT` printed the same rows again at commit bf95c2a, before the finger tables:
 
 | kit | corner | code | gm pred / sim (uS) | idd pred / sim (uA) | C_device pred / sim (pF) |
 |---|---|---|---|---|---|
@@ -132,53 +138,68 @@ A narrower finger would give the ladder finer steps for the ff 75 C window. With
 | ihp-sg13g2 | ss_27 | 2 | 692.9 / 658.3 (+5.3 %) | 45.77 / 41.84 (+9.4 %) | 0.2534 / 0.2496 (+1.5 %) |
 | ihp-sg13g2 | ss_125 | 3 | 672 / 651 (+3.2 %) | 55.02 / 51.79 (+6.2 %) | 0.2739 / 0.2693 (+1.7 %) |
 
-The device capacitance agrees within 5.1 % because the prediction and the operating point add up the same device capacitances, the prediction at the operating point that the tables give. The wiring allowance and the Miller effect of the gate-drain capacitance are judged only through the GBW error of the ac bench below, which compares the predicted unity-gain frequency with the simulated one on the extracted netlist at the code that the simulation chose. The ac bench printed these figures in `signoff run signoff/invamp_sky130.toml` at commit 2828232, and again at commits d7b6616 and c4836bb.
+The current was over-predicted at every corner but one, most at the cold slow corner, and the cause was the width of the nMOS tables (section Operating point). With the nMOS read from tables at the finger's own width, `tclsh tools/prediction.tcl KIT --band` printed the rows below at commit 810e996, for SKY130 on its re-sized design (Wp = 5.1 um), and for SG13G2 twice, on the 1 um design of attempt 2 (the same netlist as above, so only the tables differ) and on the 0.6 um design of attempt 6:
 
-| corner | code chosen | code predicted | GBW error |
-|---|---|---|---|
-| tt_n40 | 7 | 7 | 6.677 % |
-| tt_27 | 4 | 3 | 6.023 % |
-| tt_125 | 1 | 0 | 4.657 % |
-| ss_n40 | 7 | 7 | 9.574 % |
-| ss_27 | 5 | 4 | 8.249 % |
-| ss_125 | 1 | 1 | 6.664 % |
-| ff_n40 | 7 | 7 | 4.33 % |
-| ff_27 | 3 | 2 | 4.292 % |
-| ff_125 | 0 | 0 | 1.014 % |
+| kit | corner | code | gm pred / sim (uS) | idd pred / sim (uA) | C_device pred / sim (pF) | ugf pred / sim (MHz) |
+|---|---|---|---|---|---|---|
+| sky130 | tt_n40 | 7 | 902.3 / 903.3 (-0.1 %) | 21.34 / 21.29 (+0.2 %) | 0.2906 / 0.2905 (+0.0 %) | 42.23 / 43.21 (-2.3 %) |
+| sky130 | tt_27 | 3 | 868.4 / 871.3 (-0.3 %) | 31.84 / 31.79 (+0.1 %) | 0.2061 / 0.1975 (+4.4 %) | 40.69 / 41.57 (-2.1 %) |
+| sky130 | tt_125 | 0 | 683.3 / 688.1 (-0.7 %) | 41.33 / 41.49 (-0.4 %) | 0.1927 / 0.1824 (+5.6 %) | 31.14 / 31.77 (-2.0 %) |
+| sky130 | ff_n40 | 7 | 1250 / 1255 (-0.4 %) | 31.19 / 31.17 (+0.1 %) | 0.2976 / 0.2976 (+0.0 %) | 58.15 / 59.59 (-2.4 %) |
+| sky130 | ff_27 | 2 | 875.5 / 878.4 (-0.3 %) | 34.3 / 34.24 (+0.2 %) | 0.1984 / 0.1903 (+4.3 %) | 40.98 / 41.83 (-2.0 %) |
+| sky130 | ff_125 | 0 | 768.1 / 778.8 (-1.4 %) | 49.18 / 50.23 (-2.1 %) | 0.2026 / 0.1937 (+4.6 %) | 34.88 / 35.77 (-2.5 %) |
+| sky130 | ss_n40 | 7 | 633.5 / 631.8 (+0.3 %) | 14.34 / 14.28 (+0.4 %) | 0.2828 / 0.2826 (+0.1 %) | 29.82 / 30.42 (-2.0 %) |
+| sky130 | ss_27 | 4 | 939.2 / 943.2 (-0.4 %) | 32.33 / 32.32 (+0.0 %) | 0.2249 / 0.2171 (+3.6 %) | 43.92 / 44.94 (-2.3 %) |
+| sky130 | ss_125 | 1 | 804.5 / 808 (-0.4 %) | 45.97 / 45.94 (+0.1 %) | 0.1955 / 0.1845 (+6.0 %) | 36.68 / 37.3 (-1.7 %) |
+| ihp-sg13g2, 1 um | tt_n40 | 1 | 765.9 / 773.8 (-1.0 %) | 48.85 / 49.37 (-1.1 %) | 0.2434 / 0.238 (+2.3 %) | 34.69 / 36.1 (-3.9 %) |
+| ihp-sg13g2, 1 um | tt_27 | 1 | 634.3 / 641.2 (-1.1 %) | 46.3 / 46.77 (-1.0 %) | 0.2419 / 0.2359 (+2.5 %) | 28.89 / 30.08 (-3.9 %) |
+| ihp-sg13g2, 1 um | tt_125 | 2 | 634.3 / 642.9 (-1.3 %) | 56.26 / 56.88 (-1.1 %) | 0.2657 / 0.2578 (+3.1 %) | 28.81 / 30.08 (-4.2 %) |
+| ihp-sg13g2, 1 um | ff_n40 | 0 | 694.9 / 702.8 (-1.1 %) | 51.29 / 51.87 (-1.1 %) | 0.2272 / 0.2214 (+2.6 %) | 31.55 / 32.88 (-4.0 %) |
+| ihp-sg13g2, 1 um | ff_27 | 0 | 566.6 / 573.8 (-1.3 %) | 46.81 / 47.41 (-1.3 %) | 0.2263 / 0.2198 (+3.0 %) | 25.9 / 27.03 (-4.2 %) |
+| ihp-sg13g2, 1 um | ff_125 | 1 | 591.1 / 604.2 (-2.2 %) | 57.95 / 58.78 (-1.4 %) | 0.2593 / 0.247 (+5.0 %) | 26.91 / 28.33 (-5.0 %) |
+| ihp-sg13g2, 1 um | ss_n40 | 2 | 770.7 / 778.2 (-1.0 %) | 41.77 / 42.17 (-1.0 %) | 0.2567 / 0.2519 (+1.9 %) | 34.97 / 36.38 (-3.9 %) |
+| ihp-sg13g2, 1 um | ss_27 | 3 | 782.5 / 789.9 (-0.9 %) | 49.76 / 50.21 (-0.9 %) | 0.2747 / 0.2699 (+1.8 %) | 35.43 / 36.84 (-3.8 %) |
+| ihp-sg13g2, 1 um | ss_125 | 3 | 643.7 / 651 (-1.1 %) | 51.27 / 51.79 (-1.0 %) | 0.2753 / 0.2693 (+2.2 %) | 29.22 / 30.42 (-3.9 %) |
+| ihp-sg13g2, 0.6 um | tt_n40 | 1 | 783.8 / 797.1 (-1.7 %) | 48.58 / 49.33 (-1.5 %) | 0.2302 / 0.2259 (+1.9 %) | 35.71 / 37.35 (-4.4 %) |
+| ihp-sg13g2, 0.6 um | tt_27 | 1 | 651.9 / 663.3 (-1.7 %) | 46.14 / 46.89 (-1.6 %) | 0.2283 / 0.2235 (+2.1 %) | 29.87 / 31.27 (-4.5 %) |
+| ihp-sg13g2, 0.6 um | tt_125 | 2 | 609.9 / 621.8 (-1.9 %) | 52.33 / 53.14 (-1.5 %) | 0.2442 / 0.2378 (+2.7 %) | 27.94 / 29.31 (-4.7 %) |
+| ihp-sg13g2, 0.6 um | ff_n40 | 0 | 796.2 / 811.2 (-1.9 %) | 57.32 / 58.4 (-1.9 %) | 0.2216 / 0.217 (+2.1 %) | 36.27 / 38.02 (-4.6 %) |
+| ihp-sg13g2, 0.6 um | ff_27 | 0 | 651.9 / 664.5 (-1.9 %) | 52.49 / 53.42 (-1.7 %) | 0.2202 / 0.215 (+2.4 %) | 29.9 / 31.37 (-4.7 %) |
+| ihp-sg13g2, 0.6 um | ff_125 | 1 | 612.4 / 629.2 (-2.7 %) | 58.19 / 59.31 (-1.9 %) | 0.2436 / 0.2333 (+4.4 %) | 28.07 / 29.67 (-5.4 %) |
+| ihp-sg13g2, 0.6 um | ss_n40 | 3 | 831.9 / 844.5 (-1.5 %) | 43.44 / 44.06 (-1.4 %) | 0.2502 / 0.2468 (+1.4 %) | 37.91 / 39.59 (-4.2 %) |
+| ihp-sg13g2, 0.6 um | ss_27 | 3 | 707.3 / 718.7 (-1.6 %) | 43.39 / 44.05 (-1.5 %) | 0.248 / 0.244 (+1.6 %) | 32.36 / 33.82 (-4.3 %) |
+| ihp-sg13g2, 0.6 um | ss_125 | 4 | 658.3 / 669 (-1.6 %) | 50.63 / 51.27 (-1.2 %) | 0.2609 / 0.2565 (+1.7 %) | 30.08 / 31.43 (-4.3 %) |
 
-The prediction is high at every corner, by up to 9.6 % at ss_n40, and it picks one code lower than the simulation at four corners (tt_27, tt_125, ss_27, ff_27), where the simulated figures sit near the middle of a window between two codes. The prediction sizes the ladder, and the simulation picks the code.
+The current now lies within 2.1 % at every corner of both kits, against up to 12.0 % before, and the gm of the input devices within 2.7 %. The sizer now predicts the ugf low, by 1.7 to 2.5 % on SKY130 and 3.8 to 5.4 % on SG13G2: the prediction counts the 60 fF wiring allowance, which the schematic does not have, and the device capacitance 2 to 6 % high. On the extracted netlist, which carries the wiring, the GBW error is smaller (below).
+
+The device capacitance agrees within 5.1 % because the prediction and the operating point add up the same device capacitances, the prediction at the operating point that the tables give. The wiring allowance and the Miller effect of the gate-drain capacitance are judged only through the GBW error of the ac bench below, which compares the predicted unity-gain frequency with the simulated one on the extracted netlist at the code that the simulation chose. The ac bench printed the figures before the finger tables in `signoff run signoff/invamp_sky130.toml` at commit 2828232, and again at commits d7b6616 and c4836bb, and those after in the same run on the working tree that became commit 810e996 (the same design and netlist as that commit):
+
+| corner | code chosen, before | code predicted, before | GBW error, before | code chosen, after | code predicted, after | GBW error, after |
+|---|---|---|---|---|---|---|
+| tt_n40 | 7 | 7 | 6.677 % | 7 | 7 | 0.06874 % |
+| tt_27 | 4 | 3 | 6.023 % | 3 | 3 | 0.5328 % |
+| tt_125 | 1 | 0 | 4.657 % | 0 | 0 | 0.8584 % |
+| ss_n40 | 7 | 7 | 9.574 % | 7 | 7 | 0.5172 % |
+| ss_27 | 5 | 4 | 8.249 % | 4 | 4 | 0.02931 % |
+| ss_125 | 1 | 1 | 6.664 % | 1 | 1 | 1.083 % |
+| ff_n40 | 7 | 7 | 4.33 % | 7 | 7 | 0.4135 % |
+| ff_27 | 3 | 2 | 4.292 % | 2 | 2 | 0.7197 % |
+| ff_125 | 0 | 0 | 1.014 % | 0 | 0 | 0.3652 % |
+
+Before the finger tables the prediction was high at every corner, by up to 9.6 % at ss_n40, and it picked one code lower than the simulation at four corners (tt_27, tt_125, ss_27, ff_27), where the simulated figures sat near the middle of a window between two codes. With them the GBW error after extraction is at most 1.083 %, and the sizer picks the code that the simulation chooses at all nine corners. The prediction sizes the ladder, and the simulation picks the code.
 
 ### Error band
 
-The prediction check also simulates the unity-gain frequency of the picked code with the loop-gain bench of the ac bench on the schematic, so that the sizer's two rows, ugf and current, each have an error against a simulation at every table corner. The largest error of each over the nine corners is the sizer's error band on the kit. `tclsh tools/prediction.tcl KIT --band` writes it into designs/invamp_band.tsv, and `make prediction` fails when a measured error exceeds the recorded band. tools/size.tcl reads the band and prints every corner whose predicted ugf or current margin lies inside it as AT RISK, because the simulation can then miss that row; a kit without a recorded band is reported as UNJUDGED. From the two runs of `tclsh tools/prediction.tcl KIT --band` that wrote designs/invamp_band.tsv, on the netlists that `make` emits at commit d404f94:
+The prediction check also simulates the unity-gain frequency of the picked code with the loop-gain bench of the ac bench on the schematic, so that the sizer's two rows, ugf and current, each have an error against a simulation at every table corner. The largest error of each over the nine corners is the sizer's error band on the kit. `tclsh tools/prediction.tcl KIT --band` writes it into designs/invamp_band.tsv, and `make prediction` fails when a measured error exceeds the recorded band. tools/size.tcl reads the band and prints every corner whose predicted ugf or current margin lies inside it as AT RISK, because the simulation can then miss that row; a kit without a recorded band is reported as UNJUDGED.
 
-| kit | corner | code | ugf pred / sim (MHz) |
-|---|---|---|---|
-| sky130 | tt_n40 | 7 | 42.76 / 40.94 (+4.4 %) |
-| sky130 | tt_27 | 3 | 39.84 / 38.59 (+3.2 %) |
-| sky130 | tt_125 | 0 | 29.78 / 29.3 (+1.6 %) |
-| sky130 | ff_n40 | 7 | 57.16 / 56.35 (+1.4 %) |
-| sky130 | ff_27 | 2 | 39.26 / 38.8 (+1.2 %) |
-| sky130 | ff_125 | 0 | 32.41 / 33.01 (-1.8 %) |
-| sky130 | ss_n40 | 7 | 31.2 / 28.86 (+8.1 %) |
-| sky130 | ss_27 | 4 | 44.18 / 41.76 (+5.8 %) |
-| sky130 | ss_125 | 1 | 35.71 / 34.38 (+3.8 %) |
-| ihp-sg13g2 | tt_n40 | 1 | 36.75 / 36.1 (+1.8 %) |
-| ihp-sg13g2 | tt_27 | 1 | 30.2 / 30.08 (+0.4 %) |
-| ihp-sg13g2 | tt_125 | 2 | 29.7 / 30.08 (-1.2 %) |
-| ihp-sg13g2 | ff_n40 | 0 | 32.92 / 32.88 (+0.1 %) |
-| ihp-sg13g2 | ff_27 | 0 | 26.73 / 27.03 (-1.1 %) |
-| ihp-sg13g2 | ff_125 | 1 | 27.47 / 28.33 (-3.0 %) |
-| ihp-sg13g2 | ss_n40 | 2 | 37.81 / 36.38 (+3.9 %) |
-| ihp-sg13g2 | ss_27 | 2 | 31.54 / 30.89 (+2.1 %) |
-| ihp-sg13g2 | ss_125 | 3 | 30.5 / 30.42 (+0.3 %) |
+The runs of `tclsh tools/prediction.tcl KIT --band` at commit d404f94, with the 5 um tables, and at commit 810e996, with the finger tables (ugf columns of the tables above), recorded these bands:
 
-| kit | ugf band | current band |
-|---|---|---|
-| sky130 | 8.14 % (ss_n40) | 11.51 % (ss_n40) |
-| ihp-sg13g2 | 3.92 % (ss_n40) | 11.95 % (ss_n40) |
+| kit | ugf band, 5 um tables | current band, 5 um tables | ugf band, finger tables | current band, finger tables |
+|---|---|---|---|---|
+| sky130 | 8.14 % (ss_n40) | 11.51 % (ss_n40) | 2.49 % (ff_125) | 2.09 % (ff_125) |
+| ihp-sg13g2 | 3.92 % (ss_n40) | 11.95 % (ss_n40) | 5.38 % (ff_125) | 1.89 % (ff_125) |
 
-With these bands the sizer marks no row at risk for the SKY130 specification, and on SG13G2 the current rows of tt_125, ff_n40, ff_125 and ss_125 (margins of +1.49, +9.94, +0.24 and +9.05 % against the band of 11.95 %). At the low-power specification of tests/cases/sizer/low_power.limits.toml on SKY130 it marks the current row of ff_125 (+2.02 %). The band takes the largest error whatever its sign, and the current is over-predicted at most corners, so a current row marked at risk may hold with room in the simulation: the mark says that the prediction alone cannot promise it. The ugf errors on the schematic are smaller than the GBW errors of the ac bench on the extracted netlist above, which carry the wiring. tests/prediction.test checks the band (the largest error in both orders of two corners, whatever its sign), the band file (a kit of its own line, a missing file or kit, a garbled or negative band, two lines for a kit, another kit's line kept on writing) and the risk (a margin just inside and just outside each band, in both orders of two corners, a negative margin and a loop gain without a crossing), and tests/sizer.test that the sizer's report marks exactly the rows whose printed margin lies inside the band, at the design's specification and at one of our own.
+With the wide bands the sizer marked the current rows of tt_125, ff_n40, ff_125 and ss_125 of the 1 um SG13G2 design at risk (margins of +1.49, +9.94, +0.24 and +9.05 % against 11.95 %). With the finger tables it marks no row of the SKY130 design and one of the 0.6 um SG13G2 design, the ugf at ff 75 C (+3.79 % against 5.38 %), which the sign-off met after extraction at 27.54 MHz (+7.6 %). A band takes the largest error whatever its sign, and the ugf is under-predicted on SG13G2 at every corner, so a ugf row marked at risk may hold with room in the simulation: the mark says that the prediction alone cannot promise it. tests/prediction.test checks the band (the largest error in both orders of two corners, whatever its sign), the band file (a kit of its own line, a missing file or kit, a garbled or negative band, two lines for a kit, another kit's line kept on writing) and the risk (a margin just inside and just outside each band, in both orders of two corners, a negative margin and a loop gain without a crossing). tests/sizer.test checks that the sizer's report marks exactly the rows whose printed margin lies inside the band, at the design's specification with the recorded band, and at the low-power specification of tests/cases/sizer/low_power.limits.toml with the wide band of commit d404f94 (tests/cases/sizer/wide_band.tsv), where it marks the current row of ff_125 (+5.18 %), so that the case still has a row to mark.
 
 ## One code per die
 
