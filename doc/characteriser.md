@@ -1,6 +1,6 @@
 # gm/ID characteriser
 
-The characteriser sweeps the core transistors of each kit in ngspice and writes tables of gm/ID, intrinsic gain and capacitance per width for sizing by the gm/ID method. There is one table for each device at each of nine corners, 36 tables in all, and they are committed so that sizing never has to wait for a simulation.
+The characteriser sweeps the core transistors of each kit in ngspice and writes tables of gm/ID, intrinsic gain and capacitance per width for sizing by the gm/ID method. There is one table for each device at each of nine corners, 36 tables in all, and they are committed so that sizing never has to wait for a simulation. The amplifier's nMOS is narrower than the 5 um of these tables, so `make` also builds tables of it at the finger's own width into build/BUILD/tables (`tclsh tools/char.tcl KIT DEVICE CORNER OUTPUT FOLDER WIDTH`). They follow the design source and are not committed, which keeps the committed tables inside their size cap (doc/sizer.md, section Operating point).
 
 ## What the tables hold
 
