@@ -145,8 +145,9 @@ mc: all
 # Pelgrom check on the samples of make mc at one corner: the spread of the
 # current and the ugf at a fixed code against the estimate from the kit's
 # mismatch; gates nothing. make pelgrom PELGROM_BUILD=sg13g2 checks SG13G2's,
-# whose make mc must then include tt_27 (MC_CORNERS=tt_27), and PELGROM_CODE
-# fixes the code where the samples split evenly.
+# at one of its make mc corners (PELGROM_CORNER=ff_27) or with tt_27 added to
+# them (MC_CORNERS), and PELGROM_CODE fixes the code where the samples split
+# evenly.
 PELGROM_BUILD ?= sky130
 PELGROM_KIT := $(if $(filter sg13g2,$(PELGROM_BUILD)),ihp-sg13g2,$(PELGROM_BUILD))
 PELGROM_CORNER ?= tt_27

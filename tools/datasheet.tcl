@@ -256,7 +256,7 @@ $middle
 
 !\[Monte Carlo histogram\](${build}_mc.png)
 
-## Monte Carlo, 500 samples at the tightest corners
+## Monte Carlo at the tightest corners
 
 $monte_carlo
 

@@ -12,7 +12,7 @@ The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff r
 
 `make` works with PDK_ROOT unset, which then defaults to /opt/pdk. Besides the 36 committed tables at 5 um, `make` builds tables of the amplifier's nMOS at its finger width into build/KIT/tables (18 tables, about 2 CPU-minutes), because the kits give a narrow nMOS much less current per width (doc/sizer.md). On 8 cores `make -j8` takes about four minutes from a clean tree, most of it sizing the ring of the clock generator (3.0 and 3.7 minutes in two runs of tools/size_clkgen.tcl on this design). `.ci/run` on a clean clone at commit f51dd17 took 2,593 s on this 8-core machine and 219 CPU-minutes (215.5 user and 3.5 system), with the three sign-offs running side by side. That is over both budgets, 30 minutes and 120 CPU-minutes. The wall times of the sign-off groups were: invamp_sky130 spec 1,280 s and faults 421 s, invamp_sg13g2 spec 870 s and faults 212 s, clkgen_sky130 spec 1,282 s and faults 559 s. CI does not print CPU time per configuration; by the bench times of doc/clkgen.md, section "Benches", the clock configuration takes about 60 CPU-minutes with its faults (our estimate, not measured), against the 30 of the plan, and its phases, start-up, freq and cal benches are each over their budgets a corner. The same run took 2,204 s and 205.6 CPU-minutes at c2aa9d7, and 1,620 s and 149 CPU-minutes at bb13f3d, when the machine ran about 1.4 times faster. The benches must get cheaper before more configurations come. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists and its ugf and current errors within the error band recorded in designs/invamp_band.tsv (doc/sizer.md), `make clock-prediction`, the same for the ring's frequency, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time, the CPU time and the verdict of every sign-off configuration. `make netlist` also evaluates the trim decoder of each emitted netlist at switch level (tools/decoder_check.tcl) and removes a netlist whose enables do not follow the thermometer code.
 
-Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make pelgrom` then reads the samples at tt_27 at the code most of them chose, and compares the spread of the current and the ugf there with a hand estimate from the kit's own mismatch parameters (`make pelgrom PELGROM_BUILD=sg13g2` for SG13G2, whose make mc must then include tt_27). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
+Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores at commit cb6ffc5; the datasheets now hold runs of 100 samples a corner, 2 chunks of 50 with `tclsh tools/mc.tcl run`, about 19 minutes for SKY130 on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make pelgrom` then reads the samples at tt_27 at the code most of them chose, and compares the spread of the current and the ugf there with a hand estimate from the kit's own mismatch parameters (`make pelgrom PELGROM_BUILD=sg13g2 PELGROM_CORNER=ff_27` for SG13G2, whose make mc holds no tt_27). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
 
 The clock generator has targets of its own: `make clock` sizes it and writes build/sky130/clkgen.spice, `make fsm` builds the Verilator model of the calibration FSM (rtl/cal_fsm.v) that the cal bench runs inside ngspice, `make clock-prediction` holds the ring model's predicted frequency within 25 % of ngspice at every table corner, `tclsh tools/clock_table.tcl` prints the frequency, phase and calibration tables of a sign-off run, `tclsh tools/bias_check.tcl sky130 tt_27 0` holds the ring model's bias chain to an ngspice operating point, `tclsh tools/phases_at_code.tcl` simulates the phases at a given code for the comparison with the phases bench's code above, and `tclsh tools/time_clock.tcl sky130 tt_27 128` times a long transient.
 

@@ -104,7 +104,7 @@ Dies between the simulated temperatures are covered by two rows of our own confi
 | fs_27 temp=0 | 4 | 45.82 | +79.0 % | 30.82 | +48.6 % |
 | fs_27 temp=75 | 1 | 36.9 | +44.1 % | 39.39 | +34.3 % |
 
-The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its own eight-code search. Every sample met every ac row at its chosen code (all 40 chose code 3), and the unity-gain frequency ranged from 39.44 to 41.63 MHz. A sample whose chosen code missed the gain, phase margin or current row would print ugf_mhz = 0 and fail mc_ugf. `make mc` runs 500 samples at each of the tightest corners; doc/datasheet_sky130.md gives its figures.
+The mc bench repeats the ac bench at 40 mismatch samples at tt_27, each with its own eight-code search. Every sample met every ac row at its chosen code (all 40 chose code 3), and the unity-gain frequency ranged from 39.44 to 41.63 MHz. A sample whose chosen code missed the gain, phase margin or current row would print ugf_mhz = 0 and fail mc_ugf. `make mc` runs 500 samples at each of the tightest corners. doc/datasheet_sky130.md gives a run of 100 samples a corner on this design (`tclsh tools/mc.tcl run` with 2 chunks of 50 at commit 9bbe823), in which every sample met every ac row and all samples of a corner chose the same code, and its Pelgrom check at tt_27.
 
 | fault | planted in | caught by |
 |---|---|---|

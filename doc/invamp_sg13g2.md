@@ -90,15 +90,17 @@ CPU time of one bench at ff_125 on the extracted netlist, at commit 22d1ce0 (wit
 
 ## Monte Carlo at the tightest corners
 
-`make mc MC_BUILD=sg13g2` at commit 311e36c ran 500 mismatch samples on the extracted netlist at each of ff_27 (least ugf), ff_125 (most current) and tt_125 (the next current), ten fixed seeds of 50 each, in 20 minutes on 8 cores (133 CPU-minutes). All 1,500 samples met every ac row at their chosen code, and every sample at a corner chose the same code:
+`tclsh tools/mc.tcl run` with 2 chunks of 50 samples at commit 9bbe823 (the design of 810e996) ran 100 mismatch samples on the extracted netlist at each of ff_27 (least ugf at code 0), ff_125 (most current) and tt_125, with the fixed seeds 1 and 2 of `make mc`. All 300 samples met every ac row at their chosen code, and every sample at a corner chose the same code:
 
 | corner | code | ugf mean (MHz) | ugf sigma | ugf least | current mean (uA) | current sigma | current most | closest row |
 |---|---|---|---|---|---|---|---|---|
-| ff_27 | 0 | 26.86 | 0.083 | 26.63 | 47.31 | 0.25 | 48.09 | ugf, 15.2 sigma |
-| ff_125 | 1 | 28.16 | 0.069 | 27.99 | 58.62 | 0.23 | 59.33 | current, 5.9 sigma |
-| tt_125 | 2 | 29.90 | 0.071 | 29.72 | 56.74 | 0.22 | 57.37 | current, 15.1 sigma |
+| ff_27 | 0 | 31.08 | 0.0985 | 30.81 | 53.26 | 0.277 | 54.06 | current, 24.3 sigma |
+| ff_125 | 1 | 29.45 | 0.0789 | 29.25 | 59.20 | 0.243 | 59.94 | current, 3.3 sigma |
+| tt_125 | 2 | 29.07 | 0.0756 | 28.87 | 53.02 | 0.218 | 53.76 | ugf, 45.9 sigma |
 
-The spread is about 25 times smaller than on SKY130 (ugf sigma 2.09 MHz at tt_27 there). Both come from the kits' own mismatch sections (mos_tt_mismatch of cornerMOSlv.lib here), and we did not check the SG13G2 figure against a Pelgrom estimate. The worst sample of each corner settled in 59.0 ns (ff_27), 52.8 ns (ff_125) and 49.9 ns (tt_125). The run at commit fe0e502, with the wide switches, drew the same ac figures for every sample. The histograms are in doc/datasheet_sg13g2.md.
+The current at ff_125 is the weak point of this design under mismatch: its mean lies 3.3 sigma under the 60 uA row, and the highest of the 100 samples drew 59.94 uA. A die over the row there cannot step down a code, because code 0 gives 24.7 MHz at ff_125 (sign-off run at 810e996). At a normal distribution about one die in 2,000 would miss at this corner. No row of the specification judges mismatch at ff_125 (mc_ugf runs at tt_27), so the sign-off does not see it, and the 1 um design had 5.9 sigma there (500 samples at commit 311e36c: mean 58.62 uA, sigma 0.23 uA, most 59.33 uA). The worst sample of each corner settled in 50.2 ns (ff_27), 50.4 ns (ff_125) and 50.9 ns (tt_125).
+
+At a fixed code the spread agrees with a hand estimate from the kit's mismatch model (mos_tt_mismatch of cornerMOSlv.lib), within 0.94 and 0.99 of it at ff_27 (doc/datasheet_sg13g2.md, section "Pelgrom check at ff_27"). On SKY130 the ugf spread at tt_27 on its re-sized design is 0.455 MHz (1.12 %), about three and a half times SG13G2's relative spread, and all of its samples chose code 3 there too, so the 25-fold difference between the kits seen before came mostly from the split of chosen codes on the SKY130 design of that time.
 
 ## Settling and supply rejection
 

@@ -36,7 +36,7 @@ With four fingers enabled of fifteen, the node holds 3 pF + 60 fF + 4 x 17.854 f
 
 ## Trim ladder
 
-For every candidate the sizer predicts all eight codes at all nine corners and scores a ladder by the trim procedure of the ac bench on the predicted results. At each corner it takes the best code's smallest margin, and the ladder's score is the least of these over the corners. Candidates are ranked first by the gain row, then by the number of corners whose best code meets both the ugf and the current row, and only then by the score, so that a corner out of reach does not pull the others down with it. A die between two corners is covered by a second term: the narrowest window seen at any corner must hold a code around every step, which leaves a margin of ln(window / step) / 2, and the score is the smaller of the two. Ladders run from a base of 2 to 5 fingers to a top of 12 to 22, with the steps following t^bend between the ends so that a bend above 1 makes them finer at the bottom, where the hot corners have their narrow windows. The sign-off also holds the ugf and current rows at 0 C and 75 C (the own rows ugf_mid_temperature and supply_current_mid_temperature), where the tables have no corner. The sizer scores the ladder at these points too: for every process it puts a finger between the two table temperatures around each of them, with the currents and transconductances interpolated in their logarithm and the capacitances and gain linearly, and picks a code there as at a corner. The temperatures come from the rows of signoff/invamp_KIT.toml, and the report lists these points after the corners (tt_0 to ss_75). Input length, pMOS ratio and degeneration length are searched jointly, only at tabulated lengths, because the tables are too coarse in L between them. A candidate whose predicted gain misses the gain row only wins when no candidate meets it. When no ladder reaches a positive margin, the sizer still writes its best design, prints the negative margins with their corners (and a negative margin between corners) as NEGATIVE MARGIN and exits normally, so that the weak design fails in sign-off in plain view. The report also warns when a chosen value sits on the least or greatest value of its search range in designs/invamp.tcl, where a wider range might do better, and it says that the phase margin is not predicted; only the ac bench measures it.
+For every candidate the sizer predicts all eight codes at all nine corners and scores a ladder by the trim procedure of the ac bench on the predicted results. At each corner it takes the best code's smallest margin, and the ladder's score is the least of these over the corners. Candidates are ranked first by the gain row, then by the number of corners whose best code meets both the ugf and the current row, and only then by the score, so that a corner out of reach does not pull the others down with it. A die between two corners is covered by a second term: the narrowest window seen at any corner must hold a code around every step, which leaves a margin of ln(window / step) / 2, and the score is the smaller of the two. Ladders run from a base of 2 to 5 fingers to a top of 12 to 22 on SKY130 (4 to 8 and 15 to 25 of the narrower SG13G2 fingers), with the steps following t^bend between the ends so that a bend above 1 makes them finer at the bottom, where the hot corners have their narrow windows. The sign-off also holds the ugf and current rows at 0 C and 75 C (the own rows ugf_mid_temperature and supply_current_mid_temperature), where the tables have no corner. The sizer scores the ladder at these points too: for every process it puts a finger between the two table temperatures around each of them, with the currents and transconductances interpolated in their logarithm and the capacitances and gain linearly, and picks a code there as at a corner. The temperatures come from the rows of signoff/invamp_KIT.toml, and the report lists these points after the corners (tt_0 to ss_75). Input length, pMOS ratio and degeneration length are searched jointly, only at tabulated lengths, because the tables are too coarse in L between them. A candidate whose predicted gain misses the gain row only wins when no candidate meets it. When no ladder reaches a positive margin, the sizer still writes its best design, prints the negative margins with their corners (and a negative margin between corners) as NEGATIVE MARGIN and exits normally, so that the weak design fails in sign-off in plain view. The report also warns when a chosen value sits on the least or greatest value of its search range in designs/invamp.tcl, where a wider range might do better, and it says that the phase margin is not predicted; only the ac bench measures it.
 
 tests/sizer.test sizes SKY130 for a specification of its own (tests/cases/sizer/low_power.limits.toml, 18 MHz and 40 uA) into one folder and for the design's specification into another. The two ladders differ (3 to 12 fingers against 3 to 15), every code the sizer picks for the low-power specification meets it, and each emitted netlist holds as many fingers as its own ladder.
 
