@@ -212,5 +212,5 @@ This is our table of the design review of the amplifier and clock design, with e
      - .ci/run printed the SIGNOFF line of only one configuration at its end.
      - low
      - .ci/run prints the verdict of every configuration of ``make signoff`` from its own log, and fails when a log has none.
-     - The end of every CI log since commit bf95c2a.
+     - The end of the clean-clone CI log at commit 0359d38, which printed SIGNOFF PASS for both amplifiers and SIGNOFF OPEN for the clock.
 

@@ -31,10 +31,11 @@ proc ::nantic::sizer::table {kit type corner {width ""}} {
 }
 
 # Table width of the amplifier's devices. The nMOS finger is narrow (1.7 um on
-# SKY130, 1 um on SG13G2), where the kits give 11 to 26 % less current per
-# width than at the reference width, most at ss_n40, so its tables are made at
-# the finger's own width. The pMOS fingers lie within 20 % of the reference
-# width, where the current per width differs by 3 % at most.
+# SKY130, 0.6 to 1 um on SG13G2), where the kits give 11 to 26 % less current
+# per width than at the reference width, most at ss_n40, so its tables are made
+# at the finger's own width. The pMOS is read at the reference width: at 5.1 um
+# on SKY130 and 2.4 um on SG13G2 its current per width lies within 1 % and 4 %
+# of it.
 proc ::nantic::sizer::table_width {sizes type} {
     if {$type eq "n"} {
         return [dict get $sizes input wn]

@@ -10,7 +10,7 @@ The first block is the sliced tri-state inverter amplifier. On SKY130 `signoff r
     make test     # the tcltest suite, the table and prediction checks, then the sign-off of every block
     make -j8 char # rebuild the 36 gm/ID tables in tests/cases/char
 
-`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. Besides the 36 committed tables at 5 um, `make` builds tables of the amplifier's nMOS at its finger width into build/KIT/tables (18 tables, about 2 CPU-minutes), because the kits give a narrow nMOS much less current per width (doc/sizer.md). On 8 cores `make -j8` takes about four minutes from a clean tree, most of it sizing the ring of the clock generator (3.0 and 3.7 minutes in two runs of tools/size_clkgen.tcl on this design). `.ci/run` on a clean clone at commit f51dd17 took 2,593 s on this 8-core machine and 219 CPU-minutes (215.5 user and 3.5 system), with the three sign-offs running side by side. That is over both budgets, 30 minutes and 120 CPU-minutes. The wall times of the sign-off groups were: invamp_sky130 spec 1,280 s and faults 421 s, invamp_sg13g2 spec 870 s and faults 212 s, clkgen_sky130 spec 1,282 s and faults 559 s. CI does not print CPU time per configuration; by the bench times of doc/clkgen.md, section "Benches", the clock configuration takes about 60 CPU-minutes with its faults (our estimate, not measured), against the 30 of the plan, and its phases, start-up, freq and cal benches are each over their budgets a corner. The same run took 2,204 s and 205.6 CPU-minutes at c2aa9d7, and 1,620 s and 149 CPU-minutes at bb13f3d, when the machine ran about 1.4 times faster. The benches must get cheaper before more configurations come. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists and its ugf and current errors within the error band recorded in designs/invamp_band.tsv (doc/sizer.md), `make clock-prediction`, the same for the ring's frequency, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time, the CPU time and the verdict of every sign-off configuration. `make netlist` also evaluates the trim decoder of each emitted netlist at switch level (tools/decoder_check.tcl) and removes a netlist whose enables do not follow the thermometer code.
+`make` works with PDK_ROOT unset, which then defaults to /opt/pdk. Besides the 36 committed tables at 5 um, `make` builds tables of the amplifier's nMOS at its finger width into build/KIT/tables (18 tables, about 2 CPU-minutes), because the kits give a narrow nMOS much less current per width (doc/sizer.md). On 8 cores `make -j8` takes about four minutes from a clean tree, most of it sizing the ring of the clock generator (3.0 and 3.7 minutes in two runs of tools/size_clkgen.tcl on this design). `.ci/run` on a clean clone at commit 0359d38 took 2,827 s on this 8-core machine and 235 CPU-minutes (231.1 user and 3.9 system), with the three sign-offs running side by side and ending in SIGNOFF PASS for both amplifiers and SIGNOFF OPEN for the clock. That is over both budgets, 30 minutes and 120 CPU-minutes. The wall times of the sign-off groups were: invamp_sky130 spec 1,358 s and faults 504 s, invamp_sg13g2 spec 900 s and faults 317 s, clkgen_sky130 spec 1,370 s and faults 592 s. At commit f51dd17, before the SG13G2 amplifier grew to 15 fingers and the finger tables were built, the same run took 2,593 s and 219 CPU-minutes. CI does not print CPU time per configuration; by the bench times of doc/clkgen.md, section "Benches", the clock configuration takes about 60 CPU-minutes with its faults (our estimate, not measured), against its budget of 30, and its phases, start-up, freq and cal benches are each over their budgets a corner. The same run took 2,204 s and 205.6 CPU-minutes at c2aa9d7, and 1,620 s and 149 CPU-minutes at bb13f3d, when the machine ran about 1.4 times faster. The benches must get cheaper before more configurations come. `make test` runs `tclsh tests/all.tcl`, which closes with a line `N passed, M failed`, then `make char-check`, which rebuilds one gm/ID table per kit and compares it with the committed copy, `make prediction`, which holds the sizer's predictions to the ngspice operating point of the emitted netlists and its ugf and current errors within the error band recorded in designs/invamp_band.tsv (doc/sizer.md), `make clock-prediction`, the same for the ring's frequency, and then `signoff run` on each configuration in signoff/. doc/characteriser.md describes the tables and doc/sizer.md the sizer. A failing test case that stays in is listed in tests/misses with its reason. `.ci/run` installs what it needs, runs `make test` and prints signoff/pending, the sign-off's notes on stretch rows, the wall time, the CPU time and the verdict of every sign-off configuration. `make netlist` also evaluates the trim decoder of each emitted netlist at switch level (tools/decoder_check.tcl) and removes a netlist whose enables do not follow the thermometer code.
 
 Two studies gate nothing and run on demand. `make mc` draws 500 fixed-seed mismatch samples on the extracted netlist at each of tt_27, ss_n40 and tt_125 with `signoff sim` (about 33 minutes on 8 cores at commit cb6ffc5; the datasheets now hold runs of 100 samples a corner, 2 chunks of 50 with `tclsh tools/mc.tcl run`, about 19 minutes for SKY130 on 8 cores) and writes their summary and histograms for the datasheet, and `make mc MC_BUILD=sg13g2` does the same on SG13G2 at ff_27, ff_125 and tt_125 (20 minutes on 8 cores). `make pelgrom` then reads the samples at tt_27 at the code most of them chose, and compares the spread of the current and the ugf there with a hand estimate from the kit's own mismatch parameters (`make pelgrom PELGROM_BUILD=sg13g2 PELGROM_CORNER=ff_27` for SG13G2, whose make mc holds no tt_27). `make crossings` runs the capacitor and supply crossings on the extracted netlist of a finished sign-off run (about 6 minutes). doc/invamp.md and doc/invamp_sg13g2.md give the results.
 

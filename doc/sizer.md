@@ -6,7 +6,7 @@ The sizer turns the gm/ID tables and the specification into the sizes and the tr
 
 A finger is solved as the auto-zeroed inverter sees it: IN equals OUT, the nMOS and pMOS branch currents are equal, and each input device carries its degeneration drop at its source, with the body effect. For a trial trip voltage the nMOS drop is found by bisection on the current balance of Mn (VGS = VDS = trip voltage minus drop, VSB = drop) against Mbn (VGS = VDD, VDS = drop), and the pMOS drop likewise from VDD. An outer bisection on the trip voltage then balances the two branch currents. All lookups are in the tables of the corner, interpolated in VGS on ln(id_w).
 
-The amplifier's nMOS is read from tables made at the finger's own width (1.7 um on SKY130, 1 um on SG13G2), and its pMOS from the 5 um tables. The kits give a narrow nMOS much less current per width than a 5 um one, through their width bins and narrow-width terms: at VGS = VDS = 0.7 V and L = 0.5 um the SKY130 nMOS at 1.7 um carries 17 % less at tt_27 and 26 % less at ss_n40, and the SG13G2 nMOS at 1 um and L = 2 um 11 % and 19 % less at 0.6 V. The pMOS fingers (4.25 to 5.1 um on SKY130, 3 um on SG13G2) lie 2 to 6 % above the 5 um tables. With the 5 um tables for both devices the sizer over-predicted the current at every corner, by up to 11.5 % on SKY130 and 12.0 % on SG13G2, both at ss_n40 (the tables under Prediction check). The finger tables follow the design, so `make` builds them like the netlist, into build/KIT/tables with the width in their names (nfet_01v8_w1.7_tt_27.tsv), at the width that designs/invamp.tcl gives. They are not committed, which keeps the committed tables inside their size cap of 12 MB, and the 18 of them take about 2 CPU-minutes. The clock generator's ring model still reads the 5 um tables.
+The amplifier's nMOS is read from tables made at the finger's own width (1.7 um on SKY130, 1 um on SG13G2), and its pMOS from the 5 um tables. The kits give a narrow nMOS much less current per width than a 5 um one, through their width bins and narrow-width terms: at VGS = VDS = 0.7 V and L = 0.5 um the SKY130 nMOS at 1.7 um carries 17 % less at tt_27 and 26 % less at ss_n40, and the SG13G2 nMOS at 1 um and L = 2 um 11 % and 19 % less at 0.6 V. The pMOS fingers lie closer to the 5 um tables: 1 % under them at 5.1 um on SKY130 (3 to 6 % over at 4.25 um), and 2 to 4 % over at 2.4 and 3 um on SG13G2. With the 5 um tables for both devices the sizer over-predicted the current at every corner, by up to 11.5 % on SKY130 and 12.0 % on SG13G2, both at ss_n40 (the tables under Prediction check). The finger tables follow the design, so `make` builds them like the netlist, into build/KIT/tables with the width in their names (nfet_01v8_w1.7_tt_27.tsv), at the width that designs/invamp.tcl gives. They are not committed, which keeps the committed tables inside their size cap of 12 MB, and the 18 of them take about 2 CPU-minutes. The clock generator's ring model still reads the 5 um tables.
 
 The degeneration devices sit in deep triode with drops of 0.4 to 11 mV, mostly below the 5 mV row where gm_id and gm_ro are undefined, so their resistance is taken from the slope of id_w in VDS over 1 mV on either side. A disabled finger carries only the leakage of its closed degeneration device, so its input device sits in weak inversion with its source floating close to the node. The sizer solves that floating source the same way and takes the finger's gate and drain capacitance there. The tables stop at VSB = 0.2 V, so the body bias of that device is held at 0.2 V.
 
