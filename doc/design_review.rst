@@ -214,3 +214,8 @@ This is our table of the design review of the amplifier and clock design, with e
      - .ci/run prints the verdict of every configuration of ``make signoff`` from its own log, and fails when a log has none.
      - The end of the clean-clone CI log at commit 0359d38, which printed SIGNOFF PASS for both amplifiers and SIGNOFF OPEN for the clock.
 
+   * - 29
+     - The documents did not say that a held code, of the amplifier or the clock, misses its rows when temperature or supply moves.
+     - low
+     - The amplifier's documents and datasheets and the clock's calibration now say so.
+     - Documents only.

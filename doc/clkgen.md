@@ -75,6 +75,8 @@ The calibration FSM sets the trim by successive approximation, MSB first, and th
 | done | output | high once the code is held |
 | windows[3:0] | output | measurements made, 6 (5 when the search ends at code 31) |
 
+The held code is right only at the temperature and supply at which the search ran. Held from ff_27 (code 6) it runs 6.6 % slow at ff_125 and 5.2 % fast at ff_n40 (doc/clkgen_sky130_freq.tsv), and the reference current follows the supply, so the FSM's rst must restart the search whenever the temperature or the supply has moved.
+
 We count reference cycles over ring periods rather than ring cycles in a reference window, because the resolution is then set by the reference and not by the window length. 400 counts resolve 0.25 % in 8 ring periods (1.6 us), where counting ring cycles in a window of a 1 MHz reference needs about 40 us for 0.5 %. The MSB only needs a coarse count, so the windows grow from 2 periods for the MSB to 8 for bit 2 and below, and a count of a short window is scaled up to the 8-period window before the comparison. A whole search takes 44 ring periods, about 8.6 us. In the schematic at tt_27 the ring settles within the period in which the code changes (its next period is within 0.05 % of the later ones), so one edge is skipped before each count. A window that sees too few ring edges within twice its nominal length ends as a slow ring, so a stopped ring drives the code to 31 and the search still ends. Every one of these numbers is set in designs/clkgen.tcl, and tools/build_fsm.tcl passes them to the Verilog as parameters.
 
 `tests/fsm.test` runs the stand-alone test rtl/cal_fsm_tb.v in Icarus Verilog with a behavioural ring whose period follows the code: the nearest code of a ring with 1.5 % steps, codes at both ends of the range, targets just under and just over the midpoint of two codes and an exact tie, with counts made free of quantisation by ring periods on the reference grid, a stopped ring, rings that ignore the trim on either side of the target, a reset in the third window, and a code exactly at the target. With the FSM's sense swapped, 11 of its 13 cases fail.

@@ -10,7 +10,7 @@ A slice is a group of fingers that share one enable pair. The base slice is alwa
 |---|---|---|
 | IN | input | inverter input, the virtual ground in the integrator |
 | OUT | output | inverter output |
-| TRIM0, TRIM1, TRIM2 | input | trim code, binary, TRIM2 is the MSB |
+| TRIM0, TRIM1, TRIM2 | input | trim code, binary, TRIM2 is the MSB. The cell does not choose its code. The system sets the code for the die's temperature and supply and sets it again when either moves, since one code held over temperature misses the ugf row at -40 C and the current row at 125 C at every process (doc/sizer.md, One code per die). |
 | VDD, VSS | supply | 1.8 V |
 
 ## Sizes
@@ -162,7 +162,7 @@ The crossings study gates nothing. It runs the ac and settle benches on the extr
 
 Every row holds under the capacitor crossings. The closest is the one that matters most, fast hot transistors against high capacitors: ff_125 with 1.115 times the load, Cs and Cf keeps 28.92 MHz (+13.0 %) and settles in 61.2 ns.
 
-The supply crossings miss, and badly, because the self-biased inverter's current follows its supply steeply while the code is held. At -40 C the current nearly doubles for +10 % of supply (ss_n40 from 13.5 to 71.1 uA, ff_n40 to 121 uA) and the ugf falls by a factor of 3 to 7 for -10 % (tt_n40 6.1 MHz, ss_n40 4.0 MHz, where the settle bench fails its charge balance because the integrator no longer completes its step). At 125 C the misses are smaller but still every one: the ugf falls to 19.5 to 23.2 MHz at -10 % and the current rises to 78 to 91 uA at +10 %. So a code chosen at one supply does not carry over to a supply 10 % away. The trim must be chosen at the supply the modulator runs at (for example at power-up), or the supply held well inside 10 % by its regulator. These misses are findings of the study, not rows of the specification, which holds its corners at 1.8 V.
+The supply crossings miss, and badly, because the self-biased inverter's current follows its supply steeply while the code is held. At -40 C the current nearly doubles for +10 % of supply (ss_n40 from 13.5 to 71.1 uA, ff_n40 to 121 uA) and the ugf falls by a factor of 3 to 7 for -10 % (tt_n40 6.1 MHz, ss_n40 4.0 MHz, where the settle bench fails its charge balance because the integrator no longer completes its step). At 125 C the misses are smaller but still every one: the ugf falls to 19.5 to 23.2 MHz at -10 % and the current rises to 78 to 91 uA at +10 %. So a code chosen at one supply does not carry over to a supply 10 % away. The trim must be chosen at the supply the modulator runs at (for example at power-up, and again whenever the temperature or the supply has moved), or the supply held well inside 10 % by its regulator. At -40 C the ladder is already at its top code, so 10 % under 1.8 V no code meets the ugf row (3.98 MHz at ss_n40 and 6.08 MHz at tt_n40 with code 7). The rows are met at 1.8 V only, and no supply tolerance is claimed. These misses are findings of the study, not rows of the specification, which holds its corners at 1.8 V.
 
 ## Benches
 

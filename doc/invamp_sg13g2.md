@@ -17,6 +17,8 @@ The SG13G2 amplifier is the same sliced tri-state inverter as on SKY130 (doc/inv
 
 The nMOS input is long (2 um) for gain and the pMOS input short (0.5 um) for less gate capacitance on the node. The nMOS finger is 0.6 um, the least width whose quarter is still legal for the planted fault, so that the ladder steps by a fifth and a sixth near its bottom. The window between the ugf and current rows at ff 75 C is only about 1.25 wide, and the first design, with 1 um fingers and the ladder 3, 4, 5, 6, 7, 8, 10, 12, had no whole finger in it there (60.28 uA at code 1 after extraction, 0.5 % over). doc/sizer.md, section "Records", has the attempts.
 
+The cell does not choose its code. The system sets the code for the die's temperature and supply and sets it again when either moves, since the code that meets the rows moves with both. Code 0, chosen at ff 75 C, gives 24.7 MHz at ff_125, and code 1, chosen at ff_125, would draw 61.06 uA at ff 75 C (sign-off run at commit 810e996).
+
 ## Layout
 
 layout/invamp.tcl draws both kits. Every size that a design rule sets comes from the kit's table in layout/paint.tcl (contact and via sizes, enclosures, gate end caps, well enclosures, least metal areas), and the generator draws in its own layer names, which the table maps onto the kit. SG13G2 has no local interconnect, so its stack sits one metal higher than on SKY130:
